@@ -1,0 +1,74 @@
+CELLS := INV_1 TAP FILL
+LOGIC_CELLS := INV_1
+CELL ?=
+PAINTED := $(if $(CELL),$(CELL),$(CELLS))
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+SIGNOFF := signoff run signoff/hebal.toml
+STAGE := sh tests/stage.sh
+
+.PHONY: all views paint lef extract verilog adopt test unit signoff clean
+
+all: views
+
+views: paint lef extract verilog
+
+# Each layout is painted into a new folder and moved into build/ only when
+# Magic has finished, so a failed paint leaves no layout of that cell behind.
+paint:
+	@mkdir -p build/mag build/gds
+	@for cell in $(PAINTED); do \
+	    rm -f build/mag/$$cell.mag build/gds/$$cell.gds; \
+	    folder=$$(mktemp -d); \
+	    if HEBAL_CELL=$$cell HEBAL_OUT=$$folder $(MAGIC) cells/paint.tcl </dev/null >$$folder/paint.out 2>&1 \
+	        && [ -s $$folder/$$cell.mag ] && [ -s $$folder/$$cell.gds ]; then \
+	        mv $$folder/$$cell.mag build/mag/ && mv $$folder/$$cell.gds build/gds/; \
+	    else \
+	        grep -v '^    ' $$folder/paint.out | tail -20; rm -rf $$folder; \
+	        echo "paint: $$cell failed"; exit 1; \
+	    fi; \
+	    rm -rf $$folder; echo "painted $$cell"; \
+	done
+
+lef: paint
+	@mkdir -p build/lef
+	@for cell in $(PAINTED); do \
+	    HEBAL_CELL=$$cell HEBAL_MAG=build/mag HEBAL_OUT=build/lef $(MAGIC) cells/abstract.tcl </dev/null >build/lef/$$cell.out 2>&1 \
+	        || { tail -20 build/lef/$$cell.out; echo "lef: $$cell failed"; exit 1; }; \
+	    rm -f build/lef/$$cell.out; echo "wrote build/lef/$$cell.lef"; \
+	done
+	@cp lef/hebal_site.lef build/lef/hebal_site.lef
+
+extract: paint
+	signoff extract signoff/hebal.toml
+
+verilog:
+	@mkdir -p build/verilog
+	@for cell in $(LOGIC_CELLS); do \
+	    tclsh char/verilog.tcl $$cell cells/$$cell/cell.tcl build/verilog/$$cell.v || exit 1; \
+	    echo "wrote build/verilog/$$cell.v"; \
+	done
+
+adopt:
+	cp build/lef/*.lef lef/
+	cp build/verilog/*.v verilog/
+
+unit:
+	tclsh tests/all.tcl
+
+# signoff ends with SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR. Only PASS
+# and OPEN let the test pass, and OPEN only for rows in signoff/pending.
+signoff:
+	@mkdir -p build
+	@$(SIGNOFF) | tee build/signoff.out; status=$$?; \
+	    last=$$(tail -n 1 build/signoff.out); \
+	    case "$$last" in "SIGNOFF PASS"|"SIGNOFF OPEN") exit 0 ;; *) echo "signoff: $$last"; exit 1 ;; esac
+
+test:
+	@$(STAGE) unit $(MAKE) --no-print-directory unit
+	@$(STAGE) views $(MAKE) --no-print-directory views
+	@$(STAGE) signoff $(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+* FILL: rails, well and implants only
+.subckt FILL VPWR VGND VPB VNB
+.ends FILL

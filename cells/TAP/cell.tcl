@@ -1,0 +1,5 @@
+dict create \
+    inputs {} \
+    outputs {} \
+    supplies {VPWR VGND VPB VNB} \
+    function {}

@@ -1,0 +1,20 @@
+# Run as: magic -dnull -noconsole -rcfile SKY130A.magicrc cells/abstract.tcl
+# with HEBAL_CELL naming the cell, HEBAL_MAG the folder of its layout and
+# HEBAL_OUT the folder of the LEF.
+proc fail {message} {
+    puts stderr "abstract: $message"
+    exit 1
+}
+
+if {[catch {
+    set cell $::env(HEBAL_CELL)
+    drc off
+    units internal
+    addpath $::env(HEBAL_MAG)
+    load $cell -silent
+    select top cell
+    lef write [file join $::env(HEBAL_OUT) $cell.lef]
+} message]} {
+    fail "$message\n$::errorInfo"
+}
+exit 0

@@ -1,0 +1,24 @@
+# Run as: magic -dnull -noconsole -rcfile SKY130A.magicrc cells/paint.tcl
+# with HEBAL_CELL naming the cell and HEBAL_OUT a new, empty folder. The
+# Makefile moves the layout into build/ only after this script has finished.
+proc fail {message} {
+    puts stderr "paint: $message"
+    exit 1
+}
+
+if {![info exists ::env(HEBAL_CELL)] || ![info exists ::env(HEBAL_OUT)]} {
+    fail "HEBAL_CELL and HEBAL_OUT must be set"
+}
+set cell $::env(HEBAL_CELL)
+set out $::env(HEBAL_OUT)
+
+if {[catch {
+    source cells/cdl.tcl
+    source cells/template.tcl
+    drc off
+    source cells/$cell/$cell.tcl
+    hebal::template::finish $cell $out
+} message]} {
+    fail "$cell: $message\n$::errorInfo"
+}
+exit 0

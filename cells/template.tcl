@@ -1,0 +1,264 @@
+namespace eval hebal::template {
+    variable height 3.33
+    variable site 0.48
+    variable rail 0.48
+    variable li_rail 0.17
+    variable well_bottom 1.665
+    variable track_pitch 0.37
+    variable track_offset 0.185
+
+    # n side and p side of the device area
+    variable n_bottom 0.29
+    variable p_top 3.04
+    variable n_top_limit 1.325
+    variable p_bottom_limit 1.845
+
+    # rule values used to place shapes
+    variable contact 0.17
+    variable gate_length 0.15
+    variable contact_gate 0.055
+    variable diff_contact 0.04
+    variable diff_contact_end 0.06
+    variable li_contact_end 0.08
+    variable gate_extension 0.13
+    variable poly_space 0.21
+    variable mcon_pitch 0.48
+
+    variable implant_width 0.38
+
+    variable magic_type {
+        nfet_01v8_lvt nmoslvt
+        nfet_01v8 nmos
+        pfet_01v8 pmos
+        pfet_01v8_hvt pmoshvt
+    }
+}
+
+proc hebal::template::on_grid {value} {
+    expr {round($value * 1000.0 / 5.0) * 5 / 1000.0}
+}
+
+proc hebal::template::paint_box {layer x1 y1 x2 y2} {
+    place_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc hebal::template::place_box {x1 y1 x2 y2} {
+    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
+}
+
+proc hebal::template::internal {value} {
+    expr {round($value * 200.0)}
+}
+
+# cell frame
+
+proc hebal::template::start {cell sites {kind logic}} {
+    variable height
+    variable site
+
+    set width [on_grid [expr {$sites * $site}]]
+    units internal
+    load $cell -silent
+    box values 0 0 0 0
+    select top cell
+    erase *
+
+    rails $width
+    well $width
+    implants $width $kind
+
+    property FIXED_BBOX "0 0 [internal $width] [internal $height]"
+    property LEFsite hebal_site
+    property LEFsymmetry "X Y"
+    property LEFclass [dict get {logic CORE fill {CORE SPACER} tap {CORE WELLTAP}} $kind]
+    return $width
+}
+
+proc hebal::template::rails {width} {
+    variable height
+    variable rail
+    variable li_rail
+    variable mcon_pitch
+    variable contact
+
+    foreach y [list 0.0 $height] {
+        paint_box metal1 0 [expr {$y - $rail / 2}] $width [expr {$y + $rail / 2}]
+        paint_box locali 0 [expr {$y - $li_rail / 2}] $width [expr {$y + $li_rail / 2}]
+        for {set x [expr {$mcon_pitch / 2}]} {$x < $width} {set x [expr {$x + $mcon_pitch}]} {
+            paint_box viali [expr {$x - $contact / 2}] [expr {$y - $contact / 2}] \
+                [expr {$x + $contact / 2}] [expr {$y + $contact / 2}]
+        }
+    }
+}
+
+proc hebal::template::well {width} {
+    variable height
+    variable well_bottom
+    paint_box nwell 0 $well_bottom $width $height
+}
+
+# Implants are drawn as mask hints so that they reach the cell edges and
+# merge with the next cell's, however Magic would have grown them. A row cell
+# has an NSDM band below the well edge and a PSDM band above it. A tap cuts a
+# box of the other implant out of each band and leaves a frame of the least
+# implant width around it, so that no box meets the cell edge and no two
+# boxes of one implant can meet at a corner or a narrow neck in a block.
+proc hebal::template::implants {width kind} {
+    variable height
+    variable well_bottom
+    variable implant_width
+
+    set n [list 0 0 $width $well_bottom]
+    set p [list 0 $well_bottom $width $height]
+    if {$kind eq "tap"} {
+        set p_box [inside $n $implant_width]
+        set n_box [inside $p $implant_width]
+        set n [concat [frame $n $p_box] $n_box]
+        set p [concat [frame $p $n_box] $p_box]
+    }
+    hint NSDM $n
+    hint PSDM $p
+    hint LVTN [list 0 0 $width $well_bottom]
+}
+
+proc hebal::template::inside {box margin} {
+    lassign $box x1 y1 x2 y2
+    list [expr {$x1 + $margin}] [expr {$y1 + $margin}] [expr {$x2 - $margin}] [expr {$y2 - $margin}]
+}
+
+proc hebal::template::frame {outer inner} {
+    lassign $outer x1 y1 x2 y2
+    lassign $inner u1 v1 u2 v2
+    list $x1 $y1 $x2 $v1  $x1 $v2 $x2 $y2  $x1 $v1 $u1 $v2  $u2 $v1 $x2 $v2
+}
+
+# Magic takes mask-hint boxes as separate words, and reads a whole list in
+# one word as nothing.
+proc hebal::template::hint {layer boxes} {
+    property MASKHINTS_$layer {*}[lmap value $boxes {format %.3fum $value}]
+}
+
+# devices
+
+proc hebal::template::device_type {type} {
+    variable magic_type
+    if {![dict exists $magic_type $type]} {
+        error "no Magic device type for $type"
+    }
+    return [dict get $magic_type $type]
+}
+
+# Paint one diffusion stripe from x_left along x. Items are {contact NET} or
+# {gate TYPE}. A gate follows a contact at the licon-to-gate spacing and
+# another gate at the poly spacing. Returns a list of {kind x1 x2 value y1 y2},
+# where y1 and y2 are the extent of a contact column or of a gate.
+proc hebal::template::stripe {polarity x_left y0 width items} {
+    variable contact
+    variable contact_gate
+    variable diff_contact
+    variable poly_space
+    variable gate_length
+
+    set diffusion [dict get {n ndiffusion p pdiffusion} $polarity]
+    set contact_type [dict get {n ndcontact p pdcontact} $polarity]
+    set placed {}
+    set x [expr {$x_left + $diff_contact}]
+    set previous ""
+    foreach item $items {
+        lassign $item kind value
+        if {$previous ne ""} {
+            set x [expr {$x + ($previous eq "gate" && $kind eq "gate" ? $poly_space : $contact_gate)}]
+        }
+        set size [expr {$kind eq "contact" ? $contact : $gate_length}]
+        lappend placed [list $kind $x [expr {$x + $size}] $value]
+        set x [expr {$x + $size}]
+        set previous $kind
+    }
+    paint_box $diffusion $x_left $y0 [expr {$x + $diff_contact}] [expr {$y0 + $width}]
+
+    set result {}
+    foreach entry $placed {
+        lassign $entry kind x1 x2 value
+        if {$kind eq "contact"} {
+            lappend entry {*}[contact_column $contact_type $x1 $y0 $width]
+        } else {
+            paint_box [device_type $value] $x1 $y0 $x2 [expr {$y0 + $width}]
+            lappend entry $y0 [expr {$y0 + $width}]
+        }
+        lappend result $entry
+    }
+    return $result
+}
+
+# Contacts fill the column at the licon pitch, centred in the stripe.
+proc hebal::template::contact_column {type x1 y0 width} {
+    variable contact
+    variable diff_contact_end
+
+    set room [expr {$width - 2 * $diff_contact_end}]
+    set count [expr {int(($room + $contact) / (2 * $contact) + 1e-6)}]
+    if {$count < 1} {
+        error "a stripe of [format %.3f $width] um has no room for a contact"
+    }
+    set span [expr {(2 * $count - 1) * $contact}]
+    set first [on_grid [expr {$y0 + ($width - $span) / 2}]]
+    set y $first
+    for {set k 0} {$k < $count} {incr k} {
+        paint_box $type $x1 $y [expr {$x1 + $contact}] [expr {$y + $contact}]
+        set y [expr {$y + 2 * $contact}]
+    }
+    return [list $first [expr {$first + $span}]]
+}
+
+proc hebal::template::poly_contact {x1 y1} {
+    variable contact
+    paint_box pc $x1 $y1 [expr {$x1 + $contact}] [expr {$y1 + $contact}]
+}
+
+# pins and labels
+
+proc hebal::template::track_y {k} {
+    variable track_offset
+    variable track_pitch
+    on_grid [expr {$track_offset + $k * $track_pitch}]
+}
+
+proc hebal::template::track_x {i} {
+    variable site
+    on_grid [expr {$site / 2 + $i * $site}]
+}
+
+proc hebal::template::pin_label {name layer x1 y1 x2 y2 number class use} {
+    place_box $x1 $y1 $x2 $y2
+    label $name FreeSans 20 0 0 0 c $layer
+    port make $number
+    port class $class
+    port use $use
+}
+
+proc hebal::template::supply_labels {width first} {
+    variable height
+    variable rail
+    variable well_bottom
+    set x1 0.155
+    set x2 0.325
+    pin_label VPWR metal1 0 [expr {$height - $rail / 2}] $width [expr {$height + $rail / 2}] $first bidirectional power
+    pin_label VGND metal1 0 [expr {-$rail / 2}] $width [expr {$rail / 2}] [incr first] bidirectional ground
+    pin_label VPB nwell $x1 [expr {$height - 0.085}] $x2 [expr {$height - 0.01}] [incr first] bidirectional power
+    paint_box pwell $x1 -0.085 $x2 0.085
+    pin_label VNB pwell $x1 -0.085 $x2 0.085 [incr first] bidirectional ground
+}
+
+proc hebal::template::finish {cell folder} {
+    variable height
+    select top cell
+
+    # Magic names a cell after the path that it is saved to, so save from
+    # inside the folder.
+    set here [pwd]
+    cd $folder
+    save $cell
+    gds write $cell
+    cd $here
+}

@@ -1,0 +1,226 @@
+Proof blocks
+============
+
+The library is proven by a routed block. signoff's routed check requires an
+instance of every row cell in the block, so the block grows with the library
+and every row cell has a stated role in it. Release 2 proves the central cells
+with a slice of the adder, and Release 3 the full 4-bit dual-rail NCL ripple
+adder. Neither block is built yet. Their pending rows are
+``plan:block:slice4`` for the slice and ``hebal:routed`` for signoff's routed
+check.
+
+Design
+------
+
+Both blocks are four-phase NCL pipelines with two register stages. Each bit of
+an operand is a dual-rail pair, rail 0 and rail 1. A DATA wave sets exactly one
+rail of every pair, and a NULL wave returns every rail to 0.
+
+A register stage is a row of TH22 gates, one for each rail, with the rail on
+one input and the stage's request on the other. The request is the stage's
+acknowledge inverted, so a stage passes DATA while the stage after it has taken
+NULL and passes NULL while the stage after it holds DATA.
+
+Between the stages, each bit of the adder has two TH23 gates for the carry
+rails and two TH34W2 gates for the sum rails. The weight-2 input A of each sum
+gate takes the complementary carry rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Output rail
+     - Gate
+   * - Co0
+     - TH23(A0, B0, Cin0)
+   * - Co1
+     - TH23(A1, B1, Cin1)
+   * - S0
+     - TH34W2(Co1, A0, B0, Cin0)
+   * - S1
+     - TH34W2(Co0, A1, B1, Cin1)
+
+Rules
+-----
+
+A threshold gate with hysteresis resets only when all of its inputs are low.
+An input that stays high therefore holds the gate set through the NULL wave,
+the completion never falls, and the pipeline stops. The blocks follow three
+rules that keep every gate able to reach NULL.
+
+1. Every dual-rail input returns to NULL between DATA waves, carry-in
+   included. Carry-in is a pair of input ports, Cin0 and Cin1, and is never
+   tied to a constant.
+2. TIEHI and TIELO drive only static outputs or unused inputs that never need
+   to return to NULL. TIEHI drives only a static output port, through BUF_2.
+   TIELO drives only spare inputs of TH12_1 and TH13_1, which set when any
+   input is high and reset when all are low, so a constant low changes neither.
+3. Both register stages are cleared before the first DATA wave. A register
+   holds a stray bit through NULL inputs while its request is high, so waiting
+   does not clear it. adder4 has a reset input that is ORed through TH12_1
+   into each acknowledge ahead of its inverter. The reset is held asserted with
+   NULL inputs until every rail of both register stages is low, and is then
+   released. In slice4 the acknowledges are ports, and the testbench clears
+   both stages by holding both acknowledges asserted with NULL inputs.
+
+Release 2 slice
+---------------
+
+block/slice4.v is the 4-bit adder datapath between two TH22 register stages.
+It has no completion tree, because completion needs TH12_1, so the testbench
+drives both acknowledges. The slice proves that the central cells place and
+route before any other cell is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Cell
+     - Role
+   * - TH22_1
+     - register stages, one gate for each rail
+   * - TH23_1
+     - carry rails
+   * - TH34W2_1
+     - sum rails, with the complementary carry on input A
+   * - INV_1
+     - inverts the acknowledge into each register stage
+   * - TAP
+     - ties the n-well and the substrate
+   * - FILL
+     - fills the rows
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Port
+     - Direction
+     - Function
+   * - a0[3:0], a1[3:0]
+     - input
+     - operand A, rail 0 and rail 1 of each bit
+   * - b0[3:0], b1[3:0]
+     - input
+     - operand B
+   * - cin0, cin1
+     - input
+     - carry-in
+   * - s0[3:0], s1[3:0]
+     - output
+     - sum
+   * - cout0, cout1
+     - output
+     - carry-out
+   * - ack1
+     - input
+     - acknowledge into register stage 1, asserted high
+   * - ack2
+     - input
+     - acknowledge into register stage 2, asserted high
+   * - VPWR, VGND
+     - supply
+     - power and ground
+
+Release 3 adder
+---------------
+
+block/adder4.v is the full 4-bit dual-rail NCL ripple adder. A completion tree
+over each register stage gives that stage's completion. The completion of
+stage 2 is the acknowledge into stage 1, and the completion of stage 1 is the
+acknowledge to the sender.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Cell
+     - Role
+   * - TH22_1
+     - register stages, one gate for each rail
+   * - TH23_1
+     - carry rails
+   * - TH34W2_1
+     - sum rails, with the complementary carry on input A
+   * - TH12_1, TH13_1, TH33_1, TH24COMP_1
+     - completion trees, and TH12_1 also ORs the reset into each acknowledge
+   * - TH22_2
+     - acknowledge fanout
+   * - INV_1, INV_2
+     - invert the acknowledge into each register stage
+   * - BUF_2
+     - output drivers, and the driver of the constant output
+   * - TIEHI
+     - the constant output, through BUF_2
+   * - TIELO
+     - spare inputs of TH12_1 and TH13_1
+   * - TAP
+     - ties the n-well and the substrate
+   * - FILL
+     - fills the rows
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Port
+     - Direction
+     - Function
+   * - a0[3:0], a1[3:0]
+     - input
+     - operand A, rail 0 and rail 1 of each bit
+   * - b0[3:0], b1[3:0]
+     - input
+     - operand B
+   * - cin0, cin1
+     - input
+     - carry-in
+   * - s0[3:0], s1[3:0]
+     - output
+     - sum, through BUF_2
+   * - cout0, cout1
+     - output
+     - carry-out, through BUF_2
+   * - ack
+     - input
+     - acknowledge from the receiver, asserted high
+   * - ko
+     - output
+     - completion of register stage 1, the acknowledge to the sender
+   * - reset
+     - input
+     - asserted high, clears both register stages with NULL inputs
+   * - const1
+     - output
+     - constant 1 from TIEHI, which gives TIEHI a role that no handshake
+       depends on
+   * - VPWR, VGND
+     - supply
+     - power and ground
+
+Floorplan and flow
+------------------
+
+block/flow.tcl runs OpenROAD directly. It reads the kit's sky130_fd_sc_hd
+technology LEF, lef/hebal_site.lef and the cell LEFs, makes rows of
+hebal_site and the tracks of the template, and places TAP cells no more than
+15 um apart. It then builds a met1 rail grid with met4 straps, places, fills
+with FILL and routes. Magic writes the block's GDS from the DEF and the
+layouts of the cells, and signoff reads the database and the GDS through its
+routed check.
+
+Functional simulation
+---------------------
+
+adder4 is simulated at gate level with the Verilog models of the cells, from
+unknown states. Every state-holding output starts at X. The testbench asserts
+reset with NULL inputs, waits until every rail of both register stages is low,
+and releases reset. It then applies each operand pair and carry-in as DATA,
+NULL, DATA, and waits for the acknowledge after every wave.
+
+The simulation fails when a wave is not acknowledged, when a dual-rail output
+has both rails high, or when a sum differs from A + B + Cin. An adder with its
+carry-in tied to a constant never acknowledges its first NULL wave, and one
+without a reset keeps its outputs at X, so both fail this simulation. The
+pending rows of these two cases are ``plan:review:adder_constant_carry`` and
+``plan:review:adder_reset``.

@@ -1,0 +1,4 @@
+* m2
+.subckt X A Y VPWR VGND VPB VNB
+MN0 Y A VGND VNB nfet_01v8_lvt W=0.65 L=0.15 m=2
+.ends X

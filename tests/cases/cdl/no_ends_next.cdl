@@ -1,0 +1,5 @@
+* X runs into the next .subckt without its .ends
+.subckt X A Y VPWR VGND VPB VNB
+MN0 Y A VGND VNB nfet_01v8_lvt W=0.65 L=0.15
+.subckt Z A Y VPWR VGND VPB VNB
+.ends Z

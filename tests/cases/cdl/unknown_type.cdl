@@ -1,0 +1,4 @@
+* unknown_type
+.subckt X A Y VPWR VGND VPB VNB
+MN0 Y A VGND VNB nfet_01v8_hvt W=0.65 L=0.15
+.ends X

@@ -1,0 +1,4 @@
+* w_offgrid
+.subckt X A Y VPWR VGND VPB VNB
+MN0 Y A VGND VNB nfet_01v8_lvt W=0.4225 L=0.15
+.ends X

@@ -1,0 +1,70 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root study edp_input_load.tcl]
+
+set measures {
+b1_delay1           =  3.124161e-08 targ=  5.290826e-08 trig=  2.166665e-08
+b1_settle1          =  9.401639e-08
+b1_qcell1           =  1.93390e-16 from=  2.00000e-08 to=  9.40164e-08
+b1_delay2           =  3.183542e-08 targ=  1.053502e-06 trig=  1.021665e-06
+b1_settle2          =  1.162147e-06
+b1_qcell2           =  -3.59815e-15 from=  1.02000e-06 to=  1.16215e-06
+}
+set names [edp::measure_names b1 ideal_ramp]
+
+test edp-parse-1 {every measure of a bench is read} -body {
+    dict get [edp::parse_measures $measures $names] b1_qcell2
+} -result -3.59815e-15
+
+test edp-parse-2 {a measure missing from the output fails} -body {
+    edp::parse_measures [regsub -line {^b1_settle2.*$} $measures {}] $names
+} -returnCodes error -match glob -result {*b1_settle2 is missing*}
+
+test edp-parse-3 {a garbled value fails} -body {
+    edp::parse_measures [string map {1.162147e-06 1.16x2147e-06} $measures] $names
+} -returnCodes error -match glob -result {*b1_settle2 has no number*}
+
+test edp-parse-4 {a nan value fails} -body {
+    edp::parse_measures [string map {-3.59815e-15 nan} $measures] $names
+} -returnCodes error -match glob -result {*b1_qcell2 has no number*}
+
+test edp-parse-5 {empty output fails} -body {
+    edp::parse_measures "" $names
+} -returnCodes error -match glob -result {*missing*}
+
+test edp-parse-6 {a log in which ngspice failed its measures fails} -body {
+    set channel [open [file join $root tests cases edp failed_measure.log]]
+    set text [read $channel]
+    close $channel
+    edp::parse_measures $text $names
+} -returnCodes error -match glob -result {*b1_delay1 is missing*}
+
+# the output rise draws 3.59815 fC and the fall returns 0.19339 fC, so E = 0.5 V * 3.40476 fC / 2
+test edp-figures-1 {delay and energy from measures by hand} -body {
+    set figures [edp::figures [edp::parse_measures $measures $names] b1 ideal_ramp]
+    list [format %.4f [dict get $figures delay_ns]] [format %.5f [dict get $figures energy_fj]]
+} -result {31.5385 0.85119}
+
+test edp-figures-2 {an output that settles after the next edge fails} -body {
+    edp::figures [edp::parse_measures [string map {9.401639e-08 1.1e-06} $measures] $names] b1 ideal_ramp
+} -returnCodes error -match glob -result {*did not settle*}
+
+# One rising and one falling output into 100 fF draw C*VDD^2 = 25 fJ in all, 12.5 fJ a transition.
+# The cell's own capacitance adds about 1 %, and 5 % either way still catches a factor of 2.
+test edp-energy-1 {energy into a known capacitor matches C*VDD^2/2} -setup {
+    set saved $edp::half_period_ns
+    set edp::half_period_ns 5000
+    set folder [file join $root build tests edp_input_load]
+} -body {
+    set result [lindex [edp::simulate $folder capacitor [list {b1 1 ideal_ramp {capacitor 100}}]] 0]
+    set expected [expr {100e-15 * 0.5 * 0.5 / 2 * 1e15}]
+    set ratio [expr {[dict get $result energy_fj] / $expected}]
+    expr {$ratio > 0.95 && $ratio < 1.05 ? "ok" : "energy [dict get $result energy_fj] fJ against $expected fJ"}
+} -cleanup {
+    set edp::half_period_ns $saved
+    file delete -force $folder
+} -result ok
+
+cleanupTests

@@ -1,0 +1,8 @@
+#!/bin/sh
+name=$1
+shift
+start=$(date +%s)
+"$@"
+status=$?
+echo "stage $name: $(( $(date +%s) - start )) s, exit $status"
+exit $status
