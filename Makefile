@@ -6,6 +6,7 @@ PAINTED := $(if $(CELL),$(CELL),$(CELLS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF := signoff run signoff/hebal.toml
+SIGNOFF_OUT := build/signoff.out
 STAGE := sh tests/stage.sh
 
 .PHONY: all views paint lef extract verilog adopt test unit signoff clean
@@ -25,8 +26,7 @@ paint:
 	        && [ -s $$folder/$$cell.mag ] && [ -s $$folder/$$cell.gds ]; then \
 	        mv $$folder/$$cell.mag build/mag/ && mv $$folder/$$cell.gds build/gds/; \
 	    else \
-	        grep -v '^    ' $$folder/paint.out | tail -20; rm -rf $$folder; \
-	        echo "paint: $$cell failed"; exit 1; \
+	        grep '^paint:' $$folder/paint.out || tail -5 $$folder/paint.out; rm -rf $$folder; exit 1; \
 	    fi; \
 	    rm -rf $$folder; echo "painted $$cell"; \
 	done
@@ -35,7 +35,7 @@ lef: paint
 	@mkdir -p build/lef
 	@for cell in $(PAINTED); do \
 	    HEBAL_CELL=$$cell HEBAL_MAG=build/mag HEBAL_OUT=build/lef $(MAGIC) cells/abstract.tcl </dev/null >build/lef/$$cell.out 2>&1 \
-	        || { tail -20 build/lef/$$cell.out; echo "lef: $$cell failed"; exit 1; }; \
+	        || { grep '^abstract:' build/lef/$$cell.out || tail -5 build/lef/$$cell.out; exit 1; }; \
 	    rm -f build/lef/$$cell.out; echo "wrote build/lef/$$cell.lef"; \
 	done
 	@cp lef/hebal_site.lef build/lef/hebal_site.lef
@@ -60,10 +60,10 @@ unit:
 # signoff ends with SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR. Only PASS
 # and OPEN let the test pass, and OPEN only for rows in signoff/pending.
 signoff:
-	@mkdir -p build
-	@$(SIGNOFF) | tee build/signoff.out; status=$$?; \
-	    last=$$(tail -n 1 build/signoff.out); \
-	    case "$$last" in "SIGNOFF PASS"|"SIGNOFF OPEN") exit 0 ;; *) echo "signoff: $$last"; exit 1 ;; esac
+	@mkdir -p $(dir $(SIGNOFF_OUT))
+	@$(SIGNOFF) >$(SIGNOFF_OUT) 2>&1; status=$$?; cat $(SIGNOFF_OUT); \
+	    last=$$(tail -n 1 $(SIGNOFF_OUT)); \
+	    case "$$status $$last" in "0 SIGNOFF PASS"*|"0 SIGNOFF OPEN"*) ;; *) echo "signoff: exit $$status, $$last"; exit 1 ;; esac
 
 test:
 	@$(STAGE) unit $(MAKE) --no-print-directory unit

@@ -15,6 +15,6 @@ if {[catch {
     select top cell
     lef write [file join $::env(HEBAL_OUT) $cell.lef]
 } message]} {
-    fail "$message\n$::errorInfo"
+    fail "$::env(HEBAL_CELL): $message"
 }
 exit 0

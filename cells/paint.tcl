@@ -19,6 +19,6 @@ if {[catch {
     source cells/$cell/$cell.tcl
     hebal::template::finish $cell $out
 } message]} {
-    fail "$cell: $message\n$::errorInfo"
+    fail "$cell: $message"
 }
 exit 0

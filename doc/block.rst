@@ -49,7 +49,7 @@ the completion never falls, and the pipeline stops. The blocks follow three
 rules that keep every gate able to reach NULL.
 
 1. Every dual-rail input returns to NULL between DATA waves, carry-in
-   included. Carry-in is a pair of input ports, Cin0 and Cin1, and is never
+   included. Carry-in is a pair of input ports, cin0 and cin1, and is never
    tied to a constant.
 2. TIEHI and TIELO drive only static outputs or unused inputs that never need
    to return to NULL. TIEHI drives only a static output port, through BUF_2.

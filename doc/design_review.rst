@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of the library was reviewed before design work began, and each
-finding was shown with a concrete failing case. The first table gives each
+Each finding of the design review of the plan was shown with a concrete
+failing case before design work began. The first table gives each
 finding with its fix in this project and the test or run that covers it. The
 second table gives the cases from a second review of the plan. Where the test
 or run that covers a row is not built yet, the row names its key in
@@ -36,8 +36,8 @@ Findings
      - high
      - The hold noise margin includes the held-state margin of the storage
        loop, measured in DC at the labelled feedback node for every hold
-       vector and stored value, and a lost state reports 0 mV. A second fault
-       entry of the same patch fails LVS.
+       vector and stored value. A second fault entry of the same patch fails
+       LVS.
      - Not built yet, ``plan:fault:th22_feedback_cut`` and
        ``plan:fault:th22_feedback_cut_lvs``.
    * - R3
@@ -70,7 +70,7 @@ Findings
      - signoff's rebuilt check in CI.
    * - R6
      - signoff's routed check fails for a row cell with no instance in the
-       block. The first Release 2 adder had no INV_1, and in Release 3 several
+       block. The first Release 2 adder had no INV_1, and in Release 3 eight
        cells had no role.
      - high
      - A Release 2 slice of the central cells with INV_1 on the acknowledge,
@@ -119,10 +119,10 @@ Findings
 Cases from the second review
 ----------------------------
 
-These cases were found by reading the plan. Each was run as far as the parts
-built so far allow. A case whose part is not built yet has its rule in the
-description of that part (Proof blocks, Measurements) and a row in
-signoff/pending.
+These cases were found by reading the plan. S2 was simulated. S1 and S3
+concern the proof block, which is not built yet, so they were not simulated.
+A case whose part is not built yet has its rule in the description of that
+part (Proof blocks, Measurements) and a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -147,7 +147,8 @@ signoff/pending.
        capacitance is free, so widening a cell lowers its EDP and the loop
        would widen devices up to its clamps.
      - Held in simulation. The schematic INV_1, with both widths scaled by k,
-       was measured at TT, 0.5 V, 25 C. With the ideal ramp the EDP is 27.06,
+       was measured under the conditions of Measurements, once with an ideal
+       ramp at its input and once driven. With the ideal ramp the EDP is 27.06,
        26.26, 22.29 and 22.08 fJ·ns at k = 1, 1.1, 2 and 4, falling 2.9 % at
        k = 1.1 and 18.4 % at k = 4. Driven through a fixed seed INV_1 whose
        delay and charge are counted, it is 65.62, 67.56, 91.69 and

@@ -38,9 +38,9 @@ Delay
 
 The delay of an arc is the time from the 50 % point of the ramp to the 50 %
 point of Y, so it includes the delay of the driver. Each arc is measured at
-every side state in which the input switches Y, for a rising and a falling Y. The delay of the
-cell is the mean of the slowest rising and the slowest falling delay over all
-arcs and side states.
+every side state in which the input switches Y, for a rising and a falling Y.
+The delay of the cell is the mean of the slowest rising and the slowest
+falling delay over all arcs and side states.
 
 Energy
 ------

@@ -1,0 +1,200 @@
+Cell template
+=============
+
+Every hebal cell is painted by a Magic Tcl script on the template that
+cells/template.tcl defines. The template fixes the row, the rails, the wells,
+the implants and the grid on which a router reaches a pin. The figures below
+are given once here; the paint scripts take them from cells/template.tcl.
+
+Row and site
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Row height
+     - 3.33 um, nine met1 tracks
+   * - Site
+     - ``hebal_site``, 0.48 um by 3.33 um, CLASS CORE, SYMMETRY Y (lef/hebal_site.lef)
+   * - Cell width
+     - A whole number of sites
+   * - Cell symmetry
+     - X Y, so a cell may be placed mirrored in either axis
+   * - Origin
+     - The lower left corner, on the centre line of the VGND rail
+
+Rows are flipped in a block (MX on every other row), so neighbouring rows
+share a rail. The track grid is symmetric about mid-row, so a flipped cell
+keeps its pins on the grid.
+
+Tracks and pin grid
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - met1 tracks
+     - Horizontal, pitch 0.37 um, at y = 0.185 + 0.37·k for k = 0 to 8
+   * - met2 tracks
+     - Vertical, pitch 0.48 um, at x = 0.24 + 0.48·i
+   * - Free met1 tracks
+     - k = 1 to 7; tracks 0 and 8 lie under the rails
+   * - Pin grid
+     - The points (0.24 + 0.48·i, 0.185 + 0.37·k) for k = 1 to 7
+   * - Pins
+     - li1; each pin covers a 0.17 um square centred on at least one grid point
+
+A router reaches a pin by placing an mcon, a 0.17 um square, centred on a
+grid point that the pin covers, and a met1 pad on the track through that
+point. The li1 of the pin encloses the mcon on every side, and the cell holds
+no met1 other than its rails, so the seven free tracks cross every cell.
+
+Rails
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - VGND rail
+     - met1, 0.48 um wide, centred on y = 0, across the whole cell
+   * - VPWR rail
+     - met1, 0.48 um wide, centred on y = 3.33 um, across the whole cell
+   * - li1 rails
+     - 0.17 um wide, under each met1 rail, across the whole cell
+   * - Rail contacts
+     - mcon, 0.17 um squares centred on x = 0.24 + 0.48·i
+
+Wells and implants
+------------------
+
+The implants are drawn as Magic mask hints (MASKHINTS_NSDM, MASKHINTS_PSDM
+and MASKHINTS_LVTN), so they reach the cell edges as drawn and merge with the
+next cell's implants in a row and across a shared rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Extent in every cell
+   * - n-well
+     - From the left edge to the right edge, from y = 1.665 um up to the top edge
+   * - NSDM
+     - Full width, from the bottom edge up to y = 1.665 um
+   * - PSDM
+     - Full width, from y = 1.665 um up to the top edge
+   * - LVTN
+     - Full width, from the bottom edge up to y = 1.665 um
+
+The LVTN band is continuous along a row, including TAP and FILL, because
+bands that stop at a cell edge would meet the next row's band at a corner
+wherever the two rows change cell at the same x. The base library therefore
+uses nfet_01v8_lvt on the n side. A library of another device pair uses a
+template without this band.
+
+TAP cuts a box of the other implant out of each band, 0.38 um (the least
+implant width) inside the band on every side: a PSDM box around the p-tap in
+the NSDM band, and an NSDM box around the n-tap in the PSDM band. No box
+reaches a cell edge, so two taps in neighbouring rows never meet at a corner
+or form a narrow neck, whatever their offset. TAP is three sites wide, the
+least width that leaves a frame of 0.38 um on both sides of a box of 0.68 um.
+
+Device area
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - n-side stripes
+     - From y = 0.29 um up to at most y = 1.325 um
+   * - p-side stripes
+     - From y = 3.04 um down to at most y = 1.845 um
+   * - Device length
+     - 0.15 um
+   * - Least width
+     - 0.42 um for nfet_01v8_lvt, pfet_01v8 and pfet_01v8_hvt; 0.36 um for nfet_01v8
+   * - Diffusion contacts
+     - 0.17 um squares at a 0.34 um pitch, centred in the stripe
+
+Device types and widths are read from the cell's CDL (cells/CELL/CELL.cdl)
+by cells/cdl.tcl, which refuses a width under the least, a value off the
+0.005 um grid, an unknown device type and a garbled line. A paint script
+refuses a width that does not fit the device area. A refused paint leaves no
+layout of the cell under build/.
+
+Edges
+-----
+
+Shapes of signal nets keep clear of the cell's left and right edges, so that
+two cells abut in any flip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Least distance from a side edge
+   * - Diffusion
+     - 0.135 um
+   * - Poly
+     - 0.105 um
+   * - NPC around a poly contact
+     - 0.135 um
+   * - li1
+     - 0.085 um
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer and place
+   * - A, B, C, D
+     - Inputs on li1; A is the weight-2 input where there is one
+   * - Y
+     - Output on li1
+   * - VPWR
+     - met1 rail at the top edge
+   * - VGND
+     - met1 rail at the bottom edge
+   * - VPB
+     - Label on the n-well, tied by TAP
+   * - VNB
+     - Label on a pwell box under the VGND rail, tied by TAP
+
+Port numbers in the layout follow the order of the .subckt line of the CDL:
+inputs, output, VPWR, VGND, VPB, VNB. Logic cells hold no tap. TAP ties VPB
+to VPWR through an n-tap and VNB to VGND through a p-tap. Its n-tap joins VPB
+to VPWR in its own layout, so Magic writes the n-well into the VPWR pin of
+its LEF and TAP has no VPB pin there.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - LEF class
+     - Devices
+   * - INV_1
+     - 3
+     - CORE
+     - MN0 nfet_01v8_lvt 0.65 um, MP0 pfet_01v8 1.0 um
+   * - TAP
+     - 3
+     - CORE WELLTAP
+     - none
+   * - FILL
+     - 1
+     - CORE SPACER
+     - none

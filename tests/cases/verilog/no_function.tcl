@@ -1,0 +1,1 @@
+dict create inputs {A} outputs {Y} supplies {VPWR VGND VPB VNB} function {}

@@ -1,0 +1,1 @@
+dict create inputs {A} outputs {Y} function {Y {!A}}

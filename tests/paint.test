@@ -1,0 +1,57 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases paint]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] hebal-paint-[pid]]
+
+proc seed_tree {name} {
+    set tree [file join $::scratch $name]
+    file mkdir $tree
+    foreach item {Makefile cells} {
+        file copy [file join $::root $item] [file join $tree $item]
+    }
+    exec make -C $tree --no-print-directory paint CELL=INV_1
+    return $tree
+}
+
+proc built {tree} {
+    lsort [lmap path [glob -nocomplain -directory [file join $tree build] */INV_1.*] {
+        string cat [file tail [file dirname $path]] / [file tail $path]
+    }]
+}
+
+# The seed is painted first, so that a stale layout lies in build/ before
+# the paint with the bad CDL.
+proc paint_with {name cdl} {
+    set tree [seed_tree $name]
+    if {$cdl eq ""} {
+        file delete [file join $tree cells INV_1 INV_1.cdl]
+    } else {
+        file copy -force $cdl [file join $tree cells INV_1 INV_1.cdl]
+    }
+    set status [catch {exec make -C $tree --no-print-directory paint CELL=INV_1 2>@1} output]
+    list $status $output [built $tree]
+}
+
+test paint-seed {the seed paints a layout and its GDS} -body {
+    built [seed_tree seed]
+} -result {gds/INV_1.gds mag/INV_1.mag}
+
+test paint-narrow {a width under the least fails and leaves no layout} -body {
+    lassign [paint_with narrow [file join $cases INV_1_narrow.cdl]] status output left
+    list $status [string match "*cells/INV_1/INV_1.cdl:3: MN0 nfet_01v8_lvt W=0.415 is under the least width 0.42 um*" $output] $left
+} -result {1 1 {}}
+
+test paint-wide {a width beyond the template fails and leaves no layout} -body {
+    lassign [paint_with wide [file join $cases INV_1_wide.cdl]] status output left
+    list $status [string match "*MN0 1.04 um or MP0 1.0 um does not fit the template*" $output] $left
+} -result {1 1 {}}
+
+test paint-missing {a missing CDL fails and leaves no layout} -body {
+    lassign [paint_with missing ""] status output left
+    list $status [string match "*cells/INV_1/INV_1.cdl: cannot open the CDL file*" $output] $left
+} -result {1 1 {}}
+
+file delete -force $scratch
+cleanupTests

@@ -1,0 +1,78 @@
+# hebal
+
+hebal is a standard-cell library of null-convention (NCL) threshold gates for
+the SKY130 process, made to work near and below 0.5 V. Every cell is painted by
+a Magic Tcl script on a common template, its device widths come from its
+hand-written CDL, and the library is signed off by the machine's `signoff`
+command. A sizing loop and a routed 4-bit dual-rail NCL adder follow in later
+releases.
+
+## Set-up
+
+```
+make
+make test
+```
+
+`make` paints every cell, writes its LEF, extracts it with `signoff extract`
+and writes the Verilog models, all under build/. `make test` runs the unit
+tests, rebuilds every view and runs `signoff run signoff/hebal.toml` whole.
+It fails when signoff ends in FAIL or ERROR.
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of
+`SIGNOFF OPEN` means that everything that failed is on the list of open items,
+signoff/pending, with its reason. That list also holds every cell, fault and
+part of the plan that is not built yet.
+
+## Needed tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, specification and rebuilt views |
+| Magic 8.3 with the sky130A tech | painting, GDS and LEF |
+| ngspice 45 | benches, through signoff and the unit tests |
+| Netgen, KLayout, Icarus Verilog | used by signoff; Icarus Verilog also by the unit tests |
+| tclsh 8.6 with tcltest | the unit tests and the Verilog writer |
+| GNU make | the build |
+| sky130A under `$PDK_ROOT` | the process kit |
+
+.ci/run installs the Debian packages among these when they are missing and
+stops with a message when any of the others is.
+
+## Make targets
+
+| target | result |
+|---|---|
+| `make` or `make views` | build/mag, build/gds, build/lef, build/extracted and build/verilog for every cell |
+| `make paint CELL=NAME` | the layout of one cell (all cells without CELL) |
+| `make adopt` | copies build/lef and build/verilog into the committed lef/ and verilog/ |
+| `make unit` | the tcltest suite (tests/*.test) |
+| `make signoff` | `signoff run signoff/hebal.toml`, passing on SIGNOFF PASS or OPEN |
+| `make test` | unit, views and signoff, with the time of each stage |
+
+The committed views in lef/ and verilog/ must equal the ones just built;
+signoff's rebuilt check compares them.
+
+## Repository
+
+| folder | content |
+|---|---|
+| cells/ | template.tcl, the CDL reader, the paint and abstract drivers, and one folder a cell |
+| char/ | the Verilog model writer |
+| benches/ | specification benches: noise margin, TAP and FILL supply current |
+| signoff/ | hebal.toml, the locked hebal.limits.toml and the list of open items |
+| lef/, verilog/ | committed views |
+| tests/ | tcltest files, cases/ written by the project, fixtures/ taken from elsewhere |
+| doc/ | reference manual: template, measurements, proof blocks, design review |
+| study/, reports/ | studies and their short committed reports |
+
+## Cells
+
+| cell | function | state |
+|---|---|---|
+| INV_1 | Y = !A | drawn |
+| TAP | ties VPB to VPWR and VNB to VGND | drawn |
+| FILL | one site of rails, well and implants | drawn |
+
+The threshold gates TH22_1, TH23_1 and TH34W2_1 and the cells of Release 3
+are listed in signoff/pending until they are drawn.
