@@ -35,7 +35,7 @@ test edp-parse-5 {empty output fails} -body {
 } -returnCodes error -match glob -result {*missing*}
 
 test edp-parse-6 {a log in which ngspice failed its measures fails} -body {
-    set channel [open [file join $root tests cases edp failed_measure.log]]
+    set channel [open [file join $root tests cases edp failed_measure.out]]
     set text [read $channel]
     close $channel
     edp::parse_measures $text $names
@@ -56,7 +56,7 @@ test edp-figures-2 {an output that settles after the next edge fails} -body {
 test edp-energy-1 {energy into a known capacitor matches C*VDD^2/2} -setup {
     set saved $edp::half_period_ns
     set edp::half_period_ns 5000
-    set folder [file join $root build tests edp_input_load]
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] hebal-edp-[pid]]
 } -body {
     set result [lindex [edp::simulate $folder capacitor [list {b1 1 ideal_ramp {capacitor 100}}]] 0]
     set expected [expr {100e-15 * 0.5 * 0.5 / 2 * 1e15}]
