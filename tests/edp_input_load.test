@@ -67,4 +67,54 @@ test edp-energy-1 {energy into a known capacitor matches C*VDD^2/2} -setup {
     file delete -force $folder
 } -result ok
 
+# The delay measure is compared with crossings read off the saved waveforms
+# of the same run, which catches a swapped edge or a factor of 2.
+proc crossing {times values level after direction} {
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        if {$t1 <= $after} {
+            continue
+        }
+        if {($direction eq "rise" && $v0 < $level && $v1 >= $level) || ($direction eq "fall" && $v0 > $level && $v1 <= $level)} {
+            return [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+    }
+    error "no $direction crossing of $level after $after"
+}
+
+test edp-delay-1 {the falling delay into a capacitor matches the waveform crossings} -setup {
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] hebal-edp-delay-[pid]]
+    file mkdir $folder
+} -body {
+    set deck [edp::deck "delay check" [list {b1 1 ideal_ramp {capacitor 10}}]]
+    set waves [file join $folder waves.txt]
+    set deck [string map [list ".endc" "wrdata $waves v(b1_in) v(b1_y)\n.endc"] $deck]
+    set path [file join $folder delay.sp]
+    set channel [open $path w]
+    puts -nonewline $channel $deck
+    close $channel
+    set values [edp::parse_measures [edp::run_ngspice $path [file join $folder delay.log]] [edp::measure_names b1 ideal_ramp]]
+
+    set times {}
+    set inputs {}
+    set outputs {}
+    set channel [open $waves]
+    foreach line [split [read $channel] \n] {
+        if {[llength $line] == 4} {
+            lassign $line time input - output
+            lappend times $time
+            lappend inputs $input
+            lappend outputs $output
+        }
+    }
+    close $channel
+    set start [expr {[dict get [edp::edges] t1] * 1e-9}]
+    set trigger [crossing $times $inputs 0.25 $start rise]
+    set target [crossing $times $outputs 0.25 $start fall]
+    set measured [dict get $values b1_delay1]
+    set ratio [expr {$measured / ($target - $trigger)}]
+    expr {$ratio > 0.99 && $ratio < 1.01 ? "ok" : "measure $measured s against [expr {$target - $trigger}] s from the waveforms"}
+} -cleanup {
+    file delete -force $folder
+} -result ok
+
 cleanupTests
