@@ -21,5 +21,10 @@ foreach file [lsort [glob -nocomplain -directory $here $pattern]] {
 if {[llength $broken]} {
     puts "broken test files: [join $broken {, }]"
 }
+# A skipped case never ran, so it counts against the run.
+if {[dict get $totals Skipped]} {
+    puts "skipped cases: [dict get $totals Skipped]"
+}
 puts "unit: [dict get $totals Passed] passed, [dict get $totals Failed] failed"
-exit [expr {[dict get $totals Failed] > 0 || [llength $broken] > 0 || [dict get $totals Total] == 0}]
+exit [expr {[dict get $totals Failed] > 0 || [dict get $totals Skipped] > 0 || [llength $broken] > 0
+    || [dict get $totals Total] == 0}]
