@@ -1,6 +1,3 @@
-# Run as: magic -dnull -noconsole -rcfile SKY130A.magicrc cells/abstract.tcl
-# with HEBAL_CELL naming the cell, HEBAL_MAG the folder of its layout and
-# HEBAL_OUT the folder of the LEF.
 proc fail {message} {
     puts stderr "abstract: $message"
     exit 1

@@ -1,11 +1,10 @@
-# Run as: magic -dnull -noconsole -rcfile SKY130A.magicrc cells/paint.tcl
-# with HEBAL_CELL naming the cell and HEBAL_OUT a new, empty folder. The
-# Makefile moves the layout into build/ only after this script has finished.
 proc fail {message} {
     puts stderr "paint: $message"
     exit 1
 }
 
+# The layout goes to a new folder, which the Makefile moves into build/ only
+# after this script has finished.
 if {![info exists ::env(HEBAL_CELL)] || ![info exists ::env(HEBAL_OUT)]} {
     fail "HEBAL_CELL and HEBAL_OUT must be set"
 }
