@@ -2,6 +2,7 @@ package require tcltest 2.5
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests common.tcl]
 source [file join $root study edp_input_load.tcl]
 
 set measures {
@@ -56,7 +57,7 @@ test edp-figures-2 {an output that settles after the next edge fails} -body {
 test edp-energy-1 {energy into a known capacitor matches C*VDD^2/2} -setup {
     set saved $edp::half_period_ns
     set edp::half_period_ns 5000
-    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] hebal-edp-[pid]]
+    set folder [scratch_folder edp]
 } -body {
     set result [lindex [edp::simulate $folder capacitor [list {b1 1 ideal_ramp {capacitor 100}}]] 0]
     set expected [expr {100e-15 * 0.5 * 0.5 / 2 * 1e15}]
@@ -82,7 +83,7 @@ proc crossing {times values level after direction} {
 }
 
 test edp-delay-1 {the falling delay into a capacitor matches the waveform crossings} -setup {
-    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] hebal-edp-delay-[pid]]
+    set folder [scratch_folder edp-delay]
     file mkdir $folder
 } -body {
     set deck [edp::deck "delay check" [list {b1 1 ideal_ramp {capacitor 10}}]]

@@ -2,7 +2,8 @@ package require tcltest 2.5
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] hebal-make-[pid]]
+source [file join $root tests common.tcl]
+set scratch [scratch_folder make]
 file mkdir $scratch
 
 # Run the signoff target with a stand-in command that prints TEXT and exits

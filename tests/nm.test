@@ -2,12 +2,13 @@ package require tcltest 2.5
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests common.tcl]
 source [file join $root benches ngspice.tcl]
 namespace import hebal::ngspice::values hebal::ngspice::figure
 
 set bench [file join $root benches nm_INV_1.sp]
 set tanh [file join $root tests cases nm inv_tanh.sp]
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] hebal-nm-[pid]]
+set scratch [scratch_folder nm]
 
 # closed form of the tanh curve
 # The gain is -(vdd slope/2) sech^2(slope (A - vm)), so it is -1 where cosh(slope (A - vm)) = sqrt(vdd slope/2).

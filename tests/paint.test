@@ -2,8 +2,9 @@ package require tcltest 2.5
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests common.tcl]
 set cases [file join $root tests cases paint]
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] hebal-paint-[pid]]
+set scratch [scratch_folder paint]
 
 proc seed_tree {name} {
     set tree [file join $::scratch $name]

@@ -2,7 +2,8 @@ package require tcltest 2.5
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] hebal-runner-[pid]]
+source [file join $root tests common.tcl]
+set scratch [scratch_folder runner]
 
 set bodies {
     pass {test one {} -body {expr 1} -result 1}
