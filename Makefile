@@ -9,7 +9,7 @@ SIGNOFF := signoff run signoff/hebal.toml
 SIGNOFF_OUT := build/signoff.out
 STAGE := sh tests/stage.sh
 
-.PHONY: all views paint lef extract verilog adopt test unit signoff clean
+.PHONY: all views paint lef extract verilog adopt test unit signoff study study-reduced clean
 
 all: views
 
@@ -56,6 +56,12 @@ adopt:
 
 unit:
 	tclsh tests/all.tcl
+
+study:
+	tclsh study/pbf.tcl
+
+study-reduced:
+	tclsh study/pbf.tcl --reduced
 
 # signoff ends with SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR. Only PASS
 # and OPEN let the test pass, and OPEN only for rows in signoff/pending.

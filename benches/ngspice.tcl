@@ -59,42 +59,113 @@ proc hebal::ngspice::deck {path {cells {}} {parameters {}}} {
     return [join $text \n]\n
 }
 
-# Run a deck in batch mode in its own folder, one thread, and return the log. A non-zero exit is an error that quotes
-# the log's first problem.
-proc hebal::ngspice::run {text folder} {
+# Write a deck and its start-up file into a folder, and return the paths of the deck and its log.
+proc hebal::ngspice::prepare {text folder} {
     variable startup
     file mkdir $folder
     set folder [file normalize $folder]
     set path [file join $folder deck.sp]
-    set log [file join $folder deck.log]
-
     set channel [open [file join $folder .spiceinit] w]
     puts $channel [join [lmap line [split [string trim $startup] \n] {string trim $line}] \n]
     close $channel
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
+    list $path [file join $folder deck.log]
+}
 
-    # Line buffering keeps a message on stderr from landing in the middle of a printed number.
-    set status [catch {
-        exec env SPICE_USERINIT_DIR=$folder stdbuf -oL ngspice -b $path >& $log
-    } message options]
-
+proc hebal::ngspice::read_log {log message} {
     if {![file exists $log]} {
         return -code error "ngspice did not run: $message"
     }
     set channel [open $log r]
     set output [read $channel]
     close $channel
+    return $output
+}
 
+proc hebal::ngspice::failure {path output message} {
+    set found [problems $output]
+    if {[llength $found] == 0} {
+        set found [list $message]
+    }
+    return "ngspice failed on $path: [lindex $found 0]"
+}
+
+# Run a deck in batch mode in its own folder, one thread, and return the log. A non-zero exit is an error that quotes
+# the log's first problem.
+proc hebal::ngspice::run {text folder} {
+    lassign [prepare $text $folder] path log
+
+    # Line buffering keeps a message on stderr from landing in the middle of a printed number.
+    set status [catch {
+        exec env SPICE_USERINIT_DIR=[file dirname $path] stdbuf -oL ngspice -b $path >& $log
+    } message options]
+
+    set output [read_log $log $message]
     if {$status} {
-        set found [problems $output]
-        if {[llength $found] == 0} {
-            set found [list $message]
-        }
-        return -code error "ngspice failed on $path: [lindex $found 0]"
+        return -code error [failure $path $output $message]
     }
     return $output
+}
+
+# Run decks in parallel, each as run does, with at most the given number at once. jobs is a list of {text folder}.
+# Returns the logs in the order of the jobs. Every run is waited for before the first failure is raised, so that no
+# ngspice is left running behind an error.
+proc hebal::ngspice::run_all {jobs workers} {
+    variable pool
+    if {$workers < 1} {
+        return -code error "run_all: $workers workers"
+    }
+    set paths {}
+    set indices {}
+    foreach job $jobs {
+        lassign $job text folder
+        lappend indices [llength $paths]
+        lappend paths [prepare $text $folder]
+    }
+
+    set pool [dict create waiting $indices running 0 status {}]
+    while {[llength [dict get $pool waiting]] || [dict get $pool running]} {
+        while {[llength [dict get $pool waiting]] && [dict get $pool running] < $workers} {
+            set index [lindex [dict get $pool waiting] 0]
+            dict set pool waiting [lrange [dict get $pool waiting] 1 end]
+            lassign [lindex $paths $index] path log
+            set command {env SPICE_USERINIT_DIR="$1" stdbuf -oL ngspice -b "$2" >"$3" 2>&1; echo "exit $?"}
+            set channel [open |[list sh -c $command sh [file dirname $path] $path $log] r]
+            fileevent $channel readable [list hebal::ngspice::finished $channel $index]
+            dict incr pool running
+        }
+        vwait hebal::ngspice::pool
+    }
+
+    set logs {}
+    set failures {}
+    foreach pair $paths index $indices {
+        lassign $pair path log
+        set exit [dict get $pool status $index]
+        set output [read_log $log "exit status $exit"]
+        if {$exit ne "0"} {
+            lappend failures [failure $path $output "exit status $exit"]
+        }
+        lappend logs $output
+    }
+    if {[llength $failures]} {
+        return -code error [lindex $failures 0]
+    }
+    return $logs
+}
+
+proc hebal::ngspice::finished {channel index} {
+    variable pool
+    set line [gets $channel]
+    if {![eof $channel] && $line eq ""} {
+        return
+    }
+    catch {close $channel}
+    set exit [expr {[regexp {^exit (\d+)$} $line -> code] ? $code : "unknown"}]
+    dict set pool status $index $exit
+    dict incr pool running -1
 }
 
 proc hebal::ngspice::problems {output} {

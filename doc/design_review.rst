@@ -114,7 +114,9 @@ Findings
      - medium
      - The study states which device is fast at each named corner, as
        measured.
-     - Not built yet, ``plan:study``.
+     - The corner tables of Process balance study, section Corners and
+       temperature, and test pbf-study-6, which compares the sf currents with
+       a second simulation.
 
 Cases from the second review
 ----------------------------

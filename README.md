@@ -4,8 +4,9 @@ hebal is a standard-cell library of null-convention (NCL) threshold gates for
 the SKY130 process, made to work near and below 0.5 V. Every cell is painted by
 a Magic Tcl script on a common template, its device widths come from its
 hand-written CDL, and the library is signed off by the machine's `signoff`
-command. A sizing loop and a routed 4-bit dual-rail NCL adder follow in later
-releases.
+command. The process balance study of Release 1 (doc/study.rst) measured the
+kit's two device pairs and confirmed nfet_01v8_lvt with pfet_01v8 for 0.5 V. A
+sizing loop and a routed 4-bit dual-rail NCL adder follow in later releases.
 
 ## Set-up
 
@@ -46,7 +47,9 @@ stops with a message when any of the others is.
 | `make` or `make views` | build/mag, build/gds, build/lef, build/extracted and build/verilog for every cell |
 | `make paint CELL=NAME` | the layout of one cell (all cells without CELL) |
 | `make adopt` | copies build/lef and build/verilog into the committed lef/ and verilog/ |
-| `make unit` | the tcltest suite (tests/*.test) |
+| `make unit` | the tcltest suite (tests/*.test), which runs the reduced study |
+| `make study` | the process balance study: reports/study/*.csv, its plots and doc/study.rst, about 3 minutes on 8 cores |
+| `make study-reduced` | the study at tt and sf, 0.5 V and 25 C for a few sizes, into build/study/reduced |
 | `make signoff` | `signoff run signoff/hebal.toml`, passing on SIGNOFF PASS or OPEN |
 | `make test` | unit, views and signoff, with the time of each stage |
 
@@ -59,12 +62,13 @@ signoff's rebuilt check compares them.
 |---|---|
 | cells/ | template.tcl, the CDL reader, the paint and abstract drivers, and one folder a cell |
 | char/ | the Verilog model writer |
-| benches/ | specification benches: noise margin, TAP and FILL supply current |
+| benches/ | specification benches (noise margin, TAP and FILL supply current) and the ngspice runner |
 | signoff/ | hebal.toml, the locked hebal.limits.toml and the list of open items |
 | lef/, verilog/ | committed views |
 | tests/ | tcltest files, cases/ written by the project, fixtures/ taken from elsewhere |
-| doc/ | reference manual: template, measurements, proof blocks, design review |
-| study/, reports/ | studies and their short committed reports |
+| doc/ | reference manual: template, measurements, process balance study, proof blocks, design review |
+| study/ | the process balance study (pbf.tcl, balance.tcl, plot.tcl and the template of doc/study.rst) and the EDP input-load study |
+| reports/ | short committed reports of the studies, each naming its generator |
 
 ## Cells
 
