@@ -96,8 +96,8 @@ proc pbf::instances {plan library} {
             }
         }
         foreach device [dict keys $devices] {
-            foreach pair [lsort -unique $sizes] {
-                dict set found [list $device {*}$pair] {}
+            foreach dimensions [lsort -unique $sizes] {
+                dict set found [list $device {*}$dimensions] {}
             }
         }
     } else {
@@ -232,14 +232,12 @@ proc pbf::read_table {path names} {
 
     set header [lindex $lines 0]
     set expected [list v-sweep {*}$names]
-    if {$header ne $expected} {
-        if {[llength $header] != [llength $expected]} {
-            return -code error "$path has [llength $header] columns, not [llength $expected]"
-        }
-        foreach found $header wanted $expected {
-            if {$found ne $wanted} {
-                return -code error "$path has column $found where $wanted was expected"
-            }
+    if {[llength $header] != [llength $expected]} {
+        return -code error "$path has [llength $header] columns, not [llength $expected]"
+    }
+    foreach found $header wanted $expected {
+        if {$found ne $wanted} {
+            return -code error "$path has column $found where $wanted was expected"
         }
     }
 
@@ -412,43 +410,40 @@ proc pbf::reference_ratio {figures corner temp vdd pair w l} {
     return $pbf
 }
 
-proc pbf::width_rows {plan figures} {
+# PBF of each pair and supply at each of the given sizes, {w l}, at the typical corner and room temperature, beside
+# the PBF at the reference size that linear W/L scaling would keep.
+proc pbf::pbf_rows {plan figures sizes} {
     variable pairs
     variable typical
     variable room_temp
     variable reference
-    set l [size [lindex [dict get $plan lengths] 0]]
     set rows {}
     foreach pair [dict keys $pairs] {
         foreach vdd [dict get $plan vdds] {
             set linear [reference_ratio $figures $typical $room_temp $vdd $pair {*}$reference]
-            foreach w [dict get $plan widths] {
-                lassign [ratio $figures $typical $room_temp $vdd $pair [size $w] $l] in ip pbf
-                lappend rows [list $pair $vdd [size $w] $l $in $ip $pbf $linear]
+            foreach dimensions $sizes {
+                lassign $dimensions w l
+                lassign [ratio $figures $typical $room_temp $vdd $pair $w $l] in ip pbf
+                lappend rows [list $pair $vdd $w $l $in $ip $pbf $linear]
             }
         }
     }
     return $rows
 }
 
+proc pbf::width_rows {plan figures} {
+    set l [size [lindex [dict get $plan lengths] 0]]
+    pbf_rows $plan $figures [lmap w [dict get $plan widths] {list [size $w] $l}]
+}
+
 proc pbf::length_rows {plan figures} {
-    variable pairs
-    variable typical
-    variable room_temp
-    variable reference
-    set rows {}
-    foreach pair [dict keys $pairs] {
-        foreach vdd [dict get $plan vdds] {
-            set linear [reference_ratio $figures $typical $room_temp $vdd $pair {*}$reference]
-            foreach w [dict get $plan length_widths] {
-                foreach l [dict get $plan lengths] {
-                    lassign [ratio $figures $typical $room_temp $vdd $pair [size $w] [size $l]] in ip pbf
-                    lappend rows [list $pair $vdd [size $w] [size $l] $in $ip $pbf $linear]
-                }
-            }
+    set sizes {}
+    foreach w [dict get $plan length_widths] {
+        foreach l [dict get $plan lengths] {
+            lappend sizes [list [size $w] [size $l]]
         }
     }
-    return $rows
+    pbf_rows $plan $figures $sizes
 }
 
 # S and DIBL of every device and size at the typical corner and room temperature.
@@ -717,7 +712,7 @@ proc pbf::sizing_rows {plan figures} {
                         lappend fitting [size $w]
                     }
                 }
-                dict set widths $side $fitting
+                dict set widths $side [lsort -real $fitting]
             }
             set n [dict get $pairs $pair n]
             set p [dict get $pairs $pair p]

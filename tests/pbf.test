@@ -154,6 +154,26 @@ test pbf-deck-2 {a kit without the model library fails} -body {
     }
 } -returnCodes error -match glob -result {no model library at *nokit*}
 
+# tables of the manual
+
+# rows of pair, VDD, W, L, In, Ip, PBF and the linear PBF, with one point unresolved
+set width_rows {
+    {base 0.5 0.42 0.15 1 1 0.42 0.34} {base 0.5 1 0.15 1 1 0.34 0.34} {base 0.5 5 0.15 1 1 0.084 0.34}
+    {hvt 0.5 0.42 0.15 1 1 0.16 0.081} {hvt 0.5 1 0.15 1 1 0.081 0.081} {hvt 0.5 5 0.15 1 {} {} 0.081}
+}
+set small_plan {vdds 0.5 lengths 0.15}
+
+# spans of 0.42 / 0.084 = 5 and 0.16 / 0.081 = 1.975
+test pbf-span-1 {the span of a column does not depend on the order of its rows} -body {
+    set forward [lindex [pbf::pbf_table $small_plan $width_rows 2 {pbf::is_shortest {lengths 0.15}}] end]
+    set backward [lindex [pbf::pbf_table $small_plan [lreverse $width_rows] 2 {pbf::is_shortest {lengths 0.15}}] end]
+    list $forward $backward
+} -result {{{largest / smallest} 5 1.98} {{largest / smallest} 5 1.98}}
+
+test pbf-span-2 {an unresolved point shows as such and stays out of the span} -body {
+    lrange [pbf::pbf_table $small_plan $width_rows 2 {pbf::is_shortest {lengths 0.15}}] 2 3
+} -result {{5 0.084 unresolved} {{linear W/L} 0.34 0.081}}
+
 # manual template
 
 test pbf-fill-1 {each placeholder line becomes its table} -body {
