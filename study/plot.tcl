@@ -8,7 +8,7 @@ namespace eval plot {
     variable legend_left 494
     variable styles {line dashed markers hollow}
     variable keys {name points style colour}
-    variable option_keys {x_log y_log x_range y_range}
+    variable option_keys {x_log y_log x_range y_range comment}
 }
 
 proc plot::escape {text} {
@@ -282,6 +282,10 @@ proc plot::chart {path title x_label y_label series {options {}}} {
         dict set log $axis $flag
     }
     check_series $series [dict get $log x] [dict get $log y]
+    set comment [expr {[dict exists $options comment] ? [dict get $options comment] : ""}]
+    if {[string match *--* $comment] || [string match *- $comment]} {
+        error "comment \"$comment\" holds -- or ends in -, which an XML comment cannot"
+    }
 
     # ranges
     set ranges {}
@@ -309,6 +313,9 @@ proc plot::chart {path title x_label y_label series {options {}}} {
     set lines [list {<?xml version="1.0" encoding="UTF-8"?>}]
     lappend lines "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"$width\" height=\"$height\"\
         viewBox=\"0 0 $width $height\" font-family=\"sans-serif\" font-size=\"11\">"
+    if {$comment ne ""} {
+        lappend lines "<!-- $comment -->"
+    }
     lappend lines "<rect x=\"0\" y=\"0\" width=\"$width\" height=\"$height\" fill=\"white\"/>"
     lappend lines "<defs><clipPath id=\"frame\"><rect x=\"$left\" y=\"$top\"\
         width=\"$frame_width\" height=\"$frame_height\"/></clipPath></defs>"

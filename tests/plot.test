@@ -89,6 +89,23 @@ test plot-write-1 {the chart returns its path and prints nothing} -setup {
     file delete -force $folder
 } -output {} -result 1
 
+test plot-comment-1 {a comment is written inside the svg element} -setup {
+    set folder [scratch_folder plot]
+} -body {
+    set text [read_text [plot::chart [file join $folder lines.svg] title x y $lines [dict merge $ranges {comment {made by a test}}]]]
+    regexp {<svg[^>]*>\s*<!-- made by a test -->} $text
+} -cleanup {
+    file delete -force $folder
+} -result 1
+
+test plot-comment-2 {a comment that XML cannot hold fails} -setup {
+    set folder [scratch_folder plot]
+} -body {
+    plot::chart [file join $folder lines.svg] title x y $lines [dict merge $ranges {comment {a -- b}}]
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {comment "a -- b" holds --*}
+
 test plot-write-2 {the file is one svg element after the XML declaration} -setup {
     set folder [scratch_folder plot]
 } -body {
