@@ -95,18 +95,7 @@ proc hebal::ngspice::failure {path output message} {
 # Run a deck in batch mode in its own folder, one thread, and return the log. A non-zero exit is an error that quotes
 # the log's first problem.
 proc hebal::ngspice::run {text folder} {
-    lassign [prepare $text $folder] path log
-
-    # Line buffering keeps a message on stderr from landing in the middle of a printed number.
-    set status [catch {
-        exec env SPICE_USERINIT_DIR=[file dirname $path] stdbuf -oL ngspice -b $path >& $log
-    } message options]
-
-    set output [read_log $log $message]
-    if {$status} {
-        return -code error [failure $path $output $message]
-    }
-    return $output
+    lindex [run_all [list [list $text $folder]] 1] 0
 }
 
 # Run decks in parallel, each as run does, with at most the given number at once. jobs is a list of {text folder}.
@@ -131,6 +120,8 @@ proc hebal::ngspice::run_all {jobs workers} {
             set index [lindex [dict get $pool waiting] 0]
             dict set pool waiting [lrange [dict get $pool waiting] 1 end]
             lassign [lindex $paths $index] path log
+
+            # Line buffering keeps a message on stderr from landing in the middle of a printed number.
             set command {env SPICE_USERINIT_DIR="$1" stdbuf -oL ngspice -b "$2" >"$3" 2>&1; echo "exit $?"}
             set channel [open |[list sh -c $command sh [file dirname $path] $path $log] r]
             fileevent $channel readable [list hebal::ngspice::finished $channel $index]

@@ -248,24 +248,15 @@ proc within {measured expected tolerance} {
     expr {abs($ratio - 1) <= $tolerance ? "ok" : "$measured against $expected"}
 }
 
-proc row {rows args} {
-    foreach row $rows {
-        if {[lrange $row 0 [llength $args]-1] eq $args} {
-            return $row
-        }
-    }
-    error "no row $args"
-}
-
 # N and P swapped would give 1/PBF, about 3, and a factor of 2 would show as 0.5 or 2.
 test pbf-study-2 {the PBF at the reference point matches a second simulation} -constraints study -body {
     set log [lindex $logs 0]
-    set pbf [lindex [row [dict get $analysis width] base 0.5 1 0.15] 6]
+    set pbf [lindex [pbf::row_of [dict get $analysis width] base 0.5 1 0.15] 6]
     within $pbf [expr {[printed $log @m.xp.msky130_fd_pr__pfet_01v8\[id\]] / [printed $log @m.xn.msky130_fd_pr__nfet_01v8_lvt\[id\]]}] 0.01
 } -result ok
 
 test pbf-study-3 {the off-current matches a second simulation} -constraints study -body {
-    set row [row [dict get $analysis slope] combined nfet_01v8_lvt 0.5 1 0.15]
+    set row [pbf::row_of [dict get $analysis slope] combined nfet_01v8_lvt 0.5 1 0.15]
     within [lindex $row 6] [printed [lindex $logs 0] n_off] 0.01
 } -result ok
 
@@ -273,7 +264,7 @@ test pbf-study-3 {the off-current matches a second simulation} -constraints stud
 test pbf-study-4 {S matches a chord of a second simulation} -constraints study -body {
     set log [lindex $logs 0]
     set chord [expr {150 / log10([printed $log n_high] / [printed $log n_low])}]
-    within [lindex [row [dict get $analysis slope] combined nfet_01v8_lvt 0.5 1 0.15] 7] $chord 0.03
+    within [lindex [pbf::row_of [dict get $analysis slope] combined nfet_01v8_lvt 0.5 1 0.15] 7] $chord 0.03
 } -result ok
 
 test pbf-study-5 {the switching point matches a measure of a second simulation} -constraints study -body {
@@ -292,7 +283,7 @@ test pbf-study-6 {the sf currents and the fast device match a second simulation}
     set tt [lindex $logs 0]
     set result {}
     foreach device {nfet_01v8_lvt pfet_01v8} instance {xn xp} {
-        set row [row [dict get $analysis speed] sf 0.5 $device]
+        set row [pbf::row_of [dict get $analysis speed] sf 0.5 $device]
         set current [printed $sf @m.$instance.msky130_fd_pr__$device\[id\]]
         set typical [printed $tt @m.$instance.msky130_fd_pr__$device\[id\]]
         lappend result [within [lindex $row 4] $current 0.01] [lindex $row 6] [expr {$current > $typical ? "fast" : "slow"}]
