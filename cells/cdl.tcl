@@ -181,7 +181,7 @@ proc ::hebal::cdl::check_mos {path number words} {
     if {[dict exists $values m]} {
         set multiplier [dict get $values m]
         if {![regexp {^0*1(\.0*)?$} $multiplier]} {
-            fail $path $number "$name has m=$multiplier; only m=1 is allowed, because each device is drawn as one finger"
+            fail $path $number "$name has m=$multiplier; only m=1 is allowed, and fingers are given as one device of the whole width or as parallel devices"
         }
     }
 

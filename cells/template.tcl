@@ -262,3 +262,166 @@ proc hebal::template::finish {cell folder} {
     gds write $cell
     cd $here
 }
+
+# parallel fingers
+
+namespace eval hebal::template {
+    variable diff_edge 0.135
+}
+
+proc hebal::template::stripe_room {side} {
+    variable n_bottom
+    variable n_top_limit
+    variable p_top
+    variable p_bottom_limit
+    switch -- $side {
+        n {return [on_grid [expr {$n_top_limit - $n_bottom}]]}
+        p {return [on_grid [expr {$p_top - $p_bottom_limit}]]}
+    }
+    error "side $side is neither n nor p"
+}
+
+proc hebal::template::cell_room {width} {
+    variable diff_edge
+    on_grid [expr {$width - 2 * $diff_edge}]
+}
+
+# the diffusion length that stripe would paint
+proc hebal::template::stripe_length {items} {
+    variable contact
+    variable contact_gate
+    variable diff_contact
+    variable poly_space
+    variable gate_length
+
+    set x $diff_contact
+    set previous ""
+    foreach item $items {
+        set kind [lindex $item 0]
+        if {$previous ne ""} {
+            set x [expr {$x + ($previous eq "gate" && $kind eq "gate" ? $poly_space : $contact_gate)}]
+        }
+        set x [expr {$x + ($kind eq "contact" ? $contact : $gate_length)}]
+        set previous $kind
+    }
+    on_grid [expr {$x + $diff_contact}]
+}
+
+# Split one device, or equal parallel devices of the CDL, into the fewest
+# equal fingers that fit the room of the stripe. Returns the first device's
+# fields with the total w, names, where, count and finger.
+proc hebal::template::fingers {cdl names side {room ""}} {
+    if {![llength $names]} {
+        error "no device to split into fingers"
+    }
+    set side_room [stripe_room $side]
+    if {$room eq ""} {
+        set room $side_room
+    }
+    set first [lindex $names 0]
+    set device [hebal::cdl::device $cdl $first]
+    set where [expr {[dict exists $cdl path] ? "[dict get $cdl path]:[dict get $device line]" : ""}]
+    set prefix [expr {$where eq "" ? "" : "$where: "}]
+    set type [dict get $device type]
+    set label [join $names " and "]
+
+    if {[string index $type 0] ne $side} {
+        error "$prefix$first $type cannot be painted on the $side side"
+    }
+
+    # parallel devices
+    foreach name [lrange $names 1 end] {
+        set other [hebal::cdl::device $cdl $name]
+        foreach key {type gate body w l} {
+            set mine [dict get $device $key]
+            set theirs [dict get $other $key]
+            if {$theirs ne $mine} {
+                set form [dict get {type "type %s" gate "gate %s" body "body %s" w W=%s l L=%s} $key]
+                error "$prefix$label are not equal parallel devices:\
+                    $name has [format $form $theirs] where $first has [format $form $mine]"
+            }
+        }
+        set ends [list [dict get $device drain] [dict get $device source]]
+        set other_ends [list [dict get $other drain] [dict get $other source]]
+        if {$other_ends ne $ends && $other_ends ne [lreverse $ends]} {
+            error "$prefix$label are not equal parallel devices: $name joins [join $other_ends { and }] where $first joins [join $ends { and }]"
+        }
+    }
+
+    # widths in nanometres, so that the grid test is exact
+    set grid $::hebal::cdl::grid
+    set total [expr {[lindex [hebal::cdl::nanometres [dict get $device w]] 1] * [llength $names]}]
+    set room_nm [expr {round($room * 1000.0)}]
+    set w [hebal::cdl::micrometres $total]
+    if {$room_nm <= 0} {
+        error "$prefix$label $type W=$w has no room in a stripe of $room um"
+    }
+    set count [expr {($total + $room_nm - 1) / $room_nm}]
+    set finger_nm [expr {$total / $count}]
+    if {$total % $count != 0 || $finger_nm % $grid != 0} {
+        error "$prefix$label $type W=$w needs $count fingers in a room of $room um,\
+            and does not split into $count equal fingers on the [hebal::cdl::micrometres $grid] um grid"
+    }
+    set finger [hebal::cdl::micrometres $finger_nm]
+    set least [hebal::cdl::minimum $type]
+    if {$finger_nm < [lindex [hebal::cdl::nanometres $least] 1]} {
+        error "$prefix$label $type W=$w splits into $count fingers of $finger um, under the least width $least um"
+    }
+
+    dict set device w $w
+    dict set device names $names
+    dict set device where $where
+    dict set device count $count
+    dict set device finger $finger
+    return $device
+}
+
+# Stripe items of the fingers, source and drain alternating so that the
+# fingers share their inner contacts. A stripe longer than -room, or than the
+# room of a cell of -width, is refused.
+proc hebal::template::finger_items {device args} {
+    if {[llength $args] % 2} {
+        error "option [lindex $args end] has no value"
+    }
+    set outer source
+    set room ""
+    foreach {option value} $args {
+        switch -- $option {
+            -outer {
+                if {$value ni {source drain}} {
+                    error "-outer is source or drain, not $value"
+                }
+                set outer $value
+            }
+            -room {set room $value}
+            -width {set room [cell_room $value]}
+            default {error "unknown option $option: use -outer, -room or -width"}
+        }
+    }
+
+    set type [dict get $device type]
+    set nets [list [dict get $device $outer] \
+        [dict get $device [expr {$outer eq "source" ? "drain" : "source"}]]]
+    set items [list [list contact [lindex $nets 0]]]
+    for {set k 1} {$k <= [dict get $device count]} {incr k} {
+        lappend items [list gate $type] [list contact [lindex $nets [expr {$k % 2}]]]
+    }
+
+    if {$room ne ""} {
+        set length [stripe_length $items]
+        if {$length > $room + 1e-9} {
+            # the most fingers of a stripe that fits
+            set most 0
+            set fit [list [list contact -]]
+            while {[stripe_length [concat $fit {{gate -} {contact -}}]] <= $room + 1e-9} {
+                lappend fit {gate -} {contact -}
+                incr most
+            }
+            set where [dict get $device where]
+            error "[expr {$where eq "" ? "" : "$where: "}][join [dict get $device names] { and }] $type\
+                W=[dict get $device w] needs [dict get $device count] fingers of [dict get $device finger] um,\
+                a stripe of $length um, where the room is $room um (at most $most fingers)"
+        }
+    }
+    return $items
+}

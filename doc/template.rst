@@ -122,12 +122,30 @@ Device area
      - 0.42 um for nfet_01v8_lvt, pfet_01v8 and pfet_01v8_hvt; 0.36 um for nfet_01v8
    * - Diffusion contacts
      - 0.17 um squares at a 0.34 um pitch, centred in the stripe
+   * - Fingers
+     - Equal parallel fingers in one stripe for a device wider than its side's room, the least count that fits, each finger on the 0.005 um grid
 
 Device types and widths are read from the cell's CDL (cells/CELL/CELL.cdl)
 by cells/cdl.tcl, which refuses a width under the least, a value off the
 0.005 um grid, an unknown device type and a garbled line. A paint script
 refuses a width that does not fit the device area. A refused paint leaves no
 layout of the cell under build/.
+
+A device wider than the room of its side (1.035 um on the n side, 1.195 um
+on the p side) is painted as equal parallel fingers in one stripe, with source
+and drain alternating so that neighbouring fingers share a contact. The count
+is the least whose finger fits the room, and each finger must lie on the
+0.005 um grid, so W=1.30 on the n side is two fingers of 0.65 um and W=1.045
+is refused. A stripe longer than the room that the paint script gives along x
+is refused with a message that names the device, its width and the room.
+
+The CDL gives such a device as one device of the whole width or as parallel
+devices of equal width with the same nets and type. Both paint the same
+layout, and LVS merges parallel devices before it compares sizes. Magic
+extracts each finger as a device of its own, without nf or m, so ngspice bins
+each finger at its own width. The procedures are ``fingers`` and
+``finger_items`` in cells/template.tcl, and tests/cases/paint/FINGERS is the
+test cell that uses them.
 
 Edges
 -----

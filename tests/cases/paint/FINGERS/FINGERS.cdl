@@ -1,0 +1,6 @@
+* FINGERS: a test cell of tests/fingers.test, not a library cell. Its n device
+* is wider than the n stripe (1.035 um) and is painted as two fingers.
+.subckt FINGERS A Y VPWR VGND VPB VNB
+MN0 Y A VGND VNB nfet_01v8_lvt W=1.30 L=0.15
+MP0 Y A VPWR VPB pfet_01v8 W=1.0 L=0.15
+.ends FINGERS
