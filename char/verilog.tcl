@@ -9,10 +9,17 @@ proc hebal::verilog::read_cell {path} {
     if {[catch {uplevel #0 $text} cell] || [catch {dict size $cell}]} {
         error "$path: not a cell description: $cell"
     }
-    foreach key {inputs outputs supplies function} {
+    foreach key {inputs outputs supplies} {
         if {![dict exists $cell $key]} {
             error "$path: no $key"
         }
+    }
+    set logic [list [dict exists $cell function] [dict exists $cell statetable]]
+    if {$logic eq {1 1}} {
+        error "$path: both function and statetable"
+    }
+    if {$logic eq {0 0}} {
+        error "$path: no function or statetable"
     }
     return $cell
 }
@@ -43,6 +50,83 @@ proc hebal::verilog::expression {text pins} {
     return [string map {"~ " "~" "( " "(" " )" ")"} [join $words " "]]
 }
 
+# The next value of a state-holding cell's one output for each input vector,
+# as a dict from every vector (counting up, the first input the most
+# significant) to 1, 0 or hold.
+proc hebal::verilog::statetable {cell} {
+    set inputs [dict get $cell inputs]
+    set table [dict get $cell statetable]
+    if {[catch {llength $table} size]} {
+        error "statetable is not a list of rows"
+    }
+    if {$size % 2} {
+        error "statetable row [expr {$size / 2 + 1}] ({[lindex $table end]}) has no next value"
+    }
+
+    # rows
+    set names {}
+    foreach {pattern next} $table {
+        set name "row [expr {[llength $names] + 1}] ({$pattern} $next)"
+        lappend names $name
+        if {[catch {llength $pattern} entries]} {
+            error "statetable $name is not a list of entries"
+        }
+        if {$entries != [llength $inputs]} {
+            error "statetable $name needs one entry for each of [join $inputs { }]"
+        }
+        foreach entry $pattern {
+            if {$entry ni {0 1 -}} {
+                error "statetable $name holds '$entry', which is not 0, 1 or -"
+            }
+        }
+        if {$next ni {1 0 hold}} {
+            error "statetable $name has next value '$next', which is not 1, 0 or hold"
+        }
+    }
+    set nexts [lmap {pattern next} $table {set next}]
+    if {1 ni $nexts} {
+        error "statetable has no set row, one whose next value is 1"
+    }
+    if {0 ni $nexts} {
+        error "statetable has no reset row, one whose next value is 0"
+    }
+
+    # vectors
+    set result {}
+    set count [llength $inputs]
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set vector {}
+        for {set bit [expr {$count - 1}]} {$bit >= 0} {incr bit -1} {
+            lappend vector [expr {($code >> $bit) & 1}]
+        }
+        set first -1
+        set index -1
+        foreach {pattern next} $table {
+            incr index
+            set matched 1
+            foreach entry $pattern level $vector {
+                if {$entry ne "-" && $entry ne $level} {
+                    set matched 0
+                    break
+                }
+            }
+            if {!$matched} {
+                continue
+            }
+            if {$first < 0} {
+                set first $index
+                dict set result $vector $next
+            } elseif {$next ne [dict get $result $vector]} {
+                error "statetable [lindex $names $first] and [lindex $names $index] disagree on {$vector}"
+            }
+        }
+        if {$first < 0} {
+            error "no statetable row matches {$vector}"
+        }
+    }
+    return $result
+}
+
 proc hebal::verilog::model {name cell} {
     set inputs [dict get $cell inputs]
     set outputs [dict get $cell outputs]
@@ -65,23 +149,57 @@ proc hebal::verilog::model {name cell} {
     }
 
     # function
-    lappend lines ""
-    foreach {output function} [dict get $cell function] {
-        if {$output ni $outputs} {
-            error "function of $output, which is no output"
+    if {[dict exists $cell function]} {
+        if {[llength $outputs] != [llength [dict get $cell function]] / 2} {
+            error "every output needs its function"
         }
-        lappend lines "    assign $output = [expression $function $inputs];"
+        lappend lines ""
+        foreach {output function} [dict get $cell function] {
+            if {$output ni $outputs} {
+                error "function of $output, which is no output"
+            }
+            lappend lines "    assign $output = [expression $function $inputs];"
+        }
+        lappend lines "endmodule" ""
+        return [join $lines \n]
     }
-    lappend lines "endmodule" ""
+
+    # state
+    if {[llength $outputs] != 1} {
+        error "a statetable drives one output, and the cell has [llength $outputs]"
+    }
+    if {![dict exists $cell internal]} {
+        error "a statetable needs its internal node"
+    }
+    set state [dict get $cell internal]
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $state]} {
+        error "internal node '$state' is not a Verilog name"
+    }
+    if {$state in [concat $inputs $outputs $supplies]} {
+        error "internal node $state is also a pin"
+    }
+    set table [statetable $cell]
+    lappend lines "" "    reg $state;" "" "    initial $state = 1'bx;" "" \
+        "    always @([join $inputs { or }])" \
+        "        case ({[join $inputs {, }]})"
+    dict for {vector next} $table {
+        set value [dict get [list 1 1'b1 0 1'b0 hold $state] $next]
+        lappend lines "            [llength $inputs]'b[join $vector {}]: $state = $value;"
+    }
+
+    # An input at x or z matches no vector, so the state goes to x even where
+    # every level of that input gives the same next value.
+    lappend lines "            default: $state = 1'bx;" "        endcase" "" \
+        "    assign [lindex $outputs 0] = $state;" "endmodule" ""
     return [join $lines \n]
 }
 
 proc hebal::verilog::write {name description target} {
     set cell [read_cell $description]
-    if {[llength [dict get $cell outputs]] != [llength [dict get $cell function]] / 2} {
-        error "$description: every output needs its function"
+    if {[catch {model $name $cell} text]} {
+        error "$description: $text"
     }
-    set text "// Generated by char/verilog.tcl from $description.\n[model $name $cell]"
+    set text "// Generated by char/verilog.tcl from $description.\n$text"
     set channel [open $target.part w]
     puts -nonewline $channel $text
     close $channel

@@ -1,0 +1,12 @@
+dict create \
+    inputs {A B} \
+    outputs {Y} \
+    supplies {VPWR VGND VPB VNB} \
+    function {Y {A & B}} \
+    internal Z \
+    statetable {
+        {1 1} 1
+        {0 0} 0
+        {1 0} hold
+        {0 1} hold
+    }

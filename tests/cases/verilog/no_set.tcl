@@ -1,0 +1,10 @@
+dict create \
+    inputs {A B} \
+    outputs {Y} \
+    supplies {VPWR VGND VPB VNB} \
+    internal Z \
+    statetable {
+        {0 0} 0
+        {- 1} hold
+        {1 0} hold
+    }
