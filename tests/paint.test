@@ -6,33 +6,33 @@ source [file join $root tests common.tcl]
 set cases [file join $root tests cases paint]
 set scratch [scratch_folder paint]
 
-proc seed_tree {name} {
+proc seed_tree {name {cell INV_1}} {
     set tree [file join $::scratch $name]
     file mkdir $tree
     foreach item {Makefile cells} {
         file copy [file join $::root $item] [file join $tree $item]
     }
-    exec make -C $tree --no-print-directory paint CELL=INV_1
+    exec make -C $tree --no-print-directory paint CELL=$cell
     return $tree
 }
 
-proc built {tree} {
-    lsort [lmap path [glob -nocomplain -directory [file join $tree build] */INV_1.*] {
+proc built {tree {cell INV_1}} {
+    lsort [lmap path [glob -nocomplain -directory [file join $tree build] */$cell.*] {
         string cat [file tail [file dirname $path]] / [file tail $path]
     }]
 }
 
 # The seed is painted first, so that a stale layout lies in build/ before
 # the paint with the bad CDL.
-proc paint_with {name cdl} {
-    set tree [seed_tree $name]
+proc paint_with {name cdl {cell INV_1}} {
+    set tree [seed_tree $name $cell]
     if {$cdl eq ""} {
-        file delete [file join $tree cells INV_1 INV_1.cdl]
+        file delete [file join $tree cells $cell $cell.cdl]
     } else {
-        file copy -force $cdl [file join $tree cells INV_1 INV_1.cdl]
+        file copy -force $cdl [file join $tree cells $cell $cell.cdl]
     }
-    set status [catch {exec make -C $tree --no-print-directory paint CELL=INV_1 2>@1} output]
-    list $status $output [built $tree]
+    set status [catch {exec make -C $tree --no-print-directory paint CELL=$cell 2>@1} output]
+    list $status $output [built $tree $cell]
 }
 
 test paint-seed {the seed paints a layout and its GDS} -body {
@@ -52,6 +52,26 @@ test paint-wide {a width beyond the template fails and leaves no layout} -body {
 test paint-missing {a missing CDL fails and leaves no layout} -body {
     lassign [paint_with missing ""] status output left
     list $status [string match "*cells/INV_1/INV_1.cdl: cannot open the CDL file*" $output] $left
+} -result {1 1 {}}
+
+# TH22_1 floorplan
+test paint-th22-seed {the TH22_1 seed paints a layout and its GDS} -body {
+    built [seed_tree th22-seed TH22_1] TH22_1
+} -result {gds/TH22_1.gds mag/TH22_1.mag}
+
+test paint-th22-set-wide {a set stack just wider than the floorplan fails and leaves no layout} -body {
+    lassign [paint_with th22-set-wide [file join $cases TH22_1_set_wide.cdl] TH22_1] status output left
+    list $status [string match "*MNSETA, MNSETB at 0.905 um is wider than the 0.9 um that the TH22_1 floorplan leaves*" $output] $left
+} -result {1 1 {}}
+
+test paint-th22-reset-wide {a reset stack just wider than the floorplan fails} -body {
+    lassign [paint_with th22-reset-wide [file join $cases TH22_1_reset_wide.cdl] TH22_1] status output left
+    list $status [string match "*MPRESETA, MPRESETB at 1.09 um is wider than the 1.085 um*" $output] $left
+} -result {1 1 {}}
+
+test paint-th22-unequal {hold devices of one stripe with unequal widths fail} -body {
+    lassign [paint_with th22-unequal [file join $cases TH22_1_unequal.cdl] TH22_1] status output left
+    list $status [string match "*MNHOLD, MNHOLDA, MNHOLDB must share one type and one width*" $output] $left
 } -result {1 1 {}}
 
 file delete -force $scratch

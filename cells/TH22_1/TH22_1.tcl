@@ -1,0 +1,133 @@
+namespace eval hebal::template {
+    set cdl [hebal::cdl::read cells/TH22_1/TH22_1.cdl TH22_1]
+
+    # The floorplan fixes the gate contacts and the li1 bands between the
+    # stripes, so each stripe has a largest width, and every device of a
+    # stripe must share one type and one width.
+    set stripes {
+        hold_n  {MNHOLD MNHOLDA MNHOLDB}    0.73
+        set     {MNSETA MNSETB}             0.9
+        out_n   {MNOUT}                     0.945
+        hold_p  {MPHOLD MPHOLDA MPHOLDB}    0.685
+        reset   {MPRESETA MPRESETB}         1.085
+        out_p   {MPOUT}                     1.195
+    }
+    set n_types {}
+    set p_types {}
+    foreach {stripe names largest} $stripes {
+        set widths [lsort -unique [lmap name $names {dict get [hebal::cdl::device $cdl $name] w}]]
+        set types [lsort -unique [lmap name $names {dict get [hebal::cdl::device $cdl $name] type}]]
+        if {[llength $widths] != 1 || [llength $types] != 1} {
+            error "[join $names {, }] must share one type and one width"
+        }
+        if {$widths > $largest} {
+            error "[join $names {, }] at $widths um is wider than the $largest um that the TH22_1 floorplan leaves"
+        }
+        set w($stripe) $widths
+        if {[string index $stripe end] eq "p" || $stripe eq "reset"} {
+            lappend p_types $types
+        } else {
+            lappend n_types $types
+        }
+    }
+    if {[llength [lsort -unique $n_types]] != 1 || [llength [lsort -unique $p_types]] != 1} {
+        error "the nfets or the pfets of TH22_1 are of more than one type"
+    }
+    set n_type [device_type [lindex $n_types 0]]
+    set p_type [device_type [lindex $p_types 0]]
+
+    set width [start TH22_1 9]
+
+    # gate columns: hold B, hold A, hold Y, set and reset A, set and reset B, output
+    set gates {0.6 1.08 1.56 2.205 2.685 3.165}
+    lassign $gates hold_b hold_a hold_y stack_a stack_b output
+    set half_gate [expr {$gate_length / 2}]
+
+    # diffusion
+    set stack_left 1.88
+    set stack_right 3.015
+    set n_hold_top [expr {$n_bottom + $w(hold_n)}]
+    set n_stack_top [expr {$n_bottom + $w(set)}]
+    set n_out_top [expr {$n_bottom + $w(out_n)}]
+    set p_hold_bottom [expr {$p_top - $w(hold_p)}]
+    set p_stack_bottom [expr {$p_top - $w(reset)}]
+    set p_out_bottom [expr {$p_top - $w(out_p)}]
+    paint_box ndiffusion 0.235 $n_bottom 1.925 $n_hold_top
+    paint_box ndiffusion $stack_left $n_bottom $stack_right $n_stack_top
+    paint_box ndiffusion 2.8 $n_bottom 3.53 $n_out_top
+    paint_box pdiffusion 0.235 $p_hold_bottom 1.925 $p_top
+    paint_box pdiffusion $stack_left $p_stack_bottom $stack_right $p_top
+    paint_box pdiffusion 2.8 $p_out_bottom 3.53 $p_top
+
+    # gates
+    foreach x $gates n_top [list $n_hold_top $n_hold_top $n_hold_top $n_stack_top $n_stack_top $n_out_top] \
+        p_bottom [list $p_hold_bottom $p_hold_bottom $p_hold_bottom $p_stack_bottom $p_stack_bottom $p_out_bottom] {
+        set x1 [expr {$x - $half_gate}]
+        set x2 [expr {$x + $half_gate}]
+        paint_box $n_type $x1 $n_bottom $x2 $n_top
+        paint_box $p_type $x1 $p_bottom $x2 $p_top
+        paint_box poly $x1 [expr {$n_bottom - $gate_extension}] $x2 [expr {$p_top + $gate_extension}]
+    }
+
+    # diffusion contacts
+    set n_contact 0.415
+    set p_contact 2.745
+    foreach x {0.36 0.84 1.32 1.8 2.925 3.405} {
+        set x1 [expr {$x - $contact / 2}]
+        paint_box ndcontact $x1 $n_contact [expr {$x1 + $contact}] [expr {$n_contact + $contact}]
+        paint_box pdcontact $x1 $p_contact [expr {$x1 + $contact}] [expr {$p_contact + $contact}]
+    }
+
+    # gate contacts, each a pad on its gate column
+    foreach {x y} [list $hold_b 1.21 $hold_a 1.55 $hold_y 1.95 $stack_a 1.55 $stack_b 1.38 $output 1.425] {
+        set x1 [expr {$x - $contact / 2}]
+        paint_box poly [expr {$x1 - 0.05}] [expr {$y - 0.08}] [expr {$x1 + $contact + 0.05}] [expr {$y + $contact + 0.08}]
+        poly_contact $x1 $y
+    }
+
+    # supplies
+    set n_li_top [expr {$n_contact + $contact + $li_contact_end}]
+    set p_li_bottom [expr {$p_contact - $li_contact_end}]
+    foreach x {0.84 2.925} {
+        paint_box locali [expr {$x - 0.085}] 0 [expr {$x + 0.085}] $n_li_top
+        paint_box locali [expr {$x - 0.085}] $p_li_bottom [expr {$x + 0.085}] $height
+    }
+
+    # hold stack nodes
+    foreach x {0.36 1.32} {
+        paint_box locali [expr {$x - 0.085}] [expr {$n_contact - $li_contact_end}] [expr {$x + 0.085}] 1.005
+        paint_box locali [expr {$x - 0.085}] 2.325 [expr {$x + 0.085}] [expr {$p_contact + $contact + $li_contact_end}]
+    }
+    paint_box locali 0.275 0.835 1.405 1.005
+    paint_box locali 0.275 2.325 1.405 2.495
+
+    # internal node Z, from both stacks to the output gate
+    paint_box locali 1.715 [expr {$n_contact - $li_contact_end}] 1.885 1.005
+    paint_box locali 1.715 2.325 1.885 [expr {$p_contact + $contact + $li_contact_end}]
+    paint_box locali 1.715 0.835 3.25 1.005
+    paint_box locali 1.715 2.325 3.25 2.495
+    paint_box locali 3.08 0.835 3.25 2.495
+
+    # inputs
+    paint_box locali 0.435 1.21 2.77 1.38
+    paint_box locali 2.6 1.21 2.77 1.63
+    paint_box locali 0.915 1.55 2.37 1.72
+    paint_box locali 1.115 1.55 1.285 1.75
+
+    # output Y, and its feedback to the hold gates on met1
+    paint_box locali 3.32 [expr {$n_contact - $li_contact_end}] 4.165 $n_li_top
+    paint_box locali 3.32 $p_li_bottom 4.165 [expr {$p_contact + $contact + $li_contact_end}]
+    paint_box locali 3.995 [expr {$n_contact - $li_contact_end}] 4.165 [expr {$p_contact + $contact + $li_contact_end}]
+    paint_box locali 1.395 1.95 1.725 2.12
+    paint_box viali 1.475 1.95 1.645 2.12
+    paint_box viali 3.995 1.95 4.165 2.12
+    paint_box metal1 1.415 1.92 4.225 2.15
+
+    # ports and the internal node label
+    pin_label A locali 1.115 1.58 1.285 1.75 1 input signal
+    pin_label B locali 0.635 1.21 0.805 1.38 2 input signal
+    pin_label Y locali 3.995 1.21 4.165 1.38 3 output signal
+    supply_labels $width 4
+    place_box 3.08 1.6 3.25 1.77
+    label Z FreeSans 20 0 0 0 c locali
+}
