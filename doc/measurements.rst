@@ -88,36 +88,174 @@ and NML = VIL - VOL and NMH = VOH - VIH.
 
 A state-holding cell latches within one sweep step, so its curve has one
 unity-gain point before the jump and none after it. Its input margins are read
-from two sweeps.
+from set and reset sweeps, each up to its jump.
+
+State-holding cells
+~~~~~~~~~~~~~~~~~~~
+
+The bench ``nm_CELL`` of a state-holding cell is the command
+``tclsh benches/hold_margin.tcl CELL``. It takes everything that follows from
+the cell description, which gives the inputs, the one output, the supplies, the
+internal node and the statetable. A row of the statetable gives 0, 1 or - for
+each input and a next value of 1, 0 or hold. The cell must reset with every
+input at 0 and set with every input at 1. The internal node is the input of the
+output inverter, so Y = 1 is stored with the node low.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 35 20 25
+   :widths: 15 45 40
 
    * - Sweep
-     - Side inputs
-     - Y at start
-     - Gives
+     - Taken for input i at every side vector s where
+     - TH22_1 has
    * - set
-     - a set vector, the input rising
-     - 0
-     - VIL and VOL, before the cell latches
+     - i at 0 holds and i at 1 sets
+     - A rising with B at 1, B rising with A at 1
    * - reset
-     - the reset vector, the input falling
-     - 1
+     - i at 1 holds and i at 0 resets
+     - A falling with B at 0, B falling with A at 0
+
+A hold vector is a vector whose next value is hold. The hold vectors of TH22_1
+are A0 B1 and A1 B0.
+
+Input sweeps
+~~~~~~~~~~~~
+
+The input sweeps are static transfer curves along which the state is tracked.
+They are taken in one quasi-static transient, not in a DC sweep. With
+``ngbehavior=hsa``, which the kit needs, a DC sweep of ngspice 45 starts some
+points afresh and lands on the metastable point of the loop. On the TH22_1
+schematic at tt, B rising with A at 0 takes Y from 7 uV to 0.47 V at
+B = 0.305 V, and Y ends near 0.29 V, where a transient holds Y at 0. Test
+hold_margin-kit-3 shows it.
+
+Each input is a piecewise-linear source, and the inputs move one at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Value
+   * - Ramp, one full swing of one input
+     - 2 s
+   * - Rest after each ramp
+     - 1 s
+   * - Maximum time step
+     - the ramp time / 1000
+   * - Band around a rail
+     - 10 % of VDD
+
+The transient starts with every input at 0 and rests once. A set sweep starts
+from the all-0 state, raises the side inputs that are 1 in s one at a time, and
+then raises i. A reset sweep starts from the all-1 state, lowers the side inputs
+that are 0 in s one at a time, and then lowers i. The moves back to the all-0 or
+all-1 state between sweeps are ramps too. The steps of a sweep before its ramp
+are its entry, which reaches a hold vector with Y at 0 (set) or 1 (reset). Each
+hold vector and stored value that no entry reaches gets an entry of its own, in
+the same way, after the sweeps. TH34W2_1 is such a cell, whose reset sweeps
+reach no stored 1 at A0 B1 C1 D0.
+
+The ramps are long because near the jump the node follows the input only
+slowly at low temperature. The bench was run on the extracted TH22_1 seed at
+tt and -40 C, with the header and netlist of a ``make signoff`` run, at three
+ramp times. Ramps of 200 us read the input margins 108 to 175 mV higher than
+ramps of 2 s, and ramps of 20 s read them within 0.13 mV of ramps of 2 s.
+Test hold_margin-kit-2 checks the last on the schematic. The run time does not
+depend on the ramp time, since the number of steps does not.
+
+The samples of a ramp are thinned to points at least VDD/2000 apart in the
+input, because the short steps that follow each corner of a source give a gain
+that is mostly the solver's noise. Each gain sample of Y against the input is
+taken between two neighbouring points, at their midpoint. The point of unity
+gain is the first point along the sweep where the gain reaches 1, interpolated
+between the two gain samples that straddle 1. A reset sweep is read on the
+curve mirrored about VDD/2, so that its gain is positive too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 40 45
+
+   * - Sweep
+     - Point of unity gain gives
+     - Margin
+   * - set
+     - VIL and VOL
+     - NML = VIL - VOL
+   * - reset
      - VIH and VOH
+     - NMH = VOH - VIH
+
+A sweep reports 0 mV with a note in each of the following cases.
+
+- Y leaves the band around its rail during the entry, and the state is lost.
+- Y is not within the band of its new rail at the end of the rest after the
+  ramp, and the cell did not set or reset.
+- The curve starts at a gain of 1 or more.
+- The gain stays under 1 until Y is within the band of its new rail, or until
+  the ramp ends.
 
 Held-state margins
 ~~~~~~~~~~~~~~~~~~
 
-The input sweeps never exercise the storage loop. Every hold vector is reached
-by an input sequence for each stored value, and the static noise margin of the
-loop is then measured in DC at the labelled feedback node, with a swept source
-at the node and the current that it draws (the N-curve). No wire of the layout
-is cut for the measurement. A state that is lost, or a loop curve with a single
-zero crossing, has no margin and reports 0 mV. A cell with its feedback cut
-therefore reports 0 mV, although its input margins alone would pass as those
-of an AND gate.
+The input sweeps never exercise the storage loop. The static noise margin of
+the loop is measured in DC at the labelled internal node, with a voltage source
+from the node to ground and the current that it delivers into the node (the
+N-curve). No wire of the layout is cut for the measurement. The source names
+the node through the instance, as ``xdut.z`` for node Z, in lower case.
+
+For each hold vector, with the inputs at that vector, the source is swept from
+-VDD/20 to VDD + VDD/20 in steps of VDD/1000. The zero crossings of the current
+are interpolated between samples and sorted by voltage. A sample at exactly
+zero between samples of opposite signs is one crossing. A crossing where the
+current rises through zero is stable, and one where it falls is metastable.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Crossings
+     - Result
+   * - stable V0, metastable Vm, stable V1
+     - the margin of Y = 1 is Vm - V0, and the margin of Y = 0 is V1 - Vm
+   * - one, stable
+     - both stored values report 0 mV with a note
+   * - none, with zero current at every sample
+     - the node has no path that holds it, and both stored values report
+       0 mV with a note
+   * - any other
+     - undecided, and the run fails
+
+A stored value whose entry lost its state in the transient reports 0 mV with a
+note, whatever its N-curve. A cell with its feedback cut therefore reports
+0 mV, although its input margins alone would pass as those of an AND gate.
+
+Figures
+~~~~~~~
+
+The bench prints each figure once, in mV with three decimals, and each note on
+a line of its own that starts with ``note:`` and holds no equals sign.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Value
+   * - ``set_a_b1_mv``
+     - NML of the set sweep of A with B at 1, one figure for each sweep,
+       named by its kind, its input and its side vector
+   * - ``reset_a_b0_mv``
+     - NMH of the reset sweep of A with B at 0
+   * - ``held_a1b0_y1_mv``
+     - the held-state margin of Y = 1 at A1 B0, one figure for each hold
+       vector and stored value
+   * - ``input_mv``
+     - the least input margin
+   * - ``held_mv``
+     - the least held-state margin
+   * - ``hold_mv``
+     - the least of all, read by the spec rows
 
 Failures
 --------
@@ -128,11 +266,27 @@ the point, and a fault can fail its row. An ngspice error, a failed measure, an
 output that has not settled before the next edge or an output line that does not
 parse is not a number, and it fails the run.
 
+The bench of a state-holding cell also fails, with a message on stderr, an exit
+status of 1 and no figure, in each of the following cases.
+
+- An environment variable that signoff sets is missing.
+- The cell description is missing, or it gives no internal node.
+- The ports of the ``.subckt`` line of the netlist differ from the inputs, the
+  output and the supplies of the cell description, in that order.
+- A run of ngspice fails, as for any run of the runner. A netlist without the
+  internal node fails this way, since the transient cannot write the node.
+- A line of the data that a run writes does not parse, or the data holds another
+  number of points than the log prints.
+- Y still moves by more than VDD/1000 over the second half of the rest after
+  any move of an input, so it has not settled before the next edge.
+- An N-curve is undecided.
+
 Runs of ngspice
 ---------------
 
-The project's own runs of ngspice 45, in the unit tests, the studies and the
-benches run outside signoff, go through the runner in char/ngspice.tcl. Each
+The project's own runs of ngspice 45, in the unit tests, the studies, the
+benches run outside signoff and the bench commands that signoff runs, go
+through the runner in char/ngspice.tcl. Each
 run has a folder of its own that holds the deck, its start-up file, its log and
 the exit status of ngspice. Runs in parallel take one core each.
 
