@@ -4,9 +4,10 @@ Design review
 Each finding of the design review of the plan was shown with a concrete
 failing case before design work began. The first table gives each
 finding with its fix in this project and the test or run that covers it. The
-second table gives the cases from a second review of the plan. Where the test
-or run that covers a row is not built yet, the row names its key in
-signoff/pending.
+second table gives the cases from a second review of the plan, and the third
+the findings of a third review, made before the state-holding cells, the
+characteriser, the slice and the sizing loop. Where the test or run that
+covers a row is not built yet, the row names its key in signoff/pending.
 
 Findings
 --------
@@ -27,8 +28,9 @@ Findings
      - high
      - The input margins of a state-holding cell are read from a set sweep and
        a reset sweep, each with its own side vector and starting state.
-     - Not built yet. The state-holding cells and their set and reset sweeps
-       come with TH22_1, ``plan:cell:TH22_1``.
+     - The set and reset sweeps of benches/hold_margin.tcl, with its tests
+       in tests/hold_margin.test, and the TH22_1 spec rows in signoff's spec
+       check, run on the extracted TH22_1 in CI.
    * - R2
      - With its feedback cut, TH22 behaves as an AND gate whose input margins
        pass the floor, and a transient hold check can pass because the cut
@@ -38,8 +40,9 @@ Findings
        loop, measured in DC at the labelled feedback node for every hold
        vector and stored value. A second fault entry of the same patch fails
        LVS.
-     - Not built yet, ``plan:fault:th22_feedback_cut`` and
-       ``plan:fault:th22_feedback_cut_lvs``.
+     - The [[fault]] entries th22_feedback_cut (spec:TH22_1_hold_nm) and
+       th22_feedback_cut_lvs (lvs:TH22_1) in signoff's faults check, and the
+       cut-loop case of tests/hold_margin.test, which reads 0 mV.
    * - R3
      - signoff's logic check gives each input vector 6 ns at a corner without
        Liberty, far less than the seed INV_1 needs to settle at the slow and
@@ -84,10 +87,10 @@ Findings
      - medium
      - Every [[fault]] entry has ``build = "make paint CELL=NAME"`` and
        rebuilds the views that its check reads.
-     - Not built yet, ``plan:fault:th34w2_weight_swap``,
-       ``plan:fault:th34w2_weight_swap_schematic``,
-       ``plan:fault:th22_feedback_cut`` and
-       ``plan:fault:th22_feedback_cut_lvs``.
+     - The two th22 faults in signoff's faults check, each built with
+       ``make paint CELL=TH22_1``. The TH34W2_1 faults are not built yet,
+       ``plan:fault:th34w2_weight_swap`` and
+       ``plan:fault:th34w2_weight_swap_schematic``.
    * - R8
      - The sizing loop had no rank for an evaluation that yields no figure, no
        lower bound on widths, and it kept moves below the noise-margin floor
@@ -171,3 +174,65 @@ part (Proof blocks, Measurements) and a row in signoff/pending.
        inputs until both register stages clear, and is simulated from unknown
        states.
      - ``plan:review:adder_reset``
+
+Findings of the third review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Stacks scaled from INV_1 by their depth do not fit the device area. A
+       two-high set stack at twice 0.65 um needs 1.30 um of nfet against
+       1.035 um of room, and a four-high TH34W2 reset stack at four times
+       1.0 um needs 4.0 um of pfet against 1.195 um, so every paint script
+       would refuse its seed.
+     - medium
+     - A device wider than its stripe is painted as equal parallel fingers,
+       and seeds are chosen by hand within the room and stated in the CDL.
+     - tests/fingers.test, which paints a 1.30 um nfet as two fingers of
+       0.65 um and matches it with ``signoff extract`` against its CDL, and
+       TH22_1 drawn at its seed. The loop's fixed finger count is
+       ``plan:loop``.
+   * - R12
+     - signoff puts the library's extracted cell in place of any cell that a
+       deck names, so an edp bench whose driver and load are INV_1 measures
+       with the tuned INV_1, and a TH22 made 10 % worse would still meet its
+       seed bound.
+     - high
+     - The driver and the load are a subcircuit of kit devices at the INV_1
+       seed widths, inside the bench, and the loop evaluates through the same
+       deck.
+     - Not built yet, ``plan:review:edp_driver`` and ``plan:loop``.
+   * - R13
+     - One specify block cannot fit both Liberty corners, because a
+       fanout-of-4 INV_1 takes about 80 ns at 0.5 V and 60 ps at 1.8 V, and
+       signoff judges each cell at every corner.
+     - high if signoff judges specify at each corner
+     - The first INV_1 Liberty is run through the liberty check at once, and
+       the 1.8 V corner moves into a configuration of its own if it fails
+       there.
+     - Not built yet, ``hebal:liberty`` and ``plan:verilog:specify``.
+   * - R14
+     - The input capacitance of a TH22 depends on its state. Pin A took
+       3.70 fF with B high and 2.68 fF with B low at 1.8 V, a ratio beyond the
+       factor of 1.35 of the arcs check whichever state is tabulated.
+     - medium
+     - Each input is measured in a switching and a holding state, both are
+       reported, the geometric mean is tabulated, and a spread over 1.35
+       squared is a miss.
+     - Not built yet, ``hebal:arcs``.
+   * - R15
+     - The limit of CI on two cores holds only if each stage keeps both cores
+       busy. At one busy core the 100 core-minutes take 71.5 wall minutes.
+     - medium
+     - Stages are also given in wall minutes on two cores, from measured
+       parallelism, as the library grows.
+     - The stage times printed by .ci/run. The whole run on two cores is
+       ``plan:ci:two_core_run``.

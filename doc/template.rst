@@ -50,8 +50,12 @@ Tracks and pin grid
 
 A router reaches a pin by placing an mcon, a 0.17 um square, centred on a
 grid point that the pin covers, and a met1 pad on the track through that
-point. The li1 of the pin encloses the mcon on every side, and the cell holds
-no met1 other than its rails, so the seven free tracks cross every cell.
+point. The li1 of the pin encloses the mcon on every side.
+
+A cell holds no met1 other than its rails, so the seven free tracks cross it,
+with one exception. TH22_1 feeds its output Y back to its hold gates on a met1
+wire along track 5, which its LEF gives as part of pin Y, so six tracks cross
+TH22_1 and a router may reach Y on track 5.
 
 Rails
 -----

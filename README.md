@@ -62,11 +62,11 @@ signoff's rebuilt check compares them.
 |---|---|
 | cells/ | template.tcl, the CDL reader, the paint and abstract drivers, and one folder a cell |
 | char/ | the ngspice runner and the Verilog model writer |
-| benches/ | specification benches (noise margin, TAP and FILL supply current) |
+| benches/ | specification benches (noise margin of combinational and state-holding cells, TH22_1 settle time, TAP and FILL supply current) |
 | signoff/ | hebal.toml, the locked hebal.limits.toml and the list of open items |
 | lef/, verilog/ | committed views |
-| tests/ | tcltest files, cases/ written by the project, fixtures/ taken from elsewhere |
-| doc/ | reference manual: template, measurements, process balance study, proof blocks, design review |
+| tests/ | tcltest files, cases/ written by the project, fixtures/ taken from elsewhere, faults/ with the patches of the planted faults |
+| doc/ | reference manual: template, cells, measurements, process balance study, proof blocks, design review |
 | study/ | the process balance study (pbf.tcl, balance.tcl, plot.tcl and the template of doc/study.rst) and the EDP input-load study |
 | reports/ | short committed reports of the studies, each naming its generator |
 
@@ -75,8 +75,10 @@ signoff's rebuilt check compares them.
 | cell | function | state |
 |---|---|---|
 | INV_1 | Y = !A | drawn |
+| TH22_1 | C-element with hysteresis: Y sets when A and B are 1, resets when both are 0, and holds otherwise | drawn |
 | TAP | ties VPB to VPWR and VNB to VGND | drawn |
 | FILL | one site of rails, well and implants | drawn |
 
-The threshold gates TH22_1, TH23_1 and TH34W2_1 and the cells of Release 3
-are listed in signoff/pending until they are drawn.
+The threshold gates TH23_1 and TH34W2_1 and the cells of Release 3 are listed
+in signoff/pending until they are drawn. doc/cells.rst describes the drawn
+cells.
