@@ -19,18 +19,15 @@ namespace eval hebal::hold_margin {
 }
 
 proc hebal::hold_margin::read_cell {path} {
-    if {[catch {open $path r} channel]} {
+    if {![file exists $path]} {
         error "no cell description at $path"
     }
-    set text [read $channel]
-    close $channel
-    if {[catch {uplevel #0 $text} cell] || [catch {dict size $cell}]} {
-        error "$path is not a cell description: $cell"
+    set cell [hebal::verilog::read_cell $path]
+    if {![dict exists $cell statetable]} {
+        error "the cell description $path gives no statetable"
     }
-    foreach key {inputs outputs supplies statetable internal} {
-        if {![dict exists $cell $key]} {
-            error "the cell description $path gives no $key"
-        }
+    if {![dict exists $cell internal]} {
+        error "the cell description $path gives no internal"
     }
     if {[llength [dict get $cell outputs]] != 1} {
         error "the cell description $path gives [llength [dict get $cell outputs]] outputs, and the bench takes one"

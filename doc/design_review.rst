@@ -51,7 +51,9 @@ Findings
      - high
      - signoff/hebal.toml sets ``step_ns = 2000`` in [library], at least twice
        the slowest settle time at the slowest 0.5 V corner.
-     - signoff's logic check of INV_1 at all six corners in CI.
+     - signoff's logic check of INV_1 and TH22_1 at all six corners in CI.
+       The bench settle_TH22_1 gives 633 ns as the slowest settle time of
+       TH22_1 at 0.5 V (sf, reset), in Cells, section Settle time.
    * - R4
      - The stage budgets added up to more than CI's time limit on a 2-core
        machine, and the temperature stretch rows at the skewed corners made

@@ -58,6 +58,10 @@ test hold_margin-cell-1 {a cell description without its internal node fails} -bo
     hebal::hold_margin::read_cell [file join $cases no_internal.tcl]
 } -returnCodes error -match glob -result {the cell description */no_internal.tcl gives no internal}
 
+test hold_margin-cell-3 {a combinational cell fails} -body {
+    hebal::hold_margin::read_cell [file join $::root cells INV_1 cell.tcl]
+} -returnCodes error -match glob -result {the cell description */INV_1/cell.tcl gives no statetable}
+
 test hold_margin-cell-2 {a missing cell description fails before any run} -body {
     hebal::hold_margin::measure NOSUCH_1 [file join $scratch none.spice] [file join $cases latch.sp] 0.5 stand-in \
         [file join $scratch nosuch]
