@@ -55,7 +55,7 @@ test hold_margin-sweeps-2 {figure names follow the input, the side vector and th
 } -result {set_a_b1_mv set_b_a1_mv reset_a_b0_mv reset_b_a0_mv held_a1b0_y1_mv}
 
 test hold_margin-cell-1 {a cell description without its internal node fails} -body {
-    hebal::hold_margin::read_cell [file join $cases no_internal.tcl]
+    hebal::hold_margin::read_cell [file join $::root tests cases verilog no_internal.tcl]
 } -returnCodes error -match glob -result {the cell description */no_internal.tcl gives no internal}
 
 test hold_margin-cell-3 {a combinational cell fails} -body {
@@ -93,7 +93,7 @@ test hold_margin-schedule-1 {TH22 moves one input at a time, from all 0 for a se
     [list {{0 1} 0 1.0 4.0} {{1 0} 0 13.0 16.0} {{1 0} 1 19.0 22.0} {{0 1} 1 31.0 34.0}] 37.0]
 
 test hold_margin-schedule-2 {TH34W2 adds an entry of its own for each stored 1 that no reset sweep reaches} -body {
-    set cell [hebal::hold_margin::read_cell [file join $cases th34w2.tcl]]
+    set cell [hebal::hold_margin::read_cell [file join $::root tests cases verilog th34w2.tcl]]
     set table [hebal::verilog::statetable $cell]
     set plan [hebal::hold_margin::schedule {A B C D} [hebal::hold_margin::sweeps {A B C D} $table] \
         [hebal::hold_margin::hold_vectors $table]]
