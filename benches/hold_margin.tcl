@@ -35,6 +35,9 @@ proc hebal::hold_margin::read_cell {path} {
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [dict get $cell internal]]} {
         error "the cell description $path gives '[dict get $cell internal]' as its internal node"
     }
+    if {[dict get $cell internal] in [concat [dict get $cell inputs] [dict get $cell outputs] [dict get $cell supplies]]} {
+        error "the cell description $path gives the pin [dict get $cell internal] as its internal node"
+    }
     return $cell
 }
 

@@ -168,15 +168,9 @@ proc hebal::verilog::model {name cell} {
     if {[llength $outputs] != 1} {
         error "a statetable drives one output, and the cell has [llength $outputs]"
     }
-    if {![dict exists $cell internal]} {
-        error "a statetable needs its internal node"
-    }
-    set state [dict get $cell internal]
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $state]} {
-        error "internal node '$state' is not a Verilog name"
-    }
+    set state state
     if {$state in [concat $inputs $outputs $supplies]} {
-        error "internal node $state is also a pin"
+        error "a pin is named $state, which the model takes for its state"
     }
     set table [statetable $cell]
     lappend lines "" "    reg $state;" "" "    initial $state = 1'bx;" "" \

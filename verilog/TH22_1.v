@@ -13,18 +13,18 @@ module TH22_1 (A, B, Y
     inout VPWR, VGND, VPB, VNB;
 `endif
 
-    reg Z;
+    reg state;
 
-    initial Z = 1'bx;
+    initial state = 1'bx;
 
     always @(A or B)
         case ({A, B})
-            2'b00: Z = 1'b0;
-            2'b01: Z = Z;
-            2'b10: Z = Z;
-            2'b11: Z = 1'b1;
-            default: Z = 1'bx;
+            2'b00: state = 1'b0;
+            2'b01: state = state;
+            2'b10: state = state;
+            2'b11: state = 1'b1;
+            default: state = 1'bx;
         endcase
 
-    assign Y = Z;
+    assign Y = state;
 endmodule
