@@ -283,11 +283,11 @@ proc read_case {name} {
 }
 
 test hold_margin-count-1 {the point count of a log reads} -body {
-    hebal::hold_margin::count [read_case points.log] points
+    hebal::hold_margin::count [read_case points.out] points
 } -result 3
 
 test hold_margin-count-2 {a garbled point count fails} -body {
-    hebal::hold_margin::count [read_case points_garbled.log] points
+    hebal::hold_margin::count [read_case points_garbled.out] points
 } -returnCodes error -result {points is printed as '3.00000e+0x', not as a number}
 
 # the latch stand-in
