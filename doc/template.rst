@@ -147,7 +147,9 @@ The CDL gives such a device as one device of the whole width or as parallel
 devices of equal width with the same nets and type. Both paint the same
 layout, and LVS merges parallel devices before it compares sizes. Magic
 extracts each finger as a device of its own, without nf or m, so ngspice bins
-each finger at its own width. The procedures are ``fingers`` and
+each finger at its own width (test fingers-extract-2). The CDL reader refuses
+nf, so no netlist of the project takes the model bin and the threshold shift
+that the kit gives a device of several fingers by its total width. The procedures are ``fingers`` and
 ``finger_items`` in cells/template.tcl, and tests/cases/paint/FINGERS is the
 test cell that uses them.
 
