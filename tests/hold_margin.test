@@ -58,6 +58,15 @@ test hold_margin-cell-1 {a cell description without its internal node fails} -bo
     hebal::hold_margin::read_cell [file join $::root tests cases verilog no_internal.tcl]
 } -returnCodes error -match glob -result {the cell description */no_internal.tcl gives no internal}
 
+test hold_margin-cell-2 {a missing cell description fails before any run} -body {
+    hebal::hold_margin::measure NOSUCH_1 [file join $scratch none.spice] [file join $cases latch.sp] 0.5 stand-in \
+        [file join $scratch nosuch]
+} -returnCodes error -match glob -result {no cell description at */cells/NOSUCH_1/cell.tcl}
+
+test hold_margin-cell-3 {a combinational cell fails} -body {
+    hebal::hold_margin::read_cell [file join $::root cells INV_1 cell.tcl]
+} -returnCodes error -match glob -result {the cell description */INV_1/cell.tcl gives no statetable}
+
 test hold_margin-cell-4 {an internal node that is no name fails} -body {
     hebal::hold_margin::read_cell [file join $cases internal_name.tcl]
 } -returnCodes error -match glob -result {the cell description */internal_name.tcl gives '1Z' as its internal node}
@@ -65,15 +74,6 @@ test hold_margin-cell-4 {an internal node that is no name fails} -body {
 test hold_margin-cell-5 {an internal node named as a pin fails} -body {
     hebal::hold_margin::read_cell [file join $cases internal_pin.tcl]
 } -returnCodes error -match glob -result {the cell description */internal_pin.tcl gives the pin B as its internal node}
-
-test hold_margin-cell-3 {a combinational cell fails} -body {
-    hebal::hold_margin::read_cell [file join $::root cells INV_1 cell.tcl]
-} -returnCodes error -match glob -result {the cell description */INV_1/cell.tcl gives no statetable}
-
-test hold_margin-cell-2 {a missing cell description fails before any run} -body {
-    hebal::hold_margin::measure NOSUCH_1 [file join $scratch none.spice] [file join $cases latch.sp] 0.5 stand-in \
-        [file join $scratch nosuch]
-} -returnCodes error -match glob -result {no cell description at */cells/NOSUCH_1/cell.tcl}
 
 test hold_margin-ports-1 {the ports of the stand-in are those of TH22_1} -body {
     hebal::hold_margin::check_ports TH22_1 [th22] [file join $cases latch.sp]
