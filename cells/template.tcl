@@ -149,19 +149,15 @@ proc hebal::template::device_type {type} {
     return [dict get $magic_type $type]
 }
 
-# Paint one diffusion stripe from x_left along x. Items are {contact NET} or
-# {gate TYPE}. A gate follows a contact at the licon-to-gate spacing and
-# another gate at the poly spacing. Returns a list of {kind x1 x2 value y1 y2},
-# where y1 and y2 are the extent of a contact column or of a gate.
-proc hebal::template::stripe {polarity x_left y0 width items} {
+# Place the items of a stripe along x without painting. Returns the list of
+# {kind x1 x2 value} and the right edge of the diffusion.
+proc hebal::template::place_items {x_left items} {
     variable contact
     variable contact_gate
     variable diff_contact
     variable poly_space
     variable gate_length
 
-    set diffusion [dict get {n ndiffusion p pdiffusion} $polarity]
-    set contact_type [dict get {n ndcontact p pdcontact} $polarity]
     set placed {}
     set x [expr {$x_left + $diff_contact}]
     set previous ""
@@ -175,7 +171,18 @@ proc hebal::template::stripe {polarity x_left y0 width items} {
         set x [expr {$x + $size}]
         set previous $kind
     }
-    paint_box $diffusion $x_left $y0 [expr {$x + $diff_contact}] [expr {$y0 + $width}]
+    list $placed [expr {$x + $diff_contact}]
+}
+
+# Paint one diffusion stripe from x_left along x. Items are {contact NET} or
+# {gate TYPE}. A gate follows a contact at the licon-to-gate spacing and
+# another gate at the poly spacing. Returns a list of {kind x1 x2 value y1 y2},
+# where y1 and y2 are the extent of a contact column or of a gate.
+proc hebal::template::stripe {polarity x_left y0 width items} {
+    set diffusion [dict get {n ndiffusion p pdiffusion} $polarity]
+    set contact_type [dict get {n ndcontact p pdcontact} $polarity]
+    lassign [place_items $x_left $items] placed x_right
+    paint_box $diffusion $x_left $y0 $x_right [expr {$y0 + $width}]
 
     set result {}
     foreach entry $placed {
@@ -288,23 +295,7 @@ proc hebal::template::cell_room {width} {
 
 # the diffusion length that stripe would paint
 proc hebal::template::stripe_length {items} {
-    variable contact
-    variable contact_gate
-    variable diff_contact
-    variable poly_space
-    variable gate_length
-
-    set x $diff_contact
-    set previous ""
-    foreach item $items {
-        set kind [lindex $item 0]
-        if {$previous ne ""} {
-            set x [expr {$x + ($previous eq "gate" && $kind eq "gate" ? $poly_space : $contact_gate)}]
-        }
-        set x [expr {$x + ($kind eq "contact" ? $contact : $gate_length)}]
-        set previous $kind
-    }
-    on_grid [expr {$x + $diff_contact}]
+    on_grid [lindex [place_items 0 $items] 1]
 }
 
 # Split one device, or equal parallel devices of the CDL, into the fewest
