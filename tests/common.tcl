@@ -30,3 +30,10 @@ proc kit_header {path corner temp vdd} {
     puts $channel [join $lines \n]
     close $channel
 }
+
+# the views of a cell under a tree's build/, as folder/file
+proc built {tree {cell INV_1}} {
+    lsort [lmap path [glob -nocomplain -directory [file join $tree build] */$cell.*] {
+        string cat [file tail [file dirname $path]] / [file tail $path]
+    }]
+}

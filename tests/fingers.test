@@ -126,9 +126,7 @@ proc tree {name cdl} {
 
 proc paint {tree} {
     set status [catch {exec make -C $tree --no-print-directory paint CELL=FINGERS 2>@1} output]
-    list $status $output [lsort [lmap path [glob -nocomplain -directory [file join $tree build] */FINGERS.*] {
-        string cat [file tail [file dirname $path]] / [file tail $path]
-    }]]
+    list $status $output [built $tree FINGERS]
 }
 
 # Run from the tree, since signoff writes under the folder that it is run from.

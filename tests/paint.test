@@ -16,12 +16,6 @@ proc seed_tree {name {cell INV_1}} {
     return $tree
 }
 
-proc built {tree {cell INV_1}} {
-    lsort [lmap path [glob -nocomplain -directory [file join $tree build] */$cell.*] {
-        string cat [file tail [file dirname $path]] / [file tail $path]
-    }]
-}
-
 # The seed is painted first, so that a stale layout lies in build/ before
 # the paint with the bad CDL.
 proc paint_with {name cdl {cell INV_1}} {
