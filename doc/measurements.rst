@@ -270,7 +270,8 @@ The bench of a state-holding cell also fails, with a message on stderr, an exit
 status of 1 and no figure, in each of the following cases.
 
 - An environment variable that signoff sets is missing.
-- The cell description is missing, or it gives no internal node.
+- The cell description is missing, gives no statetable, or gives no internal
+  node, or one that is a pin or no name.
 - The ports of the ``.subckt`` line of the netlist differ from the inputs, the
   output and the supplies of the cell description, in that order.
 - A run of ngspice fails, as for any run of the runner. A netlist without the
