@@ -9,6 +9,22 @@ SIGNOFF := signoff run signoff/hebal.toml
 SIGNOFF_OUT := build/signoff.out
 STAGE := sh tests/stage.sh
 
+# Every goal but clean and adopt reads the kit, so a missing kit stops make
+# before any tool prints its own error.
+ifneq ($(filter-out clean adopt,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(origin PDK_ROOT),undefined)
+$(error PDK_ROOT is not set; set it to the folder that holds the sky130A kit)
+else ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is empty; set it to the folder that holds the sky130A kit)
+else ifeq ($(wildcard $(MAGICRC)),)
+$(error PDK_ROOT ($(PDK_ROOT)) holds no sky130A kit: $(MAGICRC) is missing)
+endif
+endif
+
+# sources of each committed view
+LEF_SOURCES = cells/$(1) cells/template.tcl cells/cdl.tcl cells/paint.tcl cells/abstract.tcl
+VERILOG_SOURCES = cells/$(1)/cell.tcl char/verilog.tcl
+
 .PHONY: all views paint lef extract verilog adopt test unit signoff study study-reduced clean
 
 all: views
@@ -16,7 +32,8 @@ all: views
 views: paint lef extract verilog
 
 # Each layout is painted into a new folder and moved into build/ only when
-# Magic has finished, so a failed paint leaves no layout of that cell behind.
+# Magic has finished. A failed paint removes every view of that cell under
+# build/, so that no later step reads a view of an older layout.
 paint:
 	@mkdir -p build/mag build/gds
 	@for cell in $(PAINTED); do \
@@ -26,7 +43,8 @@ paint:
 	        && [ -s $$folder/$$cell.mag ] && [ -s $$folder/$$cell.gds ]; then \
 	        mv $$folder/$$cell.mag build/mag/ && mv $$folder/$$cell.gds build/gds/; \
 	    else \
-	        grep '^paint:' $$folder/paint.out || tail -5 $$folder/paint.out; rm -rf $$folder; exit 1; \
+	        grep '^paint:' $$folder/paint.out || tail -5 $$folder/paint.out; rm -rf $$folder; \
+	        rm -f build/*/$$cell.*; exit 1; \
 	    fi; \
 	    rm -rf $$folder; echo "painted $$cell"; \
 	done
@@ -35,7 +53,8 @@ lef: paint
 	@mkdir -p build/lef
 	@for cell in $(PAINTED); do \
 	    HEBAL_CELL=$$cell HEBAL_MAG=build/mag HEBAL_OUT=build/lef $(MAGIC) cells/abstract.tcl </dev/null >build/lef/$$cell.out 2>&1 \
-	        || { grep '^abstract:' build/lef/$$cell.out || tail -5 build/lef/$$cell.out; exit 1; }; \
+	        || { grep '^abstract:' build/lef/$$cell.out || tail -5 build/lef/$$cell.out; \
+	             rm -f build/lef/$$cell.out build/lef/$$cell.lef; exit 1; }; \
 	    rm -f build/lef/$$cell.out; echo "wrote build/lef/$$cell.lef"; \
 	done
 	@cp lef/hebal_site.lef build/lef/hebal_site.lef
@@ -46,13 +65,23 @@ extract: paint
 verilog:
 	@mkdir -p build/verilog
 	@for cell in $(LOGIC_CELLS); do \
-	    tclsh char/verilog.tcl $$cell cells/$$cell/cell.tcl build/verilog/$$cell.v || exit 1; \
+	    tclsh char/verilog.tcl $$cell cells/$$cell/cell.tcl build/verilog/$$cell.v \
+	        || { rm -f build/verilog/$$cell.v; exit 1; }; \
 	    echo "wrote build/verilog/$$cell.v"; \
 	done
 
+# Every view is checked before any is copied, so a refusal changes nothing.
 adopt:
-	cp build/lef/*.lef lef/
-	cp build/verilog/*.v verilog/
+	@fresh() { \
+	    view=$$1; shift; \
+	    [ -f $$view ] || { echo "adopt: $$view is missing; run make views"; exit 1; }; \
+	    newer=$$(find "$$@" -type f -newer $$view | head -n 1); \
+	    [ -z "$$newer" ] || { echo "adopt: $$view is older than $$newer; run make views"; exit 1; }; \
+	}; \
+	$(foreach cell,$(CELLS),fresh build/lef/$(cell).lef $(call LEF_SOURCES,$(cell)) && ) \
+	$(foreach cell,$(LOGIC_CELLS),fresh build/verilog/$(cell).v $(call VERILOG_SOURCES,$(cell)) && ) true
+	@$(foreach cell,$(CELLS),cp build/lef/$(cell).lef lef/ && ) true
+	@$(foreach cell,$(LOGIC_CELLS),cp build/verilog/$(cell).v verilog/ && ) true
 
 unit:
 	tclsh tests/all.tcl
@@ -71,10 +100,12 @@ signoff:
 	    last=$$(tail -n 1 $(SIGNOFF_OUT)); \
 	    case "$$status $$last" in "0 SIGNOFF PASS"*|"0 SIGNOFF OPEN"*) ;; *) echo "signoff: exit $$status, $$last"; exit 1 ;; esac
 
+# The verdict of signoff is printed again as the last line.
 test:
 	@$(STAGE) unit $(MAKE) --no-print-directory unit
 	@$(STAGE) views $(MAKE) --no-print-directory views
 	@$(STAGE) signoff $(MAKE) --no-print-directory signoff
+	@tail -n 1 $(SIGNOFF_OUT)
 
 clean:
 	rm -rf build

@@ -49,5 +49,117 @@ test make-silent {no output fails} -body {
     gate {} 0
 } -result 1
 
+# a missing kit
+
+# Run make with PDK_ROOT unset or set to the given value. Returns the exit
+# status and the lines printed.
+proc without_kit {goal {value unset}} {
+    set saved $::env(PDK_ROOT)
+    if {$value eq "unset"} {
+        unset ::env(PDK_ROOT)
+    } else {
+        set ::env(PDK_ROOT) $value
+    }
+    set status [catch {exec make -C $::root --no-print-directory {*}$goal 2>@1} output]
+    set ::env(PDK_ROOT) $saved
+    list $status [split [string trim $output] \n]
+}
+
+test make-kit-unset {make without PDK_ROOT stops with one line naming it} -body {
+    without_kit {}
+} -match glob -result {1 {{Makefile:*: \*\*\* PDK_ROOT is not set; *}}}
+
+test make-kit-empty {make views with an empty PDK_ROOT stops with one line naming it} -body {
+    without_kit views ""
+} -match glob -result {1 {{Makefile:*: \*\*\* PDK_ROOT is empty; *}}}
+
+test make-kit-nokit {make test with a PDK_ROOT that holds no kit stops with one line naming it} -body {
+    without_kit test [file join $scratch nokit]
+} -match glob -result {1 {{Makefile:*: \*\*\* PDK_ROOT (*/nokit) holds no sky130A kit: *}}}
+
+test make-kit-clean {make clean needs no kit} -body {
+    without_kit {-n clean}
+} -result {0 {{rm -rf build}}}
+
+# adopt
+
+# A tree with the sources and a stand-in view of every cell, built after
+# the sources.
+proc adopt_tree {name} {
+    set tree [file join $::scratch $name]
+    file mkdir $tree
+    foreach item {Makefile cells char lef verilog} {
+        file copy [file join $::root $item] [file join $tree $item]
+    }
+    set now [clock seconds]
+    foreach path [glob -directory $tree cells/* cells/*/* char/*] {
+        file mtime $path [expr {$now - 100}]
+    }
+    file mkdir [file join $tree build lef] [file join $tree build verilog]
+    foreach cell {INV_1 TH22_1 TAP FILL} {
+        write_view [file join $tree build lef $cell.lef] "built $cell"
+    }
+    foreach cell {INV_1 TH22_1} {
+        write_view [file join $tree build verilog $cell.v] "built $cell"
+    }
+    return $tree
+}
+
+proc write_view {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+proc adopt {tree} {
+    set status [catch {exec make -C $tree --no-print-directory adopt 2>@1} output]
+    set adopted {}
+    foreach path [lsort [glob -directory $tree lef/*.lef verilog/*.v]] {
+        set channel [open $path r]
+        if {[string match "built *" [gets $channel]]} {
+            lappend adopted [file tail $path]
+        }
+        close $channel
+    }
+    list $status [lindex [split [string trim $output] \n] 0] $adopted
+}
+
+test make-adopt-fresh {fresh views are adopted} -body {
+    adopt [adopt_tree fresh]
+} -result {0 {} {FILL.lef INV_1.lef TAP.lef TH22_1.lef INV_1.v TH22_1.v}}
+
+test make-adopt-missing {a missing view is refused and nothing is adopted} -body {
+    set tree [adopt_tree missing]
+    file delete [file join $tree build lef TAP.lef]
+    adopt $tree
+} -result {1 {adopt: build/lef/TAP.lef is missing; run make views} {}}
+
+test make-adopt-missing-verilog {a missing Verilog view of a logic cell is refused} -body {
+    set tree [adopt_tree missing-verilog]
+    file delete [file join $tree build verilog TH22_1.v]
+    adopt $tree
+} -result {1 {adopt: build/verilog/TH22_1.v is missing; run make views} {}}
+
+test make-adopt-stale-cdl {a LEF older than its CDL is refused} -body {
+    set tree [adopt_tree stale-cdl]
+    file mtime [file join $tree cells TH22_1 TH22_1.cdl] [clock seconds]
+    file mtime [file join $tree build lef TH22_1.lef] [expr {[clock seconds] - 10}]
+    adopt $tree
+} -result {1 {adopt: build/lef/TH22_1.lef is older than cells/TH22_1/TH22_1.cdl; run make views} {}}
+
+test make-adopt-stale-template {a LEF older than the template is refused} -body {
+    set tree [adopt_tree stale-template]
+    file mtime [file join $tree cells template.tcl] [clock seconds]
+    file mtime [file join $tree build lef INV_1.lef] [expr {[clock seconds] - 10}]
+    adopt $tree
+} -result {1 {adopt: build/lef/INV_1.lef is older than cells/template.tcl; run make views} {}}
+
+test make-adopt-stale-verilog {a Verilog model older than its cell description is refused} -body {
+    set tree [adopt_tree stale-verilog]
+    file mtime [file join $tree cells INV_1 cell.tcl] [clock seconds]
+    file mtime [file join $tree build verilog INV_1.v] [expr {[clock seconds] - 10}]
+    adopt $tree
+} -result {1 {adopt: build/verilog/INV_1.v is older than cells/INV_1/cell.tcl; run make views} {}}
+
 file delete -force $scratch
 cleanupTests

@@ -16,10 +16,11 @@ proc seed_tree {name {cell INV_1}} {
     return $tree
 }
 
-# The seed is painted first, so that a stale layout lies in build/ before
-# the paint with the bad CDL.
+# The seed is painted first, and a view of every later step is put beside
+# it, so that stale views lie in build/ before the paint with the bad CDL.
 proc paint_with {name cdl {cell INV_1}} {
     set tree [seed_tree $name $cell]
+    stale_views $tree $cell
     if {$cdl eq ""} {
         file delete [file join $tree cells $cell $cell.cdl]
     } else {
@@ -27,6 +28,14 @@ proc paint_with {name cdl {cell INV_1}} {
     }
     set status [catch {exec make -C $tree --no-print-directory paint CELL=$cell 2>@1} output]
     list $status $output [built $tree $cell]
+}
+
+proc stale_views {tree cell} {
+    foreach view [list lef/$cell.lef extracted/$cell.spice extracted/$cell.gds verilog/$cell.v] {
+        set path [file join $tree build $view]
+        file mkdir [file dirname $path]
+        close [open $path w]
+    }
 }
 
 test paint-seed {the seed paints a layout and its GDS} -body {
@@ -63,10 +72,41 @@ test paint-th22-reset-wide {a reset stack just wider than the floorplan fails} -
     list $status [string match "*MPRESETA, MPRESETB at 1.09 um is wider than the 1.085 um*" $output] $left
 } -result {1 1 {}}
 
+test paint-th22-hold-n-wide {an n hold stripe just wider than the floorplan fails} -body {
+    lassign [paint_with th22-hold-n-wide [file join $cases TH22_1_hold_n_wide.cdl] TH22_1] status output left
+    list $status [string match "*MNHOLD, MNHOLDA, MNHOLDB at 0.735 um is wider than the 0.73 um*" $output] $left
+} -result {1 1 {}}
+
+test paint-th22-hold-p-wide {a p hold stripe just wider than the floorplan fails} -body {
+    lassign [paint_with th22-hold-p-wide [file join $cases TH22_1_hold_p_wide.cdl] TH22_1] status output left
+    list $status [string match "*MPHOLD, MPHOLDA, MPHOLDB at 0.69 um is wider than the 0.685 um*" $output] $left
+} -result {1 1 {}}
+
+test paint-th22-out-n-wide {an output nfet just wider than the floorplan fails} -body {
+    lassign [paint_with th22-out-n-wide [file join $cases TH22_1_out_n_wide.cdl] TH22_1] status output left
+    list $status [string match "*MNOUT at 0.95 um is wider than the 0.945 um*" $output] $left
+} -result {1 1 {}}
+
+test paint-th22-out-p-wide {an output pfet just wider than the floorplan fails} -body {
+    lassign [paint_with th22-out-p-wide [file join $cases TH22_1_out_p_wide.cdl] TH22_1] status output left
+    list $status [string match "*MPOUT at 1.2 um is wider than the 1.195 um*" $output] $left
+} -result {1 1 {}}
+
 test paint-th22-unequal {hold devices of one stripe with unequal widths fail} -body {
     lassign [paint_with th22-unequal [file join $cases TH22_1_unequal.cdl] TH22_1] status output left
     list $status [string match "*MNHOLD, MNHOLDA, MNHOLDB must share one type and one width*" $output] $left
 } -result {1 1 {}}
+
+# a failed abstract
+test paint-abstract-failed {a failed abstract removes the LEF of the cell} -body {
+    set tree [seed_tree abstract-failed]
+    stale_views $tree INV_1
+    set channel [open [file join $tree cells abstract.tcl] w]
+    puts $channel "puts stderr {abstract: stand-in failure}\nexit 1"
+    close $channel
+    set status [catch {exec make -C $tree --no-print-directory lef CELL=INV_1 2>@1} output]
+    list $status [string match "*abstract: stand-in failure*" $output] [built $tree]
+} -result {1 1 {extracted/INV_1.gds extracted/INV_1.spice gds/INV_1.gds mag/INV_1.mag verilog/INV_1.v}}
 
 file delete -force $scratch
 cleanupTests

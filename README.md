@@ -18,12 +18,21 @@ make test
 `make` paints every cell, writes its LEF, extracts it with `signoff extract`
 and writes the Verilog models, all under build/. `make test` runs the unit
 tests, rebuilds every view and runs `signoff run signoff/hebal.toml` whole.
-It fails when signoff ends in FAIL or ERROR.
+It takes about 2 minutes on 8 cores. It fails when signoff ends in FAIL or
+ERROR, and when it passes, its last line is the verdict of signoff. When it
+fails, the verdict is the last line of build/signoff.out.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of
 `SIGNOFF OPEN` means that everything that failed is on the list of open items,
 signoff/pending, with its reason. That list also holds every cell, fault and
 part of the plan that is not built yet.
+
+signoff's lock check compares signoff/hebal.limits.toml with the locked copy
+in ../shared/lock, so the checkout needs the folder shared/ beside it. Without
+it signoff reports the lock check as not applicable and compares nothing.
+
+Every goal but `make clean` and `make adopt` needs the kit, and stops at once
+with one line naming PDK_ROOT when `$PDK_ROOT/sky130A` holds no kit.
 
 ## Needed tools
 
@@ -46,15 +55,24 @@ stops with a message when any of the others is.
 |---|---|
 | `make` or `make views` | build/mag, build/gds, build/lef, build/extracted and build/verilog for every cell |
 | `make paint CELL=NAME` | the layout of one cell (all cells without CELL) |
-| `make adopt` | copies build/lef and build/verilog into the committed lef/ and verilog/ |
+| `make adopt` | copies the LEF and Verilog views of every cell from build/ into the committed lef/ and verilog/, and refuses, copying nothing, when a view is missing or older than its sources |
 | `make unit` | the tcltest suite (tests/*.test), which runs the reduced study |
 | `make study` | the process balance study: reports/study/*.csv, its plots and doc/study.rst, about 3 minutes on 8 cores |
 | `make study-reduced` | the study at tt and sf, 0.5 V and 25 C for a few sizes, into build/study/reduced |
 | `make signoff` | `signoff run signoff/hebal.toml`, passing on SIGNOFF PASS or OPEN |
 | `make test` | unit, views and signoff, with the time of each stage |
 
-The committed views in lef/ and verilog/ must equal the ones just built;
-signoff's rebuilt check compares them.
+The committed views in lef/ and verilog/ must equal the ones just built, and
+signoff's rebuilt check compares them. A paint that fails removes every view of
+its cell under build/.
+
+## Studies
+
+| command | result |
+|---|---|
+| `make study` | the process balance study, as in the table above |
+| `tclsh study/pbf.tcl --reread` | the reports and doc/study.rst written again from the logs of the last `make study` in build/study/full, with no simulation |
+| `tclsh study/edp_input_load.tcl` | the EDP input-load study, reports/study/edp_input_load.csv, in about 10 s |
 
 ## Repository
 
@@ -65,7 +83,7 @@ signoff's rebuilt check compares them.
 | benches/ | specification benches (noise margin of combinational and state-holding cells, TH22_1 settle time, TAP and FILL supply current) |
 | signoff/ | hebal.toml, the locked hebal.limits.toml and the list of open items |
 | lef/, verilog/ | committed views |
-| tests/ | tcltest files, cases/ written by the project, fixtures/ taken from elsewhere, faults/ with the patches of the planted faults |
+| tests/ | tcltest files, cases/ written by the project and faults/ with the patches of the planted faults |
 | doc/ | reference manual: template, cells, measurements, process balance study, proof blocks, design review |
 | study/ | the process balance study (pbf.tcl, balance.tcl, plot.tcl and the template of doc/study.rst) and the EDP input-load study |
 | reports/ | short committed reports of the studies, each naming its generator |
