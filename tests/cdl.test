@@ -39,15 +39,30 @@ test cdl-tap-1 {TAP reads with ports and no devices} -body {
     list [dict get $cdl ports] [dict size [dict get $cdl devices]]
 } -result {{VPWR VGND VPB VNB} 0}
 
-test cdl-cells-1 {every committed cells/*/*.cdl reads} -body {
+# the cells of the Makefile
+proc makefile_cells {} {
+    set channel [open [file join $::root Makefile] r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^CELLS := (.*)$} $text -> cells] || ![llength $cells]} {
+        error "the Makefile gives no CELLS"
+    }
+    lsort $cells
+}
+
+test cdl-cells-1 {every committed cells/*/*.cdl reads, and they are the cells of the Makefile} -body {
     set failures {}
+    set read {}
     foreach path [glob -nocomplain [file join $root cells * *.cdl]] {
-        if {[catch {hebal::cdl::read $path [file rootname [file tail $path]]} message]} {
+        set cell [file rootname [file tail $path]]
+        if {[catch {hebal::cdl::read $path $cell} message]} {
             lappend failures $message
+        } else {
+            lappend read $cell
         }
     }
-    set failures
-} -result {}
+    list $failures [lsort $read]
+} -result [list {} [makefile_cells]]
 
 # least widths and lengths
 
