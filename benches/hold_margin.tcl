@@ -463,6 +463,19 @@ proc hebal::hold_margin::check_table {table count} {
     }
 }
 
+# the expanded statetable of a cell, its sweeps and its hold vectors
+proc hebal::hold_margin::derive {name cell} {
+    set inputs [dict get $cell inputs]
+    set table [hebal::verilog::statetable $cell]
+    check_table $table [llength $inputs]
+    set sweeps [sweeps $inputs $table]
+    set holds [hold_vectors $table]
+    if {[llength $sweeps] == 0 || [llength $holds] == 0} {
+        error "the statetable of $name has no input sweep or no hold vector"
+    }
+    list $table $sweeps $holds
+}
+
 # measurement
 
 # Indices of the samples at times from start to end, both included.
@@ -485,13 +498,7 @@ proc hebal::hold_margin::measure {name header netlist vdd corner folder} {
     check_ports $name $cell $netlist
     set inputs [dict get $cell inputs]
     set output [dict get $cell outputs]
-    set table [hebal::verilog::statetable $cell]
-    check_table $table [llength $inputs]
-    set sweeps [sweeps $inputs $table]
-    set holds [hold_vectors $table]
-    if {[llength $sweeps] == 0 || [llength $holds] == 0} {
-        error "the statetable of $name has no input sweep or no hold vector"
-    }
+    lassign [derive $name $cell] - sweeps holds
     set plan [schedule $inputs $sweeps $holds]
     set folder [file normalize $folder]
 

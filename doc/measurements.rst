@@ -270,17 +270,39 @@ The bench of a state-holding cell also fails, with a message on stderr, an exit
 status of 1 and no figure, in each of the following cases.
 
 - An environment variable that signoff sets is missing.
-- The cell description is missing, gives no statetable, or gives no internal
-  node, or one that is a pin or no name.
+- The cell description is missing or cannot be read, does not evaluate to a
+  dict, or gives no inputs, no outputs or no supplies.
+- The cell description gives both a function and a statetable, or no
+  statetable.
+- The cell description gives more or fewer outputs than one.
+- The cell description gives no internal node, or one that is a pin or no name.
+- A supply of the cell description is none of VPWR, VPB, VGND and VNB.
+- The netlist is missing or holds no ``.subckt`` line of the cell.
 - The ports of the ``.subckt`` line of the netlist differ from the inputs, the
   output and the supplies of the cell description, in that order.
+- The statetable is not a list of rows that each give one entry of 0, 1 or -
+  for each input and a next value of 1, 0 or hold.
+- The statetable has no row whose next value is 1, or none whose next value
+  is 0.
+- Two rows of the statetable disagree on a vector, or no row matches a vector.
+- The statetable does not reset with every input at 0, or does not set with
+  every input at 1.
+- The statetable has no input sweep or no hold vector.
 - A run of ngspice fails, as for any run of the runner. A netlist without the
   internal node fails this way, since the transient cannot write the node.
-- A line of the data that a run writes does not parse, or the data holds another
-  number of points than the log prints.
+- The log of a run prints a count of points more than once, or as anything
+  but a whole number of at least 2.
+- The data that a run writes are missing, their header names other columns, a
+  line does not parse, or they hold another number of points than the log
+  prints.
+- The transient ends before the rest after a move of an input, or holds fewer
+  than three samples in the ramp of a sweep.
 - Y still moves by more than VDD/1000 over the second half of the rest after
   any move of an input, so it has not settled before the next edge.
 - An N-curve is undecided.
+
+A command with other than one argument prints its usage on stderr and exits
+with status 2.
 
 Runs of ngspice
 ---------------

@@ -54,6 +54,37 @@ test hold_margin-sweeps-2 {figure names follow the input, the side vector and th
         [hebal::hold_margin::held_name {A B} Y {1 0} 1]
 } -result {set_a_b1_mv set_b_a1_mv reset_a_b0_mv reset_b_a0_mv held_a1b0_y1_mv}
 
+proc derive {case} {
+    hebal::hold_margin::derive $case [hebal::hold_margin::read_cell [file join $::cases $case.tcl]]
+}
+
+test hold_margin-derive-1 {TH22 derives its statetable, its sweeps and its hold vectors} -body {
+    hebal::hold_margin::derive TH22_1 [th22]
+} -result [list {{0 0} 0 {0 1} hold {1 0} hold {1 1} 1} \
+    {{set A {B 1}} {set B {A 1}} {reset A {B 0}} {reset B {A 0}}} {{0 1} {1 0}}]
+
+test hold_margin-derive-2 {a statetable that holds with every input at 0 fails} -body {
+    derive no_reset
+} -returnCodes error -match glob -result {the statetable does not reset with every input at 0}
+
+test hold_margin-derive-3 {a statetable that holds with every input at 1 fails} -body {
+    derive no_set
+} -returnCodes error -match glob -result {the statetable does not set with every input at 1}
+
+test hold_margin-derive-4 {a statetable without a hold vector fails} -body {
+    derive no_hold
+} -returnCodes error -match glob -result {the statetable of no_hold has no input sweep or no hold vector}
+
+test hold_margin-derive-5 {the no-sweep case holds at A0 B0 C1 D1 only, where no one input sets or resets} -body {
+    set table [hebal::verilog::statetable [hebal::hold_margin::read_cell [file join $cases no_sweep.tcl]]]
+    list [hebal::hold_margin::hold_vectors $table] [hebal::hold_margin::sweeps {A B C D} $table] \
+        [lmap vector {{1 0 1 1} {0 1 1 1} {0 0 0 1} {0 0 1 0}} {dict get $table $vector}]
+} -result {{{0 0 1 1}} {} {0 0 1 1}}
+
+test hold_margin-derive-6 {a statetable whose hold vector has no input sweep fails} -body {
+    derive no_sweep
+} -returnCodes error -match glob -result {the statetable of no_sweep has no input sweep or no hold vector}
+
 test hold_margin-cell-1 {a cell description without its internal node fails} -body {
     hebal::hold_margin::read_cell [file join $::root tests cases verilog no_internal.tcl]
 } -returnCodes error -match glob -result {the cell description */no_internal.tcl gives no internal}
@@ -75,6 +106,10 @@ test hold_margin-cell-5 {an internal node named as a pin fails} -body {
     hebal::hold_margin::read_cell [file join $cases internal_pin.tcl]
 } -returnCodes error -match glob -result {the cell description */internal_pin.tcl gives the pin B as its internal node}
 
+test hold_margin-cell-6 {a cell description with two outputs fails} -body {
+    hebal::hold_margin::read_cell [file join $cases two_outputs.tcl]
+} -returnCodes error -match glob -result {the cell description */two_outputs.tcl gives 2 outputs, and the bench takes one}
+
 test hold_margin-ports-1 {the ports of the stand-in are those of TH22_1} -body {
     hebal::hold_margin::check_ports TH22_1 [th22] [file join $cases latch.sp]
 } -result {}
@@ -82,6 +117,11 @@ test hold_margin-ports-1 {the ports of the stand-in are those of TH22_1} -body {
 test hold_margin-ports-2 {a netlist with the output after the supplies fails} -body {
     hebal::hold_margin::check_ports TH22_1 [th22] [file join $cases latch_ports.sp]
 } -returnCodes error -match glob -result {*latch_ports.sp gives the ports of TH22_1 as {A B VPWR VGND VPB VNB Y}, and its description as {A B Y VPWR VGND VPB VNB}}
+
+test hold_margin-supply-1 {a supply that is none of VPWR, VPB, VGND and VNB fails} -body {
+    hebal::hold_margin::circuit TH22_1 [hebal::hold_margin::read_cell [file join $cases unknown_supply.tcl]] \
+        [file join $scratch none.spice] [file join $cases latch.sp] 0.5 {}
+} -returnCodes error -match glob -result {supply VDD of TH22_1 is none of VPWR VPB VGND VNB}
 
 # the schedule of the transient
 
@@ -239,6 +279,11 @@ test hold_margin-least-input {an input margin under every held-state margin is t
 test hold_margin-least-held {a held-state margin under every input margin is the hold margin} -body {
     hebal::hold_margin::least {set_a_b1_mv 80.0 reset_a_b0_mv 90.0} {held_a0b1_y0_mv 60.0 held_a0b1_y1_mv 30.0}
 } -result {input_mv 80.0 held_mv 30.0 hold_mv 30.0}
+
+test hold_margin-least-inputs {the smaller of two input margins is picked in either order} -body {
+    list [dict get [hebal::hold_margin::least {set_a_b1_mv 45.0 reset_a_b0_mv 55.0} {held_a0b1_y1_mv 80.0}] input_mv] \
+        [dict get [hebal::hold_margin::least {set_a_b1_mv 55.0 reset_a_b0_mv 45.0} {held_a0b1_y1_mv 80.0}] input_mv]
+} -result {45.0 45.0}
 
 test hold_margin-least-vectors {the smaller of two hold vectors is picked in either order} -body {
     list [dict get [hebal::hold_margin::least {set_a_b1_mv 80.0} {held_a0b1_y1_mv 45.0 held_a1b0_y1_mv 55.0}] held_mv] \
