@@ -1,5 +1,5 @@
 namespace eval hebal::ngspice {
-    namespace export deck run run_all reread measure check values figure
+    namespace export deck run run_all reread measure check windows values figure
 
     # One thread a run is the project's rule, so that parallel runs share the cores one each. The kit's models need
     # HSPICE compatibility: without it a multi-finger device takes the model bin of its total width, and a 0.84 um
@@ -25,6 +25,9 @@ namespace eval hebal::ngspice {
     }
 
     variable number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
+
+    # scale factors of a SPICE number, meg before m
+    variable scales {meg 1e6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 }
 
 # Return the text of a testbench deck with the given cell files included after its title and the given parameters
@@ -132,6 +135,213 @@ proc hebal::ngspice::judge {folder figures name} {
     return $output
 }
 
+# measure windows
+
+# Return the statements of a deck after its title, each as {control line}, where control is 1 inside .control.
+# Continuation lines are joined, and comments, blank lines and subcircuit definitions are left out.
+proc hebal::ngspice::statements {text} {
+    set lines {}
+    foreach line [lrange [split $text \n] 1 end] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set statements {}
+    set control 0
+    set depth 0
+    foreach line $lines {
+        switch -- [string tolower [lindex [split $line] 0]] {
+            .control {
+                set control 1
+            }
+            .endc {
+                set control 0
+            }
+            .subckt {
+                incr depth
+            }
+            .ends {
+                incr depth -1
+            }
+            .end {
+                break
+            }
+            default {
+                if {$depth == 0} {
+                    lappend statements [list $control $line]
+                }
+            }
+        }
+    }
+    return $statements
+}
+
+# Return the parameters of .param lines as a dict of lower-case names and their values as written, the last
+# definition of a name winning as in ngspice. A name on a line that does not parse gets an empty value.
+proc hebal::ngspice::parameters {statements} {
+    set parameters {}
+    foreach statement $statements {
+        lassign $statement control line
+        if {$control || ![regexp -nocase {^\.param\s+(.*)$} $line -> rest]} {
+            continue
+        }
+        set found {}
+        while {[regexp {^([A-Za-z_]\w*)\s*=\s*(\{[^{}]*\}|'[^']*'|[^\s{}'=]+)\s*(.*)$} $rest -> name value rest]} {
+            dict set found [string tolower $name] $value
+        }
+        if {$rest ne ""} {
+            foreach {- name} [regexp -all -inline {([A-Za-z_]\w*)\s*=} $line] {
+                dict set found [string tolower $name] ""
+            }
+        }
+        set parameters [dict merge $parameters $found]
+    }
+    return $parameters
+}
+
+proc hebal::ngspice::scaled {text} {
+    variable scales
+    if {![regexp {^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([A-Za-z]*)$} $text -> mantissa letters]} {
+        return -code error "$text is not a number"
+    }
+    set value [scan $mantissa %g]
+    set letters [string tolower $letters]
+    if {$letters eq ""} {
+        return $value
+    }
+
+    # ngspice 45 reads mil two ways
+    if {[string match mil* $letters]} {
+        return -code error "the scale of $text is ambiguous"
+    }
+    foreach {prefix factor} $scales {
+        if {[string match $prefix* $letters]} {
+            return [expr {$value * $factor}]
+        }
+    }
+    return -code error "$text has no scale factor that the runner knows"
+}
+
+proc hebal::ngspice::parameter {name parameters seen} {
+    set key [string tolower $name]
+    if {$key in $seen} {
+        return -code error "parameter $name refers to itself"
+    }
+    if {![dict exists $parameters $key]} {
+        return -code error "no parameter $name"
+    }
+    set value [dict get $parameters $key]
+    if {$value eq ""} {
+        return -code error "the .param line of $name does not parse"
+    }
+    regexp {^\{(.*)\}$} $value -> value
+    regexp {^'(.*)'$} $value -> value
+    expression $value $parameters [linsert $seen end $key]
+}
+
+# An expression takes numbers, parameters, + - * / and parentheses, and nothing else.
+proc hebal::ngspice::expression {text parameters seen} {
+    set formula {}
+    set rest [string trim $text]
+    while {$rest ne ""} {
+        if {[regexp {^((?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?[A-Za-z]*)(.*)$} $rest -> token rest]} {
+            append formula [scaled $token] " "
+        } elseif {[regexp {^([A-Za-z_]\w*)\s*(\(?)(.*)$} $rest -> token call rest]} {
+            if {$call ne ""} {
+                return -code error "the runner evaluates no function, such as $token in '$text'"
+            }
+            append formula [parameter $token $parameters $seen] " "
+        } elseif {[regexp {^([-+*/()])(.*)$} $rest -> token rest]} {
+            append formula $token " "
+        } else {
+            return -code error "cannot read '$rest' in '$text'"
+        }
+        set rest [string trimleft $rest]
+    }
+    if {[catch {expr $formula} value] || ![string is double -strict $value] || [regexp -nocase {inf|nan} $value]} {
+        return -code error "'$text' has no finite value"
+    }
+    return $value
+}
+
+# A control command takes a plain number. A netlist line takes a number, a parameter, or an expression in braces or
+# quotes.
+proc hebal::ngspice::evaluate {value control parameters} {
+    if {[regexp {^[-+]?\.?\d} $value]} {
+        return [scaled $value]
+    }
+    if {$control} {
+        return -code error "a control command takes a number"
+    }
+    if {[regexp {^\{(.*)\}$} $value -> inner] || [regexp {^'(.*)'$} $value -> inner]} {
+        return [expression $inner $parameters {}]
+    }
+    if {[regexp {^[A-Za-z_]\w*$} $value]} {
+        return [parameter $value $parameters {}]
+    }
+    return -code error "it is neither a number, a parameter nor an expression"
+}
+
+# Return the problems of the transient measures of a deck, each naming its measure. Every time that a measure
+# names must lie inside the deck's one transient analysis, and a time equal to its stop time within one part in
+# 10^9 is inside. A time or stop time that cannot be evaluated is a problem too.
+proc hebal::ngspice::windows {text} {
+    set statements [statements $text]
+    set parameters [parameters $statements]
+    set analyses {}
+    set measures {}
+    foreach statement $statements {
+        lassign $statement control line
+
+        # .tran and .meas belong to the netlist, tran and meas to .control
+        if {![regexp {^(\.?)([A-Za-z]+)\s+(.*)$} $line -> dot command rest] || ($dot eq ".") == $control} {
+            continue
+        }
+        set command [string tolower $command]
+        if {$command eq "tran"} {
+            lappend analyses [list $control [lindex [regexp -all -inline {\{[^{}]*\}|'[^']*'|\S+} $rest] 1]]
+        } elseif {$command in {meas measure} && [regexp -nocase {^tran\s+(\S+)(.*)$} $rest -> name rest]} {
+            lappend measures [list $control $name $rest]
+        }
+    }
+
+    set problems {}
+    foreach measure $measures {
+        lassign $measure control name rest
+        if {[llength $analyses] == 0} {
+            lappend problems "measure $name: the deck has no transient analysis"
+            continue
+        }
+        if {[llength $analyses] > 1} {
+            lappend problems "measure $name: the deck has [llength $analyses] transient analyses, not one"
+            continue
+        }
+        lassign [lindex $analyses 0] analysis_control stop_text
+        if {[catch {evaluate $stop_text $analysis_control $parameters} stop]} {
+            lappend problems \
+                "measure $name: cannot evaluate the stop time '$stop_text' of the transient analysis: $stop"
+            continue
+        }
+        set times [regexp -all -inline -nocase {\m(from|to|at|td)\s*=\s*(\{[^{}]*\}|'[^']*'|\S*)} $rest]
+        foreach {- keyword value} $times {
+            if {[catch {evaluate $value $control $parameters} time]} {
+                lappend problems "measure $name: cannot evaluate $keyword=$value: $time"
+            } elseif {$time > $stop + 1e-9 * abs($stop)} {
+                lappend problems [format "measure %s: %s=%s (%.10g s) is past the stop time %s (%.10g s)\
+                    of the transient analysis" $name $keyword $value $time $stop_text $stop]
+            }
+        }
+    }
+    return $problems
+}
+
 # Run a deck in batch mode in its own folder and return the log. A run with a problem is an error naming the deck.
 proc hebal::ngspice::run {text folder figures {name ""}} {
     lindex [run_all [list [list $text $folder $figures $name]] 1] 0
@@ -139,8 +349,9 @@ proc hebal::ngspice::run {text folder figures {name ""}} {
 
 # Run decks in parallel, each in its own folder, with at most the given number at once. jobs is a list of
 # {text folder figures ?name?}, where figures are the names that the deck must print and name is what a failure
-# calls the deck, its path in the folder if empty. Returns the logs in the order of the jobs. Every run is waited for
-# before the first failure is raised, so that no ngspice is left running behind an error.
+# calls the deck, its path in the folder if empty. Returns the logs in the order of the jobs. A deck whose measure
+# windows have a problem is refused before any deck runs. Every run is waited for before the first failure is raised,
+# so that no ngspice is left running behind an error.
 proc hebal::ngspice::run_all {jobs workers} {
     variable pool
     if {$workers < 1} {
@@ -152,6 +363,10 @@ proc hebal::ngspice::run_all {jobs workers} {
         lassign [prepare $text $folder] path log status
         if {$name eq ""} {
             set name $path
+        }
+        set problems [windows $text]
+        if {[llength $problems]} {
+            return -code error "ngspice not run on $name: [lindex $problems 0]"
         }
         lappend runs [list $path $log $status $figures $name]
     }

@@ -155,11 +155,11 @@ part (Proof blocks, Measurements) and a row in signoff/pending.
        would widen devices up to its clamps.
      - Held in simulation. The schematic INV_1, with both widths scaled by k,
        was measured under the conditions of Measurements, once with an ideal
-       ramp at its input and once driven. With the ideal ramp the EDP is 27.06,
-       26.26, 22.29 and 22.08 fJ·ns at k = 1, 1.1, 2 and 4, falling 2.9 % at
-       k = 1.1 and 18.4 % at k = 4. Driven through a fixed seed INV_1 whose
-       delay and charge are counted, it is 65.62, 67.56, 91.69 and
-       174.24 fJ·ns, rising 3.0 % at k = 1.1. The run is
+       ramp at its input and once driven. With the ideal ramp the EDP is
+       27.059, 26.262, 22.298 and 22.089 fJ·ns at k = 1, 1.1, 2 and 4, falling
+       2.9 % at k = 1.1 and 18.4 % at k = 4. Driven through a fixed seed INV_1
+       whose delay and charge are counted, it is 65.624, 67.566, 91.703 and
+       174.255 fJ·ns, rising 3.0 % at k = 1.1. The run is
        study/edp_input_load.tcl, which writes
        reports/study/edp_input_load.csv. The driven input is now the
        definition in Measurements. The benches and the loop that use it are

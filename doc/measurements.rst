@@ -49,8 +49,10 @@ The energy of one output transition is the charge drawn from the cell's VPWR
 and the driver's VPWR, times VDD. Its window opens at the start of the ramp and
 closes when Y and the driver's output have both settled. Charge that flows back
 into a supply counts negative. The load and the leakage in the window are
-included, and the load's own supply is not. The energy of the cell is the mean
-of the rising and the falling transition of its delay measurement.
+included, and the load's own supply is not. The charge is the integral of the
+supply current over the time points of the transient by the trapezoidal rule.
+The energy of the cell is the mean of the rising and the falling transition of
+its delay measurement.
 
 EDP
 ---
@@ -342,7 +344,7 @@ else the first figure that is missing.
    * - Condition
      - Deck that shows it (tests/cases/ngspice)
    * - a line of the log begins with ``Error``
-     - missing_include.sp, failed_measure.sp, missing_vector.sp
+     - missing_include.sp, never_crosses.sp, missing_vector.sp
    * - ngspice cannot find a model
      - missing_model.sp
    * - an undefined parameter
@@ -354,7 +356,7 @@ else the first figure that is missing.
    * - a control command that ngspice does not know
      - misspelled_command.sp
    * - an exit status other than 0
-     - every deck above except failed_measure.sp, missing_vector.sp and
+     - every deck above except never_crosses.sp, missing_vector.sp and
        misspelled_command.sp
    * - an asked figure that is not printed exactly once as a number, or a
        caller that asks for none
@@ -363,3 +365,64 @@ else the first figure that is missing.
 A failed measure, an expression on a missing vector and a misspelled command
 leave the exit status at 0, so the messages are read whatever the status.
 Warnings, such as those of the kit's model checks, do not fail a run.
+
+Measure windows
+~~~~~~~~~~~~~~~
+
+ngspice 45 prints 0 for a ``max`` measure whose window lies past the end of
+the transient analysis, and it ends an ``integ`` measure at the stop time, in
+both cases without a message. The runner therefore reads each deck before
+ngspice runs. Every time that a transient measure names with ``from``, ``to``,
+``at`` or ``td`` must be no later than the stop time of the deck's one
+transient analysis. A time equal to the stop time passes, and so does a time
+that exceeds it by less than one part in 10^9, the rounding of two ways of
+writing the same number.
+Tests ngspice-window-max-direct and ngspice-window-integ-direct show what
+ngspice 45 prints for the decks past_max.sp and past_integ.sp when they run
+without the check.
+
+The runner reads the ``.tran``, ``.meas tran``, ``.measure tran`` and
+``.param`` lines of the netlist and the ``tran``, ``meas tran`` and
+``measure tran`` commands of ``.control``, with continuation lines joined. It
+does not read included files or the lines of a subcircuit definition.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Where the time is
+     - What the runner evaluates
+   * - a line of the netlist
+     - a number, a parameter, or an expression in braces or quotes over
+       numbers and parameters with ``+``, ``-``, ``*``, ``/`` and
+       parentheses, the last ``.param`` definition of a name counting
+   * - a command of ``.control``
+     - a number only, since ngspice 45 substitutes no parameter there
+   * - a number
+     - the scale factors f, p, n, u, m, k, meg, g and t in any case, with any
+       unit letters after them, as in ``20ns``
+
+A deck is refused in each of the following cases, before any deck of the same
+call runs. The failure names the deck and the measure, and it quotes the first
+problem.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Condition
+     - Deck that shows it (tests/cases/ngspice)
+   * - a time past the stop time
+     - past_max.sp, past_integ.sp, failed_measure.sp
+   * - a time or stop time that the runner cannot evaluate, such as a control
+       variable (``$&name``), an undefined parameter, a function, a parameter
+       of a subcircuit, a number whose letters begin with none of the scale
+       factors above (``5a`` is atto to ngspice 45), or a number in mil, which
+       ngspice 45 reads as 25.4 um in a device line and as milli in a
+       parameter
+     - unevaluable_time.sp
+   * - a transient measure in a deck without a transient analysis or with
+       more than one
+     - no_transient.sp
+
+The deck inside.sp, whose windows end at the stop time, runs.

@@ -98,12 +98,34 @@ proc edp::directions {definition} {
     return {1 {rise rise} 2 {fall fall}}
 }
 
+# settle points of an edge: Y, and the driver output when there is a driver
+proc edp::settles {definition} {
+    if {$definition eq "seed_driver"} {
+        return {settle dsettle}
+    }
+    return settle
+}
+
+# supplies whose charge is counted
+proc edp::supplies {definition} {
+    if {$definition eq "seed_driver"} {
+        return {cell driver}
+    }
+    return cell
+}
+
 proc edp::measure_names {tag definition} {
     set names {}
     foreach edge {1 2} {
-        lappend names ${tag}_delay$edge ${tag}_settle$edge ${tag}_qcell$edge
-        if {$definition eq "seed_driver"} {
-            lappend names ${tag}_dsettle$edge ${tag}_qdriver$edge
+        lappend names ${tag}_delay$edge
+        foreach settle [settles $definition] {
+            lappend names ${tag}_$settle$edge
+        }
+        foreach supply [supplies $definition] {
+            lappend names ${tag}_q${supply}_open$edge
+            foreach settle [settles $definition] {
+                lappend names ${tag}_q${supply}_$settle$edge
+            }
         }
     }
     return $names
@@ -118,11 +140,16 @@ proc edp::settle_level {direction} {
     return [expr {$vdd * $settle_band}]
 }
 
+# The charge of a supply runs from time 0 and is read at the edge and at each settle point, so that every time
+# in the deck is static. edp::figures closes the window at the later settle point.
 proc edp::measures {tag definition} {
     variable vdd
     set edges [edges]
     set half [expr {$vdd / 2}]
     set lines {}
+    foreach supply [supplies $definition] {
+        lappend lines "let ${tag}_q$supply = integ(v${supply}_$tag#branch)"
+    }
     dict for {edge pair} [directions $definition] {
         lassign $pair in_dir y_dir
         set start [dict get $edges t$edge]n
@@ -130,22 +157,21 @@ proc edp::measures {tag definition} {
         # delay and settling
         lappend lines "meas tran ${tag}_delay$edge trig v(${tag}_in) val=$half td=$start $in_dir=1\
             targ v(${tag}_y) val=$half td=$start $y_dir=1"
-        lappend lines "meas tran ${tag}_settle$edge when v(${tag}_y)=[settle_level $y_dir] td=$start $y_dir=1"
-        lappend lines "let ${tag}_end$edge = ${tag}_settle$edge"
-
-        # the window closes when the driver output has settled too
+        set conditions [list settle "v(${tag}_y)=[settle_level $y_dir] td=$start $y_dir=1"]
         if {$definition eq "seed_driver"} {
             set a_dir [expr {$in_dir eq "rise" ? "fall" : "rise"}]
-            lappend lines "meas tran ${tag}_dsettle$edge when v(${tag}_a)=[settle_level $a_dir] td=$start $a_dir=1"
-            lappend lines "if ${tag}_dsettle$edge > ${tag}_end$edge"
-            lappend lines "let ${tag}_end$edge = ${tag}_dsettle$edge"
-            lappend lines "end"
+            lappend conditions dsettle "v(${tag}_a)=[settle_level $a_dir] td=$start $a_dir=1"
+        }
+        foreach {settle condition} $conditions {
+            lappend lines "meas tran ${tag}_$settle$edge when $condition"
         }
 
         # supply charge
-        lappend lines "meas tran ${tag}_qcell$edge integ i(vcell_$tag) from=$start to=\$&${tag}_end$edge"
-        if {$definition eq "seed_driver"} {
-            lappend lines "meas tran ${tag}_qdriver$edge integ i(vdriver_$tag) from=$start to=\$&${tag}_end$edge"
+        foreach supply [supplies $definition] {
+            lappend lines "meas tran ${tag}_q${supply}_open$edge find ${tag}_q$supply at=$start"
+            foreach {settle condition} $conditions {
+                lappend lines "meas tran ${tag}_q${supply}_$settle$edge find ${tag}_q$supply when $condition"
+            }
         }
     }
     return $lines
@@ -190,18 +216,27 @@ proc edp::figures {values tag definition} {
     set delay 0.0
     foreach edge {1 2} {
         set next [expr {$edge == 1 ? [dict get $edges t2] : [dict get $edges stop]}]
-        foreach name [list settle$edge dsettle$edge] {
-            if {[dict exists $values ${tag}_$name]
-                    && [hebal::ngspice::figure $values ${tag}_$name] * 1e9 >= $next} {
-                error "$tag did not settle before [format %g $next] ns"
+
+        # the window closes at the later settle point, before the next edge
+        set close ""
+        foreach settle [settles $definition] {
+            set time [hebal::ngspice::figure $values ${tag}_$settle$edge]
+            if {$time * 1e9 >= $next} {
+                set at [format %g [expr {$time * 1e9}]]
+                error "$tag did not settle before [format %g $next] ns: $settle$edge is at $at ns"
+            }
+            if {$close eq "" || $time > $close_time} {
+                set close $settle
+                set close_time $time
             }
         }
         set delay [expr {$delay + [hebal::ngspice::figure $values ${tag}_delay$edge] / 2}]
 
         # a supply source's current is positive into its + terminal, so drawn charge is its negative
-        set charge [expr {$charge - [hebal::ngspice::figure $values ${tag}_qcell$edge] / 2}]
-        if {$definition eq "seed_driver"} {
-            set charge [expr {$charge - [hebal::ngspice::figure $values ${tag}_qdriver$edge] / 2}]
+        foreach supply [supplies $definition] {
+            set inflow [expr {[hebal::ngspice::figure $values ${tag}_q${supply}_$close$edge]
+                - [hebal::ngspice::figure $values ${tag}_q${supply}_open$edge]}]
+            set charge [expr {$charge - $inflow / 2}]
         }
     }
     set delay_ns [expr {$delay * 1e9}]

@@ -8,20 +8,48 @@ source [file join $root study edp_input_load.tcl]
 set measures {
 b1_delay1           =  3.124161e-08 targ=  5.290826e-08 trig=  2.166665e-08
 b1_settle1          =  9.401639e-08
-b1_qcell1           =  1.93390e-16 from=  2.00000e-08 to=  9.40164e-08
+b1_qcell_open1      =  1.000000e-19
+b1_qcell_settle1    =  1.934900e-16
 b1_delay2           =  3.183542e-08 targ=  1.053502e-06 trig=  1.021665e-06
 b1_settle2          =  1.162147e-06
-b1_qcell2           =  -3.59815e-15 from=  1.02000e-06 to=  1.16215e-06
+b1_qcell_open2      =  2.000000e-16
+b1_qcell_settle2    =  -3.398150e-15
 }
 set names [edp::measure_names b1 ideal_ramp]
+
+# a seed_driver bench whose Y settles after the driver output on both edges
+set driven {
+b1_delay1           =  5.714633e-08 targ=  7.881298e-08 trig=  2.166665e-08
+b1_settle1          =  2.025810e-07
+b1_dsettle1         =  1.098099e-07
+b1_qcell_open1      =  -1.785002e-19
+b1_qcell_settle1    =  -3.634344e-15
+b1_qcell_dsettle1   =  -2.521703e-15
+b1_qdriver_open1    =  -1.712125e-20
+b1_qdriver_settle1  =  1.944635e-16
+b1_qdriver_dsettle1 =  1.953761e-16
+b1_delay2           =  5.652722e-08 targ=  1.078194e-06 trig=  1.021667e-06
+b1_settle2          =  1.143005e-06
+b1_dsettle2         =  1.135907e-06
+b1_qcell_open2      =  -3.638111e-15
+b1_qcell_settle2    =  -3.446930e-15
+b1_qcell_dsettle2   =  -3.446818e-15
+b1_qdriver_open2    =  1.871638e-16
+b1_qdriver_settle2  =  -1.183467e-15
+b1_qdriver_dsettle2 =  -1.182195e-15
+}
+
+proc driven_energy {text} {
+    format %.5f [dict get [edp::figures [hebal::ngspice::values $text] b1 seed_driver] energy_fj]
+}
 
 proc first_problem {text} {
     lindex [hebal::ngspice::check $text 0 $::names] 0
 }
 
 test edp-parse-1 {every measure of a bench is read} -body {
-    list [hebal::ngspice::check $measures 0 $names] [hebal::ngspice::figure [hebal::ngspice::values $measures] b1_qcell2]
-} -result {{} -3.59815e-15}
+    list [hebal::ngspice::check $measures 0 $names] [hebal::ngspice::figure [hebal::ngspice::values $measures] b1_qcell_settle2]
+} -result {{} -3.39815e-15}
 
 test edp-parse-2 {a measure missing from the output fails} -body {
     first_problem [regsub -line {^b1_settle2.*$} $measures {}]
@@ -32,8 +60,8 @@ test edp-parse-3 {a garbled value fails} -body {
 } -result {b1_settle2 is printed as '1.16x2147e-06', not as a number}
 
 test edp-parse-4 {a nan value fails} -body {
-    first_problem [string map {-3.59815e-15 nan} $measures]
-} -result {b1_qcell2 is printed as 'nan', not as a number}
+    first_problem [string map {-3.398150e-15 nan} $measures]
+} -result {b1_qcell_settle2 is printed as 'nan', not as a number}
 
 test edp-parse-5 {empty output fails} -body {
     first_problem ""
@@ -46,7 +74,8 @@ test edp-parse-6 {a log in which ngspice failed its measures fails} -body {
     first_problem $text
 } -result {Error: measure  b1_delay1  trig(TARG) : out of interval}
 
-# the output rise draws 3.59815 fC and the fall returns 0.19339 fC, so E = 0.5 V * 3.40476 fC / 2
+# The output rise draws 2.0e-16 + 3.39815e-15 = 3.59815 fC and the fall returns 1.9349e-16 - 1.0e-19 = 0.19339 fC,
+# so E = 0.5 V * 3.40476 fC / 2.
 test edp-figures-1 {delay and energy from measures by hand} -body {
     set figures [edp::figures [hebal::ngspice::values $measures] b1 ideal_ramp]
     list [format %.4f [dict get $figures delay_ns]] [format %.5f [dict get $figures energy_fj]]
@@ -54,7 +83,52 @@ test edp-figures-1 {delay and energy from measures by hand} -body {
 
 test edp-figures-2 {an output that settles after the next edge fails} -body {
     edp::figures [hebal::ngspice::values [string map {9.401639e-08 1.1e-06} $measures]] b1 ideal_ramp
-} -returnCodes error -match glob -result {*did not settle*}
+} -returnCodes error -result {b1 did not settle before 1020 ns: settle1 is at 1100 ns}
+
+# The window closes at Y's settle point on both edges. The cell draws 3.6341655 fC and returns 0.191181 fC, and the
+# driver returns 0.19448062 fC and draws 1.3706308 fC, so E = 0.5 V * 4.6191347 fC / 2.
+test edp-figures-3 {the charge of both supplies is read where Y settles when Y settles last} -body {
+    driven_energy $driven
+} -result 1.15478
+
+# With the settle times of edge 1 swapped, the window of edge 1 closes at the driver's settle point, where the cell
+# has drawn 2.5215245 fC and the driver has returned 0.19539322 fC, so E = 0.5 V * 3.5055811 fC / 2.
+test edp-figures-4 {the charge of both supplies is read where the driver settles when the driver settles last} -body {
+    driven_energy [string map {2.025810e-07 1.098099e-07 1.098099e-07 2.025810e-07} $driven]
+} -result 0.87640
+
+test edp-figures-5 {a driver output that settles after the next edge fails} -body {
+    driven_energy [string map {1.098099e-07 1.1e-06} $driven]
+} -returnCodes error -result {b1 did not settle before 1020 ns: dsettle1 is at 1100 ns}
+
+test edp-figures-6 {a missing settle time of the driver fails} -body {
+    driven_energy [regsub -line {^b1_dsettle2.*$} $driven {}]
+} -returnCodes error -result {the log prints no b1_dsettle2}
+
+test edp-figures-7 {a missing settle time of Y fails} -body {
+    edp::figures [hebal::ngspice::values [regsub -line {^b1_settle1.*$} $measures {}]] b1 ideal_ramp
+} -returnCodes error -result {the log prints no b1_settle1}
+
+# decks
+
+proc deck_measures {definition} {
+    set deck [edp::deck "measures" [list [list b1 1 $definition inverters]]]
+    set names {}
+    foreach {- name} [regexp -all -inline -line {^meas tran (\S+)} $deck] {
+        lappend names $name
+    }
+    lsort $names
+}
+
+test edp-deck-1 {the deck measures exactly the figures that the study reads} -body {
+    lmap definition {ideal_ramp seed_driver} {
+        expr {[deck_measures $definition] eq [lsort [edp::measure_names b1 $definition]]}
+    }
+} -result {1 1}
+
+test edp-deck-2 {every time of the deck's measures is static and inside its transient} -body {
+    hebal::ngspice::windows [edp::deck "windows" {{b1 1 ideal_ramp inverters} {b2 2 seed_driver inverters}}]
+} -result {}
 
 # One rising and one falling output into 100 fF draw C*VDD^2 = 25 fJ in all, 12.5 fJ a transition.
 # The cell's own capacitance adds about 1 %, and 5 % either way still catches a factor of 2.

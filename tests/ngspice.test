@@ -115,8 +115,8 @@ test ngspice-deck-missing-model {a missing model fails and names the deck} -body
 } -returnCodes error -match glob -result "ngspice failed on $cases/missing_model.sp: warning, can't find model 'nosuch_fet' from line (log *)"
 
 test ngspice-deck-failed-measure {a failed measure fails though the asked figure is printed} -body {
-    case failed_measure early
-} -returnCodes error -match glob -result "ngspice failed on $cases/failed_measure.sp: Error: measure  late  find(AT) : out of interval (log *)"
+    case never_crosses early
+} -returnCodes error -match glob -result "ngspice failed on $cases/never_crosses.sp: Error: measure  late  when(WHEN) : out of interval (log *)"
 
 test ngspice-deck-undefined-parameter {an undefined parameter fails and names the deck} -body {
     case undefined_parameter current
@@ -161,6 +161,149 @@ test ngspice-deck-no-figure {a caller that asks for no figure fails} -body {
 test ngspice-deck-missing {a deck that does not exist fails} -body {
     hebal::ngspice::measure [file join $cases nosuch.sp] [file join $scratch nosuch] ratio
 } -returnCodes error -match glob -result {couldn't open *nosuch.sp*}
+
+# measure windows of a deck, refused before ngspice runs
+
+# Run a case deck with ngspice 45 directly, without the runner's refusal, and return its log.
+proc direct {name} {
+    set text [hebal::ngspice::deck [file join $::cases $name.sp]]
+    lassign [hebal::ngspice::prepare $text [file join $::scratch direct $name]] path
+    exec ngspice -b $path 2>@1
+}
+
+test ngspice-window-max-direct {ngspice 45 prints 0 for a max measure past the end, and its log passes the rule on a log} -body {
+    set log [direct past_max]
+    set values [hebal::ngspice::values $log]
+    list [hebal::ngspice::check $log 0 {final peak}] [format %.3f [hebal::ngspice::figure $values final]] \
+        [hebal::ngspice::figure $values peak]
+} -result {{} 1.000 0.0}
+
+test ngspice-window-integ-direct {ngspice 45 clips an integ measure past the end to the stop time, and its log passes the rule on a log} -body {
+    set log [direct past_integ]
+    set values [hebal::ngspice::values $log]
+    if {![regexp -line {^charge\s*=\s*\S+\s+from=\s*\S+\s+to=\s*(\S+)} $log -> to]} {
+        error "the log prints no window of charge"
+    }
+    list [hebal::ngspice::check $log 0 {charge charge_to_stop}] [format %g $to] \
+        [expr {[hebal::ngspice::figure $values charge] == [hebal::ngspice::figure $values charge_to_stop]}]
+} -result {{} 2e-08 1}
+
+test ngspice-window-max-past {a max measure past the end is refused and names the deck and the measure} -body {
+    case past_max {final peak}
+} -returnCodes error -result "ngspice not run on $cases/past_max.sp: measure peak: from=25n (2.5e-08 s) is past the stop time 20n (2e-08 s) of the transient analysis"
+
+test ngspice-window-integ-past {an integ measure that ends 1 ns past the end is refused} -body {
+    case past_integ {charge charge_to_stop}
+} -returnCodes error -result "ngspice not run on $cases/past_integ.sp: measure charge: to=21n (2.1e-08 s) is past the stop time 20n (2e-08 s) of the transient analysis"
+
+test ngspice-window-at-past {a find at a time past the end is refused before ngspice reports it} -body {
+    case failed_measure early
+} -returnCodes error -result "ngspice not run on $cases/failed_measure.sp: measure late: at=50n (5e-08 s) is past the stop time 20n (2e-08 s) of the transient analysis"
+
+# v(b) follows a ramp of 1 V in 38 ns through 1 ns, so it is 17/38 V at 20 ns, and 1 pF takes 10/38 pC from 10 to 20 ns.
+test ngspice-window-inside {windows that end at the stop time, given by a parameter, run and measure} -body {
+    set values [case inside {peak charge}]
+    list [format %.3f [hebal::ngspice::figure $values peak]] [format %.3f [expr {[hebal::ngspice::figure $values charge] * 1e12}]]
+} -result {0.447 -0.263}
+
+test ngspice-window-unevaluable {a window that closes at a control variable is refused} -body {
+    case unevaluable_time {settle charge}
+} -returnCodes error -result "ngspice not run on $cases/unevaluable_time.sp: measure charge: cannot evaluate to=\$&finish: a control command takes a number"
+
+test ngspice-window-no-transient {a transient measure in a deck without a transient analysis is refused} -body {
+    case no_transient ratio
+} -returnCodes error -result "ngspice not run on $cases/no_transient.sp: measure ratio: the deck has no transient analysis"
+
+test ngspice-window-batch {a refused deck fails its batch before any deck runs} -body {
+    set past [hebal::ngspice::deck [file join $cases past_max.sp]]
+    set jobs [list [list [divider a 0.5] [file join $scratch refused a] ratio] [list $past [file join $scratch refused b] peak]]
+    set status [catch {hebal::ngspice::run_all $jobs 2} message]
+    list $status [string match "ngspice not run on *refused/b/deck.sp: measure peak: *" $message] \
+        [file exists [file join $scratch refused a deck.log]]
+} -result {1 1 0}
+
+# the window rule on a deck
+
+proc windows {lines} {
+    hebal::ngspice::windows "* windows\n[join $lines \n]\n.end\n"
+}
+
+test ngspice-windows-boundary {a window that ends at the stop time is inside} -body {
+    windows {".tran 0.1n 20n" ".meas tran m max v(b) from=10n to=20n"}
+} -result {}
+
+test ngspice-windows-just-past {a window that ends one part in 10^6 past the stop time is refused} -body {
+    windows {".tran 0.1n 20n" ".meas tran m max v(b) from=10n to=20.00002n"}
+} -result {{measure m: to=20.00002n (2.000002e-08 s) is past the stop time 20n (2e-08 s) of the transient analysis}}
+
+test ngspice-windows-rounding {equal times written in other units are inside in both orders} -body {
+    list [windows {".tran 0.1n 0.02u" ".meas tran m max v(b) from=10n to=20n"}] \
+        [windows {".tran 0.1n 20n" ".meas tran m max v(b) from=10n to=0.02u"}]
+} -result {{} {}}
+
+test ngspice-windows-keywords {at, td, from and to are each read in any case, in control commands too} -body {
+    windows {".control" "tran 0.1n 20n" "meas tran a find v(b) AT=21n" "meas tran b when v(b)=0.5 Td = 22n"
+        "measure tran c max v(b) FROM=23n to=24n" ".endc"}
+} -result {{measure a: AT=21n (2.1e-08 s) is past the stop time 20n (2e-08 s) of the transient analysis} {measure b: Td=22n (2.2e-08 s) is past the stop time 20n (2e-08 s) of the transient analysis} {measure c: FROM=23n (2.3e-08 s) is past the stop time 20n (2e-08 s) of the transient analysis} {measure c: to=24n (2.4e-08 s) is past the stop time 20n (2e-08 s) of the transient analysis}}
+
+test ngspice-windows-suffixes {scale factors are read in any case and with unit letters} -body {
+    windows {".tran 0.1NS 0.02Us" ".meas tran a find v(b) at=20000ps" ".meas tran b find v(b) at=2E-8"
+        ".meas tran c find v(b) at=0.00002MSEC" ".meas tran d find v(b) at=.02u" ".meas tran e find v(b) at=20.1n"}
+} -result {{measure e: at=20.1n (2.01e-08 s) is past the stop time 0.02Us (2e-08 s) of the transient analysis}}
+
+test ngspice-windows-parameters {parameters and their expressions in braces and quotes are evaluated} -body {
+    windows {".param tstop=20n half={tstop / 2} late='half*2 + 1p'" ".tran 0.1n {tstop}"
+        ".meas tran a find v(b) at=half" ".meas tran b find v(b) at={(half + 5n) * 2 - 10n}" ".meas tran c max v(b) from=half to='late'"}
+} -result {{measure c: to='late' (2.0001e-08 s) is past the stop time {tstop} (2e-08 s) of the transient analysis}}
+
+test ngspice-windows-last-parameter {the last definition of a parameter counts, as in ngspice} -body {
+    windows {".param tstop=10n" ".tran 0.1n {tstop}" ".meas tran a find v(b) at=25n" ".param tstop=30n"}
+} -result {}
+
+test ngspice-windows-continuation {a measure continued on + lines is read whole} -body {
+    windows {".tran 0.1n 20n" ".meas tran m max v(b)" "+ from=10n" "* a comment between" "+ to=30n"}
+} -result {{measure m: to=30n (3e-08 s) is past the stop time 20n (2e-08 s) of the transient analysis}}
+
+test ngspice-windows-ignored {comments, measures of other analyses and decks without measures are not judged} -body {
+    list [windows {"* .meas tran m find v(b) at=50n" ".dc v1 0 1 0.1" ".meas dc m find v(b) at=5"}] \
+        [windows {".control" "tran 0.1n \$&stop" "op" ".endc"}]
+} -result {{} {}}
+
+test ngspice-windows-undefined {an undefined parameter fails} -body {
+    windows {".tran 0.1n 20n" ".meas tran m find v(b) at={tlate}"}
+} -result {{measure m: cannot evaluate at={tlate}: no parameter tlate}}
+
+test ngspice-windows-subcircuit {a parameter of a subcircuit is not the deck's} -body {
+    windows {".subckt s a b" ".param tlocal=5n" "r1 a b 1k" ".ends" ".tran 0.1n 20n" ".meas tran m find v(b) at=tlocal"}
+} -result {{measure m: cannot evaluate at=tlocal: no parameter tlocal}}
+
+test ngspice-windows-control-parameter {a control command with a parameter fails, since ngspice reads none there} -body {
+    windows {".param t1=5n" ".control" "tran 0.1n 20n" "meas tran m find v(b) at=t1" ".endc"}
+} -result {{measure m: cannot evaluate at=t1: a control command takes a number}}
+
+test ngspice-windows-cycle {a parameter that refers to itself fails} -body {
+    windows {".param a={b} b={a + 1n}" ".tran 0.1n 20n" ".meas tran m find v(b) at=a"}
+} -result {{measure m: cannot evaluate at=a: parameter a refers to itself}}
+
+test ngspice-windows-function {a function fails} -body {
+    windows {".tran 0.1n 20n" ".meas tran m find v(b) at={max(1n, 2n)}"}
+} -result {{measure m: cannot evaluate at={max(1n, 2n)}: the runner evaluates no function, such as max in 'max(1n, 2n)'}}
+
+test ngspice-windows-scale {a scale that the runner does not know, or mil, fails} -body {
+    windows {".tran 0.1n 20n" ".meas tran a find v(b) at=5a" ".meas tran b find v(b) at=1mil"}
+} -result {{measure a: cannot evaluate at=5a: 5a has no scale factor that the runner knows} {measure b: cannot evaluate at=1mil: the scale of 1mil is ambiguous}}
+
+test ngspice-windows-garbled {a garbled time or .param line fails} -body {
+    windows {".param t1=1n+ 2n" ".tran 0.1n 20n" ".meas tran a find v(b) at=t1" ".meas tran b find v(b) at='t2" ".meas tran c find v(b) at={1n/0}"}
+} -result {{measure a: cannot evaluate at=t1: the .param line of t1 does not parse} {measure b: cannot evaluate at='t2: it is neither a number, a parameter nor an expression} {measure c: cannot evaluate at={1n/0}: '1n/0' has no finite value}}
+
+test ngspice-windows-stop {a stop time that cannot be evaluated fails} -body {
+    windows {".tran 0.1n {tstop}" ".meas tran m find v(b) at=5n"}
+} -result {{measure m: cannot evaluate the stop time '{tstop}' of the transient analysis: no parameter tstop}}
+
+test ngspice-windows-two-analyses {a measure in a deck of two transient analyses fails} -body {
+    windows {".tran 0.1n 20n" ".meas tran m find v(b) at=5n" ".control" "tran 0.1n 30n" ".endc"}
+} -result {{measure m: the deck has 2 transient analyses, not one}}
 
 # exit status
 
