@@ -1,11 +1,17 @@
 namespace eval ::hebal::cdl {
-    # least sizes and grid in nanometres
-    # nfet_01v8 may be 0.36 um wide only under areaid.standardc, which every hebal cell carries.
+    # sizes and grid in nanometres
+    # Under areaid.standardc, which every hebal cell carries, the kit's Magic tech extracts an nfet of at most
+    # 0.41 um as special_nfet_01v8 and a wider one as nfet_01v8, which the combined models simulate from 0.42 um, so
+    # each type has its own range of widths and 0.415 um is neither.
     variable least_widths {
-        nfet_01v8_lvt 420
-        pfet_01v8     420
-        pfet_01v8_hvt 420
-        nfet_01v8     360
+        nfet_01v8_lvt     420
+        pfet_01v8         420
+        pfet_01v8_hvt     420
+        nfet_01v8         420
+        special_nfet_01v8 360
+    }
+    variable widest_widths {
+        special_nfet_01v8 410
     }
     variable least_length 150
     variable grid 5
@@ -131,6 +137,7 @@ proc ::hebal::cdl::split_words {text} {
 
 proc ::hebal::cdl::check_mos {path number words} {
     variable least_widths
+    variable widest_widths
     variable least_length
     variable grid
 
@@ -202,6 +209,10 @@ proc ::hebal::cdl::check_mos {path number words} {
         }
         if {$size < $least} {
             fail $path $number "$name $type $letter=$value is under the least $what [micrometres $least] um"
+        }
+        if {$key eq "w" && [dict exists $widest_widths $type] && $size > [dict get $widest_widths $type]} {
+            fail $path $number "$name $type $letter=$value is over the widest $what\
+                [micrometres [dict get $widest_widths $type]] um, and a wider nfet is nfet_01v8"
         }
         dict set device $key [micrometres $size]
     }

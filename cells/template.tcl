@@ -27,10 +27,11 @@ namespace eval hebal::template {
     variable implant_width 0.38
 
     variable magic_type {
-        nfet_01v8_lvt nmoslvt
-        nfet_01v8 nmos
-        pfet_01v8 pmos
-        pfet_01v8_hvt pmoshvt
+        nfet_01v8_lvt     nmoslvt
+        nfet_01v8         nmos
+        special_nfet_01v8 scnmos
+        pfet_01v8         pmos
+        pfet_01v8_hvt     pmoshvt
     }
 }
 
@@ -120,6 +121,7 @@ proc hebal::template::implants {width kind} {
     hint NSDM $n
     hint PSDM $p
     hint LVTN [list 0 0 $width $well_bottom]
+    hint STDCELL [list 0 0 $width $height]
 }
 
 proc hebal::template::inside {box margin} {
@@ -316,7 +318,7 @@ proc hebal::template::fingers {cdl names side {room ""}} {
     set type [dict get $device type]
     set label [join $names " and "]
 
-    if {[string index $type 0] ne $side} {
+    if {[string match *nfet* $type] != ($side eq "n")} {
         error "$prefix$first $type cannot be painted on the $side side"
     }
 

@@ -50,7 +50,12 @@ Tracks and pin grid
 
 A router reaches a pin by placing an mcon, a 0.17 um square, centred on a
 grid point that the pin covers, and a met1 pad on the track through that
-point. The li1 of the pin encloses the mcon on every side.
+point. The li1 of the pin encloses the mcon on every side. A router may land on
+any grid point inside a pin, so every grid point that lies inside the li1 of a
+pin has the whole 0.17 um square around it inside that li1. A pin that breaks
+the rule is mended in the cell. cells/pin_grid.tcl reads each LEF and lists
+every grid point that breaks it, and test pin_grid-cells-1 runs it on every
+committed LEF.
 
 A cell holds no met1 other than its rails, so the seven free tracks cross it,
 with one exception. TH22_1 feeds its output Y back to its hold gates on a met1
@@ -79,7 +84,11 @@ Wells and implants
 
 The implants are drawn as Magic mask hints (MASKHINTS_NSDM, MASKHINTS_PSDM
 and MASKHINTS_LVTN), so they reach the cell edges as drawn and merge with the
-next cell's implants in a row and across a shared rail.
+next cell's implants in a row and across a shared rail. areaid.standardc
+(81/4) is a mask hint too (MASKHINTS_STDCELL), over the whole cell, as the
+kit's cells carry it. Magic writes the placement boundary (235/4) from the
+cell's fixed bounding box, and cells/marking.py checks that areaid.standardc
+covers exactly that boundary in each GDS (tests/marking.test).
 
 .. list-table::
    :header-rows: 1
@@ -94,6 +103,8 @@ next cell's implants in a row and across a shared rail.
      - Full width, from y = 1.665 um up to the top edge
    * - LVTN
      - Full width, from the bottom edge up to y = 1.665 um
+   * - areaid.standardc
+     - The whole cell
 
 The LVTN band is continuous along a row, including TAP and FILL, because
 bands that stop at a cell edge would meet the next row's band at a corner
@@ -122,18 +133,28 @@ Device area
      - From y = 3.04 um down to at most y = 1.845 um
    * - Device length
      - 0.15 um
-   * - Least width
-     - 0.42 um for nfet_01v8_lvt, pfet_01v8 and pfet_01v8_hvt; 0.36 um for nfet_01v8
+   * - Widths
+     - From 0.42 um for nfet_01v8_lvt, nfet_01v8, pfet_01v8 and pfet_01v8_hvt; from 0.36 to 0.41 um for special_nfet_01v8
    * - Diffusion contacts
      - 0.17 um squares at a 0.34 um pitch, centred in the stripe
    * - Fingers
      - Equal parallel fingers in one stripe for a device wider than its side's room, the least count that fits, each finger on the 0.005 um grid
 
 Device types and widths are read from the cell's CDL (cells/CELL/CELL.cdl)
-by cells/cdl.tcl, which refuses a width under the least, a value off the
-0.005 um grid, an unknown device type and a garbled line. A paint script
-refuses a width that does not fit the device area. A refused paint leaves no
-layout of the cell under build/.
+by cells/cdl.tcl, which refuses a width outside the range of its type, a value
+off the 0.005 um grid, an unknown device type and a garbled line. A paint
+script refuses a width that does not fit the device area. A refused paint
+leaves no view of the cell under build/.
+
+Under areaid.standardc the kit's Magic tech extracts an nfet without LVTN of
+at most 0.41 um as special_nfet_01v8 and a wider one as nfet_01v8, and the
+combined models have no nfet_01v8 below 0.42 um. A narrow nfet is therefore
+special_nfet_01v8 in the CDL, painted as Magic's scnmos, and no nfet is drawn
+at 0.415 um. In a trial in a scratch tree, ``signoff extract`` matched a CDL
+line special_nfet_01v8 W=0.5 against an extracted nfet_01v8 of 0.5 um, so the
+ranges of the CDL reader are the check that keeps the two names apart. The LVTN band makes every nfet of the base
+library an nfet_01v8_lvt, so the narrow nfet serves a template without that
+band (tests paint-special-036 and paint-special-041).
 
 A device wider than the room of its side (1.035 um on the n side, 1.195 um
 on the p side) is painted as equal parallel fingers in one stripe, with source

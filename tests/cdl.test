@@ -79,16 +79,39 @@ test cdl-width-3 {nfet_01v8_lvt at 0.425 um reads} -body {
     dimensions [read_case lvt_w0425] MN0
 } -result {nfet_01v8_lvt 0.425 0.15}
 
-test cdl-width-4 {nfet_01v8 at 0.355 um fails} -body {
-    read_case nfet_w0355
+test cdl-width-4 {nfet_01v8 at 0.415 um fails} -body {
+    read_case nfet_w0415
 } -returnCodes error -match glob \
-  -result {*/nfet_w0355.cdl:3: MN0 nfet_01v8 W=0.355 is under the least width 0.36 um}
+  -result {*/nfet_w0415.cdl:3: MN0 nfet_01v8 W=0.415 is under the least width 0.42 um}
 
-test cdl-width-5 {nfet_01v8 at exactly 0.36 um reads} -body {
-    dimensions [read_case nfet_w036] MN0
-} -result {nfet_01v8 0.36 0.15}
+test cdl-width-5 {nfet_01v8 at exactly 0.42 um reads} -body {
+    dimensions [read_case nfet_w042] MN0
+} -result {nfet_01v8 0.42 0.15}
 
-test cdl-width-6 {the 0.36 um of nfet_01v8 does not apply to pfet_01v8} -body {
+test cdl-width-nfet-narrow {nfet_01v8 at 0.36 um fails, since a layout gives special_nfet_01v8 there} -body {
+    read_case nfet_w036
+} -returnCodes error -match glob \
+  -result {*/nfet_w036.cdl:3: MN0 nfet_01v8 W=0.36 is under the least width 0.42 um}
+
+test cdl-width-special-1 {special_nfet_01v8 at 0.355 um fails} -body {
+    read_case special_w0355
+} -returnCodes error -match glob \
+  -result {*/special_w0355.cdl:3: MN0 special_nfet_01v8 W=0.355 is under the least width 0.36 um}
+
+test cdl-width-special-2 {special_nfet_01v8 at exactly 0.36 um reads} -body {
+    dimensions [read_case special_w036] MN0
+} -result {special_nfet_01v8 0.36 0.15}
+
+test cdl-width-special-3 {special_nfet_01v8 at 0.41 um reads} -body {
+    dimensions [read_case special_w041] MN0
+} -result {special_nfet_01v8 0.41 0.15}
+
+test cdl-width-special-4 {special_nfet_01v8 at 0.415 um fails, since Magic extracts nfet_01v8 there} -body {
+    read_case special_w0415
+} -returnCodes error -match glob \
+  -result {*/special_w0415.cdl:3: MN0 special_nfet_01v8 W=0.415 is over the widest width 0.41 um, and a wider nfet is nfet_01v8}
+
+test cdl-width-6 {the 0.36 um of special_nfet_01v8 does not apply to pfet_01v8} -body {
     read_case pfet_w036
 } -returnCodes error -match glob \
   -result {*/pfet_w036.cdl:3: MN0 pfet_01v8 W=0.36 is under the least width 0.42 um}
@@ -243,11 +266,11 @@ test cdl-syntax-2 {upper case .SUBCKT, w/l keys, $ comments and M=1 read} -body 
 
 # minimum
 
-test cdl-minimum-1 {least widths of the four types, bare and prefixed} -body {
-    lmap type {nfet_01v8_lvt pfet_01v8 pfet_01v8_hvt nfet_01v8 sky130_fd_pr__nfet_01v8} {
+test cdl-minimum-1 {least widths of the five types, bare and prefixed} -body {
+    lmap type {nfet_01v8_lvt pfet_01v8 pfet_01v8_hvt nfet_01v8 special_nfet_01v8 sky130_fd_pr__special_nfet_01v8} {
         hebal::cdl::minimum $type
     }
-} -result {0.42 0.42 0.42 0.36 0.36}
+} -result {0.42 0.42 0.42 0.42 0.36 0.36}
 
 test cdl-minimum-2 {minimum of an unknown type fails} -body {
     hebal::cdl::minimum nfet_g5v0d10v5

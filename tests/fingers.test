@@ -108,6 +108,12 @@ test fingers-side-1 {a pfet is refused on the n side} -body {
     split_case FINGERS/FINGERS.cdl MP0 n
 } -returnCodes error -match glob -result {*: MP0 pfet_01v8 cannot be painted on the n side}
 
+test fingers-side-2 {special_nfet_01v8 is painted on the n side and refused on the p side} -body {
+    set cdl [case_cdl FINGERS/FINGERS.cdl]
+    dict set cdl devices MN0 [dict replace [hebal::cdl::device $cdl MN0] type special_nfet_01v8 w 0.36]
+    list [summary [hebal::template::fingers $cdl MN0 n]] [catch {hebal::template::fingers $cdl MN0 p} message] $message
+} -match glob -result {{MN0 0.36 1 0.36} 1 {*MN0 special_nfet_01v8 cannot be painted on the p side}}
+
 # Magic and signoff, in a scratch tree with the template, the Makefile and
 # the test cell only
 

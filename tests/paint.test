@@ -97,6 +97,55 @@ test paint-th22-unequal {hold devices of one stripe with unequal widths fail} -b
     list $status [string match "*MNHOLD, MNHOLDA, MNHOLDB must share one type and one width*" $output] $left
 } -result {1 1 {}}
 
+# the narrow nfet
+
+# The LVTN band of the template makes every nfet an nfet_01v8_lvt, so the
+# narrow nfet is painted on a copy of the template without it, as the hvt
+# option will be.
+proc narrow_extract {name cdl} {
+    set tree [file join $::scratch $name]
+    file mkdir $tree
+    foreach item {Makefile cells} {
+        file copy [file join $::root $item] [file join $tree $item]
+    }
+    set template [file join $tree cells template.tcl]
+    set channel [open $template r]
+    set text [read $channel]
+    close $channel
+    set band {    hint LVTN [list 0 0 $width $well_bottom]}
+    if {[string first $band $text] < 0} {
+        error "the template has no LVTN band"
+    }
+    set channel [open $template w]
+    puts -nonewline $channel [string map [list $band {}] $text]
+    close $channel
+    file copy -force [file join $::cases $cdl] [file join $tree cells INV_1 INV_1.cdl]
+    file mkdir [file join $tree signoff]
+    file copy [file join $::cases narrow.toml] [file join $tree signoff]
+    exec make -C $tree --no-print-directory paint CELL=INV_1
+
+    # signoff writes under the folder that it runs from
+    set here [pwd]
+    cd $tree
+    set status [catch {exec signoff extract signoff/narrow.toml INV_1 2>@1} output]
+    cd $here
+    if {$status} {
+        error $output
+    }
+    set channel [open [file join $tree build extracted INV_1.spice] r]
+    set devices [lsearch -all -inline -regexp [split [read $channel] \n] {^X\S*\s+Y A VGND}]
+    close $channel
+    lmap line $devices {regexp -inline {sky130_fd_pr__\S+} $line}
+}
+
+test paint-special-036 {a special_nfet_01v8 of 0.36 um extracts as special_nfet_01v8} -body {
+    narrow_extract special-036 INV_1_special.cdl
+} -result {sky130_fd_pr__special_nfet_01v8}
+
+test paint-special-041 {a special_nfet_01v8 of 0.41 um, the widest, extracts as special_nfet_01v8} -body {
+    narrow_extract special-041 INV_1_special_wide.cdl
+} -result {sky130_fd_pr__special_nfet_01v8}
+
 # a failed abstract
 test paint-abstract-failed {a failed abstract removes the LEF of the cell} -body {
     set tree [seed_tree abstract-failed]

@@ -111,14 +111,13 @@ namespace eval hebal::template {
     # inputs
     paint_box locali 0.435 1.21 2.77 1.38
     paint_box locali 2.6 1.21 2.77 1.63
-    paint_box locali 0.915 1.55 2.37 1.72
-    paint_box locali 1.115 1.55 1.285 1.75
+    paint_box locali 0.915 1.55 2.37 1.75
 
     # output Y, and its feedback to the hold gates on met1
     paint_box locali 3.32 [expr {$n_contact - $li_contact_end}] 4.165 $n_li_top
     paint_box locali 3.32 $p_li_bottom 4.165 [expr {$p_contact + $contact + $li_contact_end}]
     paint_box locali 3.995 [expr {$n_contact - $li_contact_end}] 4.165 [expr {$p_contact + $contact + $li_contact_end}]
-    paint_box locali 1.395 1.95 1.725 2.12
+    paint_box locali 1.395 1.95 1.765 2.12
     paint_box viali 1.475 1.95 1.645 2.12
     paint_box viali 3.995 1.95 4.165 2.12
     paint_box metal1 1.415 1.92 4.225 2.15

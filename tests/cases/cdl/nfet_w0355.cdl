@@ -1,4 +1,0 @@
-* nfet_w0355
-.subckt X A Y VPWR VGND VPB VNB
-MN0 Y A VGND VNB nfet_01v8 W=0.355 L=0.15
-.ends X

@@ -1,0 +1,4 @@
+* nfet_w042
+.subckt X A Y VPWR VGND VPB VNB
+MN0 Y A VGND VNB nfet_01v8 W=0.42 L=0.15
+.ends X

@@ -42,6 +42,7 @@ with one line naming PDK_ROOT when `$PDK_ROOT/sky130A` holds no kit.
 | Magic 8.3 with the sky130A tech | painting, GDS and LEF |
 | ngspice 45 | benches, through signoff and the unit tests |
 | Netgen, KLayout, Icarus Verilog | used by signoff; Icarus Verilog also by the unit tests |
+| Python 3 with KLayout's `klayout` module, as `$PYTHON_EXE` or `python3` | cells/marking.py, the check of areaid.standardc in the unit tests |
 | tclsh 8.6 with tcltest | the unit tests and the Verilog writer |
 | GNU make | the build |
 | sky130A under `$PDK_ROOT` | the process kit |
