@@ -529,18 +529,7 @@ test hold_margin-command-4 {a netlist whose ports are in another order fails wit
 
 # the schematic with the kit's device names, as signoff writes it
 proc kit_netlist {path} {
-    set channel [open [file join $::root cells TH22_1 TH22_1.cdl] r]
-    set lines {}
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^M(\S+)\s+(\S+\s+\S+\s+\S+\s+\S+)\s+(\S+)\s+W=(\S+)\s+L=(\S+)$} $line -> name nodes type w l]} {
-            set line "XM$name $nodes sky130_fd_pr__$type w=$w l=$l"
-        }
-        lappend lines $line
-    }
-    close $channel
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    hebal::kit::netlist [file join $::root cells TH22_1 TH22_1.cdl] $path
 }
 
 # The reference is a .dc sweep without ngbehavior=hsa, which tracks the state along the sweep. It starts at a hold

@@ -74,6 +74,7 @@ its cell under build/.
 | `make study` | the process balance study, as in the table above |
 | `tclsh study/pbf.tcl --reread` | the reports and doc/study.rst written again from the logs of the last `make study` in build/study/full, with no simulation |
 | `tclsh study/edp_input_load.tcl` | the EDP input-load study, reports/study/edp_input_load.csv, in about 10 s |
+| `tclsh study/hold_margin_ramps.tcl`, after `make views` | the DC restart and the ramp times of the state-holding bench, reports/study/hold_margin_dc.csv and hold_margin_ramps.csv, in about 15 s |
 
 ## Repository
 
