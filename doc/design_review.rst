@@ -6,7 +6,9 @@ failing case before design work began. The first table gives each
 finding with its fix in this project and the test or run that covers it. The
 second table gives the cases from a second review of the plan, and the third
 the findings of a third review, made before the state-holding cells, the
-characteriser, the slice and the sizing loop. Where the test or run that
+characteriser, the slice and the sizing loop. The fourth gives the findings of
+a fourth review, of the template marking, the routing facts and the loop's
+room. Where the test or run that
 covers a row is not built yet, the row names its key in signoff/pending.
 
 Findings
@@ -229,7 +231,10 @@ Findings of the third review
      - Each input is measured in a switching and a holding state, both are
        reported, the geometric mean is tabulated, and a spread over 1.35
        squared is a miss.
-     - Not built yet, ``hebal:arcs``.
+     - Not built yet, ``hebal:arcs``. The figures of 3.70 and 2.68 fF come
+       from a schematic simulation of the plan's review, which was not run
+       in this repository. The pin capacitances that the characteriser
+       measures replace them when it lands.
    * - R15
      - The limit of CI on two cores holds only if each stage keeps both cores
        busy. At one busy core the 100 core-minutes take 71.5 wall minutes.
@@ -238,3 +243,67 @@ Findings of the third review
        parallelism, as the library grows.
      - The stage times printed by .ci/run. The whole run on two cores is
        ``plan:ci:two_core_run``.
+
+Findings of the fourth review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - Under areaid.standardc the kit's Magic tech extracts a narrow nfet as
+       special_nfet_01v8, and the combined models have no nfet_01v8 below
+       0.42 um. A CDL line nfet_01v8 W=0.36 names a device that no layout
+       gives, and the study's 0.36 um point used the discrete nfet_01v8
+       model.
+     - medium
+     - A narrow nfet is special_nfet_01v8 from 0.36 um, and nfet_01v8 starts
+       at 0.42 um, in the CDL reader, the paint and extraction path and the
+       study. Magic extracts special_nfet_01v8 only up to 0.41 um, so the
+       reader takes it from 0.36 to 0.41 um.
+     - The width cases of tests/cdl.test, tests paint-special-036 and
+       paint-special-041, which paint and extract the narrow nfet, and the
+       narrow table of Process balance study. In a trial in a scratch tree,
+       ``signoff extract`` matched a CDL line special_nfet_01v8 W=0.5 against
+       an extracted nfet_01v8, so signoff does not tell the two names apart,
+       and the reader's ranges are the check.
+   * - R17
+     - ``tapcell -distance`` staggers taps between rows, so a core narrower
+       than about twice the distance gets rows without a tap, and a row count
+       is the wrong test because a row pair shares its well.
+     - low
+     - The distance is taken from the core width and capped at 13 um, and
+       the flow checks after tapcell that every well band holds a TAP.
+     - Not built yet, ``plan:block:slice4``.
+   * - R18
+     - Pin A of TH22_1 covered track 4 at x = 1.68 and 2.16 um but stopped
+       0.03 um short of the mcon square there, and only x = 1.2 um had a tab.
+     - low
+     - Every grid point inside a pin's li1 has the whole 0.17 um mcon square
+       inside that li1. Pin A of TH22_1 is one bar from y = 1.55 to 1.75 um,
+       and the li1 of pin Y at the feedback via reaches x = 1.765 um, where
+       the same test found it 0.04 um short of the square at
+       (1.68, 2.035) um.
+     - tests/pin_grid.test, which reads every committed LEF, with cases
+       5 nm short of the rule.
+   * - R19
+     - Both TH22_1 stacks sit at their floorplan's limits, set 0.9 of 0.9 um
+       and reset 1.08 of 1.085 um, so a wider floorplan that frees only the
+       set stripe leaves the reset stack unable to grow.
+     - low
+     - The wider floorplan gives room to both stacks.
+     - Not built yet, ``plan:loop``.
+   * - R20
+     - The finger procedure chooses the fewest fingers that fit, so two
+       0.5 um pfets paint as one 1.0 um device, and a loop that narrows a
+       two-finger group changes its finger count.
+     - low
+     - The trial CDL carries the finger count, and the paint script takes it
+       as given.
+     - Not built yet, ``plan:loop``.
