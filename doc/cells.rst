@@ -182,21 +182,22 @@ which the LEF gives as part of pin Y.
      - Pin grid points
    * - A
      - li1
-     - (1.20, 1.665)
+     - (1.20, 1.665), (1.68, 1.665) and (2.16, 1.665)
    * - B
      - li1
      - (0.72, 1.295) and the other points of its band at track 3
    * - Y
      - li1, and met1 on track 5
-     - (4.08, 0.555) to (4.08, 2.775), tracks 1 to 7
+     - (4.08, 0.555) to (4.08, 2.775), tracks 1 to 7, and (1.68, 2.035)
 
 Noise margins
 ~~~~~~~~~~~~~
 
 The bench nm_TH22_1 measures the margins of Hold noise margin, in
-Measurements, on the extracted layout. The figures below come from the
-``make signoff`` run of 2026-12-20 and were read from its bench logs,
-build/signoff/hebal/spec/nm_TH22_1/POINT/command.log. All are in mV.
+Measurements, on the extracted layout. The figures below come from a
+``make signoff`` run on the layout of commit 1849894 and were read from its
+bench logs, build/signoff/hebal/spec/nm_TH22_1/POINT/command.log. All are in
+mV.
 
 .. list-table::
    :header-rows: 1
@@ -226,9 +227,9 @@ build/signoff/hebal/spec/nm_TH22_1/POINT/command.log. All are in mV.
      - 128.799
      - 74.655
    * - tt, 0.5 V, -40 C
-     - 224.673
+     - 224.674
      - 240.034
-     - 224.673
+     - 224.674
    * - tt, 0.5 V, 125 C
      - 135.027
      - 170.763
@@ -251,7 +252,7 @@ signoff's logic check gives each input vector ``step_ns`` of signoff/hebal.toml,
 2000 ns. The bench settle_TH22_1 measures the time from the edge of the input
 that completes a set or a reset to Y within 10 % of its new rail, with 2 fF on
 Y. The figures come from ``signoff sim signoff/hebal.toml settle_TH22_1`` on the
-extracted layout, one run for each corner, in ns.
+extracted layout of commit 1849894, one run for each corner, in ns.
 
 .. list-table::
    :header-rows: 1
@@ -260,20 +261,20 @@ extracted layout, one run for each corner, in ns.
      - Set
      - Reset
    * - tt_025C_0v50
-     - 146.89
-     - 214.73
+     - 147.12
+     - 214.95
    * - ss_025C_0v50
-     - 469.72
-     - 603.88
+     - 470.35
+     - 604.62
    * - ff_025C_0v50
-     - 45.373
-     - 78.237
+     - 45.448
+     - 78.305
    * - sf_025C_0v50
-     - 368.87
-     - 632.97
+     - 369.66
+     - 633.47
    * - fs_025C_0v50
-     - 432.34
-     - 385.43
+     - 432.73
+     - 386.21
 
 The slowest is the reset at sf, 633 ns, and twice that is within 2000 ns, so
 ``step_ns`` stays at 2000. No row reads the bench, so ``make signoff`` does not
