@@ -269,7 +269,8 @@ Findings of the fourth review
        reader takes it from 0.36 to 0.41 um.
      - The width cases of tests/cdl.test, tests paint-special-036 and
        paint-special-041, which paint and extract the narrow nfet, and the
-       narrow table of Process balance study. In a trial in a scratch tree,
+       narrow table of Process balance study, which test pbf-study-8 compares
+       with a second simulation. In a trial in a scratch tree,
        ``signoff extract`` matched a CDL line special_nfet_01v8 W=0.5 against
        an extracted nfet_01v8, so signoff does not tell the two names apart,
        and the reader's ranges are the check.

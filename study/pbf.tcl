@@ -6,7 +6,7 @@ namespace eval pbf {
     variable devices {
         nfet_01v8_lvt {type n minimum 0.42}
         pfet_01v8 {type p minimum 0.42}
-        nfet_01v8 {type n minimum 0.36}
+        nfet_01v8 {type n minimum 0.42}
         pfet_01v8_hvt {type p minimum 0.42}
     }
     variable pairs {
@@ -14,7 +14,12 @@ namespace eval pbf {
         hvt {n nfet_01v8 p pfet_01v8_hvt}
     }
 
-    # The combined models have no nfet_01v8 below 0.42 um, so its narrow point runs with the kit's discrete models.
+    # An nfet under 0.42 um is this device, as the kit's Magic tech extracts it under areaid.standardc. Its bins span
+    # W from 0.36 to 0.42 um and L from 0.15 to 0.18 um, so it is swept at the plan's narrow width and shortest length
+    # only.
+    variable narrow_device special_nfet_01v8
+
+    # The discrete library serves only to compare the two libraries. It has no special_nfet_01v8.
     variable libraries {
         combined {path sky130A/libs.tech/combined/sky130.lib.spice}
         discrete {path sky130A/libs.tech/ngspice/sky130.lib.spice}
@@ -35,11 +40,11 @@ namespace eval pbf {
             corners {tt sf}
             vdds {0.5}
             temps {25}
-            widths {0.42 1}
+            widths {0.42 1 1.195}
             lengths {0.15 0.5}
             length_widths {1}
-            narrow {}
-            checks {}
+            narrow 0.36
+            checks {{1 0.15}}
         }
     }
 
@@ -52,6 +57,14 @@ namespace eval pbf {
     # sweep and fit
     variable step 0.005
     variable floor 1e-18
+
+    # figures that the page compares with
+    variable paper_error 3.2
+    variable probe {
+        base {0.3 2.4 0.4 0.89 0.5 0.35}
+        hvt {0.3 0.072 0.4 0.088 0.5 0.087}
+    }
+    variable long_length 0.5
 }
 
 proc pbf::size {value} {
@@ -76,7 +89,18 @@ proc pbf::model {device} {
 
 proc pbf::type {device} {
     variable devices
+    variable narrow_device
+    if {$device eq $narrow_device} {
+        return n
+    }
     dict get $devices $device type
+}
+
+# The lines that load one corner of a model library: the .param and .include lines of the corner's section, with the
+# included paths made absolute. ngspice reads the same files several times as slowly through .lib.
+proc pbf::model_lines {library corner} {
+    variable libraries
+    hebal::kit::section [kit_path [dict get $libraries $library path]] $corner
 }
 
 # sizes of each session
@@ -84,6 +108,7 @@ proc pbf::type {device} {
 # Returns a dict of device instances, {device w l} to tag, for one library.
 proc pbf::instances {plan library} {
     variable devices
+    variable narrow_device
     set sizes {}
     set found {}
     if {$library eq "combined"} {
@@ -100,10 +125,11 @@ proc pbf::instances {plan library} {
                 dict set found [list $device {*}$dimensions] {}
             }
         }
-    } else {
-        foreach l [dict get $plan lengths] {
-            dict set found [list nfet_01v8 [size [dict get $plan narrow]] [size $l]] {}
+        if {[dict get $plan narrow] ne ""} {
+            set l [size [lindex [dict get $plan lengths] 0]]
+            dict set found [list $narrow_device [size [dict get $plan narrow]] $l] {}
         }
+    } else {
         foreach check [dict get $plan checks] {
             lassign $check w l
             foreach device [dict keys $devices] {
@@ -166,7 +192,7 @@ proc pbf::deck {plan library corner folder} {
     set first [lindex [sweeps $plan] 0]
 
     set lines [list "* process balance study, $library models, corner $corner"]
-    lappend lines ".lib [kit_path [dict get $libraries $library path]] $corner"
+    lappend lines {*}[model_lines $library $corner]
     lappend lines ".temp [lindex $first 0]"
     lappend lines ".option abstol=1e-18" ""
 
@@ -362,7 +388,7 @@ proc pbf::simulate {plan folder workers {run 1}} {
     set jobs {}
     set sessions {}
     foreach library {combined discrete} {
-        if {$library eq "discrete" && [dict get $plan narrow] eq ""} {
+        if {$library eq "discrete" && [llength [dict get $plan checks]] == 0} {
             continue
         }
         foreach corner [dict get $plan corners] {
@@ -401,6 +427,9 @@ proc pbf::simulate {plan folder workers {run 1}} {
 
 proc pbf::current {figures library corner temp vdd device w l name} {
     set key [list $temp $vdd $device $w $l]
+    if {![dict exists $figures $library $corner devices $key]} {
+        return -code error "the $library session at $corner has no $device at W = $w um, L = $l um, $temp C and $vdd V"
+    }
     set record [dict get $figures $library $corner devices $key]
     if {![dict exists $record $name]} {
         return ""
@@ -648,7 +677,7 @@ proc pbf::speed_rows {plan figures} {
 proc pbf::library_rows {plan figures} {
     variable room_temp
     set rows {}
-    if {[dict get $plan narrow] eq ""} {
+    if {[llength [dict get $plan checks]] == 0} {
         return $rows
     }
     foreach corner [dict get $plan corners] {
@@ -678,29 +707,33 @@ proc pbf::reference_ratio_of {figures vdd p wp n wn l} {
     expr {$ip / $in}
 }
 
-# nfet_01v8 at its narrowest width against 0.42 um, and the hvt pair at its narrowest widths, all in the discrete
-# models at room temperature.
+# The narrow nfet at the plan's narrow width against nfet_01v8 at its least width, and the hvt pfet at that width
+# against both, all in the combined models at room temperature and the shortest length.
 proc pbf::narrow_rows {plan figures} {
     variable room_temp
     variable pairs
+    variable devices
+    variable narrow_device
     set rows {}
     set narrow [dict get $plan narrow]
     if {$narrow eq ""} {
         return $rows
     }
     set l [size [lindex [dict get $plan lengths] 0]]
+    set n [dict get $pairs hvt n]
     set p [dict get $pairs hvt p]
+    set wide [size [dict get $devices $n minimum]]
     foreach corner [dict get $plan corners] {
         foreach vdd [dict get $plan vdds] {
             set row [list $corner $vdd]
-            foreach w [list $narrow 0.42] {
-                lappend row [current $figures discrete $corner $room_temp $vdd nfet_01v8 [size $w] $l ion]
+            foreach device [list $narrow_device $n $p] w [list [size $narrow] $wide $wide] {
+                set ion [current $figures combined $corner $room_temp $vdd $device $w $l ion]
+                if {$ion eq ""} {
+                    return -code error "$device at $w um, $corner, $vdd V: the on-current is below the floor"
+                }
+                lappend row $ion
             }
-            lappend row [current $figures discrete $corner $room_temp $vdd $p 0.42 $l ion]
             lassign $row - - narrow_n wide_n wide_p
-            if {"" in [list $narrow_n $wide_n $wide_p]} {
-                return -code error "nfet_01v8 at $narrow um, $corner, $vdd V: an on-current is below the floor"
-            }
             lappend row [expr {$narrow_n / $wide_n}] [expr {$wide_p / $narrow_n}] [expr {$wide_p / $wide_n}]
             lappend rows $row
         }
@@ -852,11 +885,11 @@ proc pbf::write_reports {analysis folder source} {
     write_csv [file join $folder speed.csv] "$source; $models; 25 C; $size; on-current at |VGS| = |VDS| = VDD against the typical corner" \
         {corner vdd_v device ion_typical_a ion_a ratio speed} [dict get $analysis speed] {%s %s %s %.4e %.4e %.4f %s}
     if {[llength [dict get $analysis libraries]]} {
-        write_csv [file join $folder libraries.csv] "$source; $models; 25 C; on-current at |VGS| = |VDS| = VDD in the discrete and the combined models" \
+        write_csv [file join $folder libraries.csv] "$source; $models; 25 C; on-current at |VGS| = |VDS| = VDD of the four devices of the base and hvt pairs in the discrete (libs.tech/ngspice) and the combined (libs.tech/combined) models; ratio is discrete over combined" \
             {corner vdd_v device w_um l_um ion_combined_a ion_discrete_a ratio} [dict get $analysis libraries] {%s %s %s %s %s %.4e %.4e %.4f}
     }
     if {[llength [dict get $analysis narrow]]} {
-        write_csv [file join $folder narrow.csv] "$source; [dict get $analysis version], sky130A discrete models; 25 C; L = 0.15 um; on-current at |VGS| = |VDS| = VDD of nfet_01v8 at 0.36 and 0.42 um and of pfet_01v8_hvt at 0.42 um; pbf_narrow is Ip(0.42) / In(0.36), pbf_equal is Ip(0.42) / In(0.42)" \
+        write_csv [file join $folder narrow.csv] "$source; [dict get $analysis version], sky130A combined models; 25 C; L = 0.15 um; on-current at |VGS| = |VDS| = VDD of special_nfet_01v8 at 0.36 um (in_036_a), nfet_01v8 at 0.42 um (in_042_a) and pfet_01v8_hvt at 0.42 um (ip_042_a); in_ratio is in_036_a / in_042_a, pbf_narrow is ip_042_a / in_036_a, pbf_equal is ip_042_a / in_042_a" \
             {corner vdd_v in_036_a in_042_a ip_042_a in_ratio pbf_narrow pbf_equal} [dict get $analysis narrow] \
             {%s %s %.4e %.4e %.4e %.4g %.4g %.4g}
     }
@@ -931,7 +964,7 @@ proc pbf::rst_table {header rows} {
     foreach row [linsert $rows 0 $header] {
         set first 1
         foreach cell $row {
-            lappend lines "   [expr {$first ? "*" : " "}] - $cell"
+            lappend lines {*}[wrap $cell 79 "   [expr {$first ? "*" : " "}] - " "       "]
             set first 0
         }
     }
@@ -1011,7 +1044,10 @@ proc pbf::tables {plan analysis} {
     set tables {}
     dict set tables run [join [list "All figures on this page come from one run of ``[dict get $analysis source]``" \
         "with [dict get $analysis version] and the sky130A kit under PDK_ROOT, which wrote" \
-        "the reports named with each table."] \n]
+        "the reports named with each table, except those credited to the reference" \
+        "paper, to the probe of the plan, to the kit's model files and to a named" \
+        "test."] \n]
+    dict set tables devices [devices_table $plan]
 
     # PBF at the reference size
     set rows {}
@@ -1106,20 +1142,20 @@ proc pbf::tables {plan analysis} {
     }
     dict set tables speed [rst_table [list corner device {*}[lmap vdd [dict get $plan vdds] {format "%s V" $vdd}]] $rows]
 
-    # narrowest nfet_01v8
-    set absent "This run has no session with the discrete models."
-    dict set tables narrow $absent
-    dict set tables libraries $absent
+    # narrow nfet
+    dict set tables narrow "This run has no narrow nfet."
     if {[llength [dict get $analysis narrow]]} {
         set rows {}
         foreach entry [dict get $analysis narrow] {
             lassign $entry corner vdd narrow_n wide_n wide_p ratio pbf_narrow pbf_equal
             lappend rows [list $corner $vdd [format %.3g $ratio] [format %.3g $pbf_narrow] [format %.3g $pbf_equal]]
         }
-        dict set tables narrow [rst_table {corner "VDD (V)" "In(0.36) / In(0.42)" "Ip(0.42) / In(0.36)" "Ip(0.42) / In(0.42)"} $rows]
+        dict set tables narrow [rst_table {corner "VDD (V)" "In(special, 0.36) / In(0.42)" "Ip(0.42) / In(special, 0.36)" \
+            "Ip(0.42) / In(0.42)"} $rows]
     }
 
     # model libraries at the reference size
+    dict set tables libraries "This run has no session with the discrete models."
     if {[llength [dict get $analysis libraries]]} {
         set values {}
         foreach entry [dict get $analysis libraries] {
@@ -1146,53 +1182,721 @@ proc pbf::row_of {rows args} {
     return -code error "no row $args"
 }
 
-# Fill a manual template. A line that holds only @NAME@ is replaced by the table NAME. A name with no table, or a
-# table that the template never places, fails.
-proc pbf::fill {template tables} {
+# figures in the prose of the manual
+
+# A value to the given number of significant digits, without an exponent.
+proc pbf::significant {value {digits 2}} {
+    balance::number $value "a figure of the page"
+    if {$value == 0} {
+        return 0
+    }
+    set exponent [expr {int(floor(log10(abs($value))))}]
+    set unit [expr {10.0 ** ($exponent - $digits + 1)}]
+    set rounded [expr {round($value / $unit) * $unit}]
+    format %.[expr {max(0, $digits - 1 - $exponent)}]f $rounded
+}
+
+# The least and greatest of some values as "least to greatest", or one value where both read the same.
+proc pbf::span_text {values {digits 2}} {
+    if {[llength $values] == 0} {
+        return -code error "a span of no values"
+    }
+    foreach value $values {
+        balance::number $value "a value of a span"
+    }
+    set low [significant [tcl::mathfunc::min {*}$values] $digits]
+    set high [significant [tcl::mathfunc::max {*}$values] $digits]
+    expr {$low eq $high ? $low : "$low to $high"}
+}
+
+proc pbf::words {items} {
+    switch -- [llength $items] {
+        0 {return -code error "a list of no items"}
+        1 {return [lindex $items 0]}
+        default {return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"}
+    }
+}
+
+proc pbf::direction_phrase {word} {
+    switch -- $word {
+        towards {return "towards 1"}
+        away {return "away from 1"}
+        unchanged {return "nowhere"}
+        "towards, inverted" {return "past 1 and nearer to it"}
+        "away, inverted" {return "past 1 and further from it"}
+        "unchanged, inverted" {return "past 1 to the same distance from it"}
+        default {return -code error "no phrase for the direction '$word'"}
+    }
+}
+
+proc pbf::side {pbf} {
+    balance::number $pbf "a PBF"
+    expr {$pbf > 1 ? "strong-P" : $pbf < 1 ? "strong-N" : "balanced"}
+}
+
+# Whether each device of one type is fast or slow at a corner, over every supply.
+proc pbf::speed_phrase {analysis corner type} {
+    set found {}
+    foreach row [dict get $analysis speed] {
+        lassign $row row_corner vdd device base ion ratio speed
+        if {$row_corner eq $corner && [type $device] eq $type} {
+            lappend found $speed
+        }
+    }
+    if {[llength $found] == 0} {
+        return -code error "the speed table has no ${type}fet at $corner"
+    }
+    set found [lsort -unique $found]
+    expr {[llength $found] == 1 ? "a $found ${type}fet" : "${type}fets of mixed speed"}
+}
+
+proc pbf::corner_row {analysis pair vdd corner temp} {
+    foreach row [dict get $analysis corners] {
+        if {[lrange $row 0 3] eq [list $pair $vdd $corner $temp]} {
+            return $row
+        }
+    }
+    return -code error "no corner row of $pair at $vdd V, $corner and $temp C"
+}
+
+# Returns a dict of each figure in the prose of the manual, by name, as text. A figure whose conditions the plan does
+# not hold reads "(not in this run)". A figure whose conditions the plan holds and whose value is missing fails.
+proc pbf::figures {plan analysis timing} {
+    variable plans
+    variable pairs
+    variable narrow_device
+    variable typical
+    variable room_temp
+    variable reference
+    variable room
+    variable step
+    variable floor
+    variable paper_error
+    variable probe
+    variable long_length
+    set absent "(not in this run)"
+    set vdds [dict get $plan vdds]
+    set top [tcl::mathfunc::max {*}$vdds]
+    set low_vdd [tcl::mathfunc::min {*}$vdds]
+    set corners [dict get $plan corners]
+    set temps [dict get $plan temps]
+    set coldest [tcl::mathfunc::min {*}$temps]
+    set hottest [tcl::mathfunc::max {*}$temps]
+    set lengths [dict get $plan lengths]
+    set shortest [size [lindex $lengths 0]]
+    lassign $reference reference_w reference_l
+    set width [dict get $analysis width]
+    set length [dict get $analysis length]
+    set found {}
+
+    # run and plan
+    dict set found run_command [dict get $analysis source]
+    dict set found run_elapsed_s [format %.0f [dict get $timing elapsed_s]]
+    dict set found run_core_minutes [format %.1f [expr {[dict get $timing cpu_s] / 60.0}]]
+    dict set found run_workers [dict get $timing workers]
+    dict set found run_cores [dict get $timing cores]
+    dict set found full_sessions [session_count [dict get $plans full]]
+    set reduced [dict get $plans reduced]
+    dict set found reduced_scope [format "%s, %s V, %s C, W of %s um, L of %s um, %d sessions" \
+        [words [dict get $reduced corners]] [words [dict get $reduced vdds]] [words [dict get $reduced temps]] \
+        [words [dict get $reduced widths]] [words [dict get $reduced lengths]] [session_count $reduced]]
+    dict set found width_count [llength [dict get $plan widths]]
+    set swept {}
+    foreach side {n p} {
+        if {[lsearch -real [dict get $plan widths] [dict get $room $side]] >= 0} {
+            lappend swept $side
+        }
+    }
+    dict set found rooms_swept [dict get {{} {are not among the widths} n {are among the widths for the n stripe only}
+        p {are among the widths for the p stripe only} {n p} {are both among the widths}} $swept]
+    dict set found length_count [llength $lengths]
+    dict set found corner_list [words $corners]
+    dict set found vdd_list [words $vdds]
+    dict set found temp_list [words $temps]
+    dict set found step_mv [format %g [expr {$step * 1000}]]
+    dict set found floor [format %g $floor]
+    dict set found minimum_points $balance::minimum_points
+    dict set found top_vdd $top
+    dict set found low_vdd $low_vdd
+    dict set found coldest $coldest
+    dict set found n_room [dict get $room n]
+    dict set found p_room [dict get $room p]
+    dict set found paper_error $paper_error
+
+    # PBF at the reference size
+    set sides {}
+    set hvt_sides {}
+    set hvt_factors {}
+    foreach vdd $vdds {
+        set base_pbf [lindex [row_of $width base $vdd $reference_w $reference_l] 6]
+        dict lappend sides [side $base_pbf] $vdd
+        set hvt_pbf [lindex [row_of $width hvt $vdd $reference_w $reference_l] 6]
+        lappend hvt_sides [side $hvt_pbf]
+        lappend hvt_factors [expr {max($hvt_pbf, 1.0 / $hvt_pbf)}]
+    }
+    dict set found base_balance [words [lmap {word supplies} $sides {string cat "$word at " [words $supplies] " V"}]]
+    set hvt_sides [lsort -unique $hvt_sides]
+    dict set found hvt_side [expr {[llength $hvt_sides] == 1 ? $hvt_sides : "on either side of 1"}]
+    dict set found hvt_factor [span_text $hvt_factors]
+    set base_top [lindex [row_of $width base $top $reference_w $reference_l] 6]
+    set hvt_top [lindex [row_of $width hvt $top $reference_w $reference_l] 6]
+    dict set found base_pbf_top [format %.3g $base_top]
+    dict set found base_side_top [side $base_top]
+    dict set found base_factor_top [significant [expr {max($base_top, 1.0 / $base_top)}]]
+    dict set found hvt_factor_top [significant [expr {max($hvt_top, 1.0 / $hvt_top)}]]
+
+    # the probe of the plan
+    set deviations {}
+    dict for {pair values} $probe {
+        dict set found probe_$pair [words [dict values $values]]
+        dict for {vdd value} $values {
+            if {$vdd in $vdds} {
+                set pbf [lindex [row_of $width $pair $vdd $reference_w $reference_l] 6]
+                lappend deviations [expr {abs($pbf / $value - 1) * 100}]
+            }
+        }
+    }
+    dict set found probe_supplies [words [dict keys [dict get $probe base]]]
+    dict set found probe_deviation [expr {[llength $deviations] ? [significant [tcl::mathfunc::max {*}$deviations] 1] : $absent}]
+
+    # width and length
+    foreach row [concat $width $length] {
+        lassign $row pair vdd w l in ip pbf
+        if {"" in [list $in $ip $pbf]} {
+            return -code error "$pair at $vdd V, W = $w um, L = $l um: an on-current is below the floor"
+        }
+    }
+    set width_spans {}
+    set length_spans {}
+    foreach pair [dict keys $pairs] {
+        foreach vdd $vdds {
+            set values {}
+            foreach row $width {
+                if {[lrange $row 0 1] eq [list $pair $vdd]} {
+                    lappend values [lindex $row 6]
+                }
+            }
+            lappend width_spans [expr {[tcl::mathfunc::max {*}$values] / [tcl::mathfunc::min {*}$values]}]
+            set values {}
+            foreach row $length {
+                if {[lrange $row 0 2] eq [list $pair $vdd $reference_w]} {
+                    lappend values [lindex $row 6]
+                }
+            }
+            lappend length_spans [expr {log10([tcl::mathfunc::max {*}$values] / [tcl::mathfunc::min {*}$values])}]
+        }
+    }
+    dict set found width_span [span_text $width_spans]
+    dict set found length_decades [span_text $length_spans]
+
+    set widest [size [tcl::mathfunc::max {*}[dict get $plan widths]]]
+    dict set found widest $widest
+    set wide_row [row_of $width base $top $widest $shortest]
+    set reference_row [row_of $width base $top $reference_w $reference_l]
+    dict set found pfet_width_gain [significant [expr {[lindex $wide_row 5] / [lindex $reference_row 5]}] 3]
+    dict set found nfet_width_gain [significant [expr {[lindex $wide_row 4] / [lindex $reference_row 4]}]]
+
+    set peaks {}
+    foreach pair [dict keys $pairs] {
+        foreach vdd $vdds {
+            set best ""
+            foreach row $length {
+                lassign $row row_pair row_vdd w l in
+                if {$row_pair eq $pair && $row_vdd eq $vdd && $w == $reference_w && ($best eq "" || $in > [lindex $best 1])} {
+                    set best [list $l $in]
+                }
+            }
+            lappend peaks [lindex $best 0]
+        }
+    }
+    dict set found nfet_peak_length [span_text $peaks]
+    set second [size [lindex $lengths 1]]
+    dict set found second_length $second
+    dict set found base_pbf_second_length [format %.3g [lindex [row_of $length base $top $reference_w $second] 6]]
+
+    set peak ""
+    foreach row $width {
+        lassign $row pair vdd w l in ip pbf
+        if {$pair eq "hvt" && $vdd eq $top && $pbf ne "" && ($peak eq "" || $pbf > [lindex $peak 1])} {
+            set peak [list $w $pbf]
+        }
+    }
+    if {$peak eq ""} {
+        return -code error "the hvt pair has no PBF at $top V"
+    }
+    dict set found hvt_peak_width [lindex $peak 0]
+
+    # sizing within the stripes
+    set sizing_spans {}
+    set linear_spans {}
+    set stripes {}
+    foreach row [dict get $analysis sizing] {
+        lassign $row pair vdd narrow_n wide_n narrow_p wide_p ratio_low ratio_high linear_low linear_high
+        lappend sizing_spans [expr {$ratio_high / $ratio_low}]
+        lappend linear_spans [expr {$linear_high / $linear_low}]
+        lappend stripes [list $narrow_n $wide_n $narrow_p $wide_p]
+        if {$vdd eq $top} {
+            dict set found ${pair}_high_top [format %.3g $ratio_high]
+            if {$pair eq "hvt"} {
+                dict set found hvt_closest [significant [expr {1.0 / $ratio_high}]]
+            }
+        }
+    }
+    if {[llength [lsort -unique $stripes]] != 1} {
+        return -code error "the sizing rows have different stripe widths: [lsort -unique $stripes]"
+    }
+    foreach name {stripe_n_low stripe_n_high stripe_p_low stripe_p_high} value [lindex $stripes 0] {
+        dict set found $name $value
+    }
+    dict set found sizing_span [span_text $sizing_spans]
+    dict set found linear_span [span_text $linear_spans]
+
+    # slope
+    set straight {}
+    set curved {}
+    set slopes {}
+    foreach row [dict get $analysis slope] {
+        lassign $row library device vdd w l ion ioff s s_half eta residual
+        if {$library ne "combined" || $w != $reference_w || $l != $reference_l} {
+            continue
+        }
+        if {$residual eq "" || $s eq ""} {
+            return -code error "$device at $vdd V, reference size: no fit"
+        }
+        if {$device eq [dict get $pairs base p]} {
+            lappend curved $residual
+        } else {
+            lappend straight $residual
+        }
+        dict set slopes $device $vdd $s
+    }
+    dict set found straight_residual [significant [tcl::mathfunc::max {*}$straight] 1]
+    dict set found pfet_residual [significant [tcl::mathfunc::max {*}$curved] 1]
+    dict set found pfet_s_excess [format %.0f [expr {([dict get $slopes [dict get $pairs base p] $top] \
+        / [dict get $slopes [dict get $pairs base n] $top] - 1) * 100}]]
+
+    # switching point
+    set means {}
+    set short_eq2 {}
+    foreach entry [dict get $analysis vm_summary] {
+        if {[dict get $entry scope] ne "short"} {
+            continue
+        }
+        if {![dict exists $entry eq4]} {
+            return -code error "[dict get $entry pair] at [dict get $entry vdd] V has no resolved switching point at L = $shortest um"
+        }
+        lappend means [dict get $entry eq4 mean_percent]
+        dict lappend short_eq2 [dict get $entry pair] [dict get $entry eq2 max_percent]
+    }
+    dict set found eq4_short_mean [span_text $means]
+    dict set found paper_multiple [span_text [lmap mean $means {expr {$mean / $paper_error}}]]
+    foreach pair [dict keys $pairs] {
+        dict set found eq2_short_$pair [significant [tcl::mathfunc::max {*}[dict get $short_eq2 $pair]]]
+    }
+
+    set row ""
+    foreach candidate [dict get $analysis vm] {
+        if {[dict get $candidate corner] eq $typical && [dict get $candidate temp] == $room_temp
+                && [dict get $candidate pair] eq "base" && [dict get $candidate vdd] eq $top
+                && [dict get $candidate w] == $reference_w && [dict get $candidate l] == $reference_l} {
+            set row $candidate
+        }
+    }
+    if {$row eq "" || [dict exists $row unresolved] || [dict get $row log10_pbf] eq ""} {
+        return -code error "the base inverter at the reference size, $top V, has no resolved switching point"
+    }
+    dict set found base_ioff_side [expr {[dict get $row log10_ioff] * [dict get $row log10_pbf] < 0
+        ? "on opposite sides of 1" : "on the same side of 1"}]
+
+    dict set found long_length $long_length
+    set simulated {}
+    set predicted {}
+    set unresolved 0
+    set unresolved_cold 0
+    foreach row [dict get $analysis vm] {
+        if {[dict exists $row unresolved]} {
+            incr unresolved
+            if {[dict get $row temp] == $coldest} {
+                incr unresolved_cold
+            }
+            continue
+        }
+        if {[dict get $row corner] eq $typical && [dict get $row temp] == $room_temp && [dict get $row pair] eq "base"
+                && [dict get $row vdd] eq $low_vdd && [dict get $row w] == $reference_w && [dict get $row l] >= $long_length} {
+            lappend simulated [expr {[dict get $row vm] * 1000}]
+            lappend predicted [expr {[dict get $row eq4] * 1000}]
+        }
+    }
+    dict set found rolloff_vm [expr {[llength $simulated] ? [span_text $simulated] : $absent}]
+    dict set found rolloff_eq4 [expr {[llength $predicted] ? [span_text $predicted] : $absent}]
+    dict set found unresolved $unresolved
+    dict set found unresolved_cold $unresolved_cold
+
+    # corners and temperature
+    foreach name {base_sf_direction base_sf_pbf base_fs_direction base_fs_pbf hvt_sf_pbf} {
+        dict set found $name $absent
+    }
+    foreach corner {sf fs} {
+        if {$corner in $corners} {
+            set row [corner_row $analysis base $top $corner $room_temp]
+            dict set found base_${corner}_direction [direction_phrase [lindex $row 6]]
+            dict set found base_${corner}_pbf [significant [lindex $row 5]]
+        }
+    }
+    if {"sf" in $corners} {
+        dict set found hvt_sf_pbf [significant [lindex [corner_row $analysis hvt $top sf $room_temp] 5] 1]
+    }
+    set moves {}
+    foreach temp [lsort -unique -real [list $coldest $hottest]] {
+        if {$temp != $room_temp} {
+            lappend moves "at $temp C [direction_phrase [lindex [corner_row $analysis base $top $typical $temp] 6]]"
+        }
+    }
+    dict set found base_temperature_moves [expr {[llength $moves] ? "It moves [words $moves]" \
+        : "This run has no other temperature"}]
+    set towards {}
+    set lowest [list $typical $base_top]
+    set highest [list $typical $base_top]
+    foreach row [dict get $analysis corners] {
+        lassign $row pair vdd corner temp base pbf direction
+        if {$vdd ne $top} {
+            continue
+        }
+        set condition [expr {$temp == $room_temp ? $corner : "$temp C"}]
+        if {$pair eq "hvt" && [string match towards* $direction]} {
+            lappend towards $condition
+        }
+        if {$pair eq "base"} {
+            if {$pbf < [lindex $lowest 1]} {
+                set lowest [list $condition $pbf]
+            }
+            if {$pbf > [lindex $highest 1]} {
+                set highest [list $condition $pbf]
+            }
+        }
+    }
+    dict set found hvt_towards [expr {[llength $towards] ? [words $towards] : "no condition"}]
+    dict set found base_lowest [lindex $lowest 0]
+    dict set found base_highest [lindex $highest 0]
+
+    foreach corner {sf fs} {
+        dict set found ${corner}_speeds $absent
+        if {$corner in $corners} {
+            dict set found ${corner}_speeds "[speed_phrase $analysis $corner n] and [speed_phrase $analysis $corner p]"
+        }
+    }
+
+    # narrow nfet
+    dict set found narrow_device $narrow_device
+    dict set found narrow_width [expr {[dict get $plan narrow] eq "" ? $absent : [dict get $plan narrow]}]
+    dict set found narrow_ratio_tt $absent
+    dict set found narrow_balance $absent
+    set ratios {}
+    set less 0
+    foreach row [dict get $analysis narrow] {
+        lassign $row corner vdd narrow_n wide_n wide_p in_ratio pbf_narrow pbf_equal
+        if {$corner eq $typical} {
+            lappend ratios $in_ratio
+            if {abs(log10($pbf_narrow)) > abs(log10($pbf_equal))} {
+                incr less
+            }
+        }
+    }
+    if {[llength $ratios]} {
+        dict set found narrow_ratio_tt [span_text $ratios]
+        dict set found narrow_balance [expr {$less == [llength $ratios] ? "less balanced" : $less == 0 ? "more balanced" :
+            "less balanced at $less of [llength $ratios] supplies"}]
+    }
+
+    # model libraries
+    foreach name {library_agreement hvt_library_tt hvt_library_top library_skew library_skew_device library_skew_corner
+            library_speed_agree} {
+        dict set found $name $absent
+    }
+    set rows [dict get $analysis libraries]
+    if {[llength $rows]} {
+        set agreement {}
+        set hvt {}
+        set skew ""
+        foreach row $rows {
+            lassign $row corner vdd device w l combined discrete ratio
+            if {$ratio eq ""} {
+                return -code error "the libraries differ at an unresolved point: $device at $w um by $l um, $corner, $vdd V"
+            }
+            if {$corner eq $typical && $device ne [dict get $pairs hvt p]} {
+                lappend agreement [expr {abs($ratio - 1) * 100}]
+            }
+            if {$w != $reference_w || $l != $reference_l} {
+                continue
+            }
+            if {$corner eq $typical && $device eq [dict get $pairs hvt p]} {
+                lappend hvt $ratio
+                if {$vdd eq $top} {
+                    dict set found hvt_library_top [significant $ratio 3]
+                }
+            }
+            set factor [expr {max($ratio, 1.0 / $ratio)}]
+            if {$corner ne $typical && ($skew eq "" || $factor > [lindex $skew 0])} {
+                set skew [list $factor $device $corner]
+            }
+        }
+        dict set found library_agreement [significant [tcl::mathfunc::max {*}$agreement] 1]
+        dict set found hvt_library_tt [span_text $hvt 3]
+        if {$skew ne ""} {
+            lassign $skew factor device corner
+            dict set found library_skew [significant $factor]
+            dict set found library_skew_device $device
+            dict set found library_skew_corner $corner
+        }
+
+        # the same speed from both libraries
+        set same 0
+        set count 0
+        foreach row $rows {
+            lassign $row corner vdd device w l combined discrete
+            if {$corner eq $typical || $w != $reference_w || $l != $reference_l} {
+                continue
+            }
+            lassign [row_of $rows $typical $vdd $device $w $l] - - - - - typical_combined typical_discrete
+            incr count
+            if {[balance::speed $combined $typical_combined] eq [balance::speed $discrete $typical_discrete]} {
+                incr same
+            }
+        }
+        if {$count} {
+            dict set found library_speed_agree "$same of $count"
+        }
+    }
+    return $found
+}
+
+proc pbf::session_count {plan} {
+    expr {[llength [dict get $plan corners]] * ([llength [dict get $plan checks]] ? 2 : 1)}
+}
+
+# Returns the devices and sizes of a plan as a table.
+proc pbf::devices_table {plan} {
+    variable devices
+    variable pairs
+    variable narrow_device
+    set lengths [dict get $plan lengths]
+    set widths [lsort -real [dict get $plan widths]]
+    set shortest [lindex $lengths 0]
+    set rows {}
+    dict for {device about} $devices {
+        set pair [lindex [dict keys [dict filter $pairs script {pair members} {expr {$device in [dict values $members]}}]] 0]
+        lappend rows [list $device $pair combined [format "W of %s to %s um at L = %s um, and L of %s to %s um at W = %s um" \
+            [lindex $widths 0] [lindex $widths end] $shortest $shortest [lindex $lengths end] \
+            [words [dict get $plan length_widths]]]]
+    }
+    if {[dict get $plan narrow] ne ""} {
+        lappend rows [list $narrow_device "hvt, under 0.42 um" combined \
+            [format "W = %s um at L = %s um" [dict get $plan narrow] $shortest]]
+    }
+    if {[llength [dict get $plan checks]]} {
+        set sizes [lmap check [dict get $plan checks] {format "%s by %s um" {*}$check}]
+        lappend rows [list [words [dict keys $devices]] "base and hvt" discrete "W by L of [words $sizes]"]
+    }
+    rst_table {Device Pair Models Sizes} $rows
+}
+
+# Words of a text in lines of at most width characters, the first after first and the others after rest. A number
+# stays on the line of its unit, an equals sign on the line of both its sides, and an inline literal on one line.
+proc pbf::wrap {text width first rest} {
+    set words {}
+    set glue 0
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {[llength $words] && ($glue || [regexp {^(um|mV|V|C|%|A|s|=)[,.)]*$} $word])} {
+            lset words end "[lindex $words end] $word"
+        } else {
+            lappend words $word
+        }
+        set glue [expr {$word in {= Eq. eq.} || [regexp -all {``} [lindex $words end]] % 2 == 1}]
+    }
+
     set lines {}
+    set line ""
+    foreach word $words {
+        set lead [expr {[llength $lines] ? $rest : $first}]
+        if {$line ne "" && [string length "$lead$line $word"] > $width} {
+            lappend lines $lead$line
+            set line $word
+        } elseif {$line eq ""} {
+            set line $word
+        } else {
+            append line " $word"
+        }
+    }
+    lappend lines [expr {[llength $lines] ? $rest : $first}]$line
+    return $lines
+}
+
+# Wrap again each paragraph of plain text that holds a figure, and each list-table cell line that holds one. entries
+# is a list of {text marked}, where marked says that the text holds a figure.
+proc pbf::wrap_figures {entries width} {
+    set out {}
+    set block {}
+    foreach entry [concat $entries {{"" 0}}] {
+        lassign $entry text marked
+        set plain [expr {$text ne "" && ![regexp {^(\s|\.\.|\* |- |@)} $text]
+            && ![regexp {^([-=~^])\1+$} $text] && [string first \n $text] < 0}]
+        if {$plain} {
+            lappend block $entry
+            continue
+        }
+        if {[llength $block]} {
+            set texts [lmap item $block {lindex $item 0}]
+            set heading [expr {[regexp {^([-=~^])\1+$} $text]}]
+            if {!$heading && [lsearch -index 1 $block 1] >= 0} {
+                lappend out {*}[wrap [join $texts] $width "" ""]
+            } else {
+                lappend out {*}$texts
+            }
+            set block {}
+        }
+        if {$marked && [regexp {^(\s+(?:\* )?- )(.*)$} $text -> lead rest]} {
+            lappend out {*}[wrap $rest $width $lead [string repeat " " [string length $lead]]]
+        } else {
+            lappend out $text
+        }
+    }
+    lrange $out 0 end-1
+}
+
+# Fill a manual template. A line that holds only @NAME@ is replaced by the table NAME, and {{NAME}} anywhere in a line
+# by the figure NAME. A name with no table or figure, or a table or figure that the template never places, fails.
+# Each paragraph that holds a figure is wrapped again at 79 characters.
+proc pbf::fill {template tables {figures {}}} {
+    set entries {}
     set placed {}
     foreach line [split $template \n] {
         if {[regexp {^@(\w+)@$} $line -> name]} {
             if {![dict exists $tables $name]} {
                 return -code error "the template places a table $name that the study does not make"
             }
-            lappend lines [string trimright [dict get $tables $name] \n]
+            lappend entries [list [string trimright [dict get $tables $name] \n] 0]
             lappend placed $name
-        } else {
-            lappend lines $line
+            continue
         }
+        set text ""
+        set marked 0
+        while {[regexp -indices {\{\{(\w*)\}\}} $line whole name]} {
+            set name [string range $line {*}$name]
+            if {![dict exists $figures $name]} {
+                return -code error "the template places a figure '$name' that the study does not make"
+            }
+            append text [string range $line 0 [lindex $whole 0]-1] [dict get $figures $name]
+            set line [string range $line [lindex $whole 1]+1 end]
+            set marked 1
+            lappend placed figure:$name
+        }
+        if {[string match "*\{\{*" $line] || [string match "*\}\}*" $line]} {
+            return -code error "the template has an unclosed figure in '$line'"
+        }
+        lappend entries [list $text$line $marked]
     }
     foreach name [dict keys $tables] {
         if {$name ni $placed} {
             return -code error "the template never places the table $name"
         }
     }
-    join $lines \n
+    foreach name [dict keys $figures] {
+        if {"figure:$name" ni $placed} {
+            return -code error "the template never places the figure $name"
+        }
+    }
+    join [wrap_figures $entries 79] \n
 }
 
-proc pbf::write_manual {plan analysis template path} {
+proc pbf::write_manual {plan analysis timing template path} {
     set channel [open $template r]
     set text [read $channel]
     close $channel
-    set text [fill $text [tables $plan $analysis]]
+    set text [fill $text [tables $plan $analysis] [figures $plan $analysis $timing]]
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
 }
 
+# run time
+
+# CPU seconds of this process and of the children it has waited for, which are every ngspice run of the study.
+proc pbf::cpu_seconds {} {
+    set channel [open /proc/self/stat r]
+    set text [read $channel]
+    close $channel
+    set fields [string range $text [string last ")" $text]+2 end]
+    set ticks [lrange $fields 11 14]
+    if {[llength $ticks] != 4 || [lsearch -not -regexp $ticks {^\d+$}] >= 0} {
+        return -code error "/proc/self/stat gives no CPU times"
+    }
+    if {[catch {exec getconf CLK_TCK} rate] || ![string is integer -strict $rate] || $rate <= 0} {
+        return -code error "getconf gives no clock rate"
+    }
+    expr {double([tcl::mathop::+ {*}$ticks]) / $rate}
+}
+
+proc pbf::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count]} {
+        return -code error "nproc gives no number of cores"
+    }
+    return $count
+}
+
+proc pbf::write_timing {path timing} {
+    set channel [open $path w]
+    puts $channel $timing
+    close $channel
+}
+
+proc pbf::read_timing {path} {
+    if {![file readable $path]} {
+        return -code error "no run time at $path"
+    }
+    set channel [open $path r]
+    set text [string trim [read $channel]]
+    close $channel
+    if {[catch {dict size $text}]} {
+        return -code error "$path is not a list of names and values"
+    }
+    foreach name {elapsed_s cpu_s workers cores} {
+        if {![dict exists $text $name]} {
+            return -code error "$path gives no $name"
+        }
+        balance::number [dict get $text $name] "$name in $path"
+    }
+    return $text
+}
+
 # main
 
+# The run time covers the simulation and the analysis. With run set to 0 it is the time of the run that wrote the
+# tables, read back from the folder.
 proc pbf::study {name folder reports manual workers {run 1}} {
     variable plans
     variable root
     set plan [dict get $plans $name]
+    set timing_path [file join $folder run.txt]
+    if {$run} {
+        file delete $timing_path
+        set start [clock milliseconds]
+        set cpu [cpu_seconds]
+    }
     set figures [simulate $plan $folder $workers $run]
     set analysis [analyse $plan $figures]
+    if {$run} {
+        set timing [dict create elapsed_s [expr {([clock milliseconds] - $start) / 1000.0}] \
+            cpu_s [expr {[cpu_seconds] - $cpu}] workers $workers cores [cores]]
+        write_timing $timing_path $timing
+    } else {
+        set timing [read_timing $timing_path]
+    }
     set source [expr {$name eq "full" ? "make study" : "make study-reduced"}]
     dict set analysis source $source
     write_reports $analysis $reports $source
     plots $plan $analysis $reports
-    write_manual $plan $analysis [file join $root study study.rst.in] $manual
+    write_manual $plan $analysis $timing [file join $root study study.rst.in] $manual
+    dict set analysis timing $timing
     return $analysis
 }
 
@@ -1237,6 +1941,7 @@ proc pbf::main {arguments} {
 }
 
 source [file join $pbf::root char ngspice.tcl]
+source [file join $pbf::root char kit.tcl]
 source [file join $pbf::root study balance.tcl]
 source [file join $pbf::root study plot.tcl]
 

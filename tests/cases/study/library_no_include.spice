@@ -1,0 +1,5 @@
+* model library whose section includes nothing
+
+.lib tt
+.param mc_mm_switch=0
+.endl tt

@@ -58,7 +58,7 @@ stops with a message when any of the others is.
 | `make paint CELL=NAME` | the layout of one cell (all cells without CELL) |
 | `make adopt` | copies the LEF and Verilog views of every cell from build/ into the committed lef/ and verilog/, and refuses, copying nothing, when a view is missing or older than its sources |
 | `make unit` | the tcltest suite (tests/*.test), which runs the reduced study |
-| `make study` | the process balance study: reports/study/*.csv, its plots and doc/study.rst, about 3 minutes on 8 cores |
+| `make study` | the process balance study: reports/study/*.csv, its plots and doc/study.rst, in under a minute on 8 cores (doc/study.rst gives the time of the run that wrote it) |
 | `make study-reduced` | the study at tt and sf, 0.5 V and 25 C for a few sizes, into build/study/reduced |
 | `make signoff` | `signoff run signoff/hebal.toml`, passing on SIGNOFF PASS or OPEN |
 | `make test` | unit, views and signoff, with the time of each stage |
