@@ -85,6 +85,45 @@ test hold_margin-derive-6 {a statetable whose hold vector has no input sweep fai
     derive no_sweep
 } -returnCodes error -match glob -result {the statetable of no_sweep has no input sweep or no hold vector}
 
+# Side vectors of TH23 and TH34W2, written out by hand. A set sweep of an input starts at a hold vector with that
+# input at 0 where raising it alone sets Y, a reset sweep at a hold vector with the input at 1 where lowering it alone
+# resets Y.
+test hold_margin-derive-th23 {TH23 sweeps every input at both side vectors with one other input high, and resets each alone} -body {
+    lrange [derive th23] 1 2
+} -result [list [list {*}{
+    {set A {B 0 C 1}} {set A {B 1 C 0}} {set B {A 0 C 1}} {set B {A 1 C 0}} {set C {A 0 B 1}} {set C {A 1 B 0}}
+    {reset A {B 0 C 0}} {reset B {A 0 C 0}} {reset C {A 0 B 0}}}] \
+    {{0 0 1} {0 1 0} {1 0 0}}]
+
+test hold_margin-derive-th34w2 {TH34W2 sweeps A at six side vectors, B, C and D each at two, and resets each alone} -body {
+    lrange [hebal::hold_margin::derive TH34W2 \
+        [hebal::hold_margin::read_cell [file join $::root tests cases verilog th34w2.tcl]]] 1 2
+} -result [list [list {*}{
+    {set A {B 0 C 0 D 1}} {set A {B 0 C 1 D 0}} {set A {B 0 C 1 D 1}} {set A {B 1 C 0 D 0}} {set A {B 1 C 0 D 1}}
+    {set A {B 1 C 1 D 0}} {set B {A 0 C 1 D 1}} {set B {A 1 C 0 D 0}} {set C {A 0 B 1 D 1}} {set C {A 1 B 0 D 0}}
+    {set D {A 0 B 1 C 1}} {set D {A 1 B 0 C 0}}
+    {reset A {B 0 C 0 D 0}} {reset B {A 0 C 0 D 0}} {reset C {A 0 B 0 D 0}} {reset D {A 0 B 0 C 0}}}] \
+    {{0 0 0 1} {0 0 1 0} {0 0 1 1} {0 1 0 0} {0 1 0 1} {0 1 1 0} {1 0 0 0}}]
+
+test hold_margin-derive-th23-entries {every hold vector and stored value of TH23 is reached by a sweep} -body {
+    set cell [hebal::hold_margin::read_cell [file join $cases th23.tcl]]
+    lassign [hebal::hold_margin::derive TH23 $cell] table sweeps holds
+    lmap entry [dict get [hebal::hold_margin::schedule {A B C} $sweeps $holds] entries] {
+        if {[lindex $entry 4] ne "an entry of its own"} {
+            continue
+        }
+        lrange $entry 0 1
+    }
+} -result {}
+
+test hold_margin-derive-garbled {a statetable with an entry other than 0, 1 or - fails} -body {
+    derive garbled_table
+} -returnCodes error -match glob -result {statetable row 3 ({1 x} hold) holds 'x', which is not 0, 1 or -}
+
+test hold_margin-derive-no-reset-row {a statetable with no row whose next value is 0 fails} -body {
+    hebal::hold_margin::derive X [hebal::hold_margin::read_cell [file join $::root tests cases verilog no_reset.tcl]]
+} -returnCodes error -match glob -result {statetable has no reset row, one whose next value is 0}
+
 test hold_margin-cell-1 {a cell description without its internal node fails} -body {
     hebal::hold_margin::read_cell [file join $::root tests cases verilog no_internal.tcl]
 } -returnCodes error -match glob -result {the cell description */no_internal.tcl gives no internal}
