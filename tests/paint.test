@@ -97,6 +97,46 @@ test paint-th22-unequal {hold devices of one stripe with unequal widths fail} -b
     list $status [string match "*MNHOLD, MNHOLDA, MNHOLDB must share one type and one width*" $output] $left
 } -result {1 1 {}}
 
+# TH23_1 floorplan
+test paint-th23-seed {the TH23_1 seed paints a layout and its GDS} -body {
+    built [seed_tree th23-seed TH23_1] TH23_1
+} -result {gds/TH23_1.gds mag/TH23_1.mag}
+
+test paint-th23-set-wide {a set stack just wider than the floorplan fails and leaves no layout} -body {
+    lassign [paint_with th23-set-wide [file join $cases TH23_1_set_wide.cdl] TH23_1] status output left
+    list $status [string match "*MNSETA, MNSETAB, MNSETAC, MNSETB, MNSETBC at 0.975 um is wider than the 0.97 um that the TH23_1 floorplan leaves*" $output] $left
+} -result {1 1 {}}
+
+test paint-th23-hold-n-wide {an n hold stripe just wider than the floorplan fails} -body {
+    lassign [paint_with th23-hold-n-wide [file join $cases TH23_1_hold_n_wide.cdl] TH23_1] status output left
+    list $status [string match "*MNHOLD, MNHOLDA, MNHOLDB, MNHOLDC at 0.975 um is wider than the 0.97 um*" $output] $left
+} -result {1 1 {}}
+
+test paint-th23-out-n-wide {an output nfet just wider than the floorplan fails} -body {
+    lassign [paint_with th23-out-n-wide [file join $cases TH23_1_out_n_wide.cdl] TH23_1] status output left
+    list $status [string match "*MNOUT at 0.655 um is wider than the 0.65 um*" $output] $left
+} -result {1 1 {}}
+
+test paint-th23-hold-p-wide {a p hold stripe just wider than the floorplan fails} -body {
+    lassign [paint_with th23-hold-p-wide [file join $cases TH23_1_hold_p_wide.cdl] TH23_1] status output left
+    list $status [string match "*MPHOLD, MPHOLDA, MPHOLDAB, MPHOLDAC, MPHOLDB, MPHOLDBC at 0.51 um is wider than the 0.505 um*" $output] $left
+} -result {1 1 {}}
+
+test paint-th23-reset-wide {a reset stack just wider than the floorplan fails} -body {
+    lassign [paint_with th23-reset-wide [file join $cases TH23_1_reset_wide.cdl] TH23_1] status output left
+    list $status [string match "*MPRESETA, MPRESETB, MPRESETC at 1.19 um is wider than the 1.185 um*" $output] $left
+} -result {1 1 {}}
+
+test paint-th23-out-p-wide {an output pfet just wider than the floorplan fails} -body {
+    lassign [paint_with th23-out-p-wide [file join $cases TH23_1_out_p_wide.cdl] TH23_1] status output left
+    list $status [string match "*MPOUT at 1.2 um is wider than the 1.195 um*" $output] $left
+} -result {1 1 {}}
+
+test paint-th23-unequal {hold devices of one stripe with unequal widths fail} -body {
+    lassign [paint_with th23-unequal [file join $cases TH23_1_unequal.cdl] TH23_1] status output left
+    list $status [string match "*MNHOLD, MNHOLDA, MNHOLDB, MNHOLDC must share one type and one width*" $output] $left
+} -result {1 1 {}}
+
 # the narrow nfet
 
 # The LVTN band of the template makes every nfet an nfet_01v8_lvt, so the
