@@ -2,6 +2,7 @@ package require tcltest 2.5
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests common.tcl]
 set cases [file join $root tests cases cdl]
 
 proc case_path {name} {
@@ -39,17 +40,6 @@ test cdl-tap-1 {TAP reads with ports and no devices} -body {
     list [dict get $cdl ports] [dict size [dict get $cdl devices]]
 } -result {{VPWR VGND VPB VNB} 0}
 
-# the cells of the Makefile
-proc makefile_cells {} {
-    set channel [open [file join $::root Makefile] r]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line {^CELLS := (.*)$} $text -> cells] || ![llength $cells]} {
-        error "the Makefile gives no CELLS"
-    }
-    lsort $cells
-}
-
 test cdl-cells-1 {every committed cells/*/*.cdl reads, and they are the cells of the Makefile} -body {
     set failures {}
     set read {}
@@ -62,7 +52,7 @@ test cdl-cells-1 {every committed cells/*/*.cdl reads, and they are the cells of
         }
     }
     list $failures [lsort $read]
-} -result [list {} [makefile_cells]]
+} -result [list {} [lsort [makefile_list CELLS]]]
 
 # least widths and lengths
 

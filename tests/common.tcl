@@ -15,3 +15,15 @@ proc built {tree {cell INV_1}} {
         string cat [file tail [file dirname $path]] / [file tail $path]
     }]
 }
+
+# a list of the Makefile, such as CELLS or LOGIC_CELLS
+set makefile [file join [file dirname [file dirname [file normalize [info script]]]] Makefile]
+proc makefile_list {name} {
+    set channel [open $::makefile r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^$name := (.*)\$" $text -> values] || ![llength $values]} {
+        error "the Makefile gives no $name"
+    }
+    return $values
+}

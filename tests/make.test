@@ -96,10 +96,10 @@ proc adopt_tree {name} {
         file mtime $path [expr {$now - 100}]
     }
     file mkdir [file join $tree build lef] [file join $tree build verilog]
-    foreach cell {INV_1 TH22_1 TAP FILL} {
+    foreach cell [makefile_list CELLS] {
         write_view [file join $tree build lef $cell.lef] "built $cell"
     }
-    foreach cell {INV_1 TH22_1} {
+    foreach cell [makefile_list LOGIC_CELLS] {
         write_view [file join $tree build verilog $cell.v] "built $cell"
     }
     return $tree
@@ -126,7 +126,8 @@ proc adopt {tree} {
 
 test make-adopt-fresh {fresh views are adopted} -body {
     adopt [adopt_tree fresh]
-} -result {0 {} {FILL.lef INV_1.lef TAP.lef TH22_1.lef INV_1.v TH22_1.v}}
+} -result [list 0 {} [concat [lsort [lmap cell [makefile_list CELLS] {string cat $cell .lef}]] \
+    [lsort [lmap cell [makefile_list LOGIC_CELLS] {string cat $cell .v}]]]]
 
 test make-adopt-missing {a missing view is refused and nothing is adopted} -body {
     set tree [adopt_tree missing]
