@@ -25,6 +25,11 @@ cells/CELL/cell.tcl.
      - 12
      - 9
      - by hand, in the section TH22_1 below
+   * - TH23_1
+     - 2 of 3 with hysteresis
+     - 20
+     - 12
+     - by hand, in the section TH23_1 below
    * - TAP
      - ties VPB to VPWR and VNB to VGND
      - none
@@ -289,3 +294,281 @@ value at a hold vector. Two [[fault]] entries of signoff/hebal.toml plant it and
 repaint TH22_1. th22_feedback_cut must fail the row TH22_1_hold_nm, and in the
 run above the bench read 0 mV at all five corners. th22_feedback_cut_lvs must
 fail LVS, which finds the hold gates on VPWR instead of Y.
+
+TH23_1
+------
+
+TH23_1 makes the carry rails of the dual-rail adder. Y is set when at least two
+of A, B and C are 1, reset when all three are 0, and holds its value when
+exactly one is 1.
+
+Circuit
+~~~~~~~
+
+The cell has the structure of TH22_1. The set network is A(B + C) + BC, five
+nfets, and the reset network is A, B and C in series. The hold-1 network puts
+the fed-back Y in series with A, B and C in parallel, and the hold-0 network
+puts Y in series with the pfet complement of the set network, which has the
+same form. Z is labelled on li1 in the top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 8 24 12 18
+
+   * - Device
+     - Type
+     - Gate
+     - Between
+     - Seed W (um)
+     - Largest W (um)
+   * - MNSETA
+     - nfet_01v8_lvt
+     - A
+     - Z, set_a
+     - 0.675
+     - 0.97
+   * - MNSETAB
+     - nfet_01v8_lvt
+     - B
+     - set_a, VGND
+     - 0.675
+     - 0.97
+   * - MNSETAC
+     - nfet_01v8_lvt
+     - C
+     - set_a, VGND
+     - 0.675
+     - 0.97
+   * - MNSETB
+     - nfet_01v8_lvt
+     - B
+     - Z, set_bc
+     - 0.675
+     - 0.97
+   * - MNSETBC
+     - nfet_01v8_lvt
+     - C
+     - set_bc, VGND
+     - 0.675
+     - 0.97
+   * - MPRESETA
+     - pfet_01v8
+     - A
+     - Z, reset_a
+     - 1.185
+     - 1.185
+   * - MPRESETB
+     - pfet_01v8
+     - B
+     - reset_a, reset_b
+     - 1.185
+     - 1.185
+   * - MPRESETC
+     - pfet_01v8
+     - C
+     - reset_b, VPWR
+     - 1.185
+     - 1.185
+   * - MNHOLD
+     - nfet_01v8_lvt
+     - Y
+     - Z, hold_n
+     - 0.42
+     - 0.97
+   * - MNHOLDA, MNHOLDB, MNHOLDC
+     - nfet_01v8_lvt
+     - A, B, C
+     - hold_n, VGND
+     - 0.42
+     - 0.97
+   * - MPHOLD
+     - pfet_01v8
+     - Y
+     - Z, hold_p
+     - 0.42
+     - 0.505
+   * - MPHOLDA
+     - pfet_01v8
+     - A
+     - hold_p, hold_a
+     - 0.42
+     - 0.505
+   * - MPHOLDAB, MPHOLDAC
+     - pfet_01v8
+     - B, C
+     - hold_a, VPWR
+     - 0.42
+     - 0.505
+   * - MPHOLDB
+     - pfet_01v8
+     - B
+     - hold_p, hold_bc
+     - 0.42
+     - 0.505
+   * - MPHOLDBC
+     - pfet_01v8
+     - C
+     - hold_bc, VPWR
+     - 0.42
+     - 0.505
+   * - MNOUT
+     - nfet_01v8_lvt
+     - Z
+     - Y, VGND
+     - 0.65
+     - 0.65
+   * - MPOUT
+     - pfet_01v8
+     - Z
+     - Y, VPWR
+     - 1.0
+     - 1.195
+
+All devices have L = 0.15 um. The reset pfets take the largest width that the
+gate contacts below them leave. The set nfets are 0.675 um, the width at which
+the slowest set (B at fs) and the slowest reset (B at sf) both settle within
+1000 ns, half of ``step_ns``, on the extracted layout. At 0.7 um the reset at
+sf took 1001.7 ns, and at 0.65 um the set at fs took 999 ns. The hold devices
+are at the least width, and the output inverter at the INV_1 seed widths. The
+paint script refuses a CDL whose stripe is wider than the largest width of the
+table, or whose devices of one stripe differ in width or type.
+
+Layout
+~~~~~~
+
+The cell is 12 sites (5.76 um) wide, 19.181 um² in area. Its ten gate columns,
+from the left, carry B, C, A, B and C of the set and hold-0 networks, C, B and
+A of the reset and hold-1 networks, the fed-back Y, and Z of the output
+inverter. Each node has one diffusion contact, on the rail side of its stripe,
+and the nodes inside the series stacks have none. hold_p must cross Z and
+hold_a must pass the gate contact of A, so both run on met1 along track 7,
+which the LEF gives as obstructions. Six tracks therefore cross TH23_1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Pin grid points
+   * - A
+     - li1
+     - (3.60, 1.665) and (3.60, 2.035)
+   * - B
+     - li1
+     - (3.12, 1.665)
+   * - C
+     - li1
+     - (1.20, 1.295)
+   * - Y
+     - li1
+     - (5.52, 0.555) to (5.52, 2.775), tracks 1 to 7
+
+The nearest sky130_fd_sc_hd cells by area are 15 sites of that library,
+18.768 um², such as sky130_fd_sc_hd__dlxbp_1. sky130_fd_sc_hd__maj3_1, the
+static majority gate without state, takes 10.010 um². The comparison is of area
+only.
+
+Noise margins
+~~~~~~~~~~~~~
+
+The figures below come from a ``make signoff`` run on the layout of commit
+3ed3d21 and were read from its bench logs, in mV. The least margin lies at fs,
+where the least input margin is that of the reset sweep of A with B and C at 0
+and the least held-state margin is that of Y = 0 at A1 B0 C0. The cell meets
+the rows TH23_1_hold_nm, TH23_1_hold_nm_temp and the stretch row
+TH23_1_hold_nm_0v30.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Least input margin
+     - Least held-state margin
+     - hold_mv
+   * - tt, 0.5 V, 25 C
+     - 188.884
+     - 211.504
+     - 188.884
+   * - ss, 0.5 V, 25 C
+     - 175.891
+     - 202.422
+     - 175.891
+   * - ff, 0.5 V, 25 C
+     - 201.593
+     - 223.095
+     - 201.593
+   * - sf, 0.5 V, 25 C
+     - 149.396
+     - 205.338
+     - 149.396
+   * - fs, 0.5 V, 25 C
+     - 75.494
+     - 128.764
+     - 75.494
+   * - tt, 0.5 V, -40 C
+     - 227.499
+     - 239.507
+     - 227.499
+   * - tt, 0.5 V, 125 C
+     - 134.515
+     - 170.614
+     - 134.515
+   * - tt, 0.3 V, 25 C
+     - 83.922
+     - 105.250
+     - 83.922
+
+Settle time
+~~~~~~~~~~~
+
+The bench settle_TH23_1 lets each input complete one set and one reset, with
+2 fF on Y. The figures come from ``signoff sim signoff/hebal.toml
+settle_TH23_1`` on the extracted layout of commit 3ed3d21, in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Set by A
+     - Set by B
+     - Set by C
+     - Reset by A
+     - Reset by B
+     - Reset by C
+   * - tt_025C_0v50
+     - 181.75
+     - 188.33
+     - 177.88
+     - 306.31
+     - 328.4
+     - 321.75
+   * - ss_025C_0v50
+     - 681
+     - 724.35
+     - 664.83
+     - 814.4
+     - 859.31
+     - 834.39
+   * - ff_025C_0v50
+     - 51.127
+     - 52.086
+     - 50.07
+     - 115.71
+     - 125.69
+     - 123.61
+   * - sf_025C_0v50
+     - 343.15
+     - 342.67
+     - 341.82
+     - 911.63
+     - 996.47
+     - 944.05
+   * - fs_025C_0v50
+     - 746.93
+     - 934.24
+     - 771.07
+     - 383.09
+     - 389.12
+     - 386.09
+
+The slowest is the reset by B at sf, 996.47 ns, within half of ``step_ns``.

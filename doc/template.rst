@@ -57,10 +57,12 @@ the rule is mended in the cell. cells/pin_grid.tcl reads each LEF and lists
 every grid point that breaks it, and test pin_grid-cells-1 runs it on every
 committed LEF.
 
-A cell holds no met1 other than its rails, so the seven free tracks cross it,
-with one exception. TH22_1 feeds its output Y back to its hold gates on a met1
-wire along track 5, which its LEF gives as part of pin Y, so six tracks cross
-TH22_1 and a router may reach Y on track 5.
+A cell holds met1 only in its rails where li1 can make every wire, and then
+the seven free tracks cross it. The state-holding cells need a few met1 wires.
+TH22_1 feeds its output Y back to its hold gates on a met1 wire along track 5,
+which its LEF gives as part of pin Y, so six tracks cross TH22_1 and a router
+may reach Y on track 5. TH23_1 joins its hold-0 nodes on two met1 wires along
+track 7, which its LEF gives as obstructions, so six tracks cross it.
 
 Rails
 -----
