@@ -101,5 +101,4 @@ its cell under build/.
 | FILL | one site of rails, well and implants | drawn |
 
 TH34W2_1 and the cells of Release 3 are listed in signoff/pending until they
-are drawn. doc/cells.rst describes the drawn
-cells.
+are drawn. doc/cells.rst describes the drawn cells.
