@@ -46,7 +46,7 @@ proc check {paths} {
 }
 
 test marking-cells {every cell carries areaid.standardc over exactly its placement boundary} -body {
-    marking cells {INV_1 TH22_1 TH23_1 TAP FILL}
+    marking cells {INV_1 TH22_1 TH23_1 TH34W2_1 TAP FILL}
 } -result {0 {}}
 
 test marking-short {areaid.standardc 5 nm short of the right edge fails} -body {

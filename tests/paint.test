@@ -135,6 +135,45 @@ test paint-th23-out-p-wide {an output pfet just wider than the floorplan fails} 
 test paint-th23-unequal {hold devices of one stripe with unequal widths fail} -body {
     lassign [paint_with th23-unequal [file join $cases TH23_1_unequal.cdl] TH23_1] status output left
     list $status [string match "*MNHOLD, MNHOLDA, MNHOLDB, MNHOLDC must share one type and one width*" $output] $left
+
+# TH34W2_1 floorplan
+test paint-th34w2-seed {the TH34W2_1 seed paints a layout and its GDS} -body {
+    built [seed_tree th34w2-seed TH34W2_1] TH34W2_1
+} -result {gds/TH34W2_1.gds mag/TH34W2_1.mag}
+
+test paint-th34w2-set-wide {set nfets just wider than the floorplan fail and leave no layout} -body {
+    lassign [paint_with th34w2-set-wide [file join $cases TH34W2_1_set_wide.cdl] TH34W2_1] status output left
+    list $status [string match "*MNSETA, MNSETAB, MNSETAC, MNSETAD, MNSETB, MNSETC, MNSETD at 0.895 um is wider than the 0.89 um that the TH34W2_1 floorplan leaves*" $output] $left
+} -result {1 1 {}}
+
+test paint-th34w2-hold-n-wide {an n hold stripe just wider than the floorplan fails} -body {
+    lassign [paint_with th34w2-hold-n-wide [file join $cases TH34W2_1_hold_n_wide.cdl] TH34W2_1] status output left
+    list $status [string match "*MNHOLD, MNHOLDA, MNHOLDB, MNHOLDC, MNHOLDD at 0.555 um is wider than the 0.55 um*" $output] $left
+} -result {1 1 {}}
+
+test paint-th34w2-out-n-wide {an output nfet just wider than the floorplan fails} -body {
+    lassign [paint_with th34w2-out-n-wide [file join $cases TH34W2_1_out_n_wide.cdl] TH34W2_1] status output left
+    list $status [string match "*MNOUT at 0.895 um is wider than the 0.89 um*" $output] $left
+} -result {1 1 {}}
+
+test paint-th34w2-hold-p-wide {a p hold stripe just wider than the floorplan fails} -body {
+    lassign [paint_with th34w2-hold-p-wide [file join $cases TH34W2_1_hold_p_wide.cdl] TH34W2_1] status output left
+    list $status [string match "*MPHOLD, MPHOLDA, MPHOLDAB, MPHOLDAC, MPHOLDAD, MPHOLDB, MPHOLDC, MPHOLDD at 0.59 um is wider than the 0.585 um*" $output] $left
+} -result {1 1 {}}
+
+test paint-th34w2-reset-wide {a reset stack just wider than the floorplan fails} -body {
+    lassign [paint_with th34w2-reset-wide [file join $cases TH34W2_1_reset_wide.cdl] TH34W2_1] status output left
+    list $status [string match "*MPRESETA, MPRESETB, MPRESETC, MPRESETD at 1.2 um is wider than the 1.195 um*" $output] $left
+} -result {1 1 {}}
+
+test paint-th34w2-out-p-wide {an output pfet just wider than the floorplan fails} -body {
+    lassign [paint_with th34w2-out-p-wide [file join $cases TH34W2_1_out_p_wide.cdl] TH34W2_1] status output left
+    list $status [string match "*MPOUT at 1.2 um is wider than the 1.195 um*" $output] $left
+} -result {1 1 {}}
+
+test paint-th34w2-unequal {set nfets of unequal widths fail} -body {
+    lassign [paint_with th34w2-unequal [file join $cases TH34W2_1_unequal.cdl] TH34W2_1] status output left
+    list $status [string match "*MNSETA, MNSETAB, MNSETAC, MNSETAD, MNSETB, MNSETC, MNSETD must share one type and one width*" $output] $left
 } -result {1 1 {}}
 
 # the narrow nfet

@@ -1,0 +1,168 @@
+namespace eval hebal::template {
+    set cdl [hebal::cdl::read cells/TH34W2_1/TH34W2_1.cdl TH34W2_1]
+
+    # The floorplan fixes the gate contacts on the li1 levels of the inputs
+    # between the stripes, so each stripe has a largest width, and every
+    # device of a stripe must share one type and one width.
+    set stripes {
+        set     {MNSETA MNSETAB MNSETAC MNSETAD MNSETB MNSETC MNSETD}                  0.89
+        hold_n  {MNHOLD MNHOLDA MNHOLDB MNHOLDC MNHOLDD}                             0.55
+        out_n   {MNOUT}                                                              0.89
+        hold_p  {MPHOLD MPHOLDA MPHOLDAB MPHOLDAC MPHOLDAD MPHOLDB MPHOLDC MPHOLDD}   0.585
+        reset   {MPRESETA MPRESETB MPRESETC MPRESETD}                                1.195
+        out_p   {MPOUT}                                                              1.195
+    }
+    set n_types {}
+    set p_types {}
+    foreach {stripe names largest} $stripes {
+        set widths [lsort -unique [lmap name $names {dict get [hebal::cdl::device $cdl $name] w}]]
+        set types [lsort -unique [lmap name $names {dict get [hebal::cdl::device $cdl $name] type}]]
+        if {[llength $widths] != 1 || [llength $types] != 1} {
+            error "[join $names {, }] must share one type and one width"
+        }
+        if {$widths > $largest} {
+            error "[join $names {, }] at $widths um is wider than the $largest um that the TH34W2_1 floorplan leaves"
+        }
+        set w($stripe) $widths
+        if {[string index $stripe end] eq "p" || $stripe eq "reset"} {
+            lappend p_types $types
+        } else {
+            lappend n_types $types
+        }
+    }
+    if {[llength [lsort -unique $n_types]] != 1 || [llength [lsort -unique $p_types]] != 1} {
+        error "the nfets or the pfets of TH34W2_1 are of more than one type"
+    }
+    set n_type [device_type [lindex $n_types 0]]
+    set p_type [device_type [lindex $p_types 0]]
+
+    set width [start TH34W2_1 17]
+
+    # gate columns: set A, set B C D under A, series set B C D, hold and reset A B C D, hold Y, output
+    # Columns 0 to 10 lie on the pin grid in x, so that the li1 of an input
+    # that crosses a track at its gate contact covers the whole mcon square.
+    set gates {0.72 1.2 1.68 2.16 2.64 3.12 3.6 4.56 5.04 5.52 6.0 6.68 7.63}
+    set half_gate [expr {$gate_length / 2}]
+    set n_set_top [expr {$n_bottom + $w(set)}]
+    set n_hold_top [expr {$n_bottom + $w(hold_n)}]
+    set n_out_top [expr {$n_bottom + $w(out_n)}]
+    set p_hold_bottom [expr {$p_top - $w(hold_p)}]
+    set p_reset_bottom [expr {$p_top - $w(reset)}]
+    set p_out_bottom [expr {$p_top - $w(out_p)}]
+
+    # diffusion
+    paint_box ndiffusion 0.38 $n_bottom 3.94 $n_set_top
+    paint_box ndiffusion 4.21 $n_bottom 7.02 $n_hold_top
+    paint_box ndiffusion 7.29 $n_bottom 7.97 $n_out_top
+    paint_box pdiffusion 0.38 $p_hold_bottom 4.3 $p_top
+    paint_box pdiffusion 3.92 $p_reset_bottom 6.36 $p_top
+    paint_box pdiffusion 6.215 $p_hold_bottom 7.02 $p_top
+    paint_box pdiffusion 7.29 $p_out_bottom 7.97 $p_top
+
+    # gates
+    set n_tops [concat [lrepeat 7 $n_set_top] [lrepeat 5 $n_hold_top] [list $n_out_top]]
+    set p_bottoms [concat [lrepeat 7 $p_hold_bottom] [lrepeat 4 $p_reset_bottom] [list $p_hold_bottom $p_out_bottom]]
+    foreach x $gates n_top $n_tops p_bottom $p_bottoms {
+        set x1 [expr {$x - $half_gate}]
+        set x2 [expr {$x + $half_gate}]
+        paint_box $n_type $x1 $n_bottom $x2 $n_top
+        paint_box $p_type $x1 $p_bottom $x2 $p_top
+        paint_box poly $x1 [expr {$n_bottom - $gate_extension}] $x2 [expr {$p_top + $gate_extension}]
+    }
+
+    # diffusion contacts, one a node, on the row next to each rail
+    set n_contact 0.35
+    set p_contact 2.81
+    foreach x {0.505 0.96 1.44 1.92 2.4 3.815 4.335 4.8 5.28 5.76 6.215 6.895 7.415 7.845} {
+        set x1 [expr {$x - $contact / 2}]
+        paint_box ndcontact $x1 $n_contact [expr {$x1 + $contact}] [expr {$n_contact + $contact}]
+    }
+    foreach x {0.505 0.96 2.4 2.88 3.36 4.08 6.34 6.895 7.415 7.845} {
+        set x1 [expr {$x - $contact / 2}]
+        paint_box pdcontact $x1 $p_contact [expr {$x1 + $contact}] [expr {$p_contact + $contact}]
+    }
+
+    # Each input runs on a li1 level of its own, A at 1.03, B at 1.37, C at
+    # 1.71 and D at 2.05 um. A gate contact sits on its input's level, except
+    # that the contacts of column 0 and of the reset columns, where the stripes
+    # leave less room, sit on the levels of A and B. The contact of the output
+    # gate sits on a poly stub left of the gate, so that its li1 keeps clear of
+    # the output.
+    foreach {x y} {0.72 1.37 1.2 1.37 1.68 1.71 2.16 2.05 2.64 1.37 3.12 1.71 3.6 2.05 4.56 1.03 5.04 1.37 5.52 1.03 6.0 1.37 6.68 2.05} {
+        set x1 [expr {$x - $contact / 2}]
+        paint_box poly [expr {$x1 - 0.05}] [expr {$y - 0.08}] [expr {$x1 + $contact + 0.05}] [expr {$y + $contact + 0.08}]
+        poly_contact $x1 $y
+    }
+    paint_box poly 7.265 1.29 7.705 1.62
+    poly_contact 7.315 1.37
+
+    # supplies
+    foreach x {1.44 2.4 4.8 5.76 7.415} {
+        paint_box locali [expr {$x - 0.165}] 0 [expr {$x + 0.165}] [expr {$n_contact + $contact}]
+    }
+    foreach x {2.88 4.08 7.415} {
+        paint_box locali [expr {$x - 0.165}] $p_contact [expr {$x + 0.165}] $height
+    }
+
+    # set_a and hold_n on the lowest level
+    foreach x {0.96 1.92 4.335 5.28 6.215} {
+        paint_box locali [expr {$x - 0.085}] 0.27 [expr {$x + 0.085}] 0.86
+    }
+    paint_box locali 0.875 0.69 2.005 0.86
+    paint_box locali 4.25 0.69 6.3 0.86
+
+    # hold_q on the highest level, lowered under the contact of hold_p
+    paint_box locali 0.42 2.35 0.59 3.06
+    foreach x {2.4 3.36} {
+        paint_box locali [expr {$x - 0.085}] 2.39 [expr {$x + 0.085}] 3.06
+    }
+    paint_box locali 0.42 2.35 1.8 2.52
+    paint_box locali 1.6 2.39 3.445 2.56
+
+    # inputs, each on its own level
+    paint_box locali 0.635 1.03 0.805 1.62
+    paint_box locali 0.635 1.03 4.725 1.2
+    paint_box locali 1.035 1.37 5.205 1.54
+    paint_box locali 4.955 1.21 5.125 1.54
+    paint_box locali 1.515 1.71 5.605 1.88
+    paint_box locali 5.435 1.03 5.605 1.88
+    paint_box locali 5.355 1.03 5.685 1.2
+    paint_box locali 1.995 2.05 6.085 2.22
+    paint_box locali 5.915 1.21 6.085 2.22
+
+    # Z and hold_p cross the cell, where the input levels and the local nets
+    # fill li1, so each joins its contacts on met1 along the track over its
+    # contact row, which takes no li1 across the input levels.
+
+    # internal node Z, on track 1 and on li1 from its pfet contact to the output gate
+    foreach x {0.505 3.815 6.895} {
+        paint_box locali [expr {$x - 0.085}] 0.27 [expr {$x + 0.085}] 0.64
+        paint_box viali [expr {$x - 0.085}] 0.47 [expr {$x + 0.085}] 0.64
+    }
+    paint_box metal1 0.36 0.44 7.04 0.67
+    paint_box locali 6.255 1.37 6.425 3.06
+    paint_box locali 6.81 0.27 6.98 1.54
+    paint_box locali 6.255 1.37 7.565 1.54
+
+    # hold_p, from the pfets of A and of B C D in series to the Y-gated pfet, on track 7
+    foreach x {0.96 6.895} {
+        paint_box locali [expr {$x - 0.085}] 2.69 [expr {$x + 0.085}] 3.06
+        paint_box viali [expr {$x - 0.085}] 2.69 [expr {$x + 0.085}] 2.86
+    }
+    paint_box metal1 0.815 2.66 7.04 2.89
+
+    # output Y and its feedback to the hold gates
+    paint_box locali 6.595 1.97 6.765 2.3
+    paint_box locali 6.595 2.05 7.76 2.22
+    paint_box locali 7.76 0.27 8.005 3.06
+
+    # ports and the internal node label
+    pin_label A locali 0.635 1.21 0.805 1.38 1 input signal
+    pin_label B locali 4.955 1.21 5.125 1.38 2 input signal
+    pin_label C locali 5.435 1.21 5.605 1.38 3 input signal
+    pin_label D locali 5.915 1.58 6.085 1.75 4 input signal
+    pin_label Y locali 7.835 1.58 8.005 1.75 5 output signal
+    supply_labels $width 6
+    place_box 6.255 2.0 6.425 2.17
+    label Z FreeSans 20 0 0 0 c locali
+}
