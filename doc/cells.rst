@@ -30,6 +30,11 @@ cells/CELL/cell.tcl.
      - 20
      - 12
      - by hand, in the section TH23_1 below
+   * - TH34W2_1
+     - 3 of 4 with A of weight 2, with hysteresis
+     - 26
+     - 17
+     - by hand, in the section TH34W2_1 below
    * - TAP
      - ties VPB to VPWR and VNB to VGND
      - none
@@ -254,7 +259,8 @@ Settle time
 ~~~~~~~~~~~
 
 signoff's logic check gives each input vector ``step_ns`` of signoff/hebal.toml,
-2000 ns. The bench settle_TH22_1 measures the time from the edge of the input
+4000 ns, at least twice the slowest settle time of the library, which is that
+of TH34W2_1. The bench settle_TH22_1 measures the time from the edge of the input
 that completes a set or a reset to Y within 10 % of its new rail, with 2 fF on
 Y. The figures come from ``signoff sim signoff/hebal.toml settle_TH22_1`` on the
 extracted layout of commit 1849894, one run for each corner, in ns.
@@ -281,9 +287,8 @@ extracted layout of commit 1849894, one run for each corner, in ns.
      - 432.73
      - 386.21
 
-The slowest is the reset at sf, 633 ns, and twice that is within 2000 ns, so
-``step_ns`` stays at 2000. No row reads the bench, so ``make signoff`` does not
-run it.
+The slowest is the reset at sf, 633 ns. No row reads the bench, so
+``make signoff`` does not run it.
 
 Faults
 ~~~~~~
@@ -427,7 +432,8 @@ same form. Z is labelled on li1 in the top cell.
 All devices have L = 0.15 um. The reset pfets take the largest width that the
 gate contacts below them leave. The set nfets are 0.675 um, the width at which
 the slowest set (B at fs) and the slowest reset (B at sf) both settle within
-1000 ns, half of ``step_ns``, on the extracted layout. At 0.7 um the reset at
+1000 ns, half of the 2000 ns of ``step_ns`` when the cell was drawn, on the
+extracted layout. At 0.7 um the reset at
 sf took 1001.7 ns, and at 0.65 um the set at fs took 999 ns. The hold devices
 are at the least width, and the output inverter at the INV_1 seed widths. The
 paint script refuses a CDL whose stripe is wider than the largest width of the
@@ -571,4 +577,292 @@ settle_TH23_1`` on the extracted layout of commit 3ed3d21, in ns.
      - 389.12
      - 386.09
 
-The slowest is the reset by B at sf, 996.47 ns, within half of ``step_ns``.
+The slowest is the reset by B at sf, 996.47 ns.
+
+TH34W2_1
+--------
+
+TH34W2_1 makes the sum rails of the dual-rail adder. A is the weight-2 input.
+Y is set when 2A + B + C + D reaches 3, reset when all four inputs are 0, and
+holds its value otherwise.
+
+Circuit
+~~~~~~~
+
+The cell has the structure of TH22_1. The set network is A(B + C + D) + BCD,
+seven nfets, and the reset network is A, B, C and D in series. The hold-1
+network puts the fed-back Y in series with the four inputs in parallel, and
+the hold-0 network puts Y in series with the pfet complement of the set
+network, (A' + B'C'D')(B' + C' + D'). Z is labelled on li1 in the top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 8 24 12 18
+
+   * - Device
+     - Type
+     - Gate
+     - Between
+     - Seed W (um)
+     - Largest W (um)
+   * - MNSETA
+     - nfet_01v8_lvt
+     - A
+     - Z, set_a
+     - 0.85
+     - 0.89
+   * - MNSETAB, MNSETAC, MNSETAD
+     - nfet_01v8_lvt
+     - B, C, D
+     - set_a, VGND
+     - 0.85
+     - 0.89
+   * - MNSETD
+     - nfet_01v8_lvt
+     - D
+     - Z, set_c
+     - 0.85
+     - 0.89
+   * - MNSETC
+     - nfet_01v8_lvt
+     - C
+     - set_c, set_b
+     - 0.85
+     - 0.89
+   * - MNSETB
+     - nfet_01v8_lvt
+     - B
+     - set_b, VGND
+     - 0.85
+     - 0.89
+   * - MPRESETA
+     - pfet_01v8
+     - A
+     - VPWR, reset_a
+     - 1.19
+     - 1.195
+   * - MPRESETB
+     - pfet_01v8
+     - B
+     - reset_a, reset_b
+     - 1.19
+     - 1.195
+   * - MPRESETC
+     - pfet_01v8
+     - C
+     - reset_b, reset_c
+     - 1.19
+     - 1.195
+   * - MPRESETD
+     - pfet_01v8
+     - D
+     - reset_c, Z
+     - 1.19
+     - 1.195
+   * - MNHOLD
+     - nfet_01v8_lvt
+     - Y
+     - Z, hold_n
+     - 0.42
+     - 0.55
+   * - MNHOLDA to MNHOLDD
+     - nfet_01v8_lvt
+     - A to D
+     - hold_n, VGND
+     - 0.42
+     - 0.55
+   * - MPHOLD
+     - pfet_01v8
+     - Y
+     - Z, hold_p
+     - 0.42
+     - 0.585
+   * - MPHOLDA
+     - pfet_01v8
+     - A
+     - hold_p, hold_q
+     - 0.42
+     - 0.585
+   * - MPHOLDAB
+     - pfet_01v8
+     - B
+     - hold_p, hold_b
+     - 0.42
+     - 0.585
+   * - MPHOLDAC
+     - pfet_01v8
+     - C
+     - hold_b, hold_c
+     - 0.42
+     - 0.585
+   * - MPHOLDAD
+     - pfet_01v8
+     - D
+     - hold_c, hold_q
+     - 0.42
+     - 0.585
+   * - MPHOLDB, MPHOLDC, MPHOLDD
+     - pfet_01v8
+     - B, C, D
+     - hold_q, VPWR
+     - 0.42
+     - 0.585
+   * - MNOUT
+     - nfet_01v8_lvt
+     - Z
+     - Y, VGND
+     - 0.65
+     - 0.89
+   * - MPOUT
+     - pfet_01v8
+     - Z
+     - Y, VPWR
+     - 1.0
+     - 1.195
+
+All devices have L = 0.15 um. The set nfets and the reset pfets sit just under
+the largest widths of the floorplan, where the slowest settle time was 15 ns
+shorter than at the largest widths. The hold devices are at the least width,
+and the output inverter at the INV_1 seed widths. The paint script refuses a
+CDL whose stripe is wider than the largest width of the table, or whose devices
+of one stripe differ in width or type.
+
+Layout
+~~~~~~
+
+The cell is 17 sites (8.16 um) wide, 27.17 um² in area, the widest of the
+central cells. Its thirteen gate columns, from the left, carry A of the set
+network, B, C and D under A, the series B, C and D, the hold and reset inputs A
+to D, the fed-back Y, and Z of the output inverter. The first eleven columns
+lie on the pin grid in x. Each input runs on a li1 level of its own between the
+stripes, A at y = 1.03, B at 1.37, C at 1.71 and D at 2.05 um. Those levels and
+the local nets fill li1, so Z runs on met1 along track 1 and hold_p along
+track 7, both obstructions in the LEF. Five tracks therefore cross TH34W2_1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Pin grid points
+   * - A
+     - li1
+     - (0.72, 1.295)
+   * - B
+     - li1
+     - (5.04, 1.295)
+   * - C
+     - li1
+     - (5.52, 1.295) and (5.52, 1.665)
+   * - D
+     - li1
+     - (6.00, 1.295), (6.00, 1.665) and (6.00, 2.035)
+   * - Y
+     - li1
+     - (7.92, 0.555) to (7.92, 2.775), tracks 1 to 7
+
+The nearest sky130_fd_sc_hd cells by area take 27.53 um², such as
+sky130_fd_sc_hd__fa_4. The comparison is of area only.
+
+Noise margins
+~~~~~~~~~~~~~
+
+The figures below come from a ``make signoff`` run on the layout of commit
+840f3c8 and were read from its bench logs, in mV. The least margin lies at fs,
+where the least input margin is that of the reset sweep of D with A, B and C
+at 0. The cell meets the rows TH34W2_1_hold_nm, TH34W2_1_hold_nm_temp and the
+stretch row TH34W2_1_hold_nm_0v30.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Least input margin
+     - Least held-state margin
+     - hold_mv
+   * - tt, 0.5 V, 25 C
+     - 189.128
+     - 211.454
+     - 189.128
+   * - ss, 0.5 V, 25 C
+     - 176.035
+     - 202.379
+     - 176.035
+   * - ff, 0.5 V, 25 C
+     - 202.121
+     - 223.007
+     - 202.121
+   * - sf, 0.5 V, 25 C
+     - 146.561
+     - 205.237
+     - 146.561
+   * - fs, 0.5 V, 25 C
+     - 75.556
+     - 128.341
+     - 75.556
+   * - tt, 0.5 V, -40 C
+     - 228.340
+     - 239.329
+     - 228.340
+   * - tt, 0.5 V, 125 C
+     - 135.236
+     - 170.103
+     - 135.236
+   * - tt, 0.3 V, 25 C
+     - 84.311
+     - 104.925
+     - 84.311
+
+Settle time
+~~~~~~~~~~~
+
+The bench settle_TH34W2_1 completes a set with B, at the VGND end of the series
+set stack, a reset with A, at the VPWR end of the reset stack, and a set
+through A and D with A, with 2 fF on Y. The figures come from ``signoff sim
+signoff/hebal.toml settle_TH34W2_1`` on the extracted layout of commit 840f3c8,
+in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Set by B
+     - Reset by A
+     - Set by A
+   * - tt_025C_0v50
+     - 240.5
+     - 520.3
+     - 180.0
+   * - ss_025C_0v50
+     - 882.2
+     - 1290.4
+     - 623.1
+   * - ff_025C_0v50
+     - 66.1
+     - 205.2
+     - 52.1
+   * - sf_025C_0v50
+     - 353.7
+     - 1576
+     - 338.8
+   * - fs_025C_0v50
+     - 1076.3
+     - 442.8
+     - 639.6
+
+The reset at sf, 1576 ns, is the slowest settle time of the library, so
+``step_ns`` is 4000 ns, over twice that figure. Four trials on that reset
+(schematic 838 ns, extracted without the wiring capacitance of Z 1175 ns, and
+without any wiring capacitance 1096 ns, and with the reset pfets doubled as two
+fingers 1075 ns) show that settling within 1000 ns would need both less
+capacitance on Z and a wider reset stack, at about four more sites.
+
+Faults
+~~~~~~
+
+tests/faults/th34w2_weight_swap.patch exchanges the pin labels of the weight-2
+input A and of B in the layout script, so that the layout's pin A drives the
+gates of B. Its [[fault]] entry must fail LVS. The patch
+tests/faults/th34w2_weight_swap_schematic.patch makes the same exchange in the
+layout script and the CDL, so that layout and schematic agree and only the
+function is wrong, and its entry must fail the logic check of TH34W2_1.

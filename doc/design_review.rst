@@ -51,11 +51,13 @@ Findings
        skewed 0.5 V corners, so every cell failed logic at four of the six
        corners.
      - high
-     - signoff/hebal.toml sets ``step_ns = 2000`` in [library], at least twice
-       the slowest settle time at the slowest 0.5 V corner.
-     - signoff's logic check of INV_1 and TH22_1 at all six corners in CI.
-       The bench settle_TH22_1 gives 633 ns as the slowest settle time of
-       TH22_1 at 0.5 V (sf, reset), in Cells, section Settle time.
+     - signoff/hebal.toml sets ``step_ns`` in [library] to at least twice
+       the slowest settle time at the slowest 0.5 V corner, 4000 ns since
+       TH34W2_1 was drawn.
+     - signoff's logic check of every logic cell at all six corners in CI.
+       The settle benches give 633 ns for TH22_1, 996.47 ns for TH23_1 and
+       1576 ns for TH34W2_1, each the reset at sf, in Cells, section Settle
+       time of each cell.
    * - R4
      - The stage budgets added up to more than CI's time limit on a 2-core
        machine, and the temperature stretch rows at the skewed corners made

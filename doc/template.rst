@@ -62,7 +62,9 @@ the seven free tracks cross it. The state-holding cells need a few met1 wires.
 TH22_1 feeds its output Y back to its hold gates on a met1 wire along track 5,
 which its LEF gives as part of pin Y, so six tracks cross TH22_1 and a router
 may reach Y on track 5. TH23_1 joins its hold-0 nodes on two met1 wires along
-track 7, which its LEF gives as obstructions, so six tracks cross it.
+track 7, which its LEF gives as obstructions, so six tracks cross it. TH34W2_1
+runs Z on met1 along track 1 and hold_p along track 7, so five tracks cross
+it.
 
 Rails
 -----

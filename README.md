@@ -97,8 +97,9 @@ its cell under build/.
 | INV_1 | Y = !A | drawn |
 | TH22_1 | C-element with hysteresis: Y sets when A and B are 1, resets when both are 0, and holds otherwise | drawn |
 | TH23_1 | threshold gate 2 of 3 with hysteresis: Y sets when at least two of A, B and C are 1, resets when all are 0, and holds otherwise | drawn |
+| TH34W2_1 | threshold gate 3 of 4 with A of weight 2 and hysteresis: Y sets when 2A + B + C + D reaches 3, resets when all are 0, and holds otherwise | drawn |
 | TAP | ties VPB to VPWR and VNB to VGND | drawn |
 | FILL | one site of rails, well and implants | drawn |
 
-TH34W2_1 and the cells of Release 3 are listed in signoff/pending until they
-are drawn. doc/cells.rst describes the drawn cells.
+The cells of Release 3 are listed in signoff/pending until they are drawn.
+doc/cells.rst describes the drawn cells.
