@@ -151,6 +151,30 @@ proc hebal::template::device_type {type} {
     return [dict get $magic_type $type]
 }
 
+# Check the stripes of a floorplan, each {stripe side names largest}. The devices of a stripe share one type and one
+# width, no wider than the largest that the floorplan leaves, and all devices of a side share one type. Returns the
+# widths by stripe and the Magic types of the n and the p side.
+proc hebal::template::stripe_widths {cdl cell stripes} {
+    set widths {}
+    set types {n {} p {}}
+    foreach {stripe side names largest} $stripes {
+        set width [lsort -unique [lmap name $names {dict get [hebal::cdl::device $cdl $name] w}]]
+        set type [lsort -unique [lmap name $names {dict get [hebal::cdl::device $cdl $name] type}]]
+        if {[llength $width] != 1 || [llength $type] != 1} {
+            error "[join $names {, }] must share one type and one width"
+        }
+        if {$width > $largest} {
+            error "[join $names {, }] at $width um is wider than the $largest um that the $cell floorplan leaves"
+        }
+        dict set widths $stripe $width
+        dict lappend types $side $type
+    }
+    if {[llength [lsort -unique [dict get $types n]]] != 1 || [llength [lsort -unique [dict get $types p]]] != 1} {
+        error "the nfets or the pfets of $cell are of more than one type"
+    }
+    list $widths [device_type [lindex [dict get $types n] 0]] [device_type [lindex [dict get $types p] 0]]
+}
+
 # Place the items of a stripe along x without painting. Returns the list of
 # {kind x1 x2 value} and the right edge of the diffusion.
 proc hebal::template::place_items {x_left items} {

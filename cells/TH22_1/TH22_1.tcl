@@ -4,37 +4,15 @@ namespace eval hebal::template {
     # The floorplan fixes the gate contacts and the li1 bands between the
     # stripes, so each stripe has a largest width, and every device of a
     # stripe must share one type and one width.
-    set stripes {
-        hold_n  {MNHOLD MNHOLDA MNHOLDB}    0.73
-        set     {MNSETA MNSETB}             0.9
-        out_n   {MNOUT}                     0.945
-        hold_p  {MPHOLD MPHOLDA MPHOLDB}    0.685
-        reset   {MPRESETA MPRESETB}         1.085
-        out_p   {MPOUT}                     1.195
-    }
-    set n_types {}
-    set p_types {}
-    foreach {stripe names largest} $stripes {
-        set widths [lsort -unique [lmap name $names {dict get [hebal::cdl::device $cdl $name] w}]]
-        set types [lsort -unique [lmap name $names {dict get [hebal::cdl::device $cdl $name] type}]]
-        if {[llength $widths] != 1 || [llength $types] != 1} {
-            error "[join $names {, }] must share one type and one width"
-        }
-        if {$widths > $largest} {
-            error "[join $names {, }] at $widths um is wider than the $largest um that the TH22_1 floorplan leaves"
-        }
-        set w($stripe) $widths
-        if {[string index $stripe end] eq "p" || $stripe eq "reset"} {
-            lappend p_types $types
-        } else {
-            lappend n_types $types
-        }
-    }
-    if {[llength [lsort -unique $n_types]] != 1 || [llength [lsort -unique $p_types]] != 1} {
-        error "the nfets or the pfets of TH22_1 are of more than one type"
-    }
-    set n_type [device_type [lindex $n_types 0]]
-    set p_type [device_type [lindex $p_types 0]]
+    lassign [stripe_widths $cdl TH22_1 {
+        hold_n  n {MNHOLD MNHOLDA MNHOLDB}    0.73
+        set     n {MNSETA MNSETB}             0.9
+        out_n   n {MNOUT}                     0.945
+        hold_p  p {MPHOLD MPHOLDA MPHOLDB}    0.685
+        reset   p {MPRESETA MPRESETB}         1.085
+        out_p   p {MPOUT}                     1.195
+    }] widths n_type p_type
+    array set w $widths
 
     set width [start TH22_1 9]
 

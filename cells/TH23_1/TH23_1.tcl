@@ -5,32 +5,15 @@ namespace eval hebal::template {
     # stripes, so each stripe has a largest width, and every device of a
     # stripe must share one type and one width. MPHOLD lies in the band of the
     # other hold pfets and shares their width.
-    set stripes {
+    lassign [stripe_widths $cdl TH23_1 {
         set     n {MNSETA MNSETAB MNSETAC MNSETB MNSETBC}               0.97
         hold_n  n {MNHOLD MNHOLDA MNHOLDB MNHOLDC}                     0.97
         out_n   n {MNOUT}                                              0.65
         hold_p  p {MPHOLD MPHOLDA MPHOLDAB MPHOLDAC MPHOLDB MPHOLDBC}  0.505
         reset   p {MPRESETA MPRESETB MPRESETC}                         1.185
         out_p   p {MPOUT}                                              1.195
-    }
-    set types {n {} p {}}
-    foreach {stripe side names largest} $stripes {
-        set widths [lsort -unique [lmap name $names {dict get [hebal::cdl::device $cdl $name] w}]]
-        set stripe_types [lsort -unique [lmap name $names {dict get [hebal::cdl::device $cdl $name] type}]]
-        if {[llength $widths] != 1 || [llength $stripe_types] != 1} {
-            error "[join $names {, }] must share one type and one width"
-        }
-        if {$widths > $largest} {
-            error "[join $names {, }] at $widths um is wider than the $largest um that the TH23_1 floorplan leaves"
-        }
-        set w($stripe) $widths
-        dict lappend types $side $stripe_types
-    }
-    if {[llength [lsort -unique [dict get $types n]]] != 1 || [llength [lsort -unique [dict get $types p]]] != 1} {
-        error "the nfets or the pfets of TH23_1 are of more than one type"
-    }
-    set n_type [device_type [lindex [dict get $types n] 0]]
-    set p_type [device_type [lindex [dict get $types p] 0]]
+    }] widths n_type p_type
+    array set w $widths
 
     set width [start TH23_1 12]
 

@@ -4,37 +4,15 @@ namespace eval hebal::template {
     # The floorplan fixes the gate contacts on the li1 levels of the inputs
     # between the stripes, so each stripe has a largest width, and every
     # device of a stripe must share one type and one width.
-    set stripes {
-        set     {MNSETA MNSETAB MNSETAC MNSETAD MNSETB MNSETC MNSETD}                  0.89
-        hold_n  {MNHOLD MNHOLDA MNHOLDB MNHOLDC MNHOLDD}                             0.55
-        out_n   {MNOUT}                                                              0.89
-        hold_p  {MPHOLD MPHOLDA MPHOLDAB MPHOLDAC MPHOLDAD MPHOLDB MPHOLDC MPHOLDD}   0.585
-        reset   {MPRESETA MPRESETB MPRESETC MPRESETD}                                1.195
-        out_p   {MPOUT}                                                              1.195
-    }
-    set n_types {}
-    set p_types {}
-    foreach {stripe names largest} $stripes {
-        set widths [lsort -unique [lmap name $names {dict get [hebal::cdl::device $cdl $name] w}]]
-        set types [lsort -unique [lmap name $names {dict get [hebal::cdl::device $cdl $name] type}]]
-        if {[llength $widths] != 1 || [llength $types] != 1} {
-            error "[join $names {, }] must share one type and one width"
-        }
-        if {$widths > $largest} {
-            error "[join $names {, }] at $widths um is wider than the $largest um that the TH34W2_1 floorplan leaves"
-        }
-        set w($stripe) $widths
-        if {[string index $stripe end] eq "p" || $stripe eq "reset"} {
-            lappend p_types $types
-        } else {
-            lappend n_types $types
-        }
-    }
-    if {[llength [lsort -unique $n_types]] != 1 || [llength [lsort -unique $p_types]] != 1} {
-        error "the nfets or the pfets of TH34W2_1 are of more than one type"
-    }
-    set n_type [device_type [lindex $n_types 0]]
-    set p_type [device_type [lindex $p_types 0]]
+    lassign [stripe_widths $cdl TH34W2_1 {
+        set     n {MNSETA MNSETAB MNSETAC MNSETAD MNSETB MNSETC MNSETD}                  0.89
+        hold_n  n {MNHOLD MNHOLDA MNHOLDB MNHOLDC MNHOLDD}                             0.55
+        out_n   n {MNOUT}                                                              0.89
+        hold_p  p {MPHOLD MPHOLDA MPHOLDAB MPHOLDAC MPHOLDAD MPHOLDB MPHOLDC MPHOLDD}   0.585
+        reset   p {MPRESETA MPRESETB MPRESETC MPRESETD}                                1.195
+        out_p   p {MPOUT}                                                              1.195
+    }] widths n_type p_type
+    array set w $widths
 
     set width [start TH34W2_1 17]
 
