@@ -204,7 +204,8 @@ Findings of the third review
        and seeds are chosen by hand within the room and stated in the CDL.
      - tests/fingers.test, which paints a 1.30 um nfet as two fingers of
        0.65 um and matches it with ``signoff extract`` against its CDL, and
-       TH22_1 drawn at its seed. The loop's fixed finger count is
+       TH22_1, TH23_1 and TH34W2_1 drawn at seeds within the room of their
+       stripes. The loop's fixed finger count is
        ``plan:loop``.
    * - R12
      - signoff puts the library's extracted cell in place of any cell that a
