@@ -135,6 +135,7 @@ test paint-th23-out-p-wide {an output pfet just wider than the floorplan fails} 
 test paint-th23-unequal {hold devices of one stripe with unequal widths fail} -body {
     lassign [paint_with th23-unequal [file join $cases TH23_1_unequal.cdl] TH23_1] status output left
     list $status [string match "*MNHOLD, MNHOLDA, MNHOLDB, MNHOLDC must share one type and one width*" $output] $left
+} -result {1 1 {}}
 
 # TH34W2_1 floorplan
 test paint-th34w2-seed {the TH34W2_1 seed paints a layout and its GDS} -body {
