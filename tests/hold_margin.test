@@ -89,7 +89,7 @@ test hold_margin-derive-6 {a statetable whose hold vector has no input sweep fai
 # input at 0 where raising it alone sets Y, a reset sweep at a hold vector with the input at 1 where lowering it alone
 # resets Y.
 test hold_margin-derive-th23 {TH23 sweeps every input at both side vectors with one other input high, and resets each alone} -body {
-    lrange [derive th23] 1 2
+    lrange [hebal::hold_margin::derive TH23_1 [hebal::hold_margin::read_cell [file join $::root cells TH23_1 cell.tcl]]] 1 2
 } -result [list [list {*}{
     {set A {B 0 C 1}} {set A {B 1 C 0}} {set B {A 0 C 1}} {set B {A 1 C 0}} {set C {A 0 B 1}} {set C {A 1 B 0}}
     {reset A {B 0 C 0}} {reset B {A 0 C 0}} {reset C {A 0 B 0}}}] \
@@ -97,7 +97,7 @@ test hold_margin-derive-th23 {TH23 sweeps every input at both side vectors with 
 
 test hold_margin-derive-th34w2 {TH34W2 sweeps A at six side vectors, B, C and D each at two, and resets each alone} -body {
     lrange [hebal::hold_margin::derive TH34W2 \
-        [hebal::hold_margin::read_cell [file join $::root tests cases verilog th34w2.tcl]]] 1 2
+        [hebal::hold_margin::read_cell [file join $::root cells TH34W2_1 cell.tcl]]] 1 2
 } -result [list [list {*}{
     {set A {B 0 C 0 D 1}} {set A {B 0 C 1 D 0}} {set A {B 0 C 1 D 1}} {set A {B 1 C 0 D 0}} {set A {B 1 C 0 D 1}}
     {set A {B 1 C 1 D 0}} {set B {A 0 C 1 D 1}} {set B {A 1 C 0 D 0}} {set C {A 0 B 1 D 1}} {set C {A 1 B 0 D 0}}
@@ -106,7 +106,7 @@ test hold_margin-derive-th34w2 {TH34W2 sweeps A at six side vectors, B, C and D 
     {{0 0 0 1} {0 0 1 0} {0 0 1 1} {0 1 0 0} {0 1 0 1} {0 1 1 0} {1 0 0 0}}]
 
 test hold_margin-derive-th23-entries {every hold vector and stored value of TH23 is reached by a sweep} -body {
-    set cell [hebal::hold_margin::read_cell [file join $cases th23.tcl]]
+    set cell [hebal::hold_margin::read_cell [file join $::root cells TH23_1 cell.tcl]]
     lassign [hebal::hold_margin::derive TH23 $cell] table sweeps holds
     lmap entry [dict get [hebal::hold_margin::schedule {A B C} $sweeps $holds] entries] {
         if {[lindex $entry 4] ne "an entry of its own"} {
@@ -180,7 +180,7 @@ test hold_margin-schedule-1 {TH22 moves one input at a time, from all 0 for a se
     [list {{0 1} 0 1.0 4.0} {{1 0} 0 13.0 16.0} {{1 0} 1 19.0 22.0} {{0 1} 1 31.0 34.0}] 37.0]
 
 test hold_margin-schedule-2 {TH34W2 adds an entry of its own for each stored 1 that no reset sweep reaches} -body {
-    set cell [hebal::hold_margin::read_cell [file join $::root tests cases verilog th34w2.tcl]]
+    set cell [hebal::hold_margin::read_cell [file join $::root cells TH34W2_1 cell.tcl]]
     set table [hebal::verilog::statetable $cell]
     set plan [hebal::hold_margin::schedule {A B C D} [hebal::hold_margin::sweeps {A B C D} $table] \
         [hebal::hold_margin::hold_vectors $table]]
