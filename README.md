@@ -18,7 +18,8 @@ make test
 `make` paints every cell, writes its LEF, extracts it with `signoff extract`
 and writes the Verilog models, all under build/. `make test` runs the unit
 tests, rebuilds every view and runs `signoff run signoff/hebal.toml` whole.
-It takes about 2 minutes on 8 cores. It fails when signoff ends in FAIL or
+A .ci/run of commit ec74e98 on 8 cores took 164 s, of which the unit tests
+took 84 s and signoff 71 s. `make test` fails when signoff ends in FAIL or
 ERROR, and when it passes, its last line is the verdict of signoff. When it
 fails, the verdict is the last line of build/signoff.out.
 
