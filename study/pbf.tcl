@@ -1908,7 +1908,7 @@ proc pbf::version {} {
 }
 
 proc pbf::workers {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count]} {
+    if {[catch {cores} count]} {
         return 1
     }
     return $count
