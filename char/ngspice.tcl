@@ -289,14 +289,16 @@ proc hebal::ngspice::evaluate {value control parameters} {
     return -code error "it is neither a number, a parameter nor an expression"
 }
 
-# Return the problems of the transient measures of a deck, each naming its measure. Every time that a measure
-# names must lie inside the deck's one transient analysis, and a time equal to its stop time within one part in
-# 10^9 is inside. A time or stop time that cannot be evaluated is a problem too.
+# Return the problems of the transient measures of a deck, each naming its measure. A measure in .control reads
+# the last tran command before it, and a netlist measure needs the deck to hold exactly one transient analysis in
+# all. Every time that a measure names must lie inside the analysis that it reads, and a time equal to its stop
+# time within one part in 10^9 is inside. A time or stop time that cannot be evaluated is a problem too.
 proc hebal::ngspice::windows {text} {
     set statements [statements $text]
     set parameters [parameters $statements]
     set analyses {}
     set measures {}
+    set latest {}
     foreach statement $statements {
         lassign $statement control line
 
@@ -306,24 +308,34 @@ proc hebal::ngspice::windows {text} {
         }
         set command [string tolower $command]
         if {$command eq "tran"} {
-            lappend analyses [list $control [lindex [regexp -all -inline {\{[^{}]*\}|'[^']*'|\S+} $rest] 1]]
+            set analysis [list $control [lindex [regexp -all -inline {\{[^{}]*\}|'[^']*'|\S+} $rest] 1]]
+            lappend analyses $analysis
+            if {$control} {
+                set latest $analysis
+            }
         } elseif {$command in {meas measure} && [regexp -nocase {^tran\s+(\S+)(.*)$} $rest -> name rest]} {
-            lappend measures [list $control $name $rest]
+            lappend measures [list $control $name $rest $latest]
         }
     }
 
     set problems {}
     foreach measure $measures {
-        lassign $measure control name rest
-        if {[llength $analyses] == 0} {
+        lassign $measure control name rest analysis
+        if {$control} {
+            if {![llength $analysis]} {
+                lappend problems "measure $name: no transient analysis comes before it in .control"
+                continue
+            }
+        } elseif {[llength $analyses] == 0} {
             lappend problems "measure $name: the deck has no transient analysis"
             continue
-        }
-        if {[llength $analyses] > 1} {
+        } elseif {[llength $analyses] > 1} {
             lappend problems "measure $name: the deck has [llength $analyses] transient analyses, not one"
             continue
+        } else {
+            set analysis [lindex $analyses 0]
         }
-        lassign [lindex $analyses 0] analysis_control stop_text
+        lassign $analysis analysis_control stop_text
         if {[catch {evaluate $stop_text $analysis_control $parameters} stop]} {
             lappend problems \
                 "measure $name: cannot evaluate the stop time '$stop_text' of the transient analysis: $stop"

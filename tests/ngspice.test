@@ -212,7 +212,7 @@ test ngspice-window-unevaluable {a window that closes at a control variable is r
 
 test ngspice-window-no-transient {a transient measure in a deck without a transient analysis is refused} -body {
     case no_transient ratio
-} -returnCodes error -result "ngspice not run on $cases/no_transient.sp: measure ratio: the deck has no transient analysis"
+} -returnCodes error -result "ngspice not run on $cases/no_transient.sp: measure ratio: no transient analysis comes before it in .control"
 
 test ngspice-window-batch {a refused deck fails its batch before any deck runs} -body {
     set past [hebal::ngspice::deck [file join $cases past_max.sp]]
@@ -304,6 +304,28 @@ test ngspice-windows-stop {a stop time that cannot be evaluated fails} -body {
 test ngspice-windows-two-analyses {a measure in a deck of two transient analyses fails} -body {
     windows {".tran 0.1n 20n" ".meas tran m find v(b) at=5n" ".control" "tran 0.1n 30n" ".endc"}
 } -result {{measure m: the deck has 2 transient analyses, not one}}
+
+test ngspice-windows-control-sequence {measures after each of two control analyses are judged against the one before them} -body {
+    windows {".control" "tran 0.1n 20n" "meas tran a find v(b) at=15n" "meas tran b max v(b) from=12n to=18n"
+        "tran 0.1n 10n" "meas tran c find v(b) at=5n" "meas tran d max v(b) from=2n to=8n" ".endc"}
+} -result {}
+
+test ngspice-windows-control-shorter {a measure past a shorter second analysis is refused though it lies inside the first} -body {
+    windows {".control" "tran 0.1n 20n" "tran 0.1n 10n" "meas tran m find v(b) at=15n" ".endc"}
+} -result {{measure m: at=15n (1.5e-08 s) is past the stop time 10n (1e-08 s) of the transient analysis}}
+
+test ngspice-windows-control-longer {a measure past the first analysis passes after a longer second one} -body {
+    windows {".control" "tran 0.1n 10n" "tran 0.1n 20n" "meas tran m find v(b) at=15n" ".endc"}
+} -result {}
+
+test ngspice-windows-control-before {a control measure before any control analysis is refused} -body {
+    windows {".control" "meas tran m find v(b) at=5n" "tran 0.1n 20n" ".endc"}
+} -result {{measure m: no transient analysis comes before it in .control}}
+
+test ngspice-windows-control-boundary {a measure at the stop time of the analysis before it passes, and one part in 10^6 past is refused} -body {
+    windows {".control" "tran 0.1n 20n" "tran 0.1n 10n" "meas tran a find v(b) at=10n" "meas tran b find v(b) at=10.00001n"
+        ".endc"}
+} -result {{measure b: at=10.00001n (1.000001e-08 s) is past the stop time 10n (1e-08 s) of the transient analysis}}
 
 # exit status
 
