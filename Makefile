@@ -1,5 +1,6 @@
 CELLS := INV_1 TH22_1 TH23_1 TH34W2_1 TAP FILL
 LOGIC_CELLS := INV_1 TH22_1 TH23_1 TH34W2_1
+CORNERS := tt_025C_0v50 tt_025C_1v80
 CELL ?=
 PAINTED := $(if $(CELL),$(CELL),$(CELLS))
 
@@ -23,13 +24,15 @@ endif
 
 # sources of each committed view
 LEF_SOURCES = cells/$(1) cells/template.tcl cells/cdl.tcl cells/paint.tcl cells/abstract.tcl
-VERILOG_SOURCES = cells/$(1)/cell.tcl char/verilog.tcl
+CHAR_SOURCES := char/characterise.tcl char/arcs.tcl char/liberty.tcl char/conditions.tcl char/ngspice.tcl char/kit.tcl char/verilog.tcl
+LIBERTY_SOURCES := $(foreach cell,$(LOGIC_CELLS),$(call LEF_SOURCES,$(cell))) $(CHAR_SOURCES)
+VERILOG_SOURCES = cells/$(1)/cell.tcl $(CHAR_SOURCES) build/lib/hebal_tt_025C_0v50.lib
 
-.PHONY: all views paint lef extract verilog adopt test unit signoff study study-reduced clean
+.PHONY: all views paint lef extract lib verilog adopt test unit signoff study study-reduced clean
 
 all: views
 
-views: paint lef extract verilog
+views: paint lef extract lib verilog
 
 # Each layout is painted into a new folder and moved into build/ only when
 # Magic has finished. A failed paint removes every view of that cell under
@@ -62,10 +65,17 @@ lef: paint
 extract: paint
 	signoff extract signoff/hebal.toml
 
-verilog:
+# A failed characterisation removes every library, so that no model takes
+# the delays of an older layout.
+lib: lef extract
+	@mkdir -p build/lib
+	@tclsh char/characterise.tcl build/char build/lib $(LOGIC_CELLS) || { rm -f build/lib/hebal_*.lib; exit 1; }
+	@for corner in $(CORNERS); do echo "wrote build/lib/hebal_$$corner.lib"; done
+
+verilog: lib
 	@mkdir -p build/verilog
 	@for cell in $(LOGIC_CELLS); do \
-	    tclsh char/verilog.tcl $$cell cells/$$cell/cell.tcl build/verilog/$$cell.v \
+	    tclsh char/verilog.tcl $$cell cells/$$cell/cell.tcl build/verilog/$$cell.v build/lib/hebal_tt_025C_0v50.lib \
 	        || { rm -f build/verilog/$$cell.v; exit 1; }; \
 	    echo "wrote build/verilog/$$cell.v"; \
 	done
@@ -75,13 +85,17 @@ adopt:
 	@fresh() { \
 	    view=$$1; shift; \
 	    [ -f $$view ] || { echo "adopt: $$view is missing; run make views"; exit 1; }; \
+	    for source in "$$@"; do [ -e $$source ] || { echo "adopt: $$source, a source of $$view, is missing"; exit 1; }; done; \
 	    newer=$$(find "$$@" -type f -newer $$view | head -n 1); \
 	    [ -z "$$newer" ] || { echo "adopt: $$view is older than $$newer; run make views"; exit 1; }; \
 	}; \
 	$(foreach cell,$(CELLS),fresh build/lef/$(cell).lef $(call LEF_SOURCES,$(cell)) && ) \
+	$(foreach corner,$(CORNERS),fresh build/lib/hebal_$(corner).lib $(LIBERTY_SOURCES) && ) \
 	$(foreach cell,$(LOGIC_CELLS),fresh build/verilog/$(cell).v $(call VERILOG_SOURCES,$(cell)) && ) true
+	@mkdir -p lib
 	@$(foreach cell,$(CELLS),cp build/lef/$(cell).lef lef/ && ) true
 	@$(foreach cell,$(LOGIC_CELLS),cp build/verilog/$(cell).v verilog/ && ) true
+	@$(foreach corner,$(CORNERS),cp build/lib/hebal_$(corner).lib lib/ && ) true
 
 unit:
 	tclsh tests/all.tcl
@@ -103,7 +117,8 @@ signoff:
 # The verdict of signoff is printed again as the last line.
 test:
 	@$(STAGE) unit $(MAKE) --no-print-directory unit
-	@$(STAGE) views $(MAKE) --no-print-directory views
+	@$(STAGE) views $(MAKE) --no-print-directory paint lef extract
+	@$(STAGE) characterise $(MAKE) --no-print-directory lib verilog
 	@$(STAGE) signoff $(MAKE) --no-print-directory signoff
 	@tail -n 1 $(SIGNOFF_OUT)
 

@@ -482,3 +482,26 @@ proc hebal::ngspice::figure {values name} {
 proc hebal::ngspice::measure {path folder figures {cells {}} {parameters {}}} {
     values [run [deck $path $cells $parameters] $folder $figures [file normalize $path]]
 }
+
+# CPU seconds of this process and of the children that it has waited for
+proc hebal::ngspice::cpu_seconds {} {
+    set channel [open /proc/self/stat r]
+    set text [read $channel]
+    close $channel
+    set fields [string range $text [string last ")" $text]+2 end]
+    set ticks [lrange $fields 11 14]
+    if {[llength $ticks] != 4 || [lsearch -not -regexp $ticks {^\d+$}] >= 0} {
+        return -code error "/proc/self/stat gives no CPU times"
+    }
+    if {[catch {exec getconf CLK_TCK} rate] || ![string is integer -strict $rate] || $rate <= 0} {
+        return -code error "getconf gives no clock rate"
+    }
+    expr {double([tcl::mathop::+ {*}$ticks]) / $rate}
+}
+
+proc hebal::ngspice::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count]} {
+        return -code error "nproc gives no number of cores"
+    }
+    return $count
+}

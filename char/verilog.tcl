@@ -1,3 +1,6 @@
+source [file join [file dirname [file normalize [info script]]] liberty.tcl]
+source [file join [file dirname [file normalize [info script]]] conditions.tcl]
+
 namespace eval hebal::verilog {}
 
 proc hebal::verilog::read_cell {path} {
@@ -127,7 +130,7 @@ proc hebal::verilog::statetable {cell} {
     return $result
 }
 
-proc hebal::verilog::model {name cell} {
+proc hebal::verilog::model {name cell {specify {}}} {
     set inputs [dict get $cell inputs]
     set outputs [dict get $cell outputs]
     set supplies [dict get $cell supplies]
@@ -160,7 +163,7 @@ proc hebal::verilog::model {name cell} {
             }
             lappend lines "    assign $output = [expression $function $inputs];"
         }
-        lappend lines "endmodule" ""
+        lappend lines {*}$specify "endmodule" ""
         return [join $lines \n]
     }
 
@@ -184,16 +187,93 @@ proc hebal::verilog::model {name cell} {
     # An input at x or z matches no vector, so the state goes to x even where
     # every level of that input gives the same next value.
     lappend lines "            default: $state = 1'bx;" "        endcase" "" \
-        "    assign [lindex $outputs 0] = $state;" "endmodule" ""
+        "    assign [lindex $outputs 0] = $state;" {*}$specify "endmodule" ""
     return [join $lines \n]
 }
 
-proc hebal::verilog::write {name description target} {
+# The specify block of a cell, with the delays of each input to the output at the specify point
+# of the Liberty at the given path.
+proc hebal::verilog::specify {name cell path} {
+    set point $::hebal::char::specify
+    set library [hebal::liberty::load $path]
+    set output [lindex [dict get $cell outputs] 0]
+    set found {}
+    foreach group [hebal::liberty::groups [lindex $library 1] cell] {
+        if {[lindex $group 0 0] eq $name} {
+            set found [lindex $group 1]
+        }
+    }
+    if {$found eq ""} {
+        error "$path holds no cell $name"
+    }
+    set pins [hebal::liberty::groups $found pin]
+    set pin [lsearch -inline -index {0 0} -exact $pins $output]
+    if {$pin eq ""} {
+        error "$path: $name has no pin $output"
+    }
+
+    set delays {}
+    set where {}
+    foreach timing [hebal::liberty::groups [lindex $pin 1] timing] {
+        set statements [lindex $timing 1]
+        set related [hebal::liberty::attribute $statements related_pin]
+        set when [expr {[catch {hebal::liberty::attribute $statements when} text] ? "" : $text}]
+        foreach edge {rise fall} {
+            foreach table [hebal::liberty::groups $statements cell_$edge] {
+                set values [hebal::liberty::read_table [lindex $library 1] $table]
+                set row [lsearch -exact -real [dict get $values index_1] [dict get $point slew]]
+                set column [lsearch -exact -real [dict get $values index_2] [dict get $point load]]
+                if {$row < 0 || $column < 0} {
+                    error "$path: the cell_$edge table of $related to $output in $name has no entry at\
+                        slew [dict get $point slew] ns and load [dict get $point load] fF"
+                }
+                if {[dict exists $delays $related $edge]} {
+                    error "$path: $name has two cell_$edge tables of $related to $output"
+                }
+                dict set delays $related $edge [lindex [dict get $values values] $row $column]
+                dict set delays $related ${edge}_when $when
+                set where [list [incr row] [incr column]]
+            }
+        }
+    }
+
+    set lines [list "" "    // delays of [file rootname [file tail $path]] at slew [dict get $point slew] ns\
+        (index_1 entry [lindex $where 0]) and load [dict get $point load] fF (index_2 entry [lindex $where 1])" \
+        "    specify"]
+    foreach input [dict get $cell inputs] {
+        foreach edge {rise fall} {
+            if {![dict exists $delays $input $edge]} {
+                error "$path: $name has no cell_$edge table of $input to $output"
+            }
+        }
+        set conditions {}
+        foreach edge {rise fall} {
+            set when [dict get $delays $input ${edge}_when]
+            lappend conditions "cell_$edge[expr {$when eq "" ? "" : " when $when"}]"
+        }
+        lappend lines "        // $input to $output: [join $conditions {, }]" \
+            [format "        (%s => %s) = (%s, %s);" $input $output \
+                [hebal::liberty::number [dict get $delays $input rise]] \
+                [hebal::liberty::number [dict get $delays $input fall]]]
+    }
+    lappend lines "    endspecify"
+    return $lines
+}
+
+proc hebal::verilog::write {name description target {liberty ""}} {
     set cell [read_cell $description]
-    if {[catch {model $name $cell} text]} {
+    set block {}
+    if {$liberty ne "" && [catch {specify $name $cell $liberty} block]} {
+        error "$name: $block"
+    }
+    if {[catch {model $name $cell $block} text]} {
         error "$description: $text"
     }
-    set text "// Generated by char/verilog.tcl from $description.\n$text"
+    set source $description
+    if {$liberty ne ""} {
+        append source " and $liberty"
+    }
+    set text "// Generated by char/verilog.tcl from $source.\n$text"
     set channel [open $target.part w]
     puts -nonewline $channel $text
     close $channel
@@ -201,8 +281,8 @@ proc hebal::verilog::write {name description target} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh char/verilog.tcl CELL DESCRIPTION TARGET"
+    if {[llength $argv] ni {3 4}} {
+        puts stderr "usage: tclsh char/verilog.tcl CELL DESCRIPTION TARGET ?LIBERTY?"
         exit 2
     }
     if {[catch {hebal::verilog::write {*}$argv} message]} {

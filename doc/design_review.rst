@@ -114,8 +114,10 @@ Findings
      - medium
      - Transient steps are capped at each point's scale, and each point's
        vectors are destroyed after its measures.
-     - Not built yet, ``hebal:liberty`` and ``hebal:arcs`` (no characteriser
-       yet).
+     - char/characterise.tcl caps the step and destroys the vectors of each
+       point. Its largest session, input A of TH34W2_1 rising at
+       tt_025C_0v50 with 295 transients, peaked at 73 MB of resident memory
+       when run alone under ``/usr/bin/time -v``.
    * - R10
      - In the kit's combined models the sf section gives a fast nfet and a
        slow pfet, the opposite of the comment in the model file, so a study
@@ -225,7 +227,10 @@ Findings of the third review
      - The first INV_1 Liberty is run through the liberty check at once, and
        the 1.8 V corner moves into a configuration of its own if it fails
        there.
-     - Not built yet, ``hebal:liberty`` and ``plan:verilog:specify``.
+     - The liberty check of ``signoff run`` passed with the specify delays
+       of the 0.5 V Liberty in every model, with one specify item a cell and
+       all four passing. No second configuration was needed, and the 1.8 V
+       corner stays in signoff/hebal.toml.
    * - R14
      - The input capacitance of a TH22 depends on its state. Pin A took
        3.70 fF with B high and 2.68 fF with B low at 1.8 V, a ratio beyond the
@@ -234,10 +239,13 @@ Findings of the third review
      - Each input is measured in a switching and a holding state, both are
        reported, the geometric mean is tabulated, and a spread over 1.35
        squared is a miss.
-     - Not built yet, ``hebal:arcs``. The figures of 3.70 and 2.68 fF come
-       from a schematic simulation of the plan's review, which was not run
-       in this repository. The pin capacitances that the characteriser
-       measures replace them when it lands.
+     - The characteriser measures each input in switching and holding side
+       states, as Characterisation gives in the section Figures. In the
+       libraries in lib/ the largest ratio of switching to holding charge is
+       1.20, for TH23_1 pin A at 1.8 V with 4.55 against 3.79 fF, so no pin
+       is a miss. TH22_1 pin A at 1.8 V takes 4.28 against 3.62 fF. The
+       figures of 3.70 and 2.68 fF came from a schematic simulation of the
+       plan's review, which was not run in this repository.
    * - R15
      - The limit of CI on two cores holds only if each stage keeps both cores
        busy. At one busy core the 100 core-minutes take 71.5 wall minutes.

@@ -376,10 +376,13 @@ ngspice 45 prints 0 for a ``max`` measure whose window lies past the end of
 the transient analysis, and it ends an ``integ`` measure at the stop time, in
 both cases without a message. The runner therefore reads each deck before
 ngspice runs. Every time that a transient measure names with ``from``, ``to``,
-``at`` or ``td`` must be no later than the stop time of the deck's one
-transient analysis. A time equal to the stop time passes, and so does a time
-that exceeds it by less than one part in 10^9, the rounding of two ways of
-writing the same number.
+``at`` or ``td`` must be no later than the stop time of the transient
+analysis that the measure reads. A measure in ``.control`` reads the last
+``tran`` command before it in ``.control``, so a deck may run several
+analyses in sequence. A measure in the netlist needs exactly one transient
+analysis in the deck, in the netlist and ``.control`` together. A time equal
+to the stop time passes, and so does a time that exceeds it by less than one
+part in 10^9, the rounding of two ways of writing the same number.
 Tests ngspice-window-max-direct and ngspice-window-integ-direct show what
 ngspice 45 prints for the decks past_max.sp and past_integ.sp when they run
 without the check.
@@ -424,7 +427,8 @@ problem.
        ngspice 45 reads as 25.4 um in a device line and as milli in a
        parameter
      - unevaluable_time.sp
-   * - a transient measure in a deck without a transient analysis or with
+   * - a measure in ``.control`` with no ``tran`` command before it, or a
+       measure in the netlist of a deck without a transient analysis or with
        more than one
      - no_transient.sp
 

@@ -1821,28 +1821,6 @@ proc pbf::write_manual {plan analysis timing template path} {
 # run time
 
 # CPU seconds of this process and of the children it has waited for, which are every ngspice run of the study.
-proc pbf::cpu_seconds {} {
-    set channel [open /proc/self/stat r]
-    set text [read $channel]
-    close $channel
-    set fields [string range $text [string last ")" $text]+2 end]
-    set ticks [lrange $fields 11 14]
-    if {[llength $ticks] != 4 || [lsearch -not -regexp $ticks {^\d+$}] >= 0} {
-        return -code error "/proc/self/stat gives no CPU times"
-    }
-    if {[catch {exec getconf CLK_TCK} rate] || ![string is integer -strict $rate] || $rate <= 0} {
-        return -code error "getconf gives no clock rate"
-    }
-    expr {double([tcl::mathop::+ {*}$ticks]) / $rate}
-}
-
-proc pbf::cores {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count]} {
-        return -code error "nproc gives no number of cores"
-    }
-    return $count
-}
-
 proc pbf::write_timing {path timing} {
     set channel [open $path w]
     puts $channel $timing
@@ -1941,6 +1919,8 @@ proc pbf::main {arguments} {
 }
 
 source [file join $pbf::root char ngspice.tcl]
+interp alias {} pbf::cpu_seconds {} hebal::ngspice::cpu_seconds
+interp alias {} pbf::cores {} hebal::ngspice::cores
 source [file join $pbf::root char kit.tcl]
 source [file join $pbf::root study balance.tcl]
 source [file join $pbf::root study plot.tcl]

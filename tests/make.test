@@ -88,16 +88,19 @@ test make-kit-clean {make clean needs no kit} -body {
 proc adopt_tree {name} {
     set tree [file join $::scratch $name]
     file mkdir $tree
-    foreach item {Makefile cells char lef verilog} {
+    foreach item {Makefile cells char lef lib verilog} {
         file copy [file join $::root $item] [file join $tree $item]
     }
     set now [clock seconds]
     foreach path [glob -directory $tree cells/* cells/*/* char/*] {
         file mtime $path [expr {$now - 100}]
     }
-    file mkdir [file join $tree build lef] [file join $tree build verilog]
+    file mkdir [file join $tree build lef] [file join $tree build lib] [file join $tree build verilog]
     foreach cell [makefile_list CELLS] {
         write_view [file join $tree build lef $cell.lef] "built $cell"
+    }
+    foreach corner [makefile_list CORNERS] {
+        write_view [file join $tree build lib hebal_$corner.lib] "built $corner"
     }
     foreach cell [makefile_list LOGIC_CELLS] {
         write_view [file join $tree build verilog $cell.v] "built $cell"
@@ -114,7 +117,7 @@ proc write_view {path text} {
 proc adopt {tree} {
     set status [catch {exec make -C $tree --no-print-directory adopt 2>@1} output]
     set adopted {}
-    foreach path [lsort [glob -directory $tree lef/*.lef verilog/*.v]] {
+    foreach path [lsort [glob -directory $tree lef/*.lef lib/*.lib verilog/*.v]] {
         set channel [open $path r]
         if {[string match "built *" [gets $channel]]} {
             lappend adopted [file tail $path]
@@ -127,6 +130,7 @@ proc adopt {tree} {
 test make-adopt-fresh {fresh views are adopted} -body {
     adopt [adopt_tree fresh]
 } -result [list 0 {} [concat [lsort [lmap cell [makefile_list CELLS] {string cat $cell .lef}]] \
+    [lsort [lmap corner [makefile_list CORNERS] {string cat hebal_ $corner .lib}]] \
     [lsort [lmap cell [makefile_list LOGIC_CELLS] {string cat $cell .v}]]]]
 
 test make-adopt-missing {a missing view is refused and nothing is adopted} -body {
@@ -155,12 +159,39 @@ test make-adopt-stale-template {a LEF older than the template is refused} -body 
     adopt $tree
 } -result {1 {adopt: build/lef/INV_1.lef is older than cells/template.tcl; run make views} {}}
 
-test make-adopt-stale-verilog {a Verilog model older than its cell description is refused} -body {
+test make-adopt-stale-verilog {a Verilog model older than the Liberty of its delays is refused} -body {
     set tree [adopt_tree stale-verilog]
-    file mtime [file join $tree cells INV_1 cell.tcl] [clock seconds]
     file mtime [file join $tree build verilog INV_1.v] [expr {[clock seconds] - 10}]
     adopt $tree
-} -result {1 {adopt: build/verilog/INV_1.v is older than cells/INV_1/cell.tcl; run make views} {}}
+} -result {1 {adopt: build/verilog/INV_1.v is older than build/lib/hebal_tt_025C_0v50.lib; run make views} {}}
+
+test make-adopt-stale-description {a Liberty older than a cell description is refused} -body {
+    set tree [adopt_tree stale-description]
+    file mtime [file join $tree cells INV_1 cell.tcl] [clock seconds]
+    foreach path [glob -directory [file join $tree build] lef/*.lef lib/*.lib verilog/*.v] {
+        file mtime $path [expr {[clock seconds] - 10}]
+    }
+    adopt $tree
+} -result {1 {adopt: build/lef/INV_1.lef is older than cells/INV_1/cell.tcl; run make views} {}}
+
+test make-adopt-stale-lib {a Liberty older than the characteriser is refused} -body {
+    set tree [adopt_tree stale-lib]
+    file mtime [file join $tree char characterise.tcl] [clock seconds]
+    file mtime [file join $tree build lib hebal_tt_025C_1v80.lib] [expr {[clock seconds] - 10}]
+    adopt $tree
+} -result {1 {adopt: build/lib/hebal_tt_025C_1v80.lib is older than char/characterise.tcl; run make views} {}}
+
+test make-adopt-missing-lib {a missing Liberty is refused} -body {
+    set tree [adopt_tree missing-lib]
+    file delete [file join $tree build lib hebal_tt_025C_1v80.lib]
+    adopt $tree
+} -result {1 {adopt: build/lib/hebal_tt_025C_1v80.lib is missing; run make views} {}}
+
+test make-adopt-missing-source {a missing source of a view is refused} -body {
+    set tree [adopt_tree missing-source]
+    file delete [file join $tree char conditions.tcl]
+    adopt $tree
+} -result {1 {adopt: char/conditions.tcl, a source of build/lib/hebal_tt_025C_0v50.lib, is missing} {}}
 
 file delete -force $scratch
 cleanupTests

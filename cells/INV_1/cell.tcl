@@ -2,4 +2,5 @@ dict create \
     inputs {A} \
     outputs {Y} \
     supplies {VPWR VGND VPB VNB} \
-    function {Y {!A}}
+    function {Y {!A}} \
+    arcs {A {rise 1 fall 1}}

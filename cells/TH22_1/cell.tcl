@@ -8,4 +8,8 @@ dict create \
         {0 0} 0
         {1 0} hold
         {0 1} hold
+    } \
+    arcs {
+        A {rise B fall !B}
+        B {rise A fall !A}
     }

@@ -11,4 +11,9 @@ dict create \
         {1 0 0} hold
         {0 1 0} hold
         {0 0 1} hold
+    } \
+    arcs {
+        A {rise B&!C|!B&C fall !B&!C}
+        B {rise A&!C|!A&C fall !A&!C}
+        C {rise A&!B|!A&B fall !A&!B}
     }

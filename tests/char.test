@@ -1,0 +1,389 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests common.tcl]
+source [file join $root char characterise.tcl]
+set cases [file join $root tests cases char]
+set scratch [scratch_folder char]
+file mkdir $scratch
+
+proc inverter {name} {
+    dict create inputs {A} outputs {Y} supplies {VPWR VGND VPB VNB} function {Y {!A}} arcs {A {rise 1 fall 1}}
+}
+
+proc th22 {{arcs {A {rise B fall !B} B {rise A fall !A}}}} {
+    dict create inputs {A B} outputs {Y} supplies {VPWR VGND VPB VNB} internal Z \
+        statetable {{1 1} 1 {0 0} 0 {1 0} hold {0 1} hold} arcs $arcs
+}
+
+# One point of the 0.5 V corner for a cell of ideal elements, simulated by the characteriser's own deck.
+proc ideal {cell netlist edge {slew 30} {load 4} {vdd 0.5}} {
+    set description [inverter $cell]
+    set arcs [hebal::arcs::declared $description]
+    set output [expr {$edge eq "rise" ? "fall" : "rise"}]
+    set points [list [dict create name p0 kind switch side {} slew $slew load $load output $output charge 1]]
+    set deck [hebal::char::deck $cell $description $arcs A $edge tt_025C_0v50 $points \
+        [file join $::cases no_models.sp] [file join $::cases $netlist]]
+    set log [hebal::ngspice::run $deck [file join $::scratch $cell-$edge] [hebal::char::figures $points]]
+    lindex [hebal::char::results $log $points $vdd] 0
+}
+
+proc rounded {value {format %.3f}} {
+    format $format $value
+}
+
+# arcs
+test char-arcs-inv {INV_1's arc falls and rises at every side state, and is negative} -body {
+    set arcs [hebal::arcs::declared [hebal::verilog::read_cell [file join $root cells INV_1 cell.tcl]]]
+    dict get $arcs A
+} -result {rise {{}} fall {{}} hold_rise {} hold_fall {} sense negative_unate when_rise {} when_fall {}}
+
+test char-arcs-th22 {TH22_1's A sets Y when B is high, resets it when B is low, and holds otherwise} -body {
+    set arcs [hebal::arcs::declared [th22]]
+    dict get $arcs A
+} -result {rise 1 fall 0 hold_rise 0 hold_fall 1 sense positive_unate when_rise B when_fall !B}
+
+test char-arcs-th34w2 {the A arc of TH34W2_1 rises at six side states and falls at one} -body {
+    set arcs [hebal::arcs::declared [hebal::verilog::read_cell [file join $root cells TH34W2_1 cell.tcl]]]
+    list [llength [dict get $arcs A rise]] [dict get $arcs A fall] [dict get $arcs B rise]
+} -result {6 {{0 0 0}} {{0 1 1} {1 0 0}}}
+
+test char-arcs-every-cell {every logic cell's declared arcs agree with its logic} -body {
+    lmap cell [makefile_list LOGIC_CELLS] {
+        dict size [hebal::arcs::declared [hebal::verilog::read_cell [file join $root cells $cell cell.tcl]]]
+    }
+} -result {1 2 3 4}
+
+test char-arcs-missing {an input without a declared arc fails} -body {
+    hebal::arcs::declared [th22 {A {rise B fall !B}}]
+} -returnCodes error -result {input B has no declared arc}
+
+test char-arcs-none {a cell description without arcs fails} -body {
+    hebal::arcs::declared [dict remove [th22] arcs]
+} -returnCodes error -result {the cell description declares no arcs}
+
+test char-arcs-wide {a condition that allows a side state where the output holds fails} -body {
+    hebal::arcs::declared [th22 {A {rise 1 fall !B} B {rise A fall !A}}]
+} -returnCodes error -result {the rise condition '1' of A allows side states {0 1} of B, and the cell's logic moves the output at {1}}
+
+test char-arcs-narrow {a condition that leaves out a side state where the output moves fails} -body {
+    set cell [hebal::verilog::read_cell [file join $root cells TH23_1 cell.tcl]]
+    dict set cell arcs A {rise B&!C fall !B&!C}
+    hebal::arcs::declared $cell
+} -returnCodes error -result {the rise condition 'B&!C' of A allows side states {10} of BC, and the cell's logic moves the output at {01 10}}
+
+test char-arcs-edge {a condition given for one edge only fails} -body {
+    hebal::arcs::declared [th22 {A {rise B} B {rise A fall !A}}]
+} -returnCodes error -result {the arc of A needs a condition for rise and for fall}
+
+test char-arcs-unknown {an arc of a pin that is no input fails} -body {
+    hebal::arcs::declared [th22 {A {rise B fall !B} B {rise A fall !A} C {rise 1 fall 1}}]
+} -returnCodes error -result {arcs name C, which is no input}
+
+test char-arcs-xor {an exclusive or in a condition fails} -body {
+    hebal::arcs::declared [th22 {A {rise B^0 fall !B} B {rise A fall !A}}]
+} -returnCodes error -result {the rise condition of A: 'B^0' holds an exclusive or}
+
+test char-arcs-unate {an input that moves the output both ways fails} -body {
+    hebal::arcs::declared [dict create inputs {A B} outputs {Y} supplies {} function {Y {A&!B|!A&B}} \
+        arcs {A {rise 1 fall 1} B {rise 1 fall 1}}]
+} -returnCodes error -result {input A is not unate: it moves the output both ways}
+
+# measures of one point
+test char-crossing-fall {a cell 7 ns late gives a delay of 7 ns and the ramp's slew on a falling output} -body {
+    set result [ideal DELAY_LINE delay_line.spice rise]
+    list [rounded [dict get $result delay]] [rounded [dict get $result transition]]
+} -result {7.000 30.000}
+
+test char-crossing-rise {the same cell gives the same delay and slew on a rising output} -body {
+    set result [ideal DELAY_LINE delay_line.spice fall 12]
+    list [rounded [dict get $result delay]] [rounded [dict get $result transition]]
+} -result {7.000 12.000}
+
+# The supplies charge the load and the 10 fF node, and lose 50 nA through 10 Mohm, so the internal energy
+# of a rising output is 10 fF times 0.5 V squared, 2.5 fJ, and that of a falling output is zero. The
+# switches' 1 Mohm keeps each charge several steps long, so that the integral of the current is exact.
+test char-energy-rise {the internal energy of a rising output is the charge of the inner node alone} -body {
+    set result [ideal SWITCHED switched.spice fall 30 16]
+    rounded [dict get $result energy] %.2f
+} -result 2.50
+
+test char-energy-fall {a falling output draws no internal energy beyond leakage} -body {
+    set result [ideal SWITCHED switched.spice rise 30 16]
+    expr {abs([dict get $result energy]) < 0.01}
+} -result 1
+
+test char-capacitance-ideal {an input that drives only ideal elements takes no charge} -body {
+    set result [ideal SWITCHED switched.spice rise]
+    expr {abs([dict get $result capacitance]) < 1e-3}
+} -result 1
+
+test char-unsettled {an output that stops short of its rail fails} -body {
+    ideal HALF_SWING half_swing.spice fall
+} -returnCodes error -result {point p0: the output rose only to 0.45 V of 0.5 V within the limit}
+
+test char-failed-measure {an output that never moves fails its measure} -body {
+    ideal STUCK stuck.spice fall
+} -returnCodes error -match glob -result {ngspice failed on *}
+
+# results of a log
+set point [dict create name p0 kind switch side {} slew 30 load 4 output fall charge 0]
+
+test char-log-missing {a log without a figure of a point fails} -body {
+    hebal::char::results "tp0 = 1e-7\nyp0 = 0\ndp0 = 1e-8\n" [list $point] 0.5
+} -returnCodes error -result {the log prints no sp0}
+
+test char-log-garbled {a figure printed as no number fails} -body {
+    hebal::char::results "tp0 = 1e-7\nyp0 = 0\ndp0 = nan\nsp0 = 1e-8\n" [list $point] 0.5
+} -returnCodes error -result {dp0 is printed as 'nan', not as a number}
+
+test char-log-twice {a figure printed twice fails} -body {
+    hebal::char::results "tp0 = 1e-7\ntp0 = 2e-7\nyp0 = 0\n" [list $point] 0.5
+} -returnCodes error -result {the log prints tp0 2 times}
+
+test char-log-slew {a slew of zero fails} -body {
+    hebal::char::results "tp0 = 1e-7\nyp0 = 0\ndp0 = 1e-8\nsp0 = 0\nqp0 = 0\nbp0 = 0\nip0 = 0\njp0 = 0\n" [list $point] 0.5
+} -returnCodes error -result {point p0: the slew 0 s is not positive}
+
+test char-log-held {a held output that moves fails} -body {
+    set held [dict create name p0 kind hold side {0} held 0 slew 30 load 4 output none charge 1]
+    hebal::char::results "tp0 = 1e-7\nyp0 = 0.06\ncp0 = 1e-16\n" [list $held] 0.5
+} -returnCodes error -result {point p0: the output did not hold at 0 V: it ends at 0.06 V}
+
+# slowest side state
+proc point_result {side slew load delay transition energy} {
+    dict create kind switch side $side slew $slew load $load delay $delay transition $transition energy $energy
+}
+
+test char-slowest-first {the slowest side state is taken with its own transition and energy, when it comes first} -body {
+    hebal::char::slowest [list [point_result 1 2 4 9.0 3.0 1.5] [point_result 0 2 4 8.0 5.0 2.5] \
+        [point_result 1 2 8 6.0 3.5 0.5] [point_result 0 2 8 7.0 4.5 0.7]] 2 {4 8}
+} -result {delay {{9.0 7.0}} transition {{3.0 4.5}} energy {{1.5 0.7}}}
+
+test char-slowest-second {the slowest side state is taken when it comes second} -body {
+    hebal::char::slowest [list [point_result 0 2 4 8.0 5.0 2.5] [point_result 1 2 4 9.0 3.0 1.5] \
+        [point_result 0 2 8 7.0 4.5 0.7] [point_result 1 2 8 6.0 3.5 0.5]] 2 {4 8}
+} -result {delay {{9.0 7.0}} transition {{3.0 4.5}} energy {{1.5 0.7}}}
+
+test char-slowest-missing {a grid point without a simulated side state fails} -body {
+    hebal::char::slowest [list [point_result 0 2 4 8.0 5.0 2.5]] {2 5} 4
+} -returnCodes error -result {no side state was simulated at slew 5 ns and load 4 fF}
+
+# pin capacitance
+proc charges {switch_rise switch_fall hold_rise hold_fall} {
+    set sessions {}
+    foreach {edge kind value} [list rise switch $switch_rise fall switch $switch_fall rise hold $hold_rise \
+            fall hold $hold_fall] {
+        dict lappend sessions $edge [dict create kind $kind capacitance $value]
+    }
+    return $sessions
+}
+
+test char-capacitance-mean {the tabulated capacitance is the geometric mean of switching and holding} -body {
+    set figures [hebal::char::capacitance [charges 4.0 4.0 1.0 1.0]]
+    list [dict get $figures capacitance] [dict get $figures switching] [dict get $figures holding]
+} -result {2.0 4.0 1.0}
+
+test char-capacitance-miss {a spread just over 1.35 squared is a miss, in both orders} -body {
+    list [dict get [hebal::char::capacitance [charges 1.83 1.83 1.0 1.0]] miss] \
+        [dict get [hebal::char::capacitance [charges 1.0 1.0 1.83 1.83]] miss]
+} -result {1 1}
+
+test char-capacitance-met {a spread just under 1.35 squared is no miss, in both orders} -body {
+    list [dict get [hebal::char::capacitance [charges 1.82 1.82 1.0 1.0]] miss] \
+        [dict get [hebal::char::capacitance [charges 1.0 1.0 1.82 1.82]] miss]
+} -result {0 0}
+
+test char-capacitance-no-switch {an edge with no switching side state fails} -body {
+    hebal::char::capacitance [dict create rise [list [dict create kind hold capacitance 1.0]] fall {}]
+} -returnCodes error -result {no switching side state gives the input charge of the rise edge}
+
+# leakage
+test char-states-th22 {TH22_1 has a leakage state for each deciding vector and two for each holding one} -body {
+    lmap state [hebal::char::states [th22]] {dict get $state when}
+} -result {!A&!B !A&B&!Y !A&B&Y A&!B&!Y A&!B&Y A&B}
+
+# 0.5 V over 10 Mohm is 25 nW, and the switches' off resistance and gmin add under 0.01 %.
+test char-leakage-resistor {the leakage of a cell is the power from all its sources} -body {
+    set description [inverter SWITCHED]
+    set states [hebal::char::states $description]
+    set deck [hebal::char::leakage_deck SWITCHED $description tt_025C_0v50 $states \
+        [file join $cases no_models.sp] [file join $cases switched.spice]]
+    set log [hebal::ngspice::run $deck [file join $scratch leakage] [hebal::char::leakage_figures $states]]
+    lmap state [hebal::char::leakages $log $states 0.5] {format %.5g [expr {[dict get $state leakage] / 1e3}]}
+} -result {25 25}
+
+# Liberty
+proc grid_cell {{rise {{1.5 2.5} {3.5 4.5}}}} {
+    set rows {{1 2} {3 4}}
+    dict create name X area 1.5 output Y supplies {VPWR VGND VPB VNB} function !A \
+        inputs {A {capacitance 2.0 rise 2.1 fall 1.9 switching 2.0}} \
+        timing [list [dict create related A sense negative_unate when "" edges [dict create \
+            rise [dict create delay $rise transition {{0.1 0.2} {0.3 0.4}} energy $rows] \
+            fall [dict create delay {{5 6} {7 8}} transition {{0.5 0.6} {0.7 0.8}} energy $rows]]]] \
+        leakage [list [dict create when A value 1.25] [dict create when !A value 2.5]] cell_leakage 1.875
+}
+
+proc grid_library {path {cell ""}} {
+    if {$cell eq ""} {
+        set cell [grid_cell]
+    }
+    set channel [open $path w]
+    puts $channel [hebal::liberty::library grid {process tt vdd 0.5 temp 25 slews {2 30} loads {1 8}} [list $cell]]
+    close $channel
+    return $path
+}
+
+proc cell_group {library name} {
+    foreach group [hebal::liberty::groups [lindex $library 1] cell] {
+        if {[lindex $group 0 0] eq $name} {
+            return [lindex $group 1]
+        }
+    }
+    error "no cell $name"
+}
+
+test char-liberty-table {a table written from a known grid reads back with its index values} -body {
+    set library [hebal::liberty::load [grid_library [file join $scratch grid.lib]]]
+    set pin [lindex [hebal::liberty::groups [cell_group $library X] pin] end]
+    set timing [lindex [hebal::liberty::groups [lindex $pin 1] timing] 0]
+    set table [lindex [hebal::liberty::groups [lindex $timing 1] cell_rise] 0]
+    hebal::liberty::read_table [lindex $library 1] $table
+} -result {index_1 {2 30} index_2 {1 8} values {{1.5 2.5} {3.5 4.5}}}
+
+test char-liberty-attributes {the area and leakage written read back} -body {
+    set group [cell_group [hebal::liberty::load [grid_library [file join $scratch grid.lib]]] X]
+    list [hebal::liberty::attribute $group area] [hebal::liberty::attribute $group cell_leakage_power] \
+        [lmap leakage [hebal::liberty::groups $group leakage_power] {hebal::liberty::attribute [lindex $leakage 1] when}]
+} -result {1.5 1.875 {A !A}}
+
+test char-liberty-short-row {a table with a short row is not written} -body {
+    grid_library [file join $scratch short.lib] [grid_cell {{1.5} {3.5 4.5}}]
+} -returnCodes error -result {cell_rise has a row of 1 values, not 2}
+
+test char-liberty-nan {a figure that is no number is not written} -body {
+    set cell [grid_cell]
+    dict set cell cell_leakage NaN
+    grid_library [file join $scratch nan.lib] $cell
+} -returnCodes error -result {'NaN' is not a finite number}
+
+test char-liberty-garbled {a Liberty with an attribute that has no ';' fails} -body {
+    hebal::liberty::parse "library (x) \{\n  time_unit : \"1ns\"\n\}\n"
+} -returnCodes error -result {Liberty attribute time_unit has no ';'}
+
+test char-liberty-unclosed {a Liberty group that is never closed fails} -body {
+    hebal::liberty::parse "library (x) \{\n  cell (y) \{\n    area : 1;\n\}\n"
+} -returnCodes error -result "Liberty group library has no '\}'"
+
+test char-liberty-quote {a Liberty with an unmatched quote fails} -body {
+    hebal::liberty::parse "library (x) \{\n  time_unit : \"1ns;\n\}\n"
+} -returnCodes error -match glob -result {Liberty does not parse near *}
+
+test char-liberty-missing {a missing Liberty fails} -body {
+    hebal::liberty::load [file join $scratch absent.lib]
+} -returnCodes error -match glob -result {no Liberty at *absent.lib}
+
+# Verilog delays
+test char-specify-entry {each specify delay is the entry of its table at the specify point, which the comment names} -body {
+    set path [file join $scratch specify.lib]
+    set channel [open $path w]
+    puts $channel [hebal::liberty::library hebal_tt_025C_0v50 [hebal::char::corner tt_025C_0v50] \
+        [list [dict merge [grid_cell] [dict create name INV_1 timing [list [dict create related A \
+            sense negative_unate when "" edges [dict create \
+                rise [dict create delay [lrepeat 7 {1 2 3 4 55 6 7}] transition [lrepeat 7 [lrepeat 7 1]] \
+                    energy [lrepeat 7 [lrepeat 7 1]]] \
+                fall [dict create delay [lrepeat 7 {1 2 3 4 44 6 7}] transition [lrepeat 7 [lrepeat 7 1]] \
+                    energy [lrepeat 7 [lrepeat 7 1]]]]]]]]]]
+    close $channel
+    set lines [hebal::verilog::specify INV_1 [inverter INV_1] $path]
+    list [lindex $lines 1] [lindex $lines end-1]
+} -result {{    // delays of specify at slew 75 ns (index_1 entry 5) and load 8 fF (index_2 entry 5)} {        (A => Y) = (55, 44);}}
+
+test char-specify-missing-arc {a Liberty without the falling table of an arc fails the model} -body {
+    set cell [grid_cell]
+    dict unset cell timing
+    dict set cell timing [list [dict create related A sense negative_unate when "" edges [dict create \
+        rise [dict create delay [lrepeat 7 [lrepeat 7 1]] transition [lrepeat 7 [lrepeat 7 1]] \
+            energy [lrepeat 7 [lrepeat 7 1]]]]]]
+    dict set cell name INV_1
+    set path [file join $scratch missing_arc.lib]
+    set channel [open $path w]
+    puts $channel [hebal::liberty::library hebal_tt_025C_0v50 [hebal::char::corner tt_025C_0v50] [list $cell]]
+    close $channel
+    hebal::verilog::specify INV_1 [inverter INV_1] $path
+} -returnCodes error -match glob -result {*missing_arc.lib: INV_1 has no cell_fall table of A to Y}
+
+test char-specify-no-cell {a Liberty without the cell fails the model} -body {
+    hebal::verilog::specify TH22_1 [th22] [grid_library [file join $scratch grid.lib]]
+} -returnCodes error -match glob -result {*grid.lib holds no cell TH22_1}
+
+# INV_1 against a deck of the test's own
+# INV_1 is painted and extracted in a scratch tree, and simulated at the slew of 30 ns and the load of 4 fF,
+# the fourth entries of both indices of the committed 0.5 V library.
+proc inv_point {} {
+    set tree [file join $::scratch inv]
+    file mkdir $tree
+    foreach item {Makefile cells} {
+        file copy [file join $::root $item] [file join $tree $item]
+    }
+    file mkdir [file join $tree signoff]
+    file copy [file join $::cases inv.toml] [file join $tree signoff]
+    exec make -C $tree --no-print-directory paint CELL=INV_1
+    set here [pwd]
+    cd $tree
+    set status [catch {exec signoff extract signoff/inv.toml INV_1 2>@1} output]
+    cd $here
+    if {$status} {
+        error $output
+    }
+    set header [file join $::scratch inv_header.sp]
+    kit_header $header tt 25 0.5
+    set text [hebal::ngspice::deck [file join $::cases inv_point.sp] \
+        [list $header [file join $tree build extracted INV_1.spice]]]
+    hebal::ngspice::values [hebal::ngspice::run $text [file join $::scratch inv_point] {fall rise held charge settled}]
+}
+
+proc inv_entry {table} {
+    set library [hebal::liberty::load [file join $::root lib hebal_tt_025C_0v50.lib]]
+    set pin [lindex [hebal::liberty::groups [cell_group $library INV_1] pin] end]
+    foreach group [concat [hebal::liberty::groups [lindex $pin 1] timing] \
+            [hebal::liberty::groups [lindex $pin 1] internal_power]] {
+        foreach found [hebal::liberty::groups [lindex $group 1] $table] {
+            set values [hebal::liberty::read_table [lindex $library 1] $found]
+            if {[lindex [dict get $values index_1] 3] != 30 || [lindex [dict get $values index_2] 3] != 4} {
+                error "the fourth entries of $table are not 30 ns and 4 fF"
+            }
+            return [lindex [dict get $values values] 3 3]
+        }
+    }
+    error "INV_1 has no $table"
+}
+
+set inv [inv_point]
+
+test char-inv-delay {the INV_1 delays of the 0.5 V library agree with a deck of the test's own within 1 %} -body {
+    list [expr {abs([inv_entry cell_fall] / ([hebal::ngspice::figure $inv fall] * 1e9) - 1) < 0.01}] \
+        [expr {abs([inv_entry cell_rise] / ([hebal::ngspice::figure $inv rise] * 1e9) - 1) < 0.01}]
+} -result {1 1}
+
+test char-inv-edges {the two delays differ by more than the tolerance, so a swapped edge fails} -body {
+    expr {abs([inv_entry cell_fall] / [inv_entry cell_rise] - 1) > 0.1}
+} -result 1
+
+# By hand: the charge from VPWR while Y rises, less the leakage before the edge over the window, times VDD,
+# less the 4 fF load charged to VDD.
+test char-inv-energy {the INV_1 energy of a rising output agrees with the charge drawn, by hand, within 3 %} -body {
+    set vdd 0.5
+    set charge [expr {-[hebal::ngspice::figure $inv charge] + [hebal::ngspice::figure $inv held] * 1000e-9}]
+    set settled [hebal::ngspice::figure $inv settled]
+    set by_hand [expr {($vdd * $charge - 4e-15 * $settled * $vdd) * 1e15}]
+    list [expr {$settled > 0.999 * $vdd}] [expr {abs([inv_entry rise_power] / $by_hand - 1) < 0.03}]
+} -result {1 1}
+
+test char-corner-unknown {an unknown corner fails} -body {
+    hebal::char::corner nokit_025C_0v50
+} -returnCodes error -result {no characterisation corner nokit_025C_0v50; the corners are tt_025C_0v50, tt_025C_1v80}
+
+file delete -force $scratch
+cleanupTests

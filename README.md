@@ -15,9 +15,11 @@ make
 make test
 ```
 
-`make` paints every cell, writes its LEF, extracts it with `signoff extract`
-and writes the Verilog models, all under build/. `make test` runs the unit
-tests, rebuilds every view and runs `signoff run signoff/hebal.toml` whole.
+`make` paints every cell, writes its LEF, extracts it with `signoff extract`,
+writes the two Liberty files and writes the Verilog models with their specify
+delays, all under build/. `make test` runs the stages unit, views,
+characterise and signoff, which run the unit tests, rebuild every view and run
+`signoff run signoff/hebal.toml` whole.
 A .ci/run of commit ec74e98 on 8 cores took 164 s, of which the unit tests
 took 84 s and signoff 71 s. `make test` fails when signoff ends in FAIL or
 ERROR, and when it passes, its last line is the verdict of signoff. When it
@@ -41,10 +43,10 @@ with one line naming PDK_ROOT when `$PDK_ROOT/sky130A` holds no kit.
 |---|---|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, specification and rebuilt views |
 | Magic 8.3 with the sky130A tech | painting, GDS and LEF |
-| ngspice 45 | benches, through signoff and the unit tests |
+| ngspice 45 | benches, through signoff and the unit tests, and the characteriser |
 | Netgen, KLayout, Icarus Verilog | used by signoff; Icarus Verilog also by the unit tests |
 | Python 3 with KLayout's `klayout` module, as `$PYTHON_EXE` or `python3` | cells/marking.py, the check of areaid.standardc in the unit tests |
-| tclsh 8.6 with tcltest | the unit tests and the Verilog writer |
+| tclsh 8.6 with tcltest | the unit tests, the characteriser and the Verilog writer |
 | GNU make | the build |
 | sky130A under `$PDK_ROOT` | the process kit |
 
@@ -55,18 +57,19 @@ stops with a message when any of the others is.
 
 | target | result |
 |---|---|
-| `make` or `make views` | build/mag, build/gds, build/lef, build/extracted and build/verilog for every cell |
+| `make` or `make views` | build/mag, build/gds, build/lef and build/extracted for every cell, the Liberty files in build/lib and the Verilog models with specify delays in build/verilog |
 | `make paint CELL=NAME` | the layout of one cell (all cells without CELL) |
-| `make adopt` | copies the LEF and Verilog views of every cell from build/ into the committed lef/ and verilog/, and refuses, copying nothing, when a view is missing or older than its sources |
+| `make lib` | build/lib/hebal_tt_025C_0v50.lib and hebal_tt_025C_1v80.lib, by char/characterise.tcl (doc/characterisation.rst) |
+| `make adopt` | copies the LEF and Verilog views of every cell and the Liberty files from build/ into the committed lef/, verilog/ and lib/, and refuses, copying nothing, when a view is missing or older than its sources, or a source is missing |
 | `make unit` | the tcltest suite (tests/*.test), which runs the reduced study |
 | `make study` | the process balance study: reports/study/*.csv, its plots and doc/study.rst, in under a minute on 8 cores (doc/study.rst gives the time of the run that wrote it) |
 | `make study-reduced` | the study at tt and sf, 0.5 V and 25 C for a few sizes, into build/study/reduced |
 | `make signoff` | `signoff run signoff/hebal.toml`, passing on SIGNOFF PASS or OPEN |
-| `make test` | unit, views and signoff, with the time of each stage |
+| `make test` | the stages unit, views (paint, lef and extract), characterise (lib and verilog) and signoff, with the time of each stage |
 
-The committed views in lef/ and verilog/ must equal the ones just built, and
-signoff's rebuilt check compares them. A paint that fails removes every view of
-its cell under build/.
+The committed views in lef/, lib/ and verilog/ must equal the ones just built,
+and signoff's rebuilt check compares them. A paint that fails removes every
+view of its cell under build/.
 
 ## Studies
 
@@ -82,12 +85,13 @@ its cell under build/.
 | folder | content |
 |---|---|
 | cells/ | template.tcl, the CDL reader, the paint and abstract drivers, and one folder a cell |
-| char/ | the ngspice runner and the Verilog model writer |
+| char/ | the ngspice runner, the characteriser, the Liberty writer and the Verilog model writer |
 | benches/ | specification benches (noise margin of combinational and state-holding cells, TH22_1 settle time, TAP and FILL supply current) |
 | signoff/ | hebal.toml, the locked hebal.limits.toml and the list of open items |
 | lef/, verilog/ | committed views |
+| lib/ | committed Liberty files, one a corner |
 | tests/ | tcltest files, cases/ written by the project and faults/ with the patches of the planted faults |
-| doc/ | reference manual: template, cells, measurements, process balance study, proof blocks, design review |
+| doc/ | reference manual: template, cells, measurements, characterisation, process balance study, proof blocks, design review |
 | study/ | the process balance study (pbf.tcl, balance.tcl, plot.tcl and the template of doc/study.rst) and the EDP input-load study |
 | reports/ | short committed reports of the studies, each naming its generator |
 
