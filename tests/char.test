@@ -151,6 +151,62 @@ test char-log-held {a held output that moves fails} -body {
     hebal::char::results "tp0 = 1e-7\nyp0 = 0.06\ncp0 = 1e-16\n" [list $held] 0.5
 } -returnCodes error -result {point p0: the output did not hold at 0 V: it ends at 0.06 V}
 
+# bands of a settled and a held output
+proc settled_log {level {output rise}} {
+    set point [dict create name p0 kind switch side {} slew 30 load 4 output $output charge 0]
+    set log "tp0 = 1e-7\nyp0 = $level\ndp0 = 1e-8\nsp0 = 2e-8\nqp0 = -1e-14\nbp0 = -1e-16\nip0 = -1e-12\njp0 = 0\n"
+    hebal::char::results $log [list $point] 0.5
+}
+
+test char-settled-rise {a rising output at 99.5 % of VDD has settled} -body {
+    dict get [lindex [settled_log 0.4975] 0] delay
+} -result 10.0
+
+test char-settled-rise-short {a rising output just under 99.5 % of VDD fails} -body {
+    settled_log 0.4974
+} -returnCodes error -result {point p0: the output rose only to 0.4974 V of 0.5 V within the limit}
+
+test char-settled-fall {a falling output at 0.5 % of VDD has settled} -body {
+    dict get [lindex [settled_log 0.0025 fall] 0] transition
+} -result 20.0
+
+test char-settled-fall-short {a falling output just over 0.5 % of VDD fails} -body {
+    settled_log 0.0026 fall
+} -returnCodes error -result {point p0: the output fell only to 0.0026 V within the limit}
+
+# 0.5 V times 10.1 fC from the supplies, less 1 pA over 100 ns and less the 4 fF load charged to 0.4975 V
+test char-energy-arithmetic {the internal energy takes off the starting leakage and the load's charge} -body {
+    format %.5f [dict get [lindex [settled_log 0.4975] 0] energy]
+} -result 4.05495
+
+proc held_log {level} {
+    set point [dict create name p0 kind hold side {0} held 0 slew 30 load 4 output none charge 1]
+    hebal::char::results "tp0 = 1e-7\nyp0 = $level\ncp0 = -1.5e-15\n" [list $point] 0.5
+}
+
+test char-held-band {a held output 10 % of VDD from its rail still holds, and gives its charge over swing} -body {
+    dict get [lindex [held_log 0.05] 0] capacitance
+} -result 3.0
+
+test char-held-band-past {a held output just past 10 % of VDD from its rail fails} -body {
+    held_log 0.0501
+} -returnCodes error -result {point p0: the output did not hold at 0 V: it ends at 0.0501 V}
+
+test char-leakage-band-past {a leakage state whose output leaves its stored value by just over 10 % of VDD fails} -body {
+    set states [hebal::char::states [th22]]
+    set log "finished = 1\n"
+    set index 0
+    foreach state $states {
+        set level [expr {[dict get $state stored] ? 0.5 : 0}]
+        if {$index == 2} {
+            set level 0.4499
+        }
+        append log "l$index = 2e-12\no$index = $level\n"
+        incr index
+    }
+    hebal::char::leakages $log $states 0.5
+} -returnCodes error -result {state !A&B&Y: the output ends at 0.4499 V, not at 0.5 V}
+
 # slowest side state
 proc point_result {side slew load delay transition energy} {
     dict create kind switch side $side slew $slew load $load delay $delay transition $transition energy $energy
