@@ -19,11 +19,11 @@ make test
 writes the two Liberty files and writes the Verilog models with their specify
 delays, all under build/. `make test` runs the stages unit, views,
 characterise and signoff, which run the unit tests, rebuild every view and run
-`signoff run signoff/hebal.toml` whole.
-A .ci/run of commit ec74e98 on 8 cores took 164 s, of which the unit tests
-took 84 s and signoff 71 s. `make test` fails when signoff ends in FAIL or
-ERROR, and when it passes, its last line is the verdict of signoff. When it
-fails, the verdict is the last line of build/signoff.out.
+`signoff run signoff/hebal.toml` whole. A .ci/run of commit 09780a8 on 8
+cores took 395 s, of which the unit tests took 158 s, the characterisation
+81 s and signoff 145 s. `make test` fails when signoff ends in FAIL or ERROR,
+and when it passes, its last line is the verdict of signoff. When it fails,
+the verdict is the last line of build/signoff.out.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of
 `SIGNOFF OPEN` means that everything that failed is on the list of open items,
