@@ -237,7 +237,10 @@ grid of seven slews by seven loads, and they are the same at both corners.
      - 28
      - 813
 
-The four cells at both corners make 48 sessions and 3128 transients.
+The four cells at both corners make 48 sessions and 3128 transients. In the
+.ci/run of commit 09780a8 on 8 cores they took 68.2 s and 371 CPU seconds,
+0.119 s a transient, against the budget of 30 core-minutes for the
+characterisation stage.
 
 Failures
 --------
