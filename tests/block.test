@@ -44,7 +44,7 @@ test block-slice4 {slice4 clears from x and adds every operand pair and carry-in
     simulate [list $bench {*}$slice]
 } -result {cases 512 checks 514 failed 0}
 
-test block-slice4-power {slice4 adds every case with power pins} -body {
+test block-slice4-power {slice4 adds every case with the power pins of the cell models declared} -body {
     simulate [list $bench {*}$slice] -DUSE_POWER_PINS
 } -result {cases 512 checks 514 failed 0}
 

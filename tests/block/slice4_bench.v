@@ -20,17 +20,8 @@ module slice4_bench;
     wire carry_in0 = cin0;
 `endif
 
-`ifdef USE_POWER_PINS
-    supply1 VPWR;
-    supply0 VGND;
-`endif
-
     slice4 dut (.a0(a0), .a1(a1), .b0(b0), .b1(b1), .cin0(carry_in0), .cin1(cin1),
-        .s0(s0), .s1(s1), .cout0(cout0), .cout1(cout1), .ack1(ack1), .ack2(ack2)
-`ifdef USE_POWER_PINS
-        , .VPWR(VPWR), .VGND(VGND)
-`endif
-    );
+        .s0(s0), .s1(s1), .cout0(cout0), .cout1(cout1), .ack1(ack1), .ack2(ack2));
 
     // rails of both register stages, carry above the bits
     wire [8:0] stage1_rail0 = {dut.carry0[0], dut.rb0, dut.ra0};
