@@ -6,6 +6,7 @@ PAINTED := $(if $(CELL),$(CELL),$(CELLS))
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 SIGNOFF := signoff run signoff/hebal.toml
 SIGNOFF_OUT := build/signoff.out
 STAGE := sh tests/stage.sh
@@ -28,7 +29,7 @@ CHAR_SOURCES := char/characterise.tcl char/arcs.tcl char/liberty.tcl char/condit
 LIBERTY_SOURCES := $(foreach cell,$(LOGIC_CELLS),$(call LEF_SOURCES,$(cell))) $(CHAR_SOURCES)
 VERILOG_SOURCES = cells/$(1)/cell.tcl $(CHAR_SOURCES) build/lib/hebal_tt_025C_0v50.lib
 
-.PHONY: all views paint lef extract lib verilog adopt test unit signoff study study-reduced clean
+.PHONY: all views paint lef extract lib verilog adopt block test unit signoff study study-reduced clean
 
 all: views
 
@@ -97,6 +98,21 @@ adopt:
 	@$(foreach cell,$(LOGIC_CELLS),cp build/verilog/$(cell).v verilog/ && ) true
 	@$(foreach corner,$(CORNERS),cp build/lib/hebal_$(corner).lib lib/ && ) true
 
+# The block reads the committed LEF and Liberty and the painted GDS of each
+# cell. A failed flow removes build/block, so that signoff reads no older
+# block.
+block: paint
+	@rm -rf build/block && mkdir -p build/block reports/block
+	@HEBAL_TECH_LEF=$(TECH_LEF) HEBAL_LEF=lef HEBAL_LIBERTY=lib/hebal_tt_025C_0v50.lib HEBAL_NETLIST=block/slice4.v \
+	    HEBAL_OUT=build/block HEBAL_REPORT=reports/block/slice4.txt \
+	    openroad -exit -no_init -no_splash block/flow.tcl </dev/null >build/block/flow.log 2>&1 \
+	    || { grep -E '^(\[ERROR|Error)' build/block/flow.log || tail -5 build/block/flow.log; rm -rf build/block; exit 1; }
+	@echo "wrote build/block/slice4.odb, build/block/slice4.def and reports/block/slice4.txt"
+	@HEBAL_TECH_LEF=$(TECH_LEF) HEBAL_DEF=build/block/slice4.def HEBAL_CELLS=build/gds HEBAL_GDS=build/block/slice4.gds \
+	    $(MAGIC) block/gds.tcl </dev/null >build/block/gds.log 2>&1 && [ -s build/block/slice4.gds ] \
+	    || { grep '^gds:' build/block/gds.log || tail -5 build/block/gds.log; rm -rf build/block; exit 1; }
+	@echo "wrote build/block/slice4.gds"
+
 unit:
 	tclsh tests/all.tcl
 
@@ -119,6 +135,7 @@ test:
 	@$(STAGE) unit $(MAKE) --no-print-directory unit
 	@$(STAGE) views $(MAKE) --no-print-directory paint lef extract
 	@$(STAGE) characterise $(MAKE) --no-print-directory lib verilog
+	@$(STAGE) block $(MAKE) --no-print-directory block
 	@$(STAGE) signoff $(MAKE) --no-print-directory signoff
 	@tail -n 1 $(SIGNOFF_OUT)
 

@@ -18,12 +18,13 @@ make test
 `make` paints every cell, writes its LEF, extracts it with `signoff extract`,
 writes the two Liberty files and writes the Verilog models with their specify
 delays, all under build/. `make test` runs the stages unit, views,
-characterise and signoff, which run the unit tests, rebuild every view and run
-`signoff run signoff/hebal.toml` whole. A .ci/run of commit 09780a8 on 8
-cores took 395 s, of which the unit tests took 158 s, the characterisation
-81 s and signoff 145 s. `make test` fails when signoff ends in FAIL or ERROR,
-and when it passes, its last line is the verdict of signoff. When it fails,
-the verdict is the last line of build/signoff.out.
+characterise, block and signoff, which run the unit tests, rebuild every view,
+place and route the proof block and run `signoff run signoff/hebal.toml`
+whole. A .ci/run of commit 09780a8 on 8 cores, before the block stage, took
+395 s, of which the unit tests took 158 s, the characterisation 81 s and
+signoff 145 s. `make test` fails when signoff ends in FAIL or ERROR, and when
+it passes, its last line is the verdict of signoff. When it fails, the verdict
+is the last line of build/signoff.out.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of
 `SIGNOFF OPEN` means that everything that failed is on the list of open items,
@@ -43,6 +44,7 @@ with one line naming PDK_ROOT when `$PDK_ROOT/sky130A` holds no kit.
 |---|---|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, specification and rebuilt views |
 | Magic 8.3 with the sky130A tech | painting, GDS and LEF |
+| OpenROAD | placing and routing the proof block (block/flow.tcl) |
 | ngspice 45 | benches, through signoff and the unit tests, and the characteriser |
 | Netgen, KLayout, Icarus Verilog | used by signoff; Icarus Verilog also by the unit tests |
 | Python 3 with KLayout's `klayout` module, as `$PYTHON_EXE` or `python3` | cells/marking.py, the check of areaid.standardc in the unit tests |
@@ -64,8 +66,9 @@ stops with a message when any of the others is.
 | `make unit` | the tcltest suite (tests/*.test), which runs the reduced study |
 | `make study` | the process balance study: reports/study/*.csv, its plots and doc/study.rst, in under a minute on 8 cores (doc/study.rst gives the time of the run that wrote it) |
 | `make study-reduced` | the study at tt and sf, 0.5 V and 25 C for a few sizes, into build/study/reduced |
+| `make block` | the proof block slice4 placed and routed in build/block (odb, DEF and GDS) and its report reports/block/slice4.txt, in about 15 s (doc/block.rst) |
 | `make signoff` | `signoff run signoff/hebal.toml`, passing on SIGNOFF PASS or OPEN |
-| `make test` | the stages unit, views (paint, lef and extract), characterise (lib and verilog) and signoff, with the time of each stage |
+| `make test` | the stages unit, views (paint, lef and extract), characterise (lib and verilog), block and signoff, with the time of each stage |
 
 The committed views in lef/, lib/ and verilog/ must equal the ones just built,
 and signoff's rebuilt check compares them. A paint that fails removes every
@@ -86,6 +89,7 @@ view of its cell under build/.
 |---|---|
 | cells/ | template.tcl, the CDL reader, the paint and abstract drivers, and one folder a cell |
 | char/ | the ngspice runner, the characteriser, the Liberty writer and the Verilog model writer |
+| block/ | the proof block's netlist, the OpenROAD flow, its checks and the Magic script that writes its GDS |
 | benches/ | specification benches (noise margin of combinational and state-holding cells, TH22_1 settle time, TAP and FILL supply current) |
 | signoff/ | hebal.toml, the locked hebal.limits.toml and the list of open items |
 | lef/, verilog/ | committed views |
@@ -93,7 +97,7 @@ view of its cell under build/.
 | tests/ | tcltest files, cases/ written by the project and faults/ with the patches of the planted faults |
 | doc/ | reference manual: template, cells, measurements, characterisation, process balance study, proof blocks, design review |
 | study/ | the process balance study (pbf.tcl, balance.tcl, plot.tcl and the template of doc/study.rst) and the EDP input-load study |
-| reports/ | short committed reports of the studies, each naming its generator |
+| reports/ | short committed reports of the studies and the block, each naming its generator |
 
 ## Cells
 
