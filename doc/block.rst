@@ -5,9 +5,9 @@ The library is proven by a routed block. signoff's routed check requires an
 instance of every row cell in the block, so the block grows with the library
 and every row cell has a stated role in it. Release 2 proves the central cells
 with a slice of the adder, and Release 3 the full 4-bit dual-rail NCL ripple
-adder. Neither block is built yet. Their pending rows are
-``plan:block:slice4`` for the slice and ``hebal:routed`` for signoff's routed
-check.
+adder. ``make block`` places and routes the slice, and signoff's routed check
+reads it. The adder is not built yet, and its pending row is
+``plan:block:adder4``.
 
 Design
 ------
@@ -202,12 +202,55 @@ Floorplan and flow
 ------------------
 
 block/flow.tcl runs OpenROAD directly. It reads the kit's sky130_fd_sc_hd
-technology LEF, lef/hebal_site.lef and the cell LEFs, makes rows of
-hebal_site and the tracks of the template, and places TAP cells no more than
-15 um apart. It then builds a met1 rail grid with met4 straps, places, fills
-with FILL and routes. Magic writes the block's GDS from the DEF and the
-layouts of the cells, and signoff reads the database and the GDS through its
-routed check.
+technology LEF, lef/hebal_site.lef and the cell LEFs, the Liberty of
+tt_025C_0v50 and the netlist, makes rows of hebal_site and the tracks of the
+template, and places TAP cells no more than 15 um apart. It then builds a met1
+rail grid with met4 straps, places, fills with FILL and routes. Magic writes
+the block's GDS from the DEF and the painted GDS of the cells, which it copies
+unchanged, and signoff reads the database and the GDS through its routed
+check. ``make block`` runs both steps and writes build/block/slice4.odb,
+slice4.def and slice4.gds, and the report reports/block/slice4.txt, which
+gives the instances, the areas, the wire length and the router's figures of
+the last run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Value
+   * - Core
+     - As near square as whole rows allow, for a utilisation of 0.5 by the
+       cells of the netlist
+   * - Core corner
+     - 6 sites (2.88 um) and one row (3.33 um) from the die origin
+   * - Rows
+     - hebal_site, every other row flipped (FS)
+   * - li1, met1 and met2 tracks
+     - At x = 0.24 + 0.48·i and y = 0.185 + 0.37·k from the core corner, the
+       pin grid of the template
+   * - met3 to met5 tracks
+     - The kit's pitches, 0.68, 0.92 and 3.40 um
+   * - Pins
+     - met2 on the top and bottom edges, met3 on the sides
+   * - Tap distance D
+     - (W − 0.4 um) / 2 for a core W wide, at most 13 um
+   * - Rails
+     - met1, 0.48 um wide, on the cells' rails
+   * - Straps
+     - met4, 0.96 um wide, VPWR and VGND alternating 9.2 um apart. They are
+       the block's supply pins.
+   * - Signal routing
+     - met1 to met4, reaching the li1 pins through mcon
+
+The flow stops with an error, and ``make block`` removes build/block, when an
+input file is missing, when a well band (the half rows on each side of a rail)
+holds no TAP or has a point more than 15 um from the centre of one, when the
+detailed router leaves any violation, and when a pin has no access point. The
+router stops by itself on a pin that it cannot reach and names the instance,
+the pin and the cell. Such a pin is mended in the template or in the cell. The
+procedures of these checks are in block/checks.tcl, and tests/flow.test tests
+each of them at its limits.
 
 Functional simulation
 ---------------------
