@@ -1,13 +1,13 @@
 `timescale 1ns/1ps
 
-// The supplies VPWR and VGND are special nets of the layout, which block/flow.tcl connects, because
-// OpenROAD's Verilog reader takes the body of every `ifdef as written.
-module slice4 (a0, a1, b0, b1, cin0, cin1, s0, s1, cout0, cout1, ack1, ack2);
+// No instance names VPWR or VGND. block/flow.tcl joins them to the supply pins of every cell.
+module slice4 (a0, a1, b0, b1, cin0, cin1, s0, s1, cout0, cout1, ack1, ack2, VPWR, VGND);
     input [3:0] a0, a1, b0, b1;
     input cin0, cin1;
     output [3:0] s0, s1;
     output cout0, cout1;
     input ack1, ack2;
+    inout VPWR, VGND;
 
     wire request1, request2;
     wire [3:0] ra0, ra1, rb0, rb1, sum0, sum1;
