@@ -255,15 +255,81 @@ each of them at its limits.
 Functional simulation
 ---------------------
 
-adder4 is simulated at gate level with the Verilog models of the cells, from
-unknown states. Every state-holding output starts at X. The testbench asserts
-reset with NULL inputs, waits until every rail of both register stages is low,
-and releases reset. It then applies each operand pair and carry-in as DATA,
-NULL, DATA, and waits for the acknowledge after every wave.
+Both blocks are simulated at gate level with the Verilog models of the cells,
+from unknown states. Every state-holding output starts at X. The simulation
+fails when a wave is not acknowledged within its bound, when a dual-rail
+output has both rails high, or when a sum differs from A + B + Cin.
 
-The simulation fails when a wave is not acknowledged, when a dual-rail output
-has both rails high, or when a sum differs from A + B + Cin. An adder with its
-carry-in tied to a constant never acknowledges its first NULL wave, and one
-without a reset keeps its outputs at X, so both fail this simulation. The
-pending rows of these two cases are ``plan:review:adder_constant_carry`` and
+tests/block/slice4_bench.v simulates slice4 in Icarus Verilog, and
+tests/block.test runs it. The testbench holds ack1 and ack2 asserted with NULL
+inputs until every rail of both register stages is low, and then releases
+them. It applies all 512 operand pairs and carry-ins as DATA, NULL, DATA. It
+acts as the sender, which waits for the completion of register stage 1 after
+each wave, and as the receiver, which checks each result and drives ack2. It
+drives ack1 as the completion of register stage 2. Each handshake step waits
+at most 100 steps of 1 ns. The specify delays of the models are not used.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Case of tests/block.test
+     - Printed result
+   * - slice4, with and without the power pins of the models
+     - ``cases 512 checks 514 failed 0``
+   * - carry-in rail 0 tied high (``-DTIED_CARRY``)
+     - the clear leaves the carry-in register at X, stage 2 never clears,
+       ack1 never falls, and the run fails
+   * - a sum bit with its rails swapped
+     - all 512 cases fail
+   * - a sum rail fed from an operand rail
+     - both rails high
+   * - an operand rail that never rises, or a carry-in that never returns to
+       NULL
+     - the DATA or the NULL wave never completes
+
+With carry-in tied high the simulation stops earlier than the second review
+expected of adder4. The models give X for any unknown input, so the carry-in
+register, whose input stays high while its request is low, holds its X
+through the clear. A carry-in that stays high after a DATA wave stops the
+next NULL wave, as the review describes.
+
+adder4 adds a reset, which its testbench asserts with NULL inputs until every
+rail of both register stages is low. An adder with its carry-in tied to a
+constant never acknowledges its first NULL wave, and one without a reset keeps
+its outputs at X, so both fail this simulation. The pending rows of these two
+cases are ``plan:review:adder_constant_carry`` and
 ``plan:review:adder_reset``.
+
+Results of the slice
+--------------------
+
+reports/block/slice4.txt is written by each ``make block``. Its figures, from
+the run of ``make block`` on commit 8fcbd46 and unchanged by every later run
+on that netlist, are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Value
+   * - Instances
+     - 512: 28 TH22_1, 8 TH23_1, 8 TH34W2_1, 2 INV_1, 14 TAP and 452 FILL
+   * - Die
+     - 45.120 um by 46.620 um
+   * - Core
+     - 39.360 um by 39.960 um, 12 rows, 1572.83 um2
+   * - Cell area, FILL excluded
+     - 850.35 um2, a utilisation of 54.1 %
+   * - Tap distance
+     - 13.000 um
+   * - Routed wire length
+     - 1436 um, of which 568 um on met1, 617 um on met2 and 250 um on met3
+   * - Vias
+     - 347
+   * - Detailed router violations
+     - 0, with no pin lacking an access point
+
+signoff's routed check finds every row cell used as now drawn, 708 devices
+matched by LVS, and no violation in Magic's or KLayout's DRC of the routed GDS.
