@@ -167,8 +167,16 @@ proc hebal::char::deck {name description arcs pin edge corner points header netl
         }
         lappend lines "destroy all" "delete all"
     }
-    lappend lines "echo finished = 1" .endc .end
+    lappend lines "rusage space" "echo finished = 1" .endc .end
     return [join $lines \n]\n
+}
+
+# the largest size of the ngspice process in MB, as rusage prints it
+proc hebal::char::memory {log} {
+    if {![regexp -line {^Maximum ngspice program size =\s*([0-9.]+) MB\.?$} $log -> size]} {
+        error "the log gives no maximum program size"
+    }
+    return $size
 }
 
 # the figures that a session must print
@@ -306,7 +314,7 @@ proc hebal::char::leakage_deck {name description corner states header netlist} {
     }
     set step [dict get $conditions step]
     lappend lines .control [format "tran %.6g %.6g 0 %.6g" [expr {$step / 10}] [expr {50 * $step}] $step] \
-        "let last = length(time) - 1" {*}$prints "echo finished = 1" .endc .end
+        "let last = length(time) - 1" {*}$prints "rusage space" "echo finished = 1" .endc .end
     return [join $lines \n]\n
 }
 
@@ -517,9 +525,17 @@ proc hebal::char::characterise {cells corners folder output workers} {
     # results
     set found {}
     set transients 0
+    set largest {0 ""}
     foreach session $sessions log $logs {
         set where "[dict get $session cell] at [dict get $session corner]"
         set vdd [dict get [corner [dict get $session corner]] vdd]
+        set name [file join {*}[lrange [file split [dict get $session folder]] end-2 end]]
+        if {[catch {memory $log} size]} {
+            error "$name: $size"
+        }
+        if {$size > [lindex $largest 0]} {
+            set largest [list $size $name]
+        }
         if {[dict get $session kind] eq "leakage"} {
             if {[catch {leakages $log [dict get $session states] $vdd} states]} {
                 error "$where, leakage: $states"
@@ -567,7 +583,8 @@ proc hebal::char::characterise {cells corners folder output workers} {
         close $channel
         file rename -force $path.part $path
     }
-    return [dict create sessions [llength $sessions] transients $transients elapsed $elapsed cpu $cpu misses $misses]
+    return [dict create sessions [llength $sessions] transients $transients elapsed $elapsed cpu $cpu misses $misses \
+        memory [lindex $largest 0] largest [lindex $largest 1]]
 }
 
 proc hebal::char::main {arguments} {
@@ -595,9 +612,11 @@ proc hebal::char::main {arguments} {
         corner $corner
     }
     set summary [characterise $cells $corners $folder $output $workers]
-    puts [format "characterised %s: %d sessions, %d transients, %.1f s on %d workers, %.1f CPU s, %.3f s a transient" \
-        [join $cells " "] [dict get $summary sessions] [dict get $summary transients] [dict get $summary elapsed] \
-        $workers [dict get $summary cpu] [expr {[dict get $summary cpu] / max(1, [dict get $summary transients])}]]
+    puts [format "characterised %s: %d sessions, %d transients, %.1f s on %d workers, %.1f CPU s, %.3f s a transient,\
+        largest session %.0f MB (%s)" [join $cells " "] [dict get $summary sessions] [dict get $summary transients] \
+        [dict get $summary elapsed] $workers [dict get $summary cpu] \
+        [expr {[dict get $summary cpu] / max(1, [dict get $summary transients])}] [dict get $summary memory] \
+        [dict get $summary largest]]
     foreach miss [dict get $summary misses] {
         puts "miss: $miss"
     }

@@ -207,6 +207,15 @@ test char-leakage-band-past {a leakage state whose output leaves its stored valu
     hebal::char::leakages $log $states 0.5
 } -returnCodes error -result {state !A&B&Y: the output ends at 0.4499 V, not at 0.5 V}
 
+# memory of a session
+test char-memory {the largest size of a session is read from rusage} -body {
+    hebal::char::memory "Total DRAM available = 24103.855 MB.\nMaximum ngspice program size =   73.125 MB.\n"
+} -result 73.125
+
+test char-memory-missing {a log without the size of the session fails} -body {
+    hebal::char::memory "Current ngspice program size =   10.629 MB.\n"
+} -returnCodes error -result {the log gives no maximum program size}
+
 # slowest side state
 proc point_result {side slew load delay transition energy} {
     dict create kind switch side $side slew $slew load $load delay $delay transition $transition energy $energy
