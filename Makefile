@@ -29,7 +29,7 @@ CHAR_SOURCES := char/characterise.tcl char/arcs.tcl char/liberty.tcl char/condit
 LIBERTY_SOURCES := $(foreach cell,$(LOGIC_CELLS),$(call LEF_SOURCES,$(cell))) $(CHAR_SOURCES)
 VERILOG_SOURCES = cells/$(1)/cell.tcl $(CHAR_SOURCES) build/lib/hebal_tt_025C_0v50.lib
 
-.PHONY: all views paint lef extract lib verilog adopt block test unit signoff study study-reduced clean
+.PHONY: all views paint lef extract lib verilog adopt block tune accept test unit signoff study study-reduced clean
 
 all: views
 
@@ -112,6 +112,17 @@ block: paint
 	    $(MAGIC) block/gds.tcl </dev/null >build/block/gds.log 2>&1 && [ -s build/block/slice4.gds ] \
 	    || { grep '^gds:' build/block/gds.log || tail -5 build/block/gds.log; rm -rf build/block; exit 1; }
 	@echo "wrote build/block/slice4.gds"
+
+# The loop paints and measures trials in run folders under build/tune/CELL and
+# writes reports/tune/CELL.csv. make accept takes the best point of that
+# report into the cell's CDL.
+tune:
+	@[ -n "$(CELL)" ] || { echo "make tune needs CELL=NAME"; exit 1; }
+	tclsh loop/tune.tcl $(CELL)
+
+accept:
+	@[ -n "$(CELL)" ] || { echo "make accept needs CELL=NAME"; exit 1; }
+	tclsh loop/tune.tcl --accept $(CELL)
 
 unit:
 	tclsh tests/all.tcl

@@ -1,4 +1,11 @@
 * TH22_1 seed: the design review R11 sizing with the set nfets at 0.9 um and the reset pfets at 1.08 um, so that the gate contacts of both stacks fit between them, the hold devices at the least width of 0.42 um and the output inverter at the INV_1 seed widths
+* devices sized together by the tuning loop
+* group set: MNSETA MNSETB
+* group reset: MPRESETA MPRESETB
+* group hold_n: MNHOLD MNHOLDA MNHOLDB
+* group hold_p: MPHOLD MPHOLDA MPHOLDB
+* group out_n: MNOUT
+* group out_p: MPOUT
 .subckt TH22_1 A B Y VPWR VGND VPB VNB
 MNSETA Z A set_stack VNB nfet_01v8_lvt W=0.9 L=0.15
 MNSETB set_stack B VGND VNB nfet_01v8_lvt W=0.9 L=0.15

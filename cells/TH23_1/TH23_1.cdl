@@ -1,4 +1,11 @@
 * TH23_1 seed: the set nfets at 0.675 um, at which the slowest set at fs and the slowest reset at sf both settle within 1000 ns, the reset pfets at 1.185 um, the widest that the gate contacts below them leave, the hold devices at the least width of 0.42 um and the output inverter at the INV_1 seed widths
+* devices sized together by the tuning loop
+* group set: MNSETA MNSETAB MNSETAC MNSETB MNSETBC
+* group reset: MPRESETA MPRESETB MPRESETC
+* group hold_n: MNHOLD MNHOLDA MNHOLDB MNHOLDC
+* group hold_p: MPHOLD MPHOLDA MPHOLDAB MPHOLDAC MPHOLDB MPHOLDBC
+* group out_n: MNOUT
+* group out_p: MPOUT
 .subckt TH23_1 A B C Y VPWR VGND VPB VNB
 MNSETA Z A set_a VNB nfet_01v8_lvt W=0.675 L=0.15
 MNSETAB set_a B VGND VNB nfet_01v8_lvt W=0.675 L=0.15

@@ -1,4 +1,11 @@
 * TH34W2_1 seed: the set nfets at 0.85 um and the reset pfets at 1.19 um, just under the 0.89 and 1.195 um that the floorplan leaves, the hold devices at the least width of 0.42 um and the output inverter at the INV_1 seed widths
+* devices sized together by the tuning loop
+* group set: MNSETA MNSETAB MNSETAC MNSETAD MNSETB MNSETC MNSETD
+* group reset: MPRESETA MPRESETB MPRESETC MPRESETD
+* group hold_n: MNHOLD MNHOLDA MNHOLDB MNHOLDC MNHOLDD
+* group hold_p: MPHOLD MPHOLDA MPHOLDAB MPHOLDAC MPHOLDAD MPHOLDB MPHOLDC MPHOLDD
+* group out_n: MNOUT
+* group out_p: MPOUT
 .subckt TH34W2_1 A B C D Y VPWR VGND VPB VNB
 MNSETA Z A set_a VNB nfet_01v8_lvt W=0.85 L=0.15
 MNSETAB set_a B VGND VNB nfet_01v8_lvt W=0.85 L=0.15

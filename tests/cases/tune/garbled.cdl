@@ -1,0 +1,7 @@
+* INV_1 with a group line without its colon
+* group n MN0
+* group p: MP0
+.subckt INV_1 A Y VPWR VGND VPB VNB
+MN0 Y A VGND VNB nfet_01v8_lvt W=0.65 L=0.15
+MP0 Y A VPWR VPB pfet_01v8 W=1.0 L=0.15
+.ends INV_1

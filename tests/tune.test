@@ -1,0 +1,313 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests common.tcl]
+source [file join $root loop tune.tcl]
+set cases [file join $root tests cases tune]
+set scratch [scratch_folder tune]
+file mkdir $scratch
+
+proc point {edp margin {area 4.8} {status measured}} {
+    if {$status ne "measured"} {
+        return [dict create status $status reason "no model" margin ""]
+    }
+    dict create status measured reason "" edp $edp delay 1 energy $edp area $area margin $margin
+}
+
+proc ranked {args} {
+    lmap point [lsort -command hebal::tune::compare $args] {dict get $point edp}
+}
+
+# ranking
+test tune-rank-failed {an evaluation with no figure ranks below every measured point, in both orders} -body {
+    list [lmap point [lsort -command hebal::tune::compare [list [point 0 "" 4.8 failed] [point 90 10]]] {
+            dict get $point status}] \
+        [lmap point [lsort -command hebal::tune::compare [list [point 90 10] [point 0 "" 4.8 failed]]] {
+            dict get $point status}]
+} -result {{measured failed} {measured failed}}
+
+test tune-rank-floor {a point just below the floor ranks below one at the floor, whatever their EDP, in both orders} -body {
+    list [ranked [point 10 49.999] [point 90 50]] [ranked [point 90 50] [point 10 49.999]]
+} -result {{90 10} {90 10}}
+
+test tune-rank-edp {the lower EDP ranks first, in both orders} -body {
+    list [ranked [point 61 60] [point 60 55]] [ranked [point 60 55] [point 61 60]]
+} -result {{60 61} {60 61}}
+
+test tune-rank-area {area breaks a tie of EDP, in both orders} -body {
+    list [lmap point [lsort -command hebal::tune::compare [list [point 60 55 5.0] [point 60 55 4.8]]] {dict get $point area}] \
+        [lmap point [lsort -command hebal::tune::compare [list [point 60 55 4.8] [point 60 55 5.0]]] {dict get $point area}]
+} -result {{4.8 5.0} {4.8 5.0}}
+
+test tune-keep-floor {a point at the floor may be kept and one just below it may not} -body {
+    list [hebal::tune::keepable [point 60 50]] [hebal::tune::keepable [point 60 49.999]] \
+        [hebal::tune::keepable [point 0 "" 4.8 failed]]
+} -result {1 0 0}
+
+test tune-floor-locked {the floor is that of the specification's binding hold margin rows} -body {
+    set text [read [set channel [open [file join $root signoff hebal.limits.toml]]]][close $channel]
+    set floors {}
+    foreach body [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
+        if {[regexp -line {^name = "(\w+_hold_nm(_temp)?)"$} $body] && ![regexp {stretch = true} $body]
+                && [regexp -line {^min = (\S+)$} $body -> floor]} {
+            lappend floors $floor
+        }
+    }
+    list [llength $floors] [lsort -unique $floors] $hebal::tune::floor
+} -result {22 50 50}
+
+# clamps and steps
+test tune-clamp-least {a step down from the least width is left out, and one that passes it stops there} -body {
+    set state [dict create n [dict create seed 0.420 least 0.420 most 1.035] p [dict create seed 0.460 least 0.420 most 1.195]]
+    lmap proposal [hebal::tune::proposals $state {n 0.420 p 0.460} {n 0.065 p 0.065} {n p}] {
+        list [dict get $proposal group] [dict get $proposal direction] [dict get $proposal widths]
+    }
+} -result {{n up {n 0.485 p 0.460}} {p up {n 0.420 p 0.525}} {p down {n 0.420 p 0.420}}}
+
+test tune-clamp-room {a step up stops at the room of the stripe} -body {
+    hebal::tune::clamp 1.2 0.42 1.085
+} -result 1.085
+
+test tune-first-step {the first step is 10 % of the width on the grid, and at least 0.01 um} -body {
+    list [hebal::tune::first_step 0.65] [hebal::tune::first_step 1.08] [hebal::tune::first_step 0.05]
+} -result {0.065 0.110 0.010}
+
+# the loop on a synthetic table
+# The EDP falls as n narrows and p widens, and the margin falls under the floor when n is under 0.6 um.
+proc synthetic {trials} {
+    lmap widths $trials {
+        set n [dict get $widths n]
+        set p [dict get $widths p]
+        if {$p > 1.15} {
+            dict create status failed reason "no model above 1.15 um"
+        } else {
+            dict create status measured reason "" edp [expr {60 + 40 * $n - 10 * $p}] delay 1 energy 1 area 4.8
+        }
+    }
+}
+
+proc synthetic_margin {widths} {
+    expr {20 + 50 * [dict get $widths n]}
+}
+
+set inverter [dict create \
+    n [dict create devices MN0 type nfet_01v8_lvt seed 0.650 least 0.420 most 1.035] \
+    p [dict create devices MP0 type pfet_01v8 seed 1.000 least 0.420 most 1.195]]
+
+test tune-loop-better {the loop keeps only moves above the floor and ends better than its seed} -body {
+    set result [hebal::tune::run $inverter synthetic synthetic_margin {} 20 1]
+    set best [dict get $result best]
+    set seed [dict get $result seed]
+    set n [dict get $best widths n]
+    list [expr {[dict get $best edp] < [dict get $seed edp]}] [expr {[dict get $best margin] >= 50}] \
+        [expr {[llength [dict get $result records]] <= 20}] [expr {$n >= 0.6 && $n < 0.65}]
+} -result {1 1 1 1}
+
+test tune-loop-never-worse {the loop never returns a point worse than its seed} -body {
+    proc worse {trials} {
+        lmap point [synthetic $trials] {
+            if {[dict get $point status] eq "measured"} {
+                dict set point edp [expr {[dict get $point edp] + 100}]
+            }
+            set point
+        }
+    }
+    proc seed_first {trials} {
+        set points [worse $trials]
+        if {[lindex $trials 0] eq {n 0.650 p 1.000}} {
+            lset points 0 [dict create status measured reason "" edp 1 delay 1 energy 1 area 4.8]
+        }
+        return $points
+    }
+    set result [hebal::tune::run $inverter seed_first synthetic_margin {} 12 1]
+    list [dict get $result best index] [dict get $result best edp]
+} -result {1 1}
+
+test tune-loop-seed-below-floor {a seed below the floor keeps only moves that land at or above it} -body {
+    proc low_margin {widths} {
+        expr {[dict get $widths n] > 0.7 ? 60 : 40}
+    }
+    set result [hebal::tune::run $inverter synthetic low_margin {} 30 1]
+    list [hebal::tune::keepable [dict get $result seed]] [expr {[dict get $result best widths n] > 0.7}] \
+        [hebal::tune::keepable [dict get $result best]]
+} -result {0 1 1}
+
+test tune-loop-count {the loop stops at its count of evaluations} -body {
+    llength [dict get [hebal::tune::run $inverter synthetic synthetic_margin {} 7 1] records]
+} -result 7
+
+test tune-loop-failed {a failed evaluation is recorded with its reason and never kept} -body {
+    set result [hebal::tune::run $inverter synthetic synthetic_margin {} 20 1]
+    set failed [lsearch -all -inline -index 1 [lmap point [dict get $result records] {
+        list [dict get $point widths p] [dict get $point status] [dict get $point reason]}] failed]
+    list [expr {[llength $failed] > 0}] [lsort -unique [lmap entry $failed {lindex $entry 2}]] \
+        [expr {[dict get $result best widths p] <= 1.15}]
+} -result {1 {{no model above 1.15 um}} 1}
+
+test tune-loop-seeded {the same seed gives the same records} -body {
+    set first [dict get [hebal::tune::run $inverter synthetic synthetic_margin {} 15 3] records]
+    set second [dict get [hebal::tune::run $inverter synthetic synthetic_margin {} 15 3] records]
+    expr {$first eq $second}
+} -result 1
+
+test tune-loop-extra {a point given with the seed is evaluated and may be kept} -body {
+    set result [hebal::tune::run $inverter synthetic synthetic_margin [list {n 0.62 p 1.1}] 2 1]
+    list [lmap point [dict get $result records] {dict get $point kind}] [dict get $result best kind]
+} -result {{seed pbf} pbf}
+
+# evaluation records
+test tune-record-missing {an evaluator that gives fewer records than trials fails} -body {
+    hebal::tune::run $inverter {apply {{trials} {list}}} synthetic_margin {} 5 1
+} -returnCodes error -result {the evaluation gave 0 records for 1 trials}
+
+test tune-record-garbled {a measured record without its EDP fails} -body {
+    hebal::tune::run $inverter {apply {{trials} {list {status measured delay 1 energy 1 area 4.8}}}} \
+        synthetic_margin {} 5 1
+} -returnCodes error -result {a measured evaluation record has no number edp: 'status measured delay 1 energy 1 area 4.8'}
+
+test tune-record-no-reason {a failed record without a reason fails} -body {
+    hebal::tune::run $inverter {apply {{trials} {list {status failed}}}} synthetic_margin {} 5 1
+} -returnCodes error -result {a failed evaluation record gives no reason: 'status failed'}
+
+test tune-record-status {a record of an unknown status fails} -body {
+    hebal::tune::measure {apply {{trials} {list {status skipped}}}} {{n 0.65 p 1.0}}
+} -returnCodes error -result {an evaluation record has the status 'skipped'}
+
+# what signoff sim prints
+test tune-edp-figures {the figures of the edp bench are read at the typical corner} -body {
+    hebal::tune::edp_figures INV_1 "edp_INV_1 ss_025C_0v50: delay_ns=214, energy_fj=2, edp_fj_ns=428\nedp_INV_1 tt_025C_0v50: delay_ns=56.8, energy_fj=1.15, edp_fj_ns=65.3\n"
+} -result {edp 65.3 delay 56.8 energy 1.15}
+
+test tune-edp-missing {output without the typical corner fails} -body {
+    hebal::tune::edp_figures INV_1 "edp_INV_1 ss_025C_0v50: delay_ns=214, energy_fj=2, edp_fj_ns=428\n"
+} -returnCodes error -result {signoff sim printed no figures of edp_INV_1 at tt_025C_0v50}
+
+test tune-edp-garbled {a figure that is no number fails} -body {
+    hebal::tune::edp_figures INV_1 "edp_INV_1 tt_025C_0v50: delay_ns=56.8, energy_fj=nan, edp_fj_ns=65.3\n"
+} -returnCodes error -result {edp_INV_1 printed no number energy_fj}
+
+set rows "row INV_1_hold_nm, met: 55.67165 mV (at least 50) at fs_025C_0v50; 5 values from 55.672 to 158.1
+row INV_1_hold_nm_temp, met: 94.79167 mV (at least 50) at tt_025C_0v50 temp=125; 2 values from 94.792 to 185.31
+row INV_1_hold_nm_0v30, met: 53.28529 mV (at least 30) at tt_025C_0v50 vdd=0.3
+"
+
+test tune-margin-worst {the margin is the worst of the binding rows, and the stretch row is left out} -body {
+    hebal::tune::margin_figure INV_1 $rows
+} -result 55.67165
+
+test tune-margin-order {the worst is found in either order of the rows} -body {
+    hebal::tune::margin_figure INV_1 [string map {55.67165 95.5 94.79167 41.25} $rows]
+} -result 41.25
+
+test tune-margin-missing {a binding row that is not printed fails} -body {
+    hebal::tune::margin_figure INV_1 [lindex [split $rows \n] 0]
+} -returnCodes error -result {signoff sim printed the row INV_1_hold_nm_temp 0 times, not once}
+
+test tune-margin-garbled {a row whose value is no number fails} -body {
+    hebal::tune::margin_figure INV_1 [string map {55.67165 none} $rows]
+} -returnCodes error -result {the row INV_1_hold_nm printed 'none', not a number}
+
+# groups and rooms
+test tune-groups-th22 {TH22_1's groups are the stripes of its floorplan, with their rooms} -body {
+    dict map {name group} [hebal::tune::cell_state TH22_1] {list [dict get $group seed] [dict get $group most]}
+} -result {set {0.900 0.900} reset {1.080 1.085} hold_n {0.420 0.730} hold_p {0.420 0.685} out_n {0.650 0.945} out_p {1.000 1.195}}
+
+test tune-groups-inverter {INV_1 has no stripe table and takes the template's rooms} -body {
+    dict map {name group} [hebal::tune::cell_state INV_1] {list [dict get $group least] [dict get $group most]}
+} -result {n {0.420 1.035} p {0.420 1.195}}
+
+proc group_case {name} {
+    hebal::tune::groups [file join $::cases $name.cdl] INV_1
+}
+
+test tune-groups-none {a device in no group fails} -body {
+    group_case ungrouped
+} -returnCodes error -match glob -result {*ungrouped.cdl: MP0 is in no group}
+
+test tune-groups-twice {a device in two groups fails} -body {
+    group_case twice
+} -returnCodes error -match glob -result {*twice.cdl:4: MN0 is in the groups n and both}
+
+test tune-groups-unknown {a group that names no device of the cell fails} -body {
+    group_case unknown
+} -returnCodes error -match glob -result {*unknown.cdl:3: the group p names MP1, which is no device of INV_1}
+
+test tune-groups-unequal {a group of devices of unequal width fails} -body {
+    group_case unequal
+} -returnCodes error -match glob -result {*unequal.cdl: the group all holds MN0 and MP0 of unequal type}
+
+test tune-groups-garbled {a garbled group line fails} -body {
+    group_case garbled
+} -returnCodes error -match glob -result {*garbled.cdl:2: a group line reads '* group NAME: DEVICE ...'}
+
+# CDL rewrite
+test tune-trial-cdl {a trial CDL gives each device the width of its group and keeps everything else} -body {
+    set state [hebal::tune::cell_state TH22_1]
+    set text [hebal::tune::trial_cdl [file join $root cells TH22_1 TH22_1.cdl] $state \
+        {set 0.850 reset 1.085 hold_n 0.420 hold_p 0.500 out_n 0.600 out_p 1.100}]
+    list [regexp -line {^MNSETB set_stack B VGND VNB nfet_01v8_lvt W=0.850 L=0.15$} $text] \
+        [regexp -line {^MPHOLDA hold_p A VPWR VPB pfet_01v8 W=0.500 L=0.15$} $text] \
+        [regexp -line {^\* group set: MNSETA MNSETB$} $text] [llength [split $text \n]] \
+        [llength [split [read [set channel [open [file join $root cells TH22_1 TH22_1.cdl]]]][close $channel] \n]]
+} -result {1 1 1 23 23}
+
+proc accept_tree {name report} {
+    set tree [file join $::scratch $name]
+    file mkdir [file join $tree reports tune]
+    foreach item {cells} {
+        file copy [file join $::root $item] [file join $tree $item]
+    }
+    file copy [file join $::cases $report] [file join $tree reports tune INV_1.csv]
+    return $tree
+}
+
+proc with_root {tree script} {
+    set saved $hebal::tune::root
+    set hebal::tune::root $tree
+    set code [catch {uplevel 1 $script} result]
+    set hebal::tune::root $saved
+    return -code $code $result
+}
+
+test tune-accept {make accept writes the best widths into the CDL, keeps the earlier ones in a comment, and reads back} -body {
+    set tree [accept_tree accept report.csv]
+    with_root $tree {
+        hebal::tune::accept INV_1
+        set again [hebal::tune::cell_state INV_1]
+    }
+    set text [read [set channel [open [file join $tree cells INV_1 INV_1.cdl]]]][close $channel]
+    list [dict map {name group} $again {dict get $group seed}] \
+        [regexp -line {^\* widths before make accept: n 0.650, p 1.000$} $text]
+} -result {{n 0.585 p 1.100} 1}
+
+test tune-accept-twice {a second make accept keeps one comment, with the widths before it} -body {
+    set tree [accept_tree accept-twice report.csv]
+    with_root $tree {
+        hebal::tune::accept INV_1
+        hebal::tune::accept INV_1
+    }
+    set text [read [set channel [open [file join $tree cells INV_1 INV_1.cdl]]]][close $channel]
+    regexp -all -line {^\* widths before make accept:.*$} $text
+} -result 1
+
+test tune-accept-no-best {a report that names no best evaluation fails} -body {
+    with_root [accept_tree no-best no_best.csv] {hebal::tune::accept INV_1}
+} -returnCodes error -match glob -result {*INV_1.csv names no single best evaluation}
+
+test tune-accept-garbled {a report whose best row is cut short fails} -body {
+    with_root [accept_tree garbled garbled.csv] {hebal::tune::accept INV_1}
+} -returnCodes error -match glob -result {*INV_1.csv: the row '2,1,n down,0.585' has 4 fields, not 12}
+
+test tune-accept-missing {a missing report fails} -body {
+    hebal::tune::best_of [file join $scratch nowhere.csv] [hebal::tune::cell_state INV_1]
+} -returnCodes error -match glob -result {no tuning report at *nowhere.csv}
+
+# PBF-driven point
+test tune-pbf {the balanced INV_1 is as wide in p as the room allows, with n at PBF times that, clamped} -body {
+    list [hebal::tune::pbf] [hebal::tune::balanced [hebal::tune::cell_state INV_1] [hebal::tune::pbf]] \
+        [hebal::tune::balanced [hebal::tune::cell_state INV_1] 0.8]
+} -result {0.3366 {n 0.420 p 1.195} {n 0.650 p 0.815}}
+
+file delete -force $scratch
+cleanupTests
