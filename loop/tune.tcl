@@ -679,10 +679,12 @@ proc hebal::tune::margin {cell state folders workers widths} {
     puts $channel [trial_cdl [file join $root cells $cell $cell.cdl] $state $widths]
     close $channel
     lassign [lindex [parallel [list [list $folder [script $cell nm_$cell "-j $workers"]]] 1] 0] status output
-    if {$status != 0} {
-        error [failure $output]
+
+    # signoff sim exits with 1 when a row is missed, which is a margin like any other
+    if {[catch {margin_figure $cell $output} margin]} {
+        error [expr {$status != 0 ? [failure $output] : $margin}]
     }
-    margin_figure $cell $output
+    return $margin
 }
 
 # the last line of a failed trial that names an error, or its last line
