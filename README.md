@@ -20,11 +20,18 @@ writes the two Liberty files and writes the Verilog models with their specify
 delays, all under build/. `make test` runs the stages unit, views,
 characterise, block and signoff, which run the unit tests, rebuild every view,
 place and route the proof block and run `signoff run signoff/hebal.toml`
-whole. A .ci/run of commit 09780a8 on 8 cores, before the block stage, took
-395 s, of which the unit tests took 158 s, the characterisation 81 s and
-signoff 145 s. `make test` fails when signoff ends in FAIL or ERROR, and when
-it passes, its last line is the verdict of signoff. When it fails, the verdict
-is the last line of build/signoff.out.
+whole. `make test` fails when signoff ends in FAIL or ERROR, and when it
+passes, its last line is the verdict of signoff. When it fails, the verdict is
+the last line of build/signoff.out.
+
+| stage | .ci/run of commit 52bdf49 under `taskset -c 0,1` |
+|---|---|
+| unit | 149 s |
+| views | 12 s |
+| characterise | 200 s |
+| block | 14 s |
+| signoff | 401 s |
+| whole run | 776 s |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of
 `SIGNOFF OPEN` means that everything that failed is on the list of open items,
