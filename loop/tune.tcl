@@ -515,7 +515,7 @@ namespace eval hebal::tune {
     variable items {Makefile cells char benches signoff lib lef verilog}
 }
 
-# A run folder for one worker: a copy of the project's sources, with every cell painted once.
+# A run folder for one worker: a copy of the project's sources, in which each trial paints the cell under test.
 proc hebal::tune::worker {folder} {
     variable root
     variable items
@@ -523,9 +523,6 @@ proc hebal::tune::worker {folder} {
     file mkdir $folder
     foreach item $items {
         file copy [file join $root $item] [file join $folder $item]
-    }
-    if {[catch {exec make -C $folder --no-print-directory paint 2>@1} output]} {
-        error "the run folder $folder does not paint: [lindex [split $output \n] end]"
     }
     return $folder
 }
