@@ -29,11 +29,11 @@ CHAR_SOURCES := char/characterise.tcl char/arcs.tcl char/liberty.tcl char/condit
 LIBERTY_SOURCES := $(foreach cell,$(LOGIC_CELLS),$(call LEF_SOURCES,$(cell))) $(CHAR_SOURCES)
 VERILOG_SOURCES = cells/$(1)/cell.tcl $(CHAR_SOURCES) build/lib/hebal_tt_025C_0v50.lib
 
-.PHONY: all views paint lef extract lib verilog adopt block tune accept test unit signoff study study-reduced clean
+.PHONY: all views paint lef extract lib verilog benches adopt block tune accept test unit signoff study study-reduced clean
 
 all: views
 
-views: paint lef extract lib verilog
+views: paint lef extract lib verilog benches
 
 # Each layout is painted into a new folder and moved into build/ only when
 # Magic has finished. A failed paint removes every view of that cell under
@@ -79,6 +79,16 @@ verilog: lib
 	    tclsh char/verilog.tcl $$cell cells/$$cell/cell.tcl build/verilog/$$cell.v build/lib/hebal_tt_025C_0v50.lib \
 	        || { rm -f build/verilog/$$cell.v; exit 1; }; \
 	    echo "wrote build/verilog/$$cell.v"; \
+	done
+
+# The edp benches are generated from the cell descriptions. signoff compares
+# each with the committed deck under benches/, so a failed generation removes
+# the deck and the comparison fails.
+benches:
+	@mkdir -p build/benches
+	@for cell in $(LOGIC_CELLS); do \
+	    tclsh benches/edp.tcl $$cell build/benches/edp_$$cell.sp || { rm -f build/benches/edp_$$cell.sp; exit 1; }; \
+	    echo "wrote build/benches/edp_$$cell.sp"; \
 	done
 
 # Every view is checked before any is copied, so a refusal changes nothing.
@@ -144,7 +154,7 @@ signoff:
 # The verdict of signoff is printed again as the last line.
 test:
 	@$(STAGE) unit $(MAKE) --no-print-directory unit
-	@$(STAGE) views $(MAKE) --no-print-directory paint lef extract
+	@$(STAGE) views $(MAKE) --no-print-directory paint lef extract benches
 	@$(STAGE) characterise $(MAKE) --no-print-directory lib verilog
 	@$(STAGE) block $(MAKE) --no-print-directory block
 	@$(STAGE) signoff $(MAKE) --no-print-directory signoff

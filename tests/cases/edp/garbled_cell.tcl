@@ -1,0 +1,4 @@
+# a cell description whose list of inputs is never closed
+dict create \
+    inputs {A B \
+    outputs {Y}
