@@ -218,7 +218,13 @@ Findings of the third review
      - The driver and the load are a subcircuit of kit devices at the INV_1
        seed widths, inside the bench, and the loop evaluates through the same
        deck.
-     - Not built yet, ``plan:review:edp_driver`` and ``plan:loop``.
+     - benches/edp.tcl refuses a deck that instances a library cell other
+       than the cell under test, and tests edp-cells-inv-driver,
+       edp-cells-kit, edp-cells-defined and edp-cells-committed in
+       tests/edp.test check it on a deck whose driver is INV_1 and on the
+       committed decks. The goals of ``signoff run`` bound each logic cell by
+       the EDP of its seed through these decks. The loop's figure of the seed
+       is ``plan:loop``.
    * - R13
      - One specify block cannot fit both Liberty corners, because a
        fanout-of-4 INV_1 takes about 80 ns at 0.5 V and 60 ps at 1.8 V, and

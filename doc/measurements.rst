@@ -2,9 +2,7 @@ Measurements
 ============
 
 The sizing loop, the spec benches and the datasheets share one definition of
-each figure. This page gives those definitions. The benches ``edp_CELL`` and
-the sizing loop are not built yet, and their pending rows are
-``plan:review:edp_driver`` and ``plan:loop``.
+each figure.
 
 Conditions
 ----------
@@ -20,9 +18,10 @@ Conditions
    * - Input waveform
      - a straight ramp with a 20-80 % time of 2 ns
    * - Input driver
-     - one INV_1 at its seed sizing, fed by the ramp and never resized
+     - one ``seed_inv``, an inverter of kit devices at the seed sizing of
+       INV_1, fed by the ramp and never resized
    * - Load
-     - the inputs of four INV_1 at their seed sizing
+     - the inputs of four ``seed_inv``
    * - Delay threshold
      - 50 % of VDD on the ramp and on Y
    * - Settling band
@@ -31,7 +30,9 @@ Conditions
 The driver, the cell and the load each have a supply source of their own, so
 that the charge of each is measured apart. The seed sizing of INV_1 is that of
 sky130_fd_sc_hd__inv_1, and it is the same for the driver and the load whatever
-the widths of the cell under test.
+the widths of the cell under test. The bench defines ``seed_inv`` itself and
+never instances the library's INV_1, because signoff puts the library's
+extracted cell in place of every cell that a deck names (design review R12).
 
 Delay
 -----
@@ -58,7 +59,8 @@ EDP
 ---
 
 EDP is the energy times the delay, in fJ·ns. The loop ranks points by it, and
-each ``edp_CELL`` bench bounds a tuned cell by the EDP of its seed.
+a goal of signoff bounds each cell by the EDP of its seed, as the bench
+``edp_CELL`` measures it.
 
 Why the input is driven
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -71,6 +73,54 @@ seed driver charges the input capacitance from a supply that is measured, and
 its delay grows with that capacitance. Seed and trial are measured with the
 same driver. The case and its simulation are S2 of Design review, in the
 section Cases from the second review.
+
+Benches
+~~~~~~~
+
+The deck benches/edp_CELL.sp is written by ``tclsh benches/edp.tcl CELL
+TARGET`` from cells/CELL/cell.tcl, and its second line says so. ``make views``
+writes the decks again under build/benches, and signoff's rebuilt check
+compares them with the committed ones.
+
+The deck holds one bench for each input of the cell, each with its own driver,
+cell, load and supplies. One bench could serve every input only through a
+``.if``, which makes ngspice 45 lose parameters of the kit's models. Each arc,
+output edge and side state that char/arcs.tcl gives has a transient of its own,
+and alterparam sets it up: the input under test, the direction of the ramp,
+the levels of the side inputs and, for a state-holding cell, the stored value
+of Y before the edge, which ``.ic`` holds while the operating point is found.
+The benches of the other inputs rest with every input low. Each transient
+prints its delay and energy under the name of its edge, input and side state,
+such as ``rise_a_b1_ns`` and ``rise_a_b1_fj``, and the deck then prints
+``delay_ns``, ``energy_fj`` and ``edp_fj_ns``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Value
+   * - Start of the ramp
+     - 20 ns into each transient
+   * - Transient
+     - 1000 ns, with steps of at most 0.2 ns
+   * - Transients
+     - INV_1 2, TH22_1 4, TH23_1 9, TH34W2_1 16
+
+A failed measure, a Y or driver output that ends a transient outside the
+settling band, and any ngspice error fail the run. The generator writes no deck
+that instances a library cell other than the cell under test, or whose measure
+windows break the rule of section Measure windows. Since every transient
+simulates the bench of every input, one run at one corner took 3 s for INV_1
+and 102 s for TH34W2_1.
+
+The goals of signoff read the figures of spec rows, so each logic cell has a
+stretch row ``CELL_edp`` in signoff/hebal.toml at tt_025C_0v50, which carries
+``edp_fj_ns`` and gates nothing, and a goal bounds ``spec.CELL_edp`` by the
+figure of the seed. A cell worse than its seed fails the goals check. Test
+edp-study-inv runs the INV_1 bench on the schematic INV_1 with signoff sim,
+and its delay and energy lie within 0.1 % of the study's seed_driver row at
+k = 1, which measures the same circuit with both edges in one transient.
 
 Hold noise margin
 -----------------
