@@ -298,7 +298,10 @@ Findings of the fourth review
      - low
      - The distance is taken from the core width and capped at 13 um, and
        the flow checks after tapcell that every well band holds a TAP.
-     - Not built yet, ``plan:block:slice4``.
+     - block/checks.tcl, which block/flow.tcl runs after tapcell, and
+       tests/flow.test, which tests the tap distance and the well bands at
+       their limits. In the ``make block`` run of slice4 every well band
+       holds a TAP, and signoff's routed check finds no DRC error.
    * - R18
      - Pin A of TH22_1 covered track 4 at x = 1.68 and 2.16 um but stopped
        0.03 um short of the mcon square there, and only x = 1.2 um had a tab.
