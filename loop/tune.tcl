@@ -527,12 +527,14 @@ proc hebal::tune::worker {folder} {
     return $folder
 }
 
-# The shell script that paints a trial in a run folder, extracts it and runs a bench on it.
+# The shell script that paints a trial in a run folder, extracts it and runs a bench on it. The runs of signoff sim
+# go to build/trial, which is emptied first, because a run that was stopped leaves its folder locked.
 proc hebal::tune::script {cell bench options} {
     return [join [list \
+        "rm -rf build/trial" \
         "make --no-print-directory paint lef CELL=$cell" \
         "signoff extract signoff/hebal.toml $cell" \
-        "signoff sim signoff/hebal.toml $bench $options"] " && "]
+        "signoff sim signoff/hebal.toml $bench $options --out build/trial"] " && "]
 }
 
 # Run shell scripts in their folders, at most workers at once, and return for each its exit status and output.
@@ -575,24 +577,16 @@ proc hebal::tune::finished {channel index log} {
     dict incr pool running -1
 }
 
-# the figures of the edp bench at the typical 0.5 V corner, from what signoff sim prints
-proc hebal::tune::edp_figures {cell output} {
-    set pattern "^edp_$cell tt_025C_0v50: (.*)\$"
-    if {![regexp -line $pattern $output -> text]} {
-        error "signoff sim printed no figures of edp_$cell at tt_025C_0v50"
-    }
-    set figures {}
-    foreach pair [split $text ,] {
-        if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]} {
-            dict set figures $name $value
-        }
-    }
+# The figures of the edp bench at the typical 0.5 V corner, from the log of its run. signoff sim shortens the line
+# of figures that it prints when a bench prints many, so the log is read instead. Each figure must print once.
+proc hebal::tune::edp_figures {cell log} {
     set result {}
     foreach {key name} {edp edp_fj_ns delay delay_ns energy energy_fj} {
-        if {![dict exists $figures $name] || ![finite [dict get $figures $name]]} {
-            error "edp_$cell printed no number $name"
+        set found [regexp -all -inline -line "^$name = (\\S+)\$" $log]
+        if {[llength $found] != 2 || ![finite [lindex $found 1]]} {
+            error "edp_$cell printed no single number $name"
         }
-        dict set result $key [dict get $figures $name]
+        dict set result $key [lindex $found 1]
     }
     return $result
 }
@@ -656,7 +650,13 @@ proc hebal::tune::evaluate {cell state folders trials} {
                 continue
             }
             if {[catch {
-                set figures [edp_figures $cell $output]
+                set path [file join $folder build trial spec edp_$cell tt_025C_0v50 run.log]
+                if {[catch {open $path r} channel]} {
+                    error "no log of the edp bench at $path"
+                }
+                set log [read $channel]
+                close $channel
+                set figures [edp_figures $cell $log]
                 dict set figures area [area [file join $folder build lef $cell.lef] $cell]
             } message]} {
                 lappend points [dict create status failed reason $message]

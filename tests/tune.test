@@ -175,17 +175,21 @@ test tune-record-status {a record of an unknown status fails} -body {
 } -returnCodes error -result {an evaluation record has the status 'skipped'}
 
 # what signoff sim prints
-test tune-edp-figures {the figures of the edp bench are read at the typical corner} -body {
-    hebal::tune::edp_figures INV_1 "edp_INV_1 ss_025C_0v50: delay_ns=214, energy_fj=2, edp_fj_ns=428\nedp_INV_1 tt_025C_0v50: delay_ns=56.8, energy_fj=1.15, edp_fj_ns=65.3\n"
-} -result {edp 65.3 delay 56.8 energy 1.15}
+test tune-edp-figures {the figures of the edp bench are read from the log of its run} -body {
+    hebal::tune::edp_figures INV_1 "delay = 6.77e-08 targ= 8.7e-08\ndelay_ns = 6.7725650000e+01\nenergy_fj = 1.3404580338e+00\nedp_fj_ns = 9.0783391635e+01\n"
+} -result {edp 9.0783391635e+01 delay 6.7725650000e+01 energy 1.3404580338e+00}
 
-test tune-edp-missing {output without the typical corner fails} -body {
-    hebal::tune::edp_figures INV_1 "edp_INV_1 ss_025C_0v50: delay_ns=214, energy_fj=2, edp_fj_ns=428\n"
-} -returnCodes error -result {signoff sim printed no figures of edp_INV_1 at tt_025C_0v50}
+test tune-edp-missing {a log without one of the figures fails} -body {
+    hebal::tune::edp_figures INV_1 "delay_ns = 6.7725650000e+01\nedp_fj_ns = 9.0783391635e+01\n"
+} -returnCodes error -result {edp_INV_1 printed no single number energy_fj}
+
+test tune-edp-twice {a log that prints a figure twice fails} -body {
+    hebal::tune::edp_figures INV_1 "delay_ns = 67.7\nenergy_fj = 1.34\nedp_fj_ns = 90.7\nedp_fj_ns = 91.2\n"
+} -returnCodes error -result {edp_INV_1 printed no single number edp_fj_ns}
 
 test tune-edp-garbled {a figure that is no number fails} -body {
-    hebal::tune::edp_figures INV_1 "edp_INV_1 tt_025C_0v50: delay_ns=56.8, energy_fj=nan, edp_fj_ns=65.3\n"
-} -returnCodes error -result {edp_INV_1 printed no number energy_fj}
+    hebal::tune::edp_figures INV_1 "delay_ns = 56.8\nenergy_fj = nan\nedp_fj_ns = 65.3\n"
+} -returnCodes error -result {edp_INV_1 printed no single number energy_fj}
 
 set rows "row INV_1_hold_nm, met: 55.67165 mV (at least 50) at fs_025C_0v50; 5 values from 55.672 to 158.1
 row INV_1_hold_nm_temp, met: 94.79167 mV (at least 50) at tt_025C_0v50 temp=125; 2 values from 94.792 to 185.31
@@ -308,6 +312,24 @@ test tune-pbf {the balanced INV_1 is as wide in p as the room allows, with n at 
     list [hebal::tune::pbf] [hebal::tune::balanced [hebal::tune::cell_state INV_1] [hebal::tune::pbf]] \
         [hebal::tune::balanced [hebal::tune::cell_state INV_1] 0.8]
 } -result {0.3366 {n 0.420 p 1.195} {n 0.650 p 0.815}}
+
+# the reduced loop of CI
+# Three evaluations of INV_1 paint, extract and measure in run folders of their own. The seed row must equal the
+# EDP that bounds INV_1 in its goal, which the same bench measured on the same seed.
+test tune-reduced {a reduced loop of INV_1 gives the seed the EDP of its goal within 1 %} -body {
+    set report [file join $scratch reduced.csv]
+    exec tclsh [file join $root loop tune.tcl] INV_1 --evaluations 3 --workers 3 --seed 1 \
+        --output $report --folder [file join $scratch reduced]
+    set lines [split [read [set channel [open $report]]][close $channel] \n]
+    set columns [split [lindex $lines 1] ,]
+    set seed [split [lindex $lines 2] ,]
+    set edp [lindex $seed [lsearch -exact $columns edp_fj_ns]]
+    set text [read [set channel [open [file join $root signoff hebal.toml]]]][close $channel]
+    if {![regexp {figure = "spec.INV_1_edp"\nmax = (\S+)} $text -> bound]} {
+        error "signoff/hebal.toml has no goal on spec.INV_1_edp"
+    }
+    list [lindex $seed 2] [llength [lsearch -all -regexp $lines {^\d+,}]] [expr {abs($edp / $bound - 1) < 0.01}]
+} -result {seed 3 1}
 
 file delete -force $scratch
 cleanupTests
