@@ -5,8 +5,11 @@ the SKY130 process, made to work near and below 0.5 V. Every cell is painted by
 a Magic Tcl script on a common template, its device widths come from its
 hand-written CDL, and the library is signed off by the machine's `signoff`
 command. The process balance study of Release 1 (doc/study.rst) measured the
-kit's two device pairs and confirmed nfet_01v8_lvt with pfet_01v8 for 0.5 V. A
-sizing loop and a routed 4-bit dual-rail NCL adder follow in later releases.
+kit's two device pairs and confirmed nfet_01v8_lvt with pfet_01v8 for 0.5 V.
+The sizing loop (doc/loop.rst) tunes the widths of each cell against its EDP
+under the noise-margin floor, and the slice of the adder (doc/block.rst) is
+placed and routed from the central cells. The full 4-bit dual-rail NCL adder
+follows in a later release.
 
 ## Set-up
 
@@ -66,13 +69,16 @@ stops with a message when any of the others is.
 
 | target | result |
 |---|---|
-| `make` or `make views` | build/mag, build/gds, build/lef and build/extracted for every cell, the Liberty files in build/lib and the Verilog models with specify delays in build/verilog |
+| `make` or `make views` | build/mag, build/gds, build/lef and build/extracted for every cell, the Liberty files in build/lib, the Verilog models with specify delays in build/verilog and the edp benches in build/benches |
 | `make paint CELL=NAME` | the layout of one cell (all cells without CELL) |
 | `make lib` | build/lib/hebal_tt_025C_0v50.lib and hebal_tt_025C_1v80.lib, by char/characterise.tcl (doc/characterisation.rst) |
 | `make adopt` | copies the LEF and Verilog views of every cell and the Liberty files from build/ into the committed lef/, verilog/ and lib/, and refuses, copying nothing, when a view is missing or older than its sources, or a source is missing |
 | `make unit` | the tcltest suite (tests/*.test), which runs the reduced study |
 | `make study` | the process balance study: reports/study/*.csv, its plots and doc/study.rst, in under a minute on 8 cores (doc/study.rst gives the time of the run that wrote it) |
 | `make study-reduced` | the study at tt and sf, 0.5 V and 25 C for a few sizes, into build/study/reduced |
+| `make benches` | the edp benches build/benches/edp_CELL.sp of every logic cell, by benches/edp.tcl |
+| `make tune CELL=NAME` | the sizing loop on one cell, reports/tune/NAME.csv (doc/loop.rst) |
+| `make accept CELL=NAME` | the widths of the best point of reports/tune/NAME.csv written into the cell's CDL |
 | `make block` | the proof block slice4 placed and routed in build/block (odb, DEF and GDS) and its report reports/block/slice4.txt, in about 15 s (doc/block.rst) |
 | `make signoff` | `signoff run signoff/hebal.toml`, passing on SIGNOFF PASS or OPEN |
 | `make test` | the stages unit, views (paint, lef and extract), characterise (lib and verilog), block and signoff, with the time of each stage |
@@ -97,14 +103,15 @@ view of its cell under build/.
 | cells/ | template.tcl, the CDL reader, the paint and abstract drivers, and one folder a cell |
 | char/ | the ngspice runner, the characteriser, the Liberty writer and the Verilog model writer |
 | block/ | the proof block's netlist, the OpenROAD flow, its checks and the Magic script that writes its GDS |
-| benches/ | specification benches (noise margin of combinational and state-holding cells, TH22_1 settle time, TAP and FILL supply current) |
+| benches/ | specification benches (noise margin of combinational and state-holding cells, settle time, TAP and FILL supply current) and the edp benches with their generator |
+| loop/ | the sizing loop |
 | signoff/ | hebal.toml, the locked hebal.limits.toml and the list of open items |
 | lef/, verilog/ | committed views |
 | lib/ | committed Liberty files, one a corner |
 | tests/ | tcltest files, cases/ written by the project and faults/ with the patches of the planted faults |
 | doc/ | reference manual: template, cells, measurements, characterisation, process balance study, proof blocks, design review |
 | study/ | the process balance study (pbf.tcl, balance.tcl, plot.tcl and the template of doc/study.rst) and the EDP input-load study |
-| reports/ | short committed reports of the studies and the block, each naming its generator |
+| reports/ | short committed reports of the studies, the block and the tuning runs, each naming its generator |
 
 ## Cells
 
