@@ -234,7 +234,6 @@ proc hebal::tune::proposals {state widths steps order} {
 # lower EDP, then smaller area. An evaluation with no figure ranks below every measured point.
 proc hebal::tune::compare {first second} {
     variable floor
-    variable tie
     foreach point [list $first $second] name {a b} {
         set measured($name) [expr {[dict get $point status] eq "measured"}]
         set above($name) [expr {$measured($name) && [dict exists $point margin] && [dict get $point margin] ne ""
@@ -249,14 +248,7 @@ proc hebal::tune::compare {first second} {
     if {$above(a) != $above(b)} {
         return [expr {$above(a) ? -1 : 1}]
     }
-    set a [dict get $first edp]
-    set b [dict get $second edp]
-    if {abs($a - $b) > $tie * max(abs($a), abs($b))} {
-        return [expr {$a < $b ? -1 : 1}]
-    }
-    set a [dict get $first area]
-    set b [dict get $second area]
-    expr {$a < $b ? -1 : $a > $b ? 1 : 0}
+    compare_edp $first $second
 }
 
 # whether a point may be kept: measured, at or above the floor
