@@ -106,7 +106,12 @@ Findings
        figure ranks below every measured point and is logged, a move is kept
        only at or above the floor, and a seed below the floor puts the cell
        on the miss list.
-     - Not built yet, ``plan:loop``.
+     - loop/tune.tcl, and tests/tune.test: tune-rank-failed, tune-rank-floor
+       and tune-rank-edp rank a failed evaluation, a point 1 uV below the
+       floor and unequal EDPs in both orders, tune-clamp-least clamps at the
+       least width, and tune-loop-seed-below-floor and tune-loop-never-worse
+       run the loop on synthetic tables. The loop ran on the four logic
+       cells, reports/tune/CELL.csv.
    * - R9
      - A characterisation session that kept every transient grew with each
        point, so the larger cells would need gigabytes a session, and eight
@@ -168,10 +173,12 @@ part (Proof blocks, Measurements) and a row in signoff/pending.
        174.255 fJ·ns, rising 3.0 % at k = 1.1. The run is
        study/edp_input_load.tcl, which writes
        reports/study/edp_input_load.csv. The driven input is now the
-       definition in Measurements. The benches and the loop that use it are
-       not built yet. The block case, a cell driving four of its own kind,
-       was not simulated.
-     - ``plan:review:edp_driver``
+       definition in Measurements, and benches/edp_CELL.sp measure it on the
+       extracted cells for the goals and the loop. The block case, a cell
+       driving four of its own kind, was not simulated.
+     - benches/edp.tcl and tests/edp.test, whose test edp-study-inv finds
+       the bench on the schematic INV_1 within 0.1 % of the study's
+       figures.
    * - S3
      - A stray bit left in a register stage at power-up is held through NULL
        inputs, and the next DATA wave then gives both rails of a sum bit high.
@@ -207,8 +214,9 @@ Findings of the third review
      - tests/fingers.test, which paints a 1.30 um nfet as two fingers of
        0.65 um and matches it with ``signoff extract`` against its CDL, and
        TH22_1, TH23_1 and TH34W2_1 drawn at seeds within the room of their
-       stripes. The loop's fixed finger count is
-       ``plan:loop``.
+       stripes. Every seed group is one finger, and the loop keeps it so by
+       clamping each group to the room of its stripe. A group of several
+       fingers is ``plan:loop:fingers``.
    * - R12
      - signoff puts the library's extracted cell in place of any cell that a
        deck names, so an edp bench whose driver and load are INV_1 measures
@@ -223,8 +231,10 @@ Findings of the third review
        edp-cells-kit, edp-cells-defined and edp-cells-committed in
        tests/edp.test check it on a deck whose driver is INV_1 and on the
        committed decks. The goals of ``signoff run`` bound each logic cell by
-       the EDP of its seed through these decks. The loop's figure of the seed
-       is ``plan:loop``.
+       the EDP of its seed through these decks, and the loop evaluates every
+       trial through the same deck. Test tune-reduced runs the loop on INV_1
+       for three evaluations and finds its seed row within 1 % of the goal's
+       bound.
    * - R13
      - One specify block cannot fit both Liberty corners, because a
        fanout-of-4 INV_1 takes about 80 ns at 0.5 V and 60 ps at 1.8 V, and
@@ -319,7 +329,8 @@ Findings of the fourth review
        set stripe leaves the reset stack unable to grow.
      - low
      - The wider floorplan gives room to both stacks.
-     - Not built yet, ``plan:loop``.
+     - Not built yet. The loop moves widths only within the seed's floorplan,
+       and the floorplan one site wider is ``plan:loop:growth``.
    * - R20
      - The finger procedure chooses the fewest fingers that fit, so two
        0.5 um pfets paint as one 1.0 um device, and a loop that narrows a
@@ -327,4 +338,6 @@ Findings of the fourth review
      - low
      - The trial CDL carries the finger count, and the paint script takes it
        as given.
-     - Not built yet, ``plan:loop``.
+     - Not built yet. Every seed group is one finger and the loop clamps each
+       group to the room of its stripe, so no trial changes a finger count.
+       A group of several fingers is ``plan:loop:fingers``.
