@@ -107,6 +107,8 @@ its last. It prints each row as the evaluation ends, and a line that starts
 with ``miss:`` when the seed is below the floor or the loop found no better
 point. ``make accept CELL=NAME`` writes the widths of the best evaluation into
 the CDL and keeps the widths that it replaced on a comment line.
+``tclsh loop/tune.tcl --summary CELL ...`` writes reports/tune/summary.csv
+with the seed, the PBF-driven and the tuned row of each cell's report.
 
 .. list-table::
    :header-rows: 1
