@@ -6,6 +6,12 @@ cells/CELL/CELL.tcl, with device types and widths from its CDL
 cells/CELL/CELL.cdl. Its pins, function or statetable are in
 cells/CELL/cell.tcl.
 
+The sections below describe each cell at its seed sizing, and each figure
+names the commit of the layout that it was measured on. The sizing loop has
+since tuned the four logic cells, and ``make accept`` wrote the tuned widths
+into their CDLs, which keep the seed's widths on a comment line. Sizing loop,
+section Results, gives the tuned widths and their figures.
+
 .. list-table::
    :header-rows: 1
    :widths: 14 40 10 10 26

@@ -131,3 +131,157 @@ with the seed, the PBF-driven and the tuned row of each cell's report.
      - the worst margin of the binding rows, empty where it was not measured
    * - status, reason
      - measured or failed, and the reason of a failure
+
+Results
+-------
+
+Each cell was tuned with ``make tune`` at 60 evaluations and seed 1, and
+``make accept`` wrote the best point into its CDL. reports/tune/CELL.csv holds
+each run, and reports/tune/summary.csv the rows below. The four runs shared
+the machine's 8 cores, each with the workers of its report's first line, so
+their wall times are upper bounds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 12 12 12 12 14
+
+   * - Cell
+     - Point
+     - Delay (ns)
+     - Energy (fJ)
+     - EDP (fJ·ns)
+     - EDP change
+     - Margin (mV)
+     - Evaluations, wall time
+   * - INV_1
+     - seed
+     - 67.726
+     - 1.3405
+     - 90.783
+     -
+     - 55.672
+     - 36, 445 s
+   * -
+     - PBF-driven
+     - 73.44
+     - 1.3067
+     - 95.967
+     - +5.71 %
+     - 33.654
+     -
+   * -
+     - tuned
+     - 67.884
+     - 1.2815
+     - 86.995
+     - -4.17 %
+     - 50.447
+     -
+   * - TH22_1
+     - seed
+     - 217.29
+     - 2.5085
+     - 545.07
+     -
+     - 74.655
+     - 60, 1346 s
+   * -
+     - PBF-driven
+     - 260.38
+     - 2.4712
+     - 643.43
+     - +18.05 %
+     - 78.069
+     -
+   * -
+     - tuned
+     - 217.69
+     - 2.3752
+     - 517.06
+     - -5.14 %
+     - 70.196
+     -
+   * - TH23_1
+     - seed
+     - 303.12
+     - 2.6997
+     - 818.34
+     -
+     - 75.494
+     - 60, 2270 s
+   * -
+     - PBF-driven
+     - 339.39
+     - 2.7385
+     - 929.42
+     - +13.57 %
+     - 77.273
+     -
+   * -
+     - tuned
+     - 301.3
+     - 2.5594
+     - 771.13
+     - -5.77 %
+     - 69.035
+     -
+   * - TH34W2_1
+     - seed
+     - 437.983
+     - 3.01002
+     - 1318.34
+     -
+     - 75.556
+     - 60, 3430 s
+   * -
+     - PBF-driven
+     - 511.06
+     - 2.88667
+     - 1475.26
+     - +11.90 %
+     - 78.015
+     -
+   * -
+     - tuned
+     - 443.083
+     - 2.84907
+     - 1262.37
+     - -4.25 %
+     - 73.679
+     -
+
+The area of every point is that of its seed, because the loop stays within the
+seed's floorplan. INV_1 stopped at 36 evaluations, after a round without a kept
+move at the least step. Its PBF-driven point lies below the floor, and every
+PBF-driven point has a higher EDP than its seed through a longer delay. With
+a PBF of 0.34 the p groups would need about three times the width of their n
+groups, so the room of the p stripes stops them and the n groups are
+narrowed to the least width.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Cell
+     - Tuned widths in um (seed in brackets)
+   * - INV_1
+     - n 0.615 (0.65), p 0.735 (1.0)
+   * - TH22_1
+     - set 0.81 (0.9), reset 0.75 (1.08), hold_n 0.42, hold_p 0.42,
+       out_n 0.585 (0.65), out_p 0.7 (1.0)
+   * - TH23_1
+     - set 0.605 (0.675), reset 0.705 (1.185), hold_n 0.42, hold_p 0.42,
+       out_n 0.65, out_p 0.7 (1.0)
+   * - TH34W2_1
+     - set 0.68 (0.85), reset 0.95 (1.19), hold_n 0.42, hold_p 0.42,
+       out_n 0.65, out_p 0.7 (1.0)
+
+The loop ranks by EDP at tt and bounds the margin, and no figure bounds the
+settle time at the other corners. The narrower pull-ups of the tuned cells
+settle more slowly at sf, where the pfet is slow. The slowest settle times
+into 2 fF, from ``signoff sim signoff/hebal.toml settle_TH22_1 settle_TH23_1
+settle_TH34W2_1`` on the tuned layouts, are the resets at sf: 741.79 ns for
+TH22_1 (633.47 ns at its seed), 1278.6 ns for TH23_1 (996.47 ns) and 2005.3 ns
+for TH34W2_1 (1576 ns). ``step_ns`` in signoff/hebal.toml went from 4000 to
+4500 ns to stay at least twice the slowest, and a bound on the settle time in
+the loop is ``plan:loop:settle``.

@@ -15,6 +15,25 @@ proc point {edp margin {area 4.8} {status measured}} {
     dict create status measured reason "" edp $edp delay 1 energy $edp area $area margin $margin
 }
 
+proc with_root {tree script} {
+    set saved $hebal::tune::root
+    set hebal::tune::root $tree
+    set code [catch {uplevel 1 $script} result]
+    set hebal::tune::root $saved
+    return -code $code $result
+}
+
+# a copy of the cells with INV_1 and TH22_1 at their seed widths, so that the cases do not follow make accept
+proc seed_tree {name} {
+    set tree [file join $::scratch $name]
+    file mkdir $tree
+    file copy [file join $::root cells] [file join $tree cells]
+    foreach cell {INV_1 TH22_1} {
+        file copy -force [file join $::cases $cell.cdl] [file join $tree cells $cell $cell.cdl]
+    }
+    return $tree
+}
+
 proc ranked {args} {
     lmap point [lsort -command hebal::tune::compare $args] {dict get $point edp}
 }
@@ -214,7 +233,9 @@ test tune-margin-garbled {a row whose value is no number fails} -body {
 
 # groups and rooms
 test tune-groups-th22 {TH22_1's groups are the stripes of its floorplan, with their rooms} -body {
-    dict map {name group} [hebal::tune::cell_state TH22_1] {list [dict get $group seed] [dict get $group most]}
+    with_root [seed_tree groups] {
+        dict map {name group} [hebal::tune::cell_state TH22_1] {list [dict get $group seed] [dict get $group most]}
+    }
 } -result {set {0.900 0.900} reset {1.080 1.085} hold_n {0.420 0.730} hold_p {0.420 0.685} out_n {0.650 0.945} out_p {1.000 1.195}}
 
 test tune-groups-inverter {INV_1 has no stripe table and takes the template's rooms} -body {
@@ -247,32 +268,22 @@ test tune-groups-garbled {a garbled group line fails} -body {
 
 # CDL rewrite
 test tune-trial-cdl {a trial CDL gives each device the width of its group and keeps everything else} -body {
-    set state [hebal::tune::cell_state TH22_1]
-    set text [hebal::tune::trial_cdl [file join $root cells TH22_1 TH22_1.cdl] $state \
+    set state [with_root [seed_tree trial] {hebal::tune::cell_state TH22_1}]
+    set text [hebal::tune::trial_cdl [file join $cases TH22_1.cdl] $state \
         {set 0.850 reset 1.085 hold_n 0.420 hold_p 0.500 out_n 0.600 out_p 1.100}]
     list [regexp -line {^MNSETB set_stack B VGND VNB nfet_01v8_lvt W=0.850 L=0.15$} $text] \
         [regexp -line {^MPHOLDA hold_p A VPWR VPB pfet_01v8 W=0.500 L=0.15$} $text] \
         [regexp -line {^\* group set: MNSETA MNSETB$} $text] [llength [split $text \n]] \
-        [llength [split [read [set channel [open [file join $root cells TH22_1 TH22_1.cdl]]]][close $channel] \n]]
+        [llength [split [read [set channel [open [file join $cases TH22_1.cdl]]]][close $channel] \n]]
 } -result {1 1 1 23 23}
 
 proc accept_tree {name report} {
-    set tree [file join $::scratch $name]
+    set tree [seed_tree $name]
     file mkdir [file join $tree reports tune]
-    foreach item {cells} {
-        file copy [file join $::root $item] [file join $tree $item]
-    }
     file copy [file join $::cases $report] [file join $tree reports tune INV_1.csv]
     return $tree
 }
 
-proc with_root {tree script} {
-    set saved $hebal::tune::root
-    set hebal::tune::root $tree
-    set code [catch {uplevel 1 $script} result]
-    set hebal::tune::root $saved
-    return -code $code $result
-}
 
 test tune-accept {make accept writes the best widths into the CDL, keeps the earlier ones in a comment, and reads back} -body {
     set tree [accept_tree accept report.csv]
@@ -314,14 +325,14 @@ test tune-summary {the summary gives the seed, PBF-driven and tuned rows of a re
 
 # PBF-driven point
 test tune-pbf {the balanced INV_1 is as wide in p as the room allows, with n at PBF times that, clamped} -body {
-    list [hebal::tune::pbf] [hebal::tune::balanced [hebal::tune::cell_state INV_1] [hebal::tune::pbf]] \
-        [hebal::tune::balanced [hebal::tune::cell_state INV_1] 0.8]
+    set state [with_root [seed_tree pbf] {hebal::tune::cell_state INV_1}]
+    list [hebal::tune::pbf] [hebal::tune::balanced $state [hebal::tune::pbf]] [hebal::tune::balanced $state 0.8]
 } -result {0.3366 {n 0.420 p 1.195} {n 0.650 p 0.815}}
 
 # the reduced loop of CI
 # Three evaluations of INV_1 paint, extract and measure in run folders of their own. The seed row must equal the
-# EDP that bounds INV_1 in its goal, which the same bench measured on the same seed.
-test tune-reduced {a reduced loop of INV_1 gives the seed the EDP of its goal within 1 %} -body {
+# figure of the edp bench on the committed INV_1, run by signoff sim in a copy of the project outside the loop.
+test tune-reduced {a reduced loop of INV_1 gives the seed the EDP of its edp bench within 1 %} -body {
     set report [file join $scratch reduced.csv]
     exec tclsh [file join $root loop tune.tcl] INV_1 --evaluations 3 --workers 3 --seed 1 \
         --output $report --folder [file join $scratch reduced]
@@ -329,11 +340,21 @@ test tune-reduced {a reduced loop of INV_1 gives the seed the EDP of its goal wi
     set columns [split [lindex $lines 1] ,]
     set seed [split [lindex $lines 2] ,]
     set edp [lindex $seed [lsearch -exact $columns edp_fj_ns]]
-    set text [read [set channel [open [file join $root signoff hebal.toml]]]][close $channel]
-    if {![regexp {figure = "spec.INV_1_edp"\nmax = (\S+)} $text -> bound]} {
-        error "signoff/hebal.toml has no goal on spec.INV_1_edp"
+
+    set copy [file join $scratch bench]
+    file mkdir $copy
+    foreach item {Makefile cells char benches signoff lib lef verilog} {
+        file copy [file join $root $item] [file join $copy $item]
     }
-    list [lindex $seed 2] [llength [lsearch -all -regexp $lines {^\d+,}]] [expr {abs($edp / $bound - 1) < 0.01}]
+    exec make -C $copy --no-print-directory paint CELL=INV_1
+    set here [pwd]
+    cd $copy
+    set status [catch {exec signoff sim signoff/hebal.toml edp_INV_1 --corner tt_025C_0v50 -j 1 2>@1} output]
+    cd $here
+    if {$status || ![regexp -line {^row INV_1_edp, measured: (\S+) fJ\*ns} $output -> bench]} {
+        error "the edp bench gave no figure: [lindex [split $output \n] end]"
+    }
+    list [lindex $seed 2] [llength [lsearch -all -regexp $lines {^\d+,}]] [expr {abs($edp / $bench - 1) < 0.01}]
 } -result {seed 3 1}
 
 file delete -force $scratch

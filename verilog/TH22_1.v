@@ -31,8 +31,8 @@ module TH22_1 (A, B, Y
     // delays of hebal_tt_025C_0v50 at slew 75 ns (index_1 entry 5) and load 8 fF (index_2 entry 5)
     specify
         // A to Y: cell_rise when B, cell_fall when !B
-        (A => Y) = (187.231, 243.115);
+        (A => Y) = (198.673, 243.902);
         // B to Y: cell_rise when A, cell_fall when !A
-        (B => Y) = (197.524, 261.849);
+        (B => Y) = (209.78, 260.582);
     endspecify
 endmodule

@@ -36,10 +36,10 @@ module TH23_1 (A, B, C, Y
     // delays of hebal_tt_025C_0v50 at slew 75 ns (index_1 entry 5) and load 8 fF (index_2 entry 5)
     specify
         // A to Y: cell_rise when B&!C|!B&C, cell_fall when !B&!C
-        (A => Y) = (228.258, 329.475);
+        (A => Y) = (241.706, 334.324);
         // B to Y: cell_rise when A&!C|!A&C, cell_fall when !A&!C
-        (B => Y) = (236.178, 362.164);
+        (B => Y) = (250.415, 359.229);
         // C to Y: cell_rise when A&!B|!A&B, cell_fall when !A&!B
-        (C => Y) = (238.765, 370.607);
+        (C => Y) = (251.239, 363.908);
     endspecify
 endmodule

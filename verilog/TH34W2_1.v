@@ -45,12 +45,12 @@ module TH34W2_1 (A, B, C, D, Y
     // delays of hebal_tt_025C_0v50 at slew 75 ns (index_1 entry 5) and load 8 fF (index_2 entry 5)
     specify
         // A to Y: cell_rise when (B|C|D)&!(B&C&D), cell_fall when !B&!C&!D
-        (A => Y) = (227.062, 583.753);
+        (A => Y) = (255.255, 566.411);
         // B to Y: cell_rise when A&!C&!D|!A&C&D, cell_fall when !A&!C&!D
-        (B => Y) = (294.735, 546.184);
+        (B => Y) = (333.537, 532.714);
         // C to Y: cell_rise when A&!B&!D|!A&B&D, cell_fall when !A&!B&!D
-        (C => Y) = (286.155, 519.771);
+        (C => Y) = (324.793, 509.139);
         // D to Y: cell_rise when A&!B&!C|!A&B&C, cell_fall when !A&!B&!C
-        (D => Y) = (278.48, 497.106);
+        (D => Y) = (318.415, 488.529);
     endspecify
 endmodule

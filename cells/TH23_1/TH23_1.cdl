@@ -6,25 +6,26 @@
 * group hold_p: MPHOLD MPHOLDA MPHOLDAB MPHOLDAC MPHOLDB MPHOLDBC
 * group out_n: MNOUT
 * group out_p: MPOUT
+* widths before make accept: hold_n 0.420, hold_p 0.420, out_n 0.650, out_p 1.000, reset 1.185, set 0.675
 .subckt TH23_1 A B C Y VPWR VGND VPB VNB
-MNSETA Z A set_a VNB nfet_01v8_lvt W=0.675 L=0.15
-MNSETAB set_a B VGND VNB nfet_01v8_lvt W=0.675 L=0.15
-MNSETAC set_a C VGND VNB nfet_01v8_lvt W=0.675 L=0.15
-MNSETB Z B set_bc VNB nfet_01v8_lvt W=0.675 L=0.15
-MNSETBC set_bc C VGND VNB nfet_01v8_lvt W=0.675 L=0.15
-MPRESETA Z A reset_a VPB pfet_01v8 W=1.185 L=0.15
-MPRESETB reset_a B reset_b VPB pfet_01v8 W=1.185 L=0.15
-MPRESETC reset_b C VPWR VPB pfet_01v8 W=1.185 L=0.15
-MNHOLD Z Y hold_n VNB nfet_01v8_lvt W=0.42 L=0.15
-MNHOLDA hold_n A VGND VNB nfet_01v8_lvt W=0.42 L=0.15
-MNHOLDB hold_n B VGND VNB nfet_01v8_lvt W=0.42 L=0.15
-MNHOLDC hold_n C VGND VNB nfet_01v8_lvt W=0.42 L=0.15
-MPHOLD Z Y hold_p VPB pfet_01v8 W=0.42 L=0.15
-MPHOLDA hold_p A hold_a VPB pfet_01v8 W=0.42 L=0.15
-MPHOLDAB hold_a B VPWR VPB pfet_01v8 W=0.42 L=0.15
-MPHOLDAC hold_a C VPWR VPB pfet_01v8 W=0.42 L=0.15
-MPHOLDB hold_p B hold_bc VPB pfet_01v8 W=0.42 L=0.15
-MPHOLDBC hold_bc C VPWR VPB pfet_01v8 W=0.42 L=0.15
-MNOUT Y Z VGND VNB nfet_01v8_lvt W=0.65 L=0.15
-MPOUT Y Z VPWR VPB pfet_01v8 W=1.0 L=0.15
+MNSETA Z A set_a VNB nfet_01v8_lvt W=0.605 L=0.15
+MNSETAB set_a B VGND VNB nfet_01v8_lvt W=0.605 L=0.15
+MNSETAC set_a C VGND VNB nfet_01v8_lvt W=0.605 L=0.15
+MNSETB Z B set_bc VNB nfet_01v8_lvt W=0.605 L=0.15
+MNSETBC set_bc C VGND VNB nfet_01v8_lvt W=0.605 L=0.15
+MPRESETA Z A reset_a VPB pfet_01v8 W=0.705 L=0.15
+MPRESETB reset_a B reset_b VPB pfet_01v8 W=0.705 L=0.15
+MPRESETC reset_b C VPWR VPB pfet_01v8 W=0.705 L=0.15
+MNHOLD Z Y hold_n VNB nfet_01v8_lvt W=0.420 L=0.15
+MNHOLDA hold_n A VGND VNB nfet_01v8_lvt W=0.420 L=0.15
+MNHOLDB hold_n B VGND VNB nfet_01v8_lvt W=0.420 L=0.15
+MNHOLDC hold_n C VGND VNB nfet_01v8_lvt W=0.420 L=0.15
+MPHOLD Z Y hold_p VPB pfet_01v8 W=0.420 L=0.15
+MPHOLDA hold_p A hold_a VPB pfet_01v8 W=0.420 L=0.15
+MPHOLDAB hold_a B VPWR VPB pfet_01v8 W=0.420 L=0.15
+MPHOLDAC hold_a C VPWR VPB pfet_01v8 W=0.420 L=0.15
+MPHOLDB hold_p B hold_bc VPB pfet_01v8 W=0.420 L=0.15
+MPHOLDBC hold_bc C VPWR VPB pfet_01v8 W=0.420 L=0.15
+MNOUT Y Z VGND VNB nfet_01v8_lvt W=0.650 L=0.15
+MPOUT Y Z VPWR VPB pfet_01v8 W=0.700 L=0.15
 .ends TH23_1
