@@ -265,8 +265,8 @@ Settle time
 ~~~~~~~~~~~
 
 signoff's logic check gives each input vector ``step_ns`` of signoff/hebal.toml,
-4000 ns, at least twice the slowest settle time of the library, which is that
-of TH34W2_1. The bench settle_TH22_1 measures the time from the edge of the input
+4500 ns, at least twice the slowest settle time of the library, which is that
+of the tuned TH34W2_1 (Sizing loop, section Results). The bench settle_TH22_1 measures the time from the edge of the input
 that completes a set or a reset to Y within 10 % of its new rail, with 2 fF on
 Y. The figures come from ``signoff sim signoff/hebal.toml settle_TH22_1`` on the
 extracted layout of commit 1849894, one run for each corner, in ns.
@@ -856,8 +856,9 @@ in ns.
      - 442.8
      - 639.6
 
-The reset at sf, 1576 ns, is the slowest settle time of the library, so
-``step_ns`` is 4000 ns, over twice that figure. Four trials on that reset
+The reset at sf, 1576 ns, was the slowest settle time of the seeds, and
+``step_ns`` was 4000 ns, over twice that figure, until the tuned TH34W2_1 reset
+in 2005 ns there. Four trials on that reset
 (schematic 838 ns, extracted without the wiring capacitance of Z 1175 ns, and
 without any wiring capacitance 1096 ns, and with the reset pfets doubled as two
 fingers 1075 ns) show that settling within 1000 ns would need both less

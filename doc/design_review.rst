@@ -257,9 +257,11 @@ Findings of the third review
        squared is a miss.
      - The characteriser measures each input in switching and holding side
        states, as Characterisation gives in the section Figures. In the
-       libraries in lib/ the largest ratio of switching to holding charge is
-       1.20, for TH23_1 pin A at 1.8 V with 4.55 against 3.79 fF, so no pin
-       is a miss. TH22_1 pin A at 1.8 V takes 4.28 against 3.62 fF. The
+       libraries of the seeds, commit 09780a8, the largest ratio of switching
+       to holding charge was 1.20, for TH23_1 pin A at 1.8 V with 4.55
+       against 3.79 fF, and TH22_1 pin A at 1.8 V took 4.28 against 3.62 fF.
+       In those of the tuned cells, commit 6f13ac4, the largest is 1.17, for
+       TH23_1 pin A at 1.8 V with 3.96 against 3.39 fF. No pin is a miss. The
        figures of 3.70 and 2.68 fF came from a schematic simulation of the
        plan's review, which was not run in this repository.
    * - R15
