@@ -1,6 +1,6 @@
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] cells cdl.tcl]
-source [file join [file dirname $here] char ngspice.tcl]
+source [file join [file dirname $here] char characterise.tcl]
 
 namespace eval hebal::tune {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -604,18 +604,6 @@ proc hebal::tune::margin_figure {cell output} {
     return $worst
 }
 
-proc hebal::tune::area {lef cell} {
-    if {[catch {open $lef r} channel]} {
-        error "no LEF at $lef"
-    }
-    set text [read $channel]
-    close $channel
-    if {![regexp "MACRO $cell\\M.*?\\n\\s*SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $text -> width height]} {
-        error "$lef gives no SIZE of $cell"
-    }
-    expr {$width * $height}
-}
-
 # The evaluator of a cell: each trial is painted, extracted and measured by the edp bench in a run folder of its
 # own, at most one a worker at a time.
 proc hebal::tune::evaluate {cell state folders trials} {
@@ -649,7 +637,7 @@ proc hebal::tune::evaluate {cell state folders trials} {
                 set log [read $channel]
                 close $channel
                 set figures [edp_figures $cell $log]
-                dict set figures area [area [file join $folder build lef $cell.lef] $cell]
+                dict set figures area [hebal::char::area [file join $folder build lef $cell.lef] $cell]
             } message]} {
                 lappend points [dict create status failed reason $message]
                 continue
