@@ -27,14 +27,17 @@ whole. `make test` fails when signoff ends in FAIL or ERROR, and when it
 passes, its last line is the verdict of signoff. When it fails, the verdict is
 the last line of build/signoff.out.
 
-| stage | .ci/run of commit 52bdf49 under `taskset -c 0,1` |
-|---|---|
-| unit | 149 s |
-| views | 12 s |
-| characterise | 200 s |
-| block | 14 s |
-| signoff | 401 s |
-| whole run | 776 s |
+| stage | .ci/run of commit bc05ed3 on 8 cores | .ci/run of commit 3953d9f under `taskset -c 0,1` |
+|---|---|---|
+| unit | 202 s | 206 s |
+| views | 12 s | 14 s |
+| characterise | 88 s | 242 s |
+| block | 14 s | 15 s |
+| signoff | 254 s | 610 s |
+| whole run | 571 s | 1087 s |
+
+Between the two commits only the loop's area procedure and the design review
+changed.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of
 `SIGNOFF OPEN` means that everything that failed is on the list of open items,
