@@ -2,18 +2,7 @@ source [file join [file dirname [info script]] verilog.tcl]
 
 namespace eval hebal::arcs {}
 
-# Every vector of the given inputs, counting up with the first input the most significant.
-proc hebal::arcs::vectors {count} {
-    set result {}
-    for {set code 0} {$code < (1 << $count)} {incr code} {
-        set vector {}
-        for {set bit [expr {$count - 1}]} {$bit >= 0} {incr bit -1} {
-            lappend vector [expr {($code >> $bit) & 1}]
-        }
-        lappend result $vector
-    }
-    return $result
-}
+interp alias {} hebal::arcs::vectors {} hebal::verilog::vectors
 
 # The value of a Liberty expression for one vector. An exclusive or is refused, because its
 # precedence differs between Liberty readers.

@@ -53,6 +53,19 @@ proc hebal::verilog::expression {text pins} {
     return [string map {"~ " "~" "( " "(" " )" ")"} [join $words " "]]
 }
 
+# Every vector of a count of inputs, counting up with the first input the most significant.
+proc hebal::verilog::vectors {count} {
+    set result {}
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set vector {}
+        for {set bit [expr {$count - 1}]} {$bit >= 0} {incr bit -1} {
+            lappend vector [expr {($code >> $bit) & 1}]
+        }
+        lappend result $vector
+    }
+    return $result
+}
+
 # The next value of a state-holding cell's one output for each input vector,
 # as a dict from every vector (counting up, the first input the most
 # significant) to 1, 0 or hold.
@@ -97,11 +110,7 @@ proc hebal::verilog::statetable {cell} {
     # vectors
     set result {}
     set count [llength $inputs]
-    for {set code 0} {$code < (1 << $count)} {incr code} {
-        set vector {}
-        for {set bit [expr {$count - 1}]} {$bit >= 0} {incr bit -1} {
-            lappend vector [expr {($code >> $bit) & 1}]
-        }
+    foreach vector [vectors $count] {
         set first -1
         set index -1
         foreach {pattern next} $table {
