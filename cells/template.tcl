@@ -151,20 +151,80 @@ proc hebal::template::device_type {type} {
     return [dict get $magic_type $type]
 }
 
-# Check the stripes of a floorplan, each {stripe side names largest}. The devices of a stripe share one type and one
-# width, no wider than the largest that the floorplan leaves, and all devices of a side share one type. Returns the
-# widths by stripe and the Magic types of the n and the p side.
-proc hebal::template::stripe_widths {cdl cell stripes} {
+# The floorplans of a cell, as a dict of its width in sites and its stripe
+# table, each table line {stripe side devices largest}. Every floorplan has
+# the same stripes, and a wider one leaves each stripe at least the room of a
+# narrower one, so that the narrowest floorplan that holds a set of widths is
+# the one to paint. Returns the tables, each as a dict of stripe and
+# {side devices largest}, by ascending width.
+proc hebal::template::forms {cell floorplans} {
+    if {[catch {dict size $floorplans} count] || $count == 0} {
+        error "the floorplans of $cell read as no list of SITES {TABLE}"
+    }
+    foreach {sites table} $floorplans {
+        if {![string is integer -strict $sites] || $sites < 1} {
+            error "the $cell floorplan of '$sites' sites is no whole number of sites"
+        }
+    }
+    if {$count != [llength $floorplans] / 2} {
+        error "the $cell floorplans give a width in sites twice"
+    }
+    set result {}
+    foreach sites [lsort -integer [dict keys $floorplans]] {
+        set table {}
+        foreach line [split [dict get $floorplans $sites] \n] {
+            if {[string trim $line] eq ""} {
+                continue
+            }
+            if {[catch {llength $line} fields] || $fields != 4 || [lindex $line 1] ni {n p}
+                    || ![string is double -strict [lindex $line 3]]} {
+                error "the $cell floorplan of $sites sites has the line '[string trim $line]',\
+                    which does not read STRIPE SIDE {DEVICES} LARGEST"
+            }
+            lassign $line stripe side names largest
+            if {[dict exists $table $stripe]} {
+                error "the $cell floorplan of $sites sites gives the stripe $stripe twice"
+            }
+            dict set table $stripe [list $side $names $largest]
+        }
+        if {[dict size $result]} {
+            set previous [lindex [dict keys $result] end]
+            set narrower [dict get $result $previous]
+            if {[lsort [dict keys $table]] ne [lsort [dict keys $narrower]]} {
+                error "the $cell floorplans of $previous and $sites sites have other stripes"
+            }
+            dict for {stripe entry} $table {
+                lassign $entry side names largest
+                lassign [dict get $narrower $stripe] narrow_side narrow_names narrow_largest
+                if {$side ne $narrow_side || [lsort $names] ne [lsort $narrow_names]} {
+                    error "the stripe $stripe of the $cell floorplans of $previous and $sites sites holds other devices"
+                }
+                if {$largest < $narrow_largest} {
+                    error "the stripe $stripe leaves $largest um in the $cell floorplan of $sites sites,\
+                        less than the $narrow_largest um of $previous sites"
+                }
+            }
+        }
+        dict set result $sites $table
+    }
+    return $result
+}
+
+# Check the widths of a CDL against the floorplans of its cell. The devices of
+# a stripe share one type and one width, and all devices of a side share one
+# type. Returns the narrowest floorplan's width in sites whose every stripe
+# holds its width, the widths by stripe and the Magic types of the n and the
+# p side.
+proc hebal::template::floorplan {cdl cell floorplans} {
+    set forms [forms $cell $floorplans]
     set widths {}
     set types {n {} p {}}
-    foreach {stripe side names largest} $stripes {
+    dict for {stripe entry} [lindex $forms 1] {
+        lassign $entry side names
         set width [lsort -unique [lmap name $names {dict get [hebal::cdl::device $cdl $name] w}]]
         set type [lsort -unique [lmap name $names {dict get [hebal::cdl::device $cdl $name] type}]]
         if {[llength $width] != 1 || [llength $type] != 1} {
             error "[join $names {, }] must share one type and one width"
-        }
-        if {$width > $largest} {
-            error "[join $names {, }] at $width um is wider than the $largest um that the $cell floorplan leaves"
         }
         dict set widths $stripe $width
         dict lappend types $side $type
@@ -172,7 +232,29 @@ proc hebal::template::stripe_widths {cdl cell stripes} {
     if {[llength [lsort -unique [dict get $types n]]] != 1 || [llength [lsort -unique [dict get $types p]]] != 1} {
         error "the nfets or the pfets of $cell are of more than one type"
     }
-    list $widths [device_type [lindex [dict get $types n] 0]] [device_type [lindex [dict get $types p] 0]]
+
+    set chosen ""
+    dict for {sites table} $forms {
+        set fits 1
+        dict for {stripe entry} $table {
+            if {[dict get $widths $stripe] > [lindex $entry 2]} {
+                set fits 0
+                set wide [list $stripe $entry]
+                break
+            }
+        }
+        if {$fits} {
+            set chosen $sites
+            break
+        }
+    }
+    if {$chosen eq ""} {
+        lassign $wide stripe entry
+        lassign $entry side names largest
+        error "[join $names {, }] at [dict get $widths $stripe] um is wider than the $largest um that the $cell\
+            floorplan of $sites sites leaves"
+    }
+    list $chosen $widths [device_type [lindex [dict get $types n] 0]] [device_type [lindex [dict get $types p] 0]]
 }
 
 # Place the items of a stripe along x without painting. Returns the list of
@@ -324,16 +406,17 @@ proc hebal::template::stripe_length {items} {
     on_grid [lindex [place_items 0 $items] 1]
 }
 
-# Split one device, or equal parallel devices of the CDL, into the fewest
-# equal fingers that fit the room of the stripe. Returns the first device's
+# The fingers of one device, or of equal parallel devices of the CDL, each
+# device one finger. The CDL gives the finger count, so that a loop that
+# narrows a group of several fingers keeps their count, and a device wider
+# than its stripe is refused rather than split. Returns the first device's
 # fields with the total w, names, where, count and finger.
 proc hebal::template::fingers {cdl names side {room ""}} {
     if {![llength $names]} {
-        error "no device to split into fingers"
+        error "no device to paint as fingers"
     }
-    set side_room [stripe_room $side]
     if {$room eq ""} {
-        set room $side_room
+        set room [stripe_room $side]
     }
     set first [lindex $names 0]
     set device [hebal::cdl::device $cdl $first]
@@ -365,27 +448,20 @@ proc hebal::template::fingers {cdl names side {room ""}} {
         }
     }
 
-    # widths in nanometres, so that the grid test is exact
-    set grid $::hebal::cdl::grid
-    set total [expr {[lindex [hebal::cdl::nanometres [dict get $device w]] 1] * [llength $names]}]
-    set room_nm [expr {round($room * 1000.0)}]
-    set w [hebal::cdl::micrometres $total]
-    if {$room_nm <= 0} {
-        error "$prefix$label $type W=$w has no room in a stripe of $room um"
-    }
-    set count [expr {($total + $room_nm - 1) / $room_nm}]
-    set finger_nm [expr {$total / $count}]
-    if {$total % $count != 0 || $finger_nm % $grid != 0} {
-        error "$prefix$label $type W=$w needs $count fingers in a room of $room um,\
-            and does not split into $count equal fingers on the [hebal::cdl::micrometres $grid] um grid"
-    }
+    # widths in nanometres, so that the comparisons are exact
+    set count [llength $names]
+    set finger_nm [lindex [hebal::cdl::nanometres [dict get $device w]] 1]
     set finger [hebal::cdl::micrometres $finger_nm]
+    if {$finger_nm > round($room * 1000.0)} {
+        error "$prefix$label $type W=$finger is wider than the room of $room um,\
+            and the CDL must give it as parallel fingers"
+    }
     set least [hebal::cdl::minimum $type]
     if {$finger_nm < [lindex [hebal::cdl::nanometres $least] 1]} {
-        error "$prefix$label $type W=$w splits into $count fingers of $finger um, under the least width $least um"
+        error "$prefix$label $type W=$finger is under the least width $least um"
     }
 
-    dict set device w $w
+    dict set device w [hebal::cdl::micrometres [expr {$finger_nm * $count}]]
     dict set device names $names
     dict set device where $where
     dict set device count $count

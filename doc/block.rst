@@ -305,8 +305,9 @@ Results of the slice
 --------------------
 
 reports/block/slice4.txt is written by each ``make block``. Its figures, from
-the run of ``make block`` on commit 8fcbd46 and unchanged by every later run
-on that netlist, are these.
+the run of ``make block`` on the commit that redrew the floorplan of TH22_1,
+are these. Earlier runs, with the first TH22_1 floorplan, routed 1436 um of
+wire with 347 vias and no violation.
 
 .. list-table::
    :header-rows: 1
@@ -325,9 +326,9 @@ on that netlist, are these.
    * - Tap distance
      - 13.000 um
    * - Routed wire length
-     - 1436 um, of which 568 um on met1, 617 um on met2 and 250 um on met3
+     - 1420 um, of which 545 um on met1, 624 um on met2 and 250 um on met3
    * - Vias
-     - 347
+     - 342
    * - Detailed router violations
      - 0, with no pin lacking an access point
 

@@ -102,25 +102,25 @@ and a fault can reach it.
      - A
      - Z, set_stack
      - 0.9
-     - 0.9
+     - 0.97
    * - MNSETB
      - nfet_01v8_lvt
      - B
      - set_stack, VGND
      - 0.9
-     - 0.9
+     - 0.97
    * - MPRESETA
      - pfet_01v8
      - A
      - Z, reset_stack
      - 1.08
-     - 1.085
+     - 1.185
    * - MPRESETB
      - pfet_01v8
      - B
      - reset_stack, VPWR
      - 1.08
-     - 1.085
+     - 1.185
    * - MNHOLD
      - nfet_01v8_lvt
      - Y
@@ -168,15 +168,18 @@ and a fault can reach it.
      - Z
      - Y, VPWR
      - 1.0
-     - 1.195
+     - 1.185
 
 All devices have L = 0.15 um. The seed takes the 12-device sizing of design
 review R11 and narrows its stacks from 1.0 to 0.9 um (set) and from 1.19 to
 1.08 um (reset), so that the gate contacts of both stacks fit in the gap
-between their n and p stripes. The devices of one stripe (the two set nfets,
-the two reset pfets, the three hold nfets, the three hold pfets) share one
-width. The paint script refuses a CDL whose stripe is wider than the largest
-width of the table, or whose devices of one stripe differ in width or type.
+between their n and p stripes of the first floorplan. The devices of one
+stripe (the two set nfets, the two reset pfets, the three hold nfets, the
+three hold pfets) share one width. The paint script refuses a CDL whose stripe
+is wider than the largest width of the table, or whose devices of one stripe
+differ in width or type. All stripes at their largest widths together, and all
+at their least, paint layouts that are clean in DRC and LVS, which
+tests/rooms.test checks for every logic cell.
 
 Layout
 ~~~~~~
@@ -185,10 +188,21 @@ The cell is 9 sites (4.32 um) wide. Its six gate columns, from the left, carry
 B and A of the hold networks, the fed-back Y, A and B of the stacks, and Z of
 the output inverter. The hold devices share one stripe on each side, which
 joins the stack stripe at the contact of Z, and the stack stripe joins the
-output stripe at the supply contact. A and B reach their two gate columns on
-li1 bands between the stripes, and Z runs on li1 from both stacks to the gate
-of the output inverter. Y reaches the hold gates on a met1 wire along track 5,
-which the LEF gives as part of pin Y.
+output stripe at the supply contact. The gate contacts of both stacks lie on
+one level between the stripes, and the li1 of B steps down below them. The n
+contacts of the supply and of Y lie 65 nm lower than the others, so that the
+li1 of Z passes over them close enough to the rail to leave room for B. The
+gate contact of the output inverter lies right of its column, 0.19 um from the
+set stack. Z runs on li1 from both stacks to the gate of the output inverter.
+Y reaches the hold gates on a met1 wire along track 5, which the LEF gives as
+part of pin Y.
+
+The first floorplan, of commit 1849894, placed the two stack contacts on
+separate levels, which held the set stack at 0.9 um and the reset stack at
+1.085 um, so that the sizing loop could only narrow them (design review R19).
+The present floorplan leaves them 0.97 and 1.185 um. Its parasitics differ
+slightly. The seed's EDP on it is 555.975 fJ·ns against 545.07 on the first
+floorplan (Sizing loop, section Results).
 
 .. list-table::
    :header-rows: 1
@@ -201,7 +215,7 @@ which the LEF gives as part of pin Y.
      - (1.20, 1.665), (1.68, 1.665) and (2.16, 1.665)
    * - B
      - li1
-     - (0.72, 1.295) and the other points of its band at track 3
+     - (0.72, 1.295), (1.20, 1.295) and (1.68, 1.295)
    * - Y
      - li1, and met1 on track 5
      - (4.08, 0.555) to (4.08, 2.775), tracks 1 to 7, and (1.68, 2.035)
@@ -266,10 +280,12 @@ Settle time
 
 signoff's logic check gives each input vector ``step_ns`` of signoff/hebal.toml,
 4500 ns, at least twice the slowest settle time of the library, which is that
-of the tuned TH34W2_1 (Sizing loop, section Results). The bench settle_TH22_1 measures the time from the edge of the input
-that completes a set or a reset to Y within 10 % of its new rail, with 2 fF on
-Y. The figures come from ``signoff sim signoff/hebal.toml settle_TH22_1`` on the
-extracted layout of commit 1849894, one run for each corner, in ns.
+of the tuned TH34W2_1, and the sizing loop keeps no point that settles later
+than half of it (Sizing loop, section Results). The bench settle_TH22_1
+measures the time from the edge of the input that completes a set or a reset
+to Y within 10 % of its new rail, with 2 fF on Y. The figures come from
+``signoff sim signoff/hebal.toml settle_TH22_1`` on the extracted layout of
+commit 1849894, the first floorplan, one run for each corner, in ns.
 
 .. list-table::
    :header-rows: 1
@@ -293,8 +309,10 @@ extracted layout of commit 1849894, one run for each corner, in ns.
      - 432.73
      - 386.21
 
-The slowest is the reset at sf, 633 ns. No row reads the bench, so
-``make signoff`` does not run it.
+The slowest is the reset at sf, 633 ns. On the present floorplan the sizing
+loop measured 639.318 ns for the seed and 756.234 ns for the tuned cell
+(Sizing loop, section Results). No row reads the bench, so ``make signoff``
+does not run it.
 
 Faults
 ~~~~~~
@@ -824,9 +842,11 @@ Settle time
 
 The bench settle_TH34W2_1 completes a set with B, at the VGND end of the series
 set stack, a reset with A, at the VPWR end of the reset stack, and a set
-through A and D with A, with 2 fF on Y. The figures come from ``signoff sim
-signoff/hebal.toml settle_TH34W2_1`` on the extracted layout of commit 840f3c8,
-in ns.
+through A and D with A, with 2 fF on Y. Each completing edge is followed by
+5 us without an input edge. The figures come from ``signoff sim
+signoff/hebal.toml settle_TH34W2_1`` on the seed, the widths of the CDL's
+comment line painted by the present paint script, whose layout is that of
+commit 840f3c8, in ns.
 
 .. list-table::
    :header-rows: 1
@@ -836,33 +856,40 @@ in ns.
      - Reset by A
      - Set by A
    * - tt_025C_0v50
-     - 240.5
-     - 520.3
-     - 180.0
+     - 240.51
+     - 520.31
+     - 180.01
    * - ss_025C_0v50
      - 882.2
-     - 1290.4
-     - 623.1
+     - 1290.8
+     - 623.19
    * - ff_025C_0v50
-     - 66.1
-     - 205.2
-     - 52.1
+     - 66.099
+     - 205.24
+     - 52.123
    * - sf_025C_0v50
-     - 353.7
-     - 1576
-     - 338.8
+     - 353.74
+     - 1573.9
+     - 346.53
    * - fs_025C_0v50
      - 1076.3
-     - 442.8
-     - 639.6
+     - 442.86
+     - 639.57
 
-The reset at sf, 1576 ns, was the slowest settle time of the seeds, and
-``step_ns`` was 4000 ns, over twice that figure, until the tuned TH34W2_1 reset
-in 2005 ns there. Four trials on that reset
-(schematic 838 ns, extracted without the wiring capacitance of Z 1175 ns, and
-without any wiring capacitance 1096 ns, and with the reset pfets doubled as two
-fingers 1075 ns) show that settling within 1000 ns would need both less
-capacitance on Z and a wider reset stack, at about four more sites.
+The reset at sf, 1573.9 ns, is the slowest settle time of the seeds. Four
+trials on that reset, made with the first form of the bench, which measured
+1576 ns (schematic 838 ns, extracted without the wiring capacitance of Z
+1175 ns, and without any wiring capacitance 1096 ns, and with the reset pfets
+doubled as two fingers 1075 ns), show that settling within 1000 ns would need
+both less capacitance on Z and a wider reset stack, at about four more sites.
+
+The first form of the bench raised D 1.5 us after the reset, which switched
+off the reset stack of a cell that had not yet settled. It gave the tuned
+TH34W2_1 a reset of 2005.3 ns at sf, where the present bench measures it
+with nothing to stop it (Sizing loop, section Results). tests/settle.test
+runs every settle bench with ideal cells that take 2187.5 ns on each edge,
+just under the sizing loop's settle limit, and the first form of this bench
+fails that case.
 
 Faults
 ~~~~~~

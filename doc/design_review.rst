@@ -52,12 +52,15 @@ Findings
        corners.
      - high
      - signoff/hebal.toml sets ``step_ns`` in [library] to at least twice
-       the slowest settle time at the slowest 0.5 V corner, 4000 ns since
-       TH34W2_1 was drawn.
+       the slowest settle time at the slowest 0.5 V corner, 4500 ns since
+       the cells were tuned, and the sizing loop keeps no point that settles
+       later than half of it.
      - signoff's logic check of every logic cell at all six corners in CI.
-       The settle benches give 633 ns for TH22_1, 996.47 ns for TH23_1 and
-       1576 ns for TH34W2_1, each the reset at sf, in Cells, section Settle
-       time of each cell.
+       The settle benches give the resets at sf as the slowest settle times
+       of the seeds, in Cells, section Settle time of each cell, and of the
+       tuned cells in Sizing loop, section Results. tests/settle.test runs
+       each settle bench with ideal cells, and tune-loop-settle checks the
+       loop's limit.
    * - R4
      - The stage budgets added up to more than CI's time limit on a 2-core
        machine, and the temperature stretch rows at the skewed corners made
@@ -212,14 +215,13 @@ Findings of the third review
        1.0 um needs 4.0 um of pfet against 1.195 um, so every paint script
        would refuse its seed.
      - medium
-     - A device wider than its stripe is painted as equal parallel fingers,
-       and seeds are chosen by hand within the room and stated in the CDL.
-     - tests/fingers.test, which paints a 1.30 um nfet as two fingers of
-       0.65 um and matches it with ``signoff extract`` against its CDL, and
-       TH22_1, TH23_1 and TH34W2_1 drawn at seeds within the room of their
-       stripes. Every seed group is one finger, and the loop keeps it so by
-       clamping each group to the room of its stripe. A group of several
-       fingers is ``plan:loop:fingers``.
+     - A device wider than its stripe is given in the CDL as equal parallel
+       devices, each painted as a finger, and seeds are chosen by hand within
+       the room and stated in the CDL.
+     - tests/fingers.test, which paints two parallel nfets of 0.65 um as two
+       fingers and matches them with ``signoff extract`` against a CDL of one
+       1.30 um nfet, and TH22_1, TH23_1 and TH34W2_1 drawn at seeds within
+       the room of their stripes.
    * - R12
      - signoff puts the library's extracted cell in place of any cell that a
        deck names, so an edp bench whose driver and load are INV_1 measures
@@ -333,16 +335,23 @@ Findings of the fourth review
        and reset 1.08 of 1.085 um, so a wider floorplan that frees only the
        set stripe leaves the reset stack unable to grow.
      - low
-     - The wider floorplan gives room to both stacks.
-     - Not built yet. The loop moves widths only within the seed's floorplan,
-       and the floorplan one site wider is ``plan:loop:growth``.
+     - TH22_1's floorplan is drawn again within nine sites, with both stack
+       contacts on one level, and leaves the set stack 0.97 um and the reset
+       stack 1.185 um. The loop paints a trial one site wider where a paint
+       script gives such a floorplan, and no library cell needs one.
+     - tests/rooms.test paints TH22_1 with every stripe at its largest width,
+       clean in drc and lvs. paint-th22-set-wide and paint-th22-reset-wide
+       refuse 5 nm more. The TH22_1 run of reports/tune/TH22_1.csv measured
+       both stacks moved up (evaluations 3 and 5). tests/floorplan.test and
+       tune-growth-1 to 6 cover floorplans of three and four sites.
    * - R20
      - The finger procedure chooses the fewest fingers that fit, so two
        0.5 um pfets paint as one 1.0 um device, and a loop that narrows a
        two-finger group changes its finger count.
      - low
-     - The trial CDL carries the finger count, and the paint script takes it
-       as given.
-     - Not built yet. Every seed group is one finger and the loop clamps each
-       group to the room of its stripe, so no trial changes a finger count.
-       A group of several fingers is ``plan:loop:fingers``.
+     - The CDL gives a group of fingers as equal parallel devices, one a
+       finger, and the paint script paints each as a finger. A device wider
+       than its stripe is refused rather than split.
+     - fingers-paint-4 paints a two-finger group narrowed to 0.45 um as two
+       gates of 0.45 um, and tune-fingers-1 narrows both fingers of a group
+       in a trial CDL and keeps their count.

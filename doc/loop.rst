@@ -3,9 +3,9 @@ Sizing loop
 
 The sizing loop, loop/tune.tcl, moves the widths of a cell's device groups and
 keeps a move only when the cell stays at or above the noise-margin floor of the
-specification and its EDP falls. It evaluates every trial through the benches
-that signoff runs, so the loop's figure of a point and the figure of signoff's
-goal are one figure.
+specification, settles within half of signoff's ``step_ns``, and its EDP
+falls. It evaluates every trial through the benches that signoff runs, so the
+loop's figure of a point and the figure of signoff's goal are one figure.
 
 Groups and clamps
 -----------------
@@ -13,10 +13,15 @@ Groups and clamps
 A group is a set of devices that the CDL marks as sized together, on lines of
 the form ``* group NAME: DEVICE ...`` before the subcircuit. Every device lies
 in exactly one group, and the devices of a group share one type and one width.
-The groups of the threshold gates are the stripes of their floorplans, and the
-loop takes the room of each group from the stripe table of the cell's paint
-script. INV_1 has no stripe table, and its groups take the room that the
-template leaves on their side.
+The groups of the library cells are the stripes of their floorplans (Cell
+template, section Floorplans). The loop takes the room of each group from the
+floorplans of the cell's paint script, as the largest width of the group's
+stripe in the widest floorplan that is at most one site wider than the
+narrowest one that holds the seed. A trial that needs more room than the
+seed's floorplan is then painted one site wider, and its area, read from its
+LEF, is larger, so that area breaks a tie of EDP in favour of the narrower
+point. A cell whose paint script has no floorplans takes the room that the
+template leaves on each side.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +32,8 @@ template leaves on their side.
    * - Least width
      - 0.42 um, or 0.36 um for special_nfet_01v8, from the CDL reader
    * - Largest width
-     - the room of the group's stripe in the seed's floorplan
+     - the room of the group's stripe in the floorplans up to one site wider
+       than the seed's
    * - Grid
      - 0.005 um
    * - First step
@@ -41,11 +47,22 @@ template leaves on their side.
        ``--seed`` gives another
    * - Floor
      - 50 mV, the floor of the binding hold-margin rows of the specification
+   * - Settle limit
+     - half of ``step_ns`` in signoff/hebal.toml, 2250 ns
 
-Every seed device fits its stripe as one finger, so the loop keeps the finger
-count of one by clamping each group to the room of its stripe. The paint
-scripts give no floorplan one site wider than the seed's, so the loop moves
-widths only within the seed's floorplan.
+A group of several fingers is a group of equal parallel devices in the CDL,
+one a finger, so the trial CDL carries the finger count. The loop moves every
+device of the group to one width, which moves the width of each finger, and
+the paint script paints one finger for each device (tests fingers-paint-4 and
+tune-fingers-1). Every seed group of the library is one finger a device.
+
+Each library cell has one floorplan, so no trial of a library cell grows.
+TH22_1's floorplan was drawn again for the loop so that both of its stacks
+can grow from their seed widths without a wider cell (design review R19).
+tests/tune.test covers the growth with the test cell GROW, whose floorplans
+are three and four sites wide, and tests/rooms.test paints every logic cell
+with all groups at their largest widths and at their least, for signoff's drc
+and lvs checks.
 
 Evaluation
 ----------
@@ -61,31 +78,40 @@ measured point, and keeps the last line of its failure as its reason.
 The margin of a point is the worst value of the binding rows CELL_hold_nm and
 CELL_hold_nm_temp as ``signoff sim signoff/hebal.toml nm_CELL`` prints them,
 which covers the five 0.5 V corners and -40 and 125 C at the typical corner.
-The loop measures the margin of the seed and of the PBF-driven point. In a
-round it measures the margin of the proposals in order of EDP, and only of
-those whose EDP beats the best point, because only the first of them at or
-above the floor is kept. The other proposals of the round have no margin in
-the report.
+The same run of signoff sim runs the bench settle_CELL at every corner of the
+specification, and the settle time of the point is the longest of the figures
+that end in ``_ns`` in the logs of its corners. signoff's logic check gives
+each input vector ``step_ns``, which the library keeps at least twice the
+slowest settle time, so a point may be kept only when its margin is at or
+above the floor and its settle time at most half of ``step_ns``. A run without
+``step_ns``, or a corner without a settle time, fails.
+
+The loop measures the margin and the settle time of the seed and of the
+PBF-driven point. In a round it measures them for the proposals in order of
+EDP, and only for those whose EDP beats the best point, because only the
+first of them that may be kept is kept. The other proposals of the round have
+neither in the report.
 
 Rounds
 ------
 
-1. The seed and the PBF-driven point are evaluated. The best of them at or
-   above the floor is the best point.
+1. The seed and the PBF-driven point are evaluated. The best of them that may
+   be kept is the best point.
 2. Every group proposes a step up and a step down from the best point, each
    clamped. A proposal that the clamp leaves unchanged, or that an earlier
    evaluation already holds, is left out.
 3. The proposals are evaluated in parallel, at most one a worker.
-4. The proposal of lowest EDP at or above the floor becomes the best point if
-   it beats it. Area breaks a tie of EDP.
+4. The proposal of lowest EDP that may be kept becomes the best point if it
+   beats it. Area breaks a tie of EDP.
 5. After a round without a kept move every step halves. The loop stops at its
    count of evaluations, or after a round without a kept move at the least
    step.
 
-The loop returns the best point at or above the floor, which is the seed
-unless a kept move beat it, so it never returns a point worse than its seed. A
-seed below the floor, or one without a figure, is a miss. The loop still runs
-from it, and keeps only a move that lands at or above the floor.
+The loop returns the best point that may be kept, which is the seed unless a
+kept move beat it, so it never returns a point worse than its seed. A seed
+below the floor, one that settles later than the limit, or one without a
+figure, is a miss. The loop still runs from it, and keeps only a move that
+may be kept.
 
 PBF-driven point
 ----------------
@@ -129,21 +155,25 @@ with the seed, the PBF-driven and the tuned row of each cell's report.
      - the area of the cell's LEF
    * - margin_mv
      - the worst margin of the binding rows, empty where it was not measured
+   * - settle_ns
+     - the longest settle time of the settle bench, empty where it was not
+       measured
    * - status, reason
      - measured or failed, and the reason of a failure
 
 Results
 -------
 
-Each cell was tuned with ``make tune`` at 60 evaluations and seed 1, and
-``make accept`` wrote the best point into its CDL. reports/tune/CELL.csv holds
-each run, and reports/tune/summary.csv the rows below. The four runs shared
-the machine's 8 cores, each with the workers of its report's first line, so
+Each cell was tuned from its seed with ``make tune`` at 60 evaluations and
+seed 1, and ``make accept`` wrote the best point into its CDL.
+reports/tune/CELL.csv holds each run, with the command on its first line, and
+reports/tune/summary.csv the rows below. The four runs shared the machine's 8
+cores, INV_1 with 1 worker, TH22_1 and TH23_1 with 2 and TH34W2_1 with 4, so
 their wall times are upper bounds.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 12 12 12 12 12 12 14
+   :widths: 12 12 11 11 11 10 10 11 12
 
    * - Cell
      - Point
@@ -152,78 +182,88 @@ their wall times are upper bounds.
      - EDP (fJ·ns)
      - EDP change
      - Margin (mV)
+     - Settle (ns)
      - Evaluations, wall time
    * - INV_1
      - seed
-     - 67.726
-     - 1.3405
-     - 90.783
+     - 67.7257
+     - 1.34046
+     - 90.7834
      -
      - 55.672
-     - 36, 445 s
+     - 244.513
+     - 35, 654 s
    * -
      - PBF-driven
-     - 73.44
-     - 1.3067
-     - 95.967
+     - 73.4398
+     - 1.30675
+     - 95.9671
      - +5.71 %
      - 33.654
+     - 661.855
      -
    * -
      - tuned
-     - 67.884
-     - 1.2815
+     - 67.8843
+     - 1.28152
      - 86.995
      - -4.17 %
      - 50.447
+     - 301.094
      -
    * - TH22_1
      - seed
-     - 217.29
-     - 2.5085
-     - 545.07
+     - 219.599
+     - 2.53177
+     - 555.975
      -
      - 74.655
-     - 60, 1346 s
+     - 639.318
+     - 60, 923 s
    * -
      - PBF-driven
-     - 260.38
-     - 2.4712
-     - 643.43
-     - +18.05 %
-     - 78.069
+     - 263.244
+     - 2.50761
+     - 660.115
+     - +18.73 %
+     - 78.779
+     - 1759.8
      -
    * -
      - tuned
-     - 217.69
-     - 2.3752
-     - 517.06
-     - -5.14 %
-     - 70.196
+     - 219.491
+     - 2.4136
+     - 529.764
+     - -4.71 %
+     - 69.878
+     - 756.234
      -
    * - TH23_1
      - seed
-     - 303.12
-     - 2.6997
+     - 303.118
+     - 2.69974
      - 818.34
      -
      - 75.494
-     - 60, 2270 s
+     - 996.47
+     - 60, 2611 s
    * -
      - PBF-driven
-     - 339.39
-     - 2.7385
-     - 929.42
+     - 339.394
+     - 2.73845
+     - 929.415
      - +13.57 %
      - 77.273
+     - 2435.75
      -
    * -
      - tuned
-     - 301.3
+     - 301.295
      - 2.5594
-     - 771.13
+     - 771.134
      - -5.77 %
      - 69.035
+     - 1278.62
      -
    * - TH34W2_1
      - seed
@@ -232,7 +272,8 @@ their wall times are upper bounds.
      - 1318.34
      -
      - 75.556
-     - 60, 3430 s
+     - 1573.91
+     - 60, 3534 s
    * -
      - PBF-driven
      - 511.06
@@ -240,6 +281,7 @@ their wall times are upper bounds.
      - 1475.26
      - +11.90 %
      - 78.015
+     - 4133.07
      -
    * -
      - tuned
@@ -248,15 +290,35 @@ their wall times are upper bounds.
      - 1262.37
      - -4.25 %
      - 73.679
+     - 1682.47
      -
 
-The area of every point is that of its seed, because the loop stays within the
-seed's floorplan. INV_1 stopped at 36 evaluations, after a round without a kept
-move at the least step. Its PBF-driven point lies below the floor, and every
-PBF-driven point has a higher EDP than its seed through a longer delay. With
-a PBF of 0.34 the p groups would need about three times the width of their n
-groups, so the room of the p stripes stops them and the n groups are
-narrowed to the least width.
+The area of every point is that of its seed, because every library cell has one
+floorplan. INV_1 stopped at 35 evaluations, after a round without a kept move
+at the least step. Every PBF-driven point has a higher EDP than its seed
+through a longer delay. That of INV_1 lies below the floor, and those of TH23_1
+and TH34W2_1 settle later than the limit, so none of them may be kept. With a
+PBF of 0.34 the p groups would need about three times the width of their n
+groups, so the room of the p stripes stops them and the n groups are narrowed
+to the least width.
+
+In every round the TH22_1 run evaluated a step up of its set stack, to
+0.97 um, and in the first three a step up of its reset stack, to 1.185 um,
+the largest widths of its present floorplan, and each had a higher EDP than
+the best point (evaluations 3 and 5 of the first round at 557.974 and
+557.846 fJ·ns against the seed's 555.975). On the first floorplan an earlier
+run had found 517.06 fJ·ns from a seed of 545.07, so the present floorplan
+costs TH22_1 about 2.0 % of EDP at its seed and 2.5 % tuned, through slightly
+larger parasitics of Z, B and Y.
+
+The slowest settle time of each tuned cell is a reset at sf, where the pfets
+are slow, and the narrower pull-ups of the tuned cells settle more slowly
+than their seeds. The slowest of the library is that of TH34W2_1, 1682.47 ns,
+within the limit of 2250 ns, half of ``step_ns``. Before the settle bench of
+TH34W2_1 was retimed (Cells, section TH34W2_1), an input edge 1.5 us after
+the reset switched off the reset stack of the tuned cell before its output
+had settled, and the bench reported 2005.3 ns, for which ``step_ns`` went from
+4000 to 4500 ns.
 
 .. list-table::
    :header-rows: 1
@@ -268,20 +330,10 @@ narrowed to the least width.
      - n 0.615 (0.65), p 0.735 (1.0)
    * - TH22_1
      - set 0.81 (0.9), reset 0.75 (1.08), hold_n 0.42, hold_p 0.42,
-       out_n 0.585 (0.65), out_p 0.7 (1.0)
+       out_n 0.65, out_p 0.7 (1.0)
    * - TH23_1
      - set 0.605 (0.675), reset 0.705 (1.185), hold_n 0.42, hold_p 0.42,
        out_n 0.65, out_p 0.7 (1.0)
    * - TH34W2_1
      - set 0.68 (0.85), reset 0.95 (1.19), hold_n 0.42, hold_p 0.42,
        out_n 0.65, out_p 0.7 (1.0)
-
-The loop ranks by EDP at tt and bounds the margin, and no figure bounds the
-settle time at the other corners. The narrower pull-ups of the tuned cells
-settle more slowly at sf, where the pfet is slow. The slowest settle times
-into 2 fF, from ``signoff sim signoff/hebal.toml settle_TH22_1 settle_TH23_1
-settle_TH34W2_1`` on the tuned layouts, are the resets at sf: 741.79 ns for
-TH22_1 (633.47 ns at its seed), 1278.6 ns for TH23_1 (996.47 ns) and 2005.3 ns
-for TH34W2_1 (1576 ns). ``step_ns`` in signoff/hebal.toml went from 4000 to
-4500 ns to stay at least twice the slowest, and a bound on the settle time in
-the loop is ``plan:loop:settle``.

@@ -142,7 +142,7 @@ Device area
    * - Diffusion contacts
      - 0.17 um squares at a 0.34 um pitch, centred in the stripe
    * - Fingers
-     - Equal parallel fingers in one stripe for a device wider than its side's room, the least count that fits, each finger on the 0.005 um grid
+     - One finger for each of equal parallel devices of the CDL, so that the CDL gives the count
 
 Device types and widths are read from the cell's CDL (cells/CELL/CELL.cdl)
 by cells/cdl.tcl, which refuses a width outside the range of its type, a value
@@ -161,22 +161,63 @@ library an nfet_01v8_lvt, so the narrow nfet serves a template without that
 band (tests paint-special-036 and paint-special-041).
 
 A device wider than the room of its side (1.035 um on the n side, 1.195 um
-on the p side) is painted as equal parallel fingers in one stripe, with source
-and drain alternating so that neighbouring fingers share a contact. The count
-is the least whose finger fits the room, and each finger must lie on the
-0.005 um grid, so W=1.30 on the n side is two fingers of 0.65 um and W=1.045
-is refused. A stripe longer than the room that the paint script gives along x
-is refused with a message that names the device, its width and the room.
+on the p side) is given in the CDL as equal parallel devices with the same
+nets and type, and each of them is painted as a finger of one stripe, with
+source and drain alternating so that neighbouring fingers share a contact. The
+CDL therefore gives the finger count, and the sizing loop, which moves every
+device of a group to one width, moves the width of each finger and keeps their
+count (design review R20). A device wider than the room is refused rather than
+split, and so is a stripe longer than the room that the paint script gives
+along x, with a message that names the device, its width and the room.
 
-The CDL gives such a device as one device of the whole width or as parallel
-devices of equal width with the same nets and type. Both paint the same
-layout, and LVS merges parallel devices before it compares sizes. Magic
-extracts each finger as a device of its own, without nf or m, so ngspice bins
-each finger at its own width (test fingers-extract-2). The CDL reader refuses
-nf, so no netlist of the project takes the model bin and the threshold shift
-that the kit gives a device of several fingers by its total width. The procedures are ``fingers`` and
+LVS merges parallel devices before it compares sizes, so a layout of two
+fingers of 0.65 um matches a CDL of one device of 1.30 um as well (test
+fingers-extract-1). Magic extracts each finger as a device of its own, without
+nf or m, so ngspice bins each finger at its own width (test
+fingers-extract-2). The CDL reader refuses nf, so no netlist of the project
+takes the model bin and the threshold shift that the kit gives a device of
+several fingers by its total width. The procedures are ``fingers`` and
 ``finger_items`` in cells/template.tcl, and tests/cases/paint/FINGERS is the
 test cell that uses them.
+
+Floorplans
+----------
+
+A paint script whose contacts or wires lie between the stripes gives the
+largest width of each stripe in a table, for each cell width in sites that it
+can paint. The script paints the narrowest floorplan whose every stripe holds
+the CDL's widths, and refuses a CDL that none holds. Every floorplan has the
+same stripes, and a wider one leaves each stripe at least the room of a
+narrower one. The procedures are ``forms`` and ``floorplan`` in
+cells/template.tcl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Largest widths (um)
+   * - INV_1
+     - 3
+     - n 0.67, p 1.195
+   * - TH22_1
+     - 9
+     - set 0.97, reset 1.185, hold_n 0.73, hold_p 0.685, out_n 0.945,
+       out_p 1.185
+   * - TH23_1
+     - 12
+     - set 0.97, reset 1.185, hold_n 0.97, hold_p 0.505, out_n 0.65,
+       out_p 1.195
+   * - TH34W2_1
+     - 17
+     - set 0.89, reset 1.195, hold_n 0.55, hold_p 0.585, out_n 0.89,
+       out_p 1.195
+
+Each library cell has one floorplan. The input contact of INV_1 lies over the
+end of its n stripe, whose two contacts from 0.63 um on leave the li1 of the
+input room only up to 0.67 um. The test cell tests/cases/paint/GROW is an
+inverter with floorplans of three and four sites, and tests/floorplan.test
+paints it on both sides of the change and at the room of each.
 
 Edges
 -----

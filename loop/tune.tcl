@@ -1,5 +1,6 @@
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] cells cdl.tcl]
+source [file join [file dirname $here] cells template.tcl]
 source [file join [file dirname $here] char characterise.tcl]
 
 namespace eval hebal::tune {
@@ -9,6 +10,11 @@ namespace eval hebal::tune {
     # give them. The floor is that of signoff/hebal.limits.toml, which the tests compare.
     variable floor 50
     variable rows {hold_nm hold_nm_temp}
+
+    # The longest settle time in ns that a kept point may have at any corner, half of step_ns in
+    # signoff/hebal.toml, because signoff's logic check gives each vector step_ns and the library keeps it at
+    # least twice the slowest settle time. main reads it, and a run without it fails.
+    variable settle_limit ""
 
     variable grid 0.005
     variable least_step 0.01
@@ -76,9 +82,10 @@ proc hebal::tune::groups {path cell} {
     return $groups
 }
 
-# The room of each group in the cell's floorplan: the largest width of its stripe in the paint script's table, or
-# for a cell without a table, the room that the template leaves on the group's side.
-proc hebal::tune::rooms {cell groups types} {
+# The room of each group: the largest width of its stripe in the floorplans of the paint script that are at most
+# one site wider than the narrowest floorplan that holds the seed, or for a cell without floorplans, the room that
+# the template leaves on the group's side.
+proc hebal::tune::rooms {cell groups types seeds} {
     variable root
     set script [file join $root cells $cell $cell.tcl]
     if {[catch {open $script r} channel]} {
@@ -88,7 +95,7 @@ proc hebal::tune::rooms {cell groups types} {
     close $channel
 
     set table {}
-    set start [string first "stripe_widths \$cdl $cell " $text]
+    set start [string first "floorplan \$cdl $cell " $text]
     if {$start >= 0} {
         set open [string first "\x7b" $text $start]
         set close -1
@@ -105,35 +112,58 @@ proc hebal::tune::rooms {cell groups types} {
             }
         }
         if {$close < 0} {
-            error "$script: the stripe table of $cell is not closed"
+            error "$script: the floorplans of $cell are not closed"
         }
-        foreach line [split [string range $text $open+1 $close-1] \n] {
-            if {[string trim $line] eq ""} {
-                continue
-            }
-            if {[catch {lassign $line name side devices room}] || [llength $line] != 4
-                    || ![string is double -strict $room]} {
-                error "$script: the stripe line '[string trim $line]' does not read NAME SIDE {DEVICES} ROOM"
-            }
-            dict set table [lsort $devices] $room
+        if {[catch {hebal::template::forms $cell [string range $text $open+1 $close-1]} forms]} {
+            error "$script: $forms"
         }
+
+        # the stripe of each group, and the seed's floorplan
+        set stripes {}
+        dict for {name devices} $groups {
+            set found ""
+            dict for {stripe entry} [lindex $forms 1] {
+                if {[lsort [lindex $entry 1]] eq [lsort $devices]} {
+                    set found $stripe
+                }
+            }
+            if {$found eq ""} {
+                error "$script: no stripe holds exactly the devices of the group $name, $devices"
+            }
+            dict set stripes $name $found
+        }
+        set seed_sites ""
+        dict for {sites form} $forms {
+            set fits 1
+            dict for {name stripe} $stripes {
+                if {[dict get $seeds $name] > [lindex [dict get $form $stripe] 2]} {
+                    set fits 0
+                }
+            }
+            if {$fits} {
+                set seed_sites $sites
+                break
+            }
+        }
+        if {$seed_sites eq ""} {
+            error "$script: the seed widths of $cell fit none of its floorplans"
+        }
+        dict for {sites form} $forms {
+            if {$sites <= $seed_sites + 1} {
+                dict for {name stripe} $stripes {
+                    dict set table $name [lindex [dict get $form $stripe] 2]
+                }
+            }
+        }
+        return $table
     }
 
     set template [template_rooms]
-    set result {}
     dict for {name devices} $groups {
-        set key [lsort $devices]
-        if {[dict size $table]} {
-            if {![dict exists $table $key]} {
-                error "$script: no stripe holds exactly the devices of the group $name, $devices"
-            }
-            dict set result $name [dict get $table $key]
-        } else {
-            set side [expr {[string match *nfet* [dict get $types $name]] ? "n" : "p"}]
-            dict set result $name [dict get $template $side]
-        }
+        set side [expr {[string match *nfet* [dict get $types $name]] ? "n" : "p"}]
+        dict set table $name [dict get $template $side]
     }
-    return $result
+    return $table
 }
 
 # the room of the n and p stripes of the template
@@ -178,7 +208,7 @@ proc hebal::tune::cell_state {cell} {
         dict set types $name [dict get $device type]
         dict set widths $name [snap [dict get $device w]]
     }
-    set rooms [rooms $cell $groups $types]
+    set rooms [rooms $cell $groups $types $widths]
     set state {}
     dict for {name devices} $groups {
         set type [dict get $types $name]
@@ -230,14 +260,12 @@ proc hebal::tune::proposals {state widths steps order} {
 
 # ranking
 
-# Compare two evaluated points for lsort: a point with figures and a margin at or above the floor ranks first, then
-# lower EDP, then smaller area. An evaluation with no figure ranks below every measured point.
+# Compare two evaluated points for lsort: a point with figures that may be kept ranks first, then lower EDP, then
+# smaller area. An evaluation with no figure ranks below every measured point.
 proc hebal::tune::compare {first second} {
-    variable floor
     foreach point [list $first $second] name {a b} {
         set measured($name) [expr {[dict get $point status] eq "measured"}]
-        set above($name) [expr {$measured($name) && [dict exists $point margin] && [dict get $point margin] ne ""
-            && [dict get $point margin] >= $floor}]
+        set above($name) [keepable $point]
     }
     if {$measured(a) != $measured(b)} {
         return [expr {$measured(a) ? -1 : 1}]
@@ -251,20 +279,26 @@ proc hebal::tune::compare {first second} {
     compare_edp $first $second
 }
 
-# whether a point may be kept: measured, at or above the floor
+# whether a point may be kept: measured, at or above the floor, and settled within the limit
 proc hebal::tune::keepable {point} {
     variable floor
+    variable settle_limit
+    if {![finite $settle_limit]} {
+        error "the loop has no settle limit"
+    }
     expr {[dict get $point status] eq "measured" && [dict exists $point margin] && [dict get $point margin] ne ""
-        && [dict get $point margin] >= $floor}
+        && [dict get $point margin] >= $floor && [dict exists $point settle] && [dict get $point settle] ne ""
+        && [dict get $point settle] <= $settle_limit}
 }
 
 # the loop
 
 # Run the loop from the seed widths. evaluate takes a list of width dicts and returns one point for each, a dict of
-# status (measured or failed), reason, and for a measured point edp, delay, energy and area. margin takes one width
-# dict and returns its worst margin in mV, or raises an error when it has none. extra is a list of width dicts
+# status (measured or failed), reason, and for a measured point edp, delay, energy and area. bounds takes one width
+# dict and returns a dict of its worst margin in mV and its longest settle time in ns, or raises an error when it
+# has none. extra is a list of width dicts
 # evaluated with the seed, such as the PBF-driven point. Returns the best point and the record of every evaluation.
-proc hebal::tune::run {state evaluate margin {extra {}} {count ""} {seed ""} {report ""}} {
+proc hebal::tune::run {state evaluate bounds {extra {}} {count ""} {seed ""} {report ""}} {
     variable evaluations
     variable least_step
     if {$count eq ""} {
@@ -292,11 +326,11 @@ proc hebal::tune::run {state evaluate margin {extra {}} {count ""} {seed ""} {re
         dict set point index [incr index]
         dict set point widths $trial
         if {[dict get $point status] eq "measured"} {
-            if {[catch {{*}$margin $trial} value]} {
+            if {[catch {checked_bounds $bounds $trial} value]} {
                 dict set point status failed
-                dict set point reason "margin: $value"
+                dict set point reason "bounds: $value"
             } else {
-                dict set point margin $value
+                set point [dict merge $point $value]
             }
         }
         dict set cache $trial $point
@@ -334,11 +368,12 @@ proc hebal::tune::run {state evaluate margin {extra {}} {count ""} {seed ""} {re
                 dict set point index [incr index]
                 dict set point widths [dict get $proposal widths]
                 dict set point margin ""
+                dict set point settle ""
                 lappend fresh $point
             }
 
-            # The margin is measured in order of EDP, and only for points that would beat the best, because only
-            # the first of them at or above the floor is kept.
+            # The margin and the settle time are measured in order of EDP, and only for points that would beat
+            # the best, because only the first of them that may be kept is kept.
             set measured {}
             foreach point $fresh {
                 if {[dict get $point status] eq "measured"} {
@@ -351,11 +386,11 @@ proc hebal::tune::run {state evaluate margin {extra {}} {count ""} {seed ""} {re
                     break
                 }
                 set position [lsearch -exact $fresh $candidate]
-                if {[catch {{*}$margin [dict get $candidate widths]} value]} {
+                if {[catch {checked_bounds $bounds [dict get $candidate widths]} value]} {
                     dict set candidate status failed
-                    dict set candidate reason "margin: $value"
+                    dict set candidate reason "bounds: $value"
                 } else {
-                    dict set candidate margin $value
+                    set candidate [dict merge $candidate $value]
                 }
                 lset fresh $position $candidate
                 if {[keepable $candidate]} {
@@ -434,18 +469,31 @@ proc hebal::tune::measure {evaluate trials} {
                 error "an evaluation record has the status '[dict get $point status]'"
             }
         }
-        if {![dict exists $point margin]} {
-            dict set point margin ""
+        foreach key {margin settle} {
+            if {![dict exists $point $key]} {
+                dict set point $key ""
+            }
         }
         lappend result $point
     }
     return $result
 }
 
+# The bounds of one trial from the bounds callback, checked: a dict of a margin in mV and a settle time in ns.
+proc hebal::tune::checked_bounds {bounds widths} {
+    set value [{*}$bounds $widths]
+    if {[catch {dict size $value}] || ![dict exists $value margin] || ![dict exists $value settle]
+            || ![finite [dict get $value margin]] || ![finite [dict get $value settle]]} {
+        error "the bounds '$value' are no margin and settle time"
+    }
+    dict create margin [dict get $value margin] settle [dict get $value settle]
+}
+
 # records
 
 proc hebal::tune::columns {state} {
-    concat index round kind [lsort [dict keys $state]] delay_ns energy_fj edp_fj_ns area_um2 margin_mv status reason
+    concat index round kind [lsort [dict keys $state]] delay_ns energy_fj edp_fj_ns area_um2 margin_mv settle_ns \
+        status reason
 }
 
 proc hebal::tune::row {state point} {
@@ -457,6 +505,7 @@ proc hebal::tune::row {state point} {
         lappend values [expr {[dict exists $point $key] ? [format %.6g [dict get $point $key]] : ""}]
     }
     lappend values [expr {[dict get $point margin] eq "" ? "" : [format %.3f [dict get $point margin]]}] \
+        [expr {[dict get $point settle] eq "" ? "" : [format %.6g [dict get $point settle]]}] \
         [dict get $point status] [string map {, ;} [dict get $point reason]]
     join $values ,
 }
@@ -648,20 +697,81 @@ proc hebal::tune::evaluate {cell state folders trials} {
     return $points
 }
 
-# the worst margin of one trial, measured by the nm bench at every binding corner in the first run folder
-proc hebal::tune::margin {cell state folders workers widths} {
+# The worst margin of one trial, measured by the nm bench at every binding corner, and its longest settle time,
+# measured by the settle bench at every corner, in the first run folder.
+proc hebal::tune::bounds_of {cell state folders workers widths} {
     variable root
     set folder [lindex $folders 0]
     set channel [open [file join $folder cells $cell $cell.cdl] w]
     puts $channel [trial_cdl [file join $root cells $cell $cell.cdl] $state $widths]
     close $channel
-    lassign [lindex [parallel [list [list $folder [script $cell nm_$cell "-j $workers"]]] 1] 0] status output
+    lassign [lindex [parallel [list [list $folder [script $cell "nm_$cell settle_$cell" "-j $workers"]]] 1] 0] \
+        status output
 
     # signoff sim exits with 1 when a row is missed, which is a margin like any other
     if {[catch {margin_figure $cell $output} margin]} {
         error [expr {$status != 0 ? [failure $output] : $margin}]
     }
-    return $margin
+    if {[catch {settle_figure $cell [file join $folder build trial spec settle_$cell] [corners]} settle]} {
+        error [expr {$status != 0 ? [failure $output] : $settle}]
+    }
+    dict create margin $margin settle $settle
+}
+
+# The longest settle time in ns of the settle bench of a cell over the corners, from the log of each corner's run
+# under a folder. Every figure of a log whose name ends in _ns is a settle time, and each log must give one.
+proc hebal::tune::settle_figure {cell folder corners} {
+    set longest ""
+    foreach corner $corners {
+        set path [file join $folder $corner run.log]
+        if {[catch {open $path r} channel]} {
+            error "settle_$cell has no log at $corner"
+        }
+        set found [regexp -all -inline -line {^(\w+_ns)\s*=\s*(\S*)\s*$} [read $channel]]
+        close $channel
+        if {![llength $found]} {
+            error "settle_$cell printed no settle time at $corner"
+        }
+        foreach {- name value} $found {
+            if {![finite $value]} {
+                error "settle_$cell printed '$value' as $name at $corner, not a number"
+            }
+            if {$longest eq "" || $value > $longest} {
+                set longest $value
+            }
+        }
+    }
+    return $longest
+}
+
+# the corners of the specification, from the locked limits file
+proc hebal::tune::corners {} {
+    variable root
+    set path [file join $root signoff hebal.limits.toml]
+    if {[catch {open $path r} channel]} {
+        error "no limits file at $path"
+    }
+    set names [regexp -all -inline -line {^\[\[corner\]\]\s*\nname\s*=\s*"([^"]+)"} [read $channel]]
+    close $channel
+    if {![llength $names]} {
+        error "$path gives no corner"
+    }
+    lmap {- name} $names {set name}
+}
+
+# half of step_ns in the project's signoff configuration
+proc hebal::tune::read_settle_limit {} {
+    variable root
+    set path [file join $root signoff hebal.toml]
+    if {[catch {open $path r} channel]} {
+        error "no signoff configuration at $path"
+    }
+    set found [regexp -all -inline -line {^step_ns\s*=\s*(\S+)\s*$} [read $channel]]
+    close $channel
+    if {[llength $found] != 2 || ![string is integer -strict [lindex $found 1]] || [lindex $found 1] <= 0} {
+        error "$path gives no single whole step_ns"
+    }
+    expr {[lindex $found 1] / 2.0}
 }
 
 # the last line of a failed trial that names an error, or its last line
@@ -768,6 +878,7 @@ proc hebal::tune::main {arguments} {
     }
 
     set state [cell_state $cell]
+    variable settle_limit [read_settle_limit]
     set extra {}
     if {[dict get $options pbf]} {
         set pbf [pbf]
@@ -781,7 +892,7 @@ proc hebal::tune::main {arguments} {
 
     set started [clock milliseconds]
     set result [run $state [list hebal::tune::evaluate $cell $state $folders] \
-        [list hebal::tune::margin $cell $state $folders $workers] $extra $count [dict get $options seed] \
+        [list hebal::tune::bounds_of $cell $state $folders $workers] $extra $count [dict get $options seed] \
         [list apply {{state point} {puts [row $state $point]; flush stdout} ::hebal::tune} $state]]
     set elapsed [expr {([clock milliseconds] - $started) / 1000.0}]
 
@@ -790,7 +901,7 @@ proc hebal::tune::main {arguments} {
     set channel [open $output.part w]
     puts $channel "# generated by loop/tune.tcl, run \"tclsh loop/tune.tcl $cell --evaluations $count --seed\
         [dict get $options seed] --workers $workers\"; widths in um, margin of the binding rows in mV, floor\
-        $::hebal::tune::floor mV"
+        $::hebal::tune::floor mV, longest settle time in ns, limit $settle_limit ns"
     puts $channel [join [columns $state] ,]
     foreach point [dict get $result records] {
         puts $channel [row $state $point]
@@ -804,7 +915,8 @@ proc hebal::tune::main {arguments} {
     puts [format "tuned %s in %.0f s: %d evaluations; best is evaluation %d, %s" $cell $elapsed \
         [llength [dict get $result records]] [dict get $best index] [widths_text $state [dict get $best widths]]]
     if {![keepable $seed_point]} {
-        puts "miss: the seed of $cell has no margin at or above the floor of $::hebal::tune::floor mV"
+        puts "miss: the seed of $cell has no margin at or above the floor of $::hebal::tune::floor mV\
+            or settles later than $settle_limit ns"
     } elseif {[dict get $best index] == [dict get $seed_point index]} {
         puts "miss: the loop found no point of $cell better than its seed"
     }
@@ -859,7 +971,7 @@ proc hebal::tune::best_of {report state} {
 proc hebal::tune::summary {cells} {
     variable root
     set lines [list "# generated by loop/tune.tcl --summary from reports/tune/CELL.csv" \
-        "cell,point,index,delay_ns,energy_fj,edp_fj_ns,margin_mv,area_um2,edp_change_pct"]
+        "cell,point,index,delay_ns,energy_fj,edp_fj_ns,margin_mv,settle_ns,area_um2,edp_change_pct"]
     foreach cell $cells {
         set report [file join $root reports tune $cell.csv]
         set state [cell_state $cell]
@@ -886,7 +998,7 @@ proc hebal::tune::summary {cells} {
                 set change [format %.2f [expr {100.0 * ([dict get $row edp_fj_ns] / [dict get $seed edp_fj_ns] - 1)}]]
             }
             lappend lines [join [list $cell $point [dict get $row index] [dict get $row delay_ns] \
-                [dict get $row energy_fj] [dict get $row edp_fj_ns] [dict get $row margin_mv] \
+                [dict get $row energy_fj] [dict get $row edp_fj_ns] [dict get $row margin_mv] [dict get $row settle_ns] \
                 [dict get $row area_um2] $change] ,]
         }
     }

@@ -27,3 +27,47 @@ proc makefile_list {name} {
     }
     return $values
 }
+
+# A tree that paints one cell from the CDL text given, beside TAP, for
+# signoff's drc and lvs checks. CELL in the configuration becomes the cell.
+proc drawn_tree {tree cell folder cdl} {
+    file delete -force $tree
+    file mkdir [file join $tree cells] [file join $tree signoff] [file join $tree schematic]
+    file copy [file join $::root Makefile] [file join $::root lef] $tree
+    foreach path [glob -directory [file join $::root cells] *.tcl *.py] {
+        file copy $path [file join $tree cells]
+    }
+    file copy [file join $::root cells TAP] [file join $tree cells]
+    file copy $folder [file join $tree cells $cell]
+    set channel [open [file join $tree cells $cell $cell.cdl] w]
+    puts -nonewline $channel $cdl
+    close $channel
+    set channel [open [file join $::root tests cases paint drawn.toml] r]
+    set text [string map [list CELL $cell] [read $channel]]
+    close $channel
+    set channel [open [file join $tree signoff drawn.toml] w]
+    puts -nonewline $channel $text
+    close $channel
+    return $tree
+}
+
+# The shell script that paints a drawn tree and runs signoff's drc and lvs
+# checks on it.
+proc drawn_script {cell} {
+    join [list \
+        "make --no-print-directory paint lef CELL=$cell" \
+        "make --no-print-directory paint lef CELL=TAP" \
+        "cp cells/$cell/$cell.cdl cells/TAP/TAP.cdl schematic/" \
+        "signoff run signoff/drawn.toml --only drc,lvs"] " && "
+}
+
+# Whether signoff passed both checks and ended in PARTIAL, from its output,
+# or the lines that say otherwise.
+proc drawn_verdict {status output} {
+    set lines [split [string trim $output] \n]
+    if {$status == 0 && [lsearch -regexp $lines {^PASS\s+drc\s}] >= 0 && [lsearch -regexp $lines {^PASS\s+lvs\s}] >= 0
+            && [string match "SIGNOFF PARTIAL*" [lindex $lines end]]} {
+        return clean
+    }
+    join [lsearch -all -inline -regexp $lines {^(FAIL|ERROR)|^\s+fail|^paint:|SIGNOFF}] \n
+}

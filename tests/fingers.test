@@ -25,32 +25,36 @@ proc summary {device} {
 
 # procedures
 
-test fingers-count-1 {a device of 1.30 um on the n side is two fingers of 0.65 um} -body {
-    summary [split_case FINGERS/FINGERS.cdl MN0 n]
-} -result {MN0 1.3 2 0.65}
-
-test fingers-count-2 {two parallel devices of 0.65 um are two fingers of 0.65 um} -body {
-    summary [split_case FINGERS_parallel.cdl {MN0 MN1} n]
+test fingers-count-1 {two parallel devices of 0.65 um are two fingers of 0.65 um} -body {
+    summary [split_case FINGERS/FINGERS.cdl {MN0 MN1} n]
 } -result {{MN0 MN1} 1.3 2 0.65}
 
-test fingers-count-3 {a device that fits its stripe is one finger} -body {
+test fingers-count-2 {two fingers narrowed to 0.45 um stay two fingers, though their total fits one} -body {
+    summary [split_case FINGERS_narrowed.cdl {MN0 MN1} n]
+} -result {{MN0 MN1} 0.9 2 0.45}
+
+test fingers-count-3 {one device is one finger} -body {
     summary [split_case FINGERS/FINGERS.cdl MP0 p]
 } -result {MP0 1.0 1 1.0}
 
-test fingers-count-4 {the least count whose finger fits the room} -body {
-    summary [split_case FINGERS_many.cdl MN0 n]
-} -result {MN0 3.6 4 0.9}
+test fingers-count-4 {four parallel devices are four fingers} -body {
+    summary [split_case FINGERS_many.cdl {MN0 MN1 MN2 MN3} n]
+} -result {{MN0 MN1 MN2 MN3} 3.6 4 0.9}
 
 test fingers-room-1 {the rooms of the two sides and of a cell of four sites} -body {
     list [hebal::template::stripe_room n] [hebal::template::stripe_room p] [hebal::template::cell_room 1.92]
 } -result {1.035 1.195 1.65}
 
+test fingers-room-2 {fingers as wide as the stripe are taken} -body {
+    summary [split_case FINGERS_full.cdl {MN0 MN1} n]
+} -result {{MN0 MN1} 2.07 2 1.035}
+
 test fingers-items-1 {two fingers share the drain contact between them} -body {
-    hebal::template::finger_items [split_case FINGERS/FINGERS.cdl MN0 n]
+    hebal::template::finger_items [split_case FINGERS/FINGERS.cdl {MN0 MN1} n]
 } -result {{contact VGND} {gate nfet_01v8_lvt} {contact Y} {gate nfet_01v8_lvt} {contact VGND}}
 
 test fingers-items-2 {-outer drain puts the drain on the outer contacts} -body {
-    hebal::template::finger_items [split_case FINGERS/FINGERS.cdl MN0 n] -outer drain
+    hebal::template::finger_items [split_case FINGERS/FINGERS.cdl {MN0 MN1} n] -outer drain
 } -result {{contact Y} {gate nfet_01v8_lvt} {contact VGND} {gate nfet_01v8_lvt} {contact Y}}
 
 test fingers-items-3 {one finger is contact, gate, contact} -body {
@@ -60,31 +64,43 @@ test fingers-items-3 {one finger is contact, gate, contact} -body {
 test fingers-length-1 {stripe lengths of one to four fingers} -body {
     lmap count {1 2 3 4} {
         hebal::template::stripe_length [hebal::template::finger_items \
-            [dict replace [split_case FINGERS/FINGERS.cdl MN0 n] count $count]]
+            [dict replace [split_case FINGERS/FINGERS.cdl {MN0 MN1} n] count $count]]
     }
 } -result {0.68 1.11 1.54 1.97}
 
 # refusals
 
 test fingers-many-1 {more fingers than the cell has room for are refused, naming the device, its width and the room} -body {
-    hebal::template::finger_items [split_case FINGERS_many.cdl MN0 n] -width 1.92
+    hebal::template::finger_items [split_case FINGERS_many.cdl {MN0 MN1 MN2 MN3} n] -width 1.92
 } -returnCodes error -match glob \
-  -result {*/FINGERS_many.cdl:3: MN0 nfet_01v8_lvt W=3.6 needs 4 fingers of 0.9 um, a stripe of 1.97 um, where the room is 1.65 um (at most 3 fingers)}
+  -result {*/FINGERS_many.cdl:3: MN0 and MN1 and MN2 and MN3 nfet_01v8_lvt W=3.6 needs 4 fingers of 0.9 um, a stripe of 1.97 um, where the room is 1.65 um (at most 3 fingers)}
 
 test fingers-many-2 {-room gives the room along x itself} -body {
-    hebal::template::finger_items [split_case FINGERS/FINGERS.cdl MN0 n] -room 1.1
+    hebal::template::finger_items [split_case FINGERS/FINGERS.cdl {MN0 MN1} n] -room 1.1
 } -returnCodes error -match glob \
-  -result {*: MN0 nfet_01v8_lvt W=1.3 needs 2 fingers of 0.65 um, a stripe of 1.11 um, where the room is 1.1 um (at most 1 fingers)}
+  -result {*: MN0 and MN1 nfet_01v8_lvt W=1.3 needs 2 fingers of 0.65 um, a stripe of 1.11 um, where the room is 1.1 um (at most 1 fingers)}
 
-test fingers-grid-1 {a width that splits off the grid is refused, naming the device} -body {
-    split_case FINGERS_offgrid.cdl MN0 n
+test fingers-wide-1 {one device wider than its stripe is refused, not split} -body {
+    split_case FINGERS_single.cdl MN0 n
 } -returnCodes error -match glob \
-  -result {*/FINGERS_offgrid.cdl:3: MN0 nfet_01v8_lvt W=1.045 needs 2 fingers in a room of 1.035 um, and does not split into 2 equal fingers on the 0.005 um grid}
+  -result {*/FINGERS_single.cdl:3: MN0 nfet_01v8_lvt W=1.3 is wider than the room of 1.035 um, and the CDL must give it as parallel fingers}
+
+test fingers-wide-2 {fingers 5 nm wider than the stripe are refused} -body {
+    split_case FINGERS_wide.cdl {MN0 MN1} n
+} -returnCodes error -match glob \
+  -result {*/FINGERS_wide.cdl:3: MN0 and MN1 nfet_01v8_lvt W=1.04 is wider than the room of 1.035 um, and the CDL must give it as parallel fingers}
+
+test fingers-wide-3 {a room given by the caller bounds the finger} -body {
+    split_case FINGERS/FINGERS.cdl MP0 p 0.995
+} -returnCodes error -match glob \
+  -result {*: MP0 pfet_01v8 W=1.0 is wider than the room of 0.995 um, and the CDL must give it as parallel fingers}
 
 test fingers-least-1 {a finger under the least width is refused} -body {
-    split_case FINGERS/FINGERS.cdl MP0 p 0.25
+    set cdl [case_cdl FINGERS/FINGERS.cdl]
+    dict set cdl devices MP0 [dict replace [hebal::cdl::device $cdl MP0] w 0.415]
+    hebal::template::fingers $cdl MP0 p
 } -returnCodes error -match glob \
-  -result {*: MP0 pfet_01v8 W=1.0 splits into 4 fingers of 0.25 um, under the least width 0.42 um}
+  -result {*: MP0 pfet_01v8 W=0.415 is under the least width 0.42 um}
 
 test fingers-parallel-1 {parallel devices of unequal width are refused} -body {
     split_case FINGERS_unequal.cdl {MN0 MN1} n
@@ -99,7 +115,7 @@ test fingers-parallel-2 {devices on other nets are not parallel} -body {
   -result {*: MN0 and MN1 are not equal parallel devices: MN1 joins VPWR and VGND where MN0 joins Y and VGND}
 
 test fingers-parallel-3 {parallel devices may swap drain and source} -body {
-    set cdl [case_cdl FINGERS_parallel.cdl]
+    set cdl [case_cdl FINGERS/FINGERS.cdl]
     dict set cdl devices MN1 [dict replace [hebal::cdl::device $cdl MN1] drain VGND source Y]
     summary [hebal::template::fingers $cdl {MN0 MN1} n]
 } -result {{MN0 MN1} 1.3 2 0.65}
@@ -208,19 +224,19 @@ test fingers-paint-3 {stripe_length gives the length of the stripes that stripe 
     set mag [file join $one build mag FINGERS.mag]
     set cdl [case_cdl FINGERS/FINGERS.cdl]
     list [extent $mag {ndiff ndiffc nmoslvt}] \
-        [hebal::template::stripe_length [hebal::template::finger_items [hebal::template::fingers $cdl MN0 n]]] \
+        [hebal::template::stripe_length [hebal::template::finger_items [hebal::template::fingers $cdl {MN0 MN1} n]]] \
         [extent $mag {pdiff pdiffc pmos}] \
         [hebal::template::stripe_length [hebal::template::finger_items [hebal::template::fingers $cdl MP0 p]]]
 } -result {1.110 1.11 0.680 0.68}
 
-test fingers-paint-4 {the parallel CDL paints the same layout} -body {
-    set parallel [tree parallel FINGERS_parallel.cdl]
-    lassign [paint $parallel] status
-    list $status [expr {[shapes [file join $parallel build mag FINGERS.mag]] eq [shapes [file join $one build mag FINGERS.mag]]}]
-} -result {0 1}
+test fingers-paint-4 {a two-finger group narrowed to 0.45 um paints two gates of 0.45 um} -body {
+    set narrowed [tree narrowed FINGERS_narrowed.cdl]
+    lassign [paint $narrowed] status output
+    list $status [gates [file join $narrowed build mag FINGERS.mag] nmoslvt]
+} -result {0 {{0.450 0.150} {0.450 0.150}}}
 
 test fingers-extract-1 {the extraction matches the CDL of one 1.30 um device} -body {
-    extract $one FINGERS/FINGERS.cdl
+    extract $one FINGERS_single.cdl
 } -result {0 {wrote build/extracted/FINGERS.spice}}
 
 test fingers-extract-2 {Magic writes the fingers as two devices of 0.65 um, with no nf and no m} -body {
@@ -236,7 +252,7 @@ test fingers-extract-2 {Magic writes the fingers as two devices of 0.65 um, with
 } -result {3 {w=0.65 w=0.65} {}}
 
 test fingers-extract-3 {the extraction matches the CDL of two parallel 0.65 um devices} -body {
-    extract $one FINGERS_parallel.cdl
+    extract $one FINGERS/FINGERS.cdl
 } -result {0 {wrote build/extracted/FINGERS.spice}}
 
 test fingers-extract-4 {the extraction does not match a CDL of 1.20 um} -body {
@@ -245,12 +261,12 @@ test fingers-extract-4 {the extraction does not match a CDL of 1.20 um} -body {
 
 test fingers-paint-5 {more fingers than four sites hold fail the paint and leave no layout} -body {
     lassign [paint [tree many FINGERS_many.cdl]] status output left
-    list $status [string match "*paint: FINGERS: cells/FINGERS/FINGERS.cdl:3: MN0 nfet_01v8_lvt W=3.6 needs 4 fingers of 0.9 um, a stripe of 1.97 um, where the room is 1.65 um*" $output] $left
+    list $status [string match "*paint: FINGERS: cells/FINGERS/FINGERS.cdl:3: MN0 and MN1 and MN2 and MN3 nfet_01v8_lvt W=3.6 needs 4 fingers of 0.9 um, a stripe of 1.97 um, where the room is 1.65 um*" $output] $left
 } -result {1 1 {}}
 
-test fingers-paint-6 {a width that splits off the grid fails the paint and leaves no layout} -body {
-    lassign [paint [tree offgrid FINGERS_offgrid.cdl]] status output left
-    list $status [string match "*paint: FINGERS: cells/FINGERS/FINGERS.cdl:3: MN0 nfet_01v8_lvt W=1.045 needs 2 fingers in a room of 1.035 um, and does not split into 2 equal fingers on the 0.005 um grid*" $output] $left
+test fingers-paint-6 {one device wider than its stripe fails the paint and leaves no layout} -body {
+    lassign [paint [tree single FINGERS_single.cdl]] status output left
+    list $status [string match "*paint: FINGERS: cells/FINGERS/FINGERS.cdl:3: MN0 nfet_01v8_lvt W=1.3 is wider than the room of 1.035 um, and the CDL must give it as parallel fingers*" $output] $left
 } -result {1 1 {}}
 
 file delete -force $scratch

@@ -47,9 +47,14 @@ test paint-narrow {a width under the least fails and leaves no layout} -body {
     list $status [string match "*cells/INV_1/INV_1.cdl:3: MN0 nfet_01v8_lvt W=0.415 is under the least width 0.42 um*" $output] $left
 } -result {1 1 {}}
 
-test paint-wide {a width beyond the template fails and leaves no layout} -body {
+test paint-wide {an n device 5 nm wider than the floorplan fails and leaves no layout} -body {
     lassign [paint_with wide [file join $cases INV_1_wide.cdl]] status output left
-    list $status [string match "*MN0 1.04 um or MP0 1.0 um does not fit the template*" $output] $left
+    list $status [string match "*MN0 at 0.675 um is wider than the 0.67 um that the INV_1 floorplan of 3 sites leaves*" $output] $left
+} -result {1 1 {}}
+
+test paint-p-wide {a p device 5 nm wider than the floorplan fails and leaves no layout} -body {
+    lassign [paint_with p-wide [file join $cases INV_1_p_wide.cdl]] status output left
+    list $status [string match "*MP0 at 1.2 um is wider than the 1.195 um that the INV_1 floorplan of 3 sites leaves*" $output] $left
 } -result {1 1 {}}
 
 test paint-missing {a missing CDL fails and leaves no layout} -body {
@@ -64,12 +69,12 @@ test paint-th22-seed {the TH22_1 seed paints a layout and its GDS} -body {
 
 test paint-th22-set-wide {a set stack just wider than the floorplan fails and leaves no layout} -body {
     lassign [paint_with th22-set-wide [file join $cases TH22_1_set_wide.cdl] TH22_1] status output left
-    list $status [string match "*MNSETA, MNSETB at 0.905 um is wider than the 0.9 um that the TH22_1 floorplan leaves*" $output] $left
+    list $status [string match "*MNSETA, MNSETB at 0.975 um is wider than the 0.97 um that the TH22_1 floorplan of 9 sites leaves*" $output] $left
 } -result {1 1 {}}
 
 test paint-th22-reset-wide {a reset stack just wider than the floorplan fails} -body {
     lassign [paint_with th22-reset-wide [file join $cases TH22_1_reset_wide.cdl] TH22_1] status output left
-    list $status [string match "*MPRESETA, MPRESETB at 1.09 um is wider than the 1.085 um*" $output] $left
+    list $status [string match "*MPRESETA, MPRESETB at 1.19 um is wider than the 1.185 um*" $output] $left
 } -result {1 1 {}}
 
 test paint-th22-hold-n-wide {an n hold stripe just wider than the floorplan fails} -body {
@@ -89,7 +94,7 @@ test paint-th22-out-n-wide {an output nfet just wider than the floorplan fails} 
 
 test paint-th22-out-p-wide {an output pfet just wider than the floorplan fails} -body {
     lassign [paint_with th22-out-p-wide [file join $cases TH22_1_out_p_wide.cdl] TH22_1] status output left
-    list $status [string match "*MPOUT at 1.2 um is wider than the 1.195 um*" $output] $left
+    list $status [string match "*MPOUT at 1.19 um is wider than the 1.185 um*" $output] $left
 } -result {1 1 {}}
 
 test paint-th22-unequal {hold devices of one stripe with unequal widths fail} -body {
@@ -104,7 +109,7 @@ test paint-th23-seed {the TH23_1 seed paints a layout and its GDS} -body {
 
 test paint-th23-set-wide {a set stack just wider than the floorplan fails and leaves no layout} -body {
     lassign [paint_with th23-set-wide [file join $cases TH23_1_set_wide.cdl] TH23_1] status output left
-    list $status [string match "*MNSETA, MNSETAB, MNSETAC, MNSETB, MNSETBC at 0.975 um is wider than the 0.97 um that the TH23_1 floorplan leaves*" $output] $left
+    list $status [string match "*MNSETA, MNSETAB, MNSETAC, MNSETB, MNSETBC at 0.975 um is wider than the 0.97 um that the TH23_1 floorplan of 12 sites leaves*" $output] $left
 } -result {1 1 {}}
 
 test paint-th23-hold-n-wide {an n hold stripe just wider than the floorplan fails} -body {
@@ -144,7 +149,7 @@ test paint-th34w2-seed {the TH34W2_1 seed paints a layout and its GDS} -body {
 
 test paint-th34w2-set-wide {set nfets just wider than the floorplan fail and leave no layout} -body {
     lassign [paint_with th34w2-set-wide [file join $cases TH34W2_1_set_wide.cdl] TH34W2_1] status output left
-    list $status [string match "*MNSETA, MNSETAB, MNSETAC, MNSETAD, MNSETB, MNSETC, MNSETD at 0.895 um is wider than the 0.89 um that the TH34W2_1 floorplan leaves*" $output] $left
+    list $status [string match "*MNSETA, MNSETAB, MNSETAC, MNSETAD, MNSETB, MNSETC, MNSETD at 0.895 um is wider than the 0.89 um that the TH34W2_1 floorplan of 17 sites leaves*" $output] $left
 } -result {1 1 {}}
 
 test paint-th34w2-hold-n-wide {an n hold stripe just wider than the floorplan fails} -body {

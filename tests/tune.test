@@ -8,11 +8,14 @@ set cases [file join $root tests cases tune]
 set scratch [scratch_folder tune]
 file mkdir $scratch
 
-proc point {edp margin {area 4.8} {status measured}} {
+# the settle limit of step_ns = 4500 in signoff/hebal.toml
+set hebal::tune::settle_limit 2250.0
+
+proc point {edp margin {area 4.8} {status measured} {settle 1000}} {
     if {$status ne "measured"} {
-        return [dict create status $status reason "no model" margin ""]
+        return [dict create status $status reason "no model" margin "" settle ""]
     }
-    dict create status measured reason "" edp $edp delay 1 energy $edp area $area margin $margin
+    dict create status measured reason "" edp $edp delay 1 energy $edp area $area margin $margin settle $settle
 }
 
 proc with_root {tree script} {
@@ -64,6 +67,95 @@ test tune-keep-floor {a point at the floor may be kept and one just below it may
         [hebal::tune::keepable [point 0 "" 4.8 failed]]
 } -result {1 0 0}
 
+test tune-keep-settle {a point settled at the limit may be kept and one 1 ns later may not} -body {
+    list [hebal::tune::keepable [point 60 55 4.8 measured 2250]] \
+        [hebal::tune::keepable [point 60 55 4.8 measured 2251]] \
+        [hebal::tune::keepable [dict replace [point 60 55] settle ""]]
+} -result {1 0 0}
+
+test tune-rank-settle {a point that settles too late ranks below one that may be kept, whatever their EDP, in both orders} -body {
+    list [ranked [point 10 55 4.8 measured 2251] [point 90 55 4.8 measured 2250]] \
+        [ranked [point 90 55 4.8 measured 2250] [point 10 55 4.8 measured 2251]]
+} -result {{90 10} {90 10}}
+
+test tune-keep-no-limit {without a settle limit no point can be judged} -body {
+    set saved $hebal::tune::settle_limit
+    set hebal::tune::settle_limit ""
+    set code [catch {hebal::tune::keepable [point 60 55]} message]
+    set hebal::tune::settle_limit $saved
+    list $code $message
+} -result {1 {the loop has no settle limit}}
+
+test tune-settle-limit {the limit is half of step_ns in signoff/hebal.toml} -body {
+    hebal::tune::read_settle_limit
+} -result 2250.0
+
+proc limit_tree {name text} {
+    set tree [file join $::scratch $name]
+    file mkdir [file join $tree signoff]
+    set channel [open [file join $tree signoff hebal.toml] w]
+    puts -nonewline $channel $text
+    close $channel
+    return $tree
+}
+
+test tune-settle-limit-missing {a configuration without step_ns fails} -body {
+    with_root [limit_tree limit-missing "\[library\]\ncells = \[\"INV_1\"\]\n"] {hebal::tune::read_settle_limit}
+} -returnCodes error -match glob -result {*hebal.toml gives no single whole step_ns}
+
+test tune-settle-limit-garbled {a step_ns that is no whole number fails} -body {
+    with_root [limit_tree limit-garbled "step_ns = 4500ns\n"] {hebal::tune::read_settle_limit}
+} -returnCodes error -match glob -result {*hebal.toml gives no single whole step_ns}
+
+test tune-settle-limit-twice {a configuration with two step_ns fails} -body {
+    with_root [limit_tree limit-twice "step_ns = 4500\nstep_ns = 4000\n"] {hebal::tune::read_settle_limit}
+} -returnCodes error -match glob -result {*hebal.toml gives no single whole step_ns}
+
+test tune-corners {the corners are the six of the locked limits file} -body {
+    hebal::tune::corners
+} -result {tt_025C_0v50 ss_025C_0v50 ff_025C_0v50 sf_025C_0v50 fs_025C_0v50 tt_025C_1v80}
+
+# logs of a settle bench under a folder, one a corner
+proc settle_logs {name logs} {
+    set folder [file join $::scratch $name]
+    foreach {corner text} $logs {
+        file mkdir [file join $folder $corner]
+        set channel [open [file join $folder $corner run.log] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    return $folder
+}
+
+set settle_log "rise_at             =   1.49711e-06\nfall_at             =   5.75668e-06\nset_ns              =  4.96612e+02\nreset_ns            =  7.56180e+02\n"
+
+test tune-settle-longest {the settle time is the longest figure of every corner, in either order} -body {
+    set fast [string map {7.56180e+02 3.1e+02} $settle_log]
+    list [hebal::tune::settle_figure TH22_1 [settle_logs longest-1 [list sf $settle_log tt $fast]] {sf tt}] \
+        [hebal::tune::settle_figure TH22_1 [settle_logs longest-2 [list sf $fast tt $settle_log]] {sf tt}]
+} -result {7.56180e+02 7.56180e+02}
+
+test tune-settle-names {every figure ending in _ns counts in either order, and the times of the crossings do not} -body {
+    list [hebal::tune::settle_figure INV_1 [settle_logs names-1 [list tt "fall_at = 9.9e-06\nfall_ns = 12.5\nrise_ns = 30.25\n"]] tt] \
+        [hebal::tune::settle_figure INV_1 [settle_logs names-2 [list tt "rise_ns = 30.25\nfall_ns = 12.5\nrise_at = 9.9e-06\n"]] tt]
+} -result {30.25 30.25}
+
+test tune-settle-missing-corner {a corner without a log fails} -body {
+    hebal::tune::settle_figure TH22_1 [settle_logs missing [list sf $settle_log]] {sf tt}
+} -returnCodes error -result {settle_TH22_1 has no log at tt}
+
+test tune-settle-no-figure {a log without a settle time fails} -body {
+    hebal::tune::settle_figure TH22_1 [settle_logs none [list sf "rise_at = 1.5e-06\n"]] sf
+} -returnCodes error -result {settle_TH22_1 printed no settle time at sf}
+
+test tune-settle-garbled {a settle time that is no number fails} -body {
+    hebal::tune::settle_figure TH22_1 [settle_logs garbled [list sf [string map {7.56180e+02 failed} $settle_log]]] sf
+} -returnCodes error -result {settle_TH22_1 printed 'failed' as reset_ns at sf, not a number}
+
+test tune-bounds-garbled {a bounds callback that gives no settle time fails} -body {
+    hebal::tune::checked_bounds {apply {{widths} {dict create margin 55}}} {n 0.65 p 1.0}
+} -returnCodes error -result {the bounds 'margin 55' are no margin and settle time}
+
 test tune-floor-locked {the floor is that of the specification's binding hold margin rows} -body {
     set text [read [set channel [open [file join $root signoff hebal.limits.toml]]]][close $channel]
     set floors {}
@@ -106,8 +198,8 @@ proc synthetic {trials} {
     }
 }
 
-proc synthetic_margin {widths} {
-    expr {20 + 50 * [dict get $widths n]}
+proc synthetic_bounds {widths} {
+    dict create margin [expr {20 + 50 * [dict get $widths n]}] settle 1000
 }
 
 set inverter [dict create \
@@ -115,7 +207,7 @@ set inverter [dict create \
     p [dict create devices MP0 type pfet_01v8 seed 1.000 least 0.420 most 1.195]]
 
 test tune-loop-better {the loop keeps only moves above the floor and ends better than its seed} -body {
-    set result [hebal::tune::run $inverter synthetic synthetic_margin {} 20 1]
+    set result [hebal::tune::run $inverter synthetic synthetic_bounds {} 20 1]
     set best [dict get $result best]
     set seed [dict get $result seed]
     set n [dict get $best widths n]
@@ -139,25 +231,44 @@ test tune-loop-never-worse {the loop never returns a point worse than its seed} 
         }
         return $points
     }
-    set result [hebal::tune::run $inverter seed_first synthetic_margin {} 12 1]
+    set result [hebal::tune::run $inverter seed_first synthetic_bounds {} 12 1]
     list [dict get $result best index] [dict get $result best edp]
 } -result {1 1}
 
 test tune-loop-seed-below-floor {a seed below the floor keeps only moves that land at or above it} -body {
     proc low_margin {widths} {
-        expr {[dict get $widths n] > 0.7 ? 60 : 40}
+        dict create margin [expr {[dict get $widths n] > 0.7 ? 60 : 40}] settle 1000
     }
     set result [hebal::tune::run $inverter synthetic low_margin {} 30 1]
     list [hebal::tune::keepable [dict get $result seed]] [expr {[dict get $result best widths n] > 0.7}] \
         [hebal::tune::keepable [dict get $result best]]
 } -result {0 1 1}
 
+test tune-loop-settle {the loop keeps no move that settles later than the limit} -body {
+    proc slow_narrow {widths} {
+        dict create margin 100 settle [expr {2250 + 1000 * (0.55 - [dict get $widths n])}]
+    }
+    set result [hebal::tune::run $inverter synthetic slow_narrow {} 30 1]
+    set kept {}
+    set late {}
+    foreach point [dict get $result records] {
+        if {[hebal::tune::keepable $point]} {
+            lappend kept [dict get $point widths n]
+        } elseif {[dict get $point settle] ne ""} {
+            lappend late [dict get $point widths n]
+        }
+    }
+    set n [dict get $result best widths n]
+    list [expr {$n >= 0.55 && $n < 0.56}] [expr {[tcl::mathfunc::min {*}$kept] >= 0.55}] \
+        [expr {[llength $late] > 0 && [tcl::mathfunc::max {*}$late] < 0.55}]
+} -result {1 1 1}
+
 test tune-loop-count {the loop stops at its count of evaluations} -body {
-    llength [dict get [hebal::tune::run $inverter synthetic synthetic_margin {} 7 1] records]
+    llength [dict get [hebal::tune::run $inverter synthetic synthetic_bounds {} 7 1] records]
 } -result 7
 
 test tune-loop-failed {a failed evaluation is recorded with its reason and never kept} -body {
-    set result [hebal::tune::run $inverter synthetic synthetic_margin {} 20 1]
+    set result [hebal::tune::run $inverter synthetic synthetic_bounds {} 20 1]
     set failed [lsearch -all -inline -index 1 [lmap point [dict get $result records] {
         list [dict get $point widths p] [dict get $point status] [dict get $point reason]}] failed]
     list [expr {[llength $failed] > 0}] [lsort -unique [lmap entry $failed {lindex $entry 2}]] \
@@ -165,28 +276,28 @@ test tune-loop-failed {a failed evaluation is recorded with its reason and never
 } -result {1 {{no model above 1.15 um}} 1}
 
 test tune-loop-seeded {the same seed gives the same records} -body {
-    set first [dict get [hebal::tune::run $inverter synthetic synthetic_margin {} 15 3] records]
-    set second [dict get [hebal::tune::run $inverter synthetic synthetic_margin {} 15 3] records]
+    set first [dict get [hebal::tune::run $inverter synthetic synthetic_bounds {} 15 3] records]
+    set second [dict get [hebal::tune::run $inverter synthetic synthetic_bounds {} 15 3] records]
     expr {$first eq $second}
 } -result 1
 
 test tune-loop-extra {a point given with the seed is evaluated and may be kept} -body {
-    set result [hebal::tune::run $inverter synthetic synthetic_margin [list {n 0.62 p 1.1}] 2 1]
+    set result [hebal::tune::run $inverter synthetic synthetic_bounds [list {n 0.62 p 1.1}] 2 1]
     list [lmap point [dict get $result records] {dict get $point kind}] [dict get $result best kind]
 } -result {{seed pbf} pbf}
 
 # evaluation records
 test tune-record-missing {an evaluator that gives fewer records than trials fails} -body {
-    hebal::tune::run $inverter {apply {{trials} {list}}} synthetic_margin {} 5 1
+    hebal::tune::run $inverter {apply {{trials} {list}}} synthetic_bounds {} 5 1
 } -returnCodes error -result {the evaluation gave 0 records for 1 trials}
 
 test tune-record-garbled {a measured record without its EDP fails} -body {
     hebal::tune::run $inverter {apply {{trials} {list {status measured delay 1 energy 1 area 4.8}}}} \
-        synthetic_margin {} 5 1
+        synthetic_bounds {} 5 1
 } -returnCodes error -result {a measured evaluation record has no number edp: 'status measured delay 1 energy 1 area 4.8'}
 
 test tune-record-no-reason {a failed record without a reason fails} -body {
-    hebal::tune::run $inverter {apply {{trials} {list {status failed}}}} synthetic_margin {} 5 1
+    hebal::tune::run $inverter {apply {{trials} {list {status failed}}}} synthetic_bounds {} 5 1
 } -returnCodes error -result {a failed evaluation record gives no reason: 'status failed'}
 
 test tune-record-status {a record of an unknown status fails} -body {
@@ -236,11 +347,11 @@ test tune-groups-th22 {TH22_1's groups are the stripes of its floorplan, with th
     with_root [seed_tree groups] {
         dict map {name group} [hebal::tune::cell_state TH22_1] {list [dict get $group seed] [dict get $group most]}
     }
-} -result {set {0.900 0.900} reset {1.080 1.085} hold_n {0.420 0.730} hold_p {0.420 0.685} out_n {0.650 0.945} out_p {1.000 1.195}}
+} -result {set {0.900 0.970} reset {1.080 1.185} hold_n {0.420 0.730} hold_p {0.420 0.685} out_n {0.650 0.945} out_p {1.000 1.185}}
 
-test tune-groups-inverter {INV_1 has no stripe table and takes the template's rooms} -body {
+test tune-groups-inverter {INV_1's groups take the rooms of its floorplan} -body {
     dict map {name group} [hebal::tune::cell_state INV_1] {list [dict get $group least] [dict get $group most]}
-} -result {n {0.420 1.035} p {0.420 1.195}}
+} -result {n {0.420 0.670} p {0.420 1.195}}
 
 proc group_case {name} {
     hebal::tune::groups [file join $::cases $name.cdl] INV_1
@@ -265,6 +376,75 @@ test tune-groups-unequal {a group of devices of unequal width fails} -body {
 test tune-groups-garbled {a garbled group line fails} -body {
     group_case garbled
 } -returnCodes error -match glob -result {*garbled.cdl:2: a group line reads '* group NAME: DEVICE ...'}
+
+# growth by one site
+proc grow_tree {name {map {}} {cdl ""}} {
+    set tree [file join $::scratch $name]
+    file mkdir [file join $tree cells]
+    file copy [file join $::root cells template.tcl] [file join $tree cells]
+    file copy [file join $::root tests cases paint GROW] [file join $tree cells GROW]
+    set script [file join $tree cells GROW GROW.tcl]
+    set text [read [set channel [open $script]]][close $channel]
+    set channel [open $script w]
+    puts -nonewline $channel [string map $map $text]
+    close $channel
+    if {$cdl ne ""} {
+        set path [file join $tree cells GROW GROW.cdl]
+        set text [read [set channel [open $path]]][close $channel]
+        set channel [open $path w]
+        puts -nonewline $channel [string map $cdl $text]
+        close $channel
+    }
+    return $tree
+}
+
+proc grow_rooms {tree} {
+    with_root $tree {dict map {name group} [hebal::tune::cell_state GROW] {dict get $group most}}
+}
+
+test tune-growth-1 {a seed in three sites takes the rooms of the floorplan of four} -body {
+    grow_rooms [grow_tree growth-1]
+} -result {n 1.035 p 1.195}
+
+test tune-growth-2 {a floorplan two sites wider than the seed's is out of reach} -body {
+    grow_rooms [grow_tree growth-2 [list "        4 \x7b" "        5 \x7b"]]
+} -result {n 0.670 p 1.195}
+
+test tune-growth-3 {a seed that needs four sites reaches a floorplan of five} -body {
+    grow_rooms [grow_tree growth-3 [list "        4 \x7b" "        5 \x7b" 1.035 1.0] {W=0.65 W=0.9}]
+} -result {n 1.000 p 1.195}
+
+test tune-growth-4 {a seed that fits no floorplan fails} -body {
+    grow_rooms [grow_tree growth-4 {} {W=0.65 W=1.04}]
+} -returnCodes error -match glob -result {*GROW.tcl: the seed widths of GROW fit none of its floorplans}
+
+test tune-growth-5 {a garbled floorplan fails, naming the script} -body {
+    grow_rooms [grow_tree growth-5 {"n  n {MN0}  0.67" "n  n {MN0}"}]
+} -returnCodes error -match glob -result {*GROW.tcl: the GROW floorplan of 3 sites has the line 'n  n {MN0}', which does not read*}
+
+test tune-growth-6 {floorplans that are not closed fail} -body {
+    set tree [grow_tree growth-6]
+    set channel [open [file join $tree cells GROW GROW.tcl] w]
+    puts $channel "lassign \[floorplan \$cdl GROW \x7b\n    3 \x7b\n        n  n \x7bMN0\x7d  0.67"
+    close $channel
+    grow_rooms $tree
+} -returnCodes error -match glob -result {*GROW.tcl: the floorplans of GROW are not closed}
+
+# a group of two fingers
+test tune-fingers-1 {a trial narrows both fingers of a group and keeps their count} -body {
+    set tree [file join $scratch fingers]
+    file mkdir [file join $tree cells]
+    file copy [file join $root cells template.tcl] [file join $tree cells]
+    file copy [file join $root tests cases paint FINGERS] [file join $tree cells FINGERS]
+    file copy -force [file join $cases FINGERS.cdl] [file join $tree cells FINGERS FINGERS.cdl]
+    set state [with_root $tree {hebal::tune::cell_state FINGERS}]
+    set path [file join $tree trial.cdl]
+    set channel [open $path w]
+    puts $channel [hebal::tune::trial_cdl [file join $cases FINGERS.cdl] $state {n 0.450 p 1.000}]
+    close $channel
+    set device [hebal::template::fingers [hebal::cdl::read $path FINGERS] [dict get $state n devices] n]
+    list [dict get $state n most] [dict get $device count] [dict get $device finger]
+} -result {1.035 2 0.45}
 
 # CDL rewrite
 test tune-trial-cdl {a trial CDL gives each device the width of its group and keeps everything else} -body {
@@ -312,7 +492,7 @@ test tune-accept-no-best {a report that names no best evaluation fails} -body {
 
 test tune-accept-garbled {a report whose best row is cut short fails} -body {
     with_root [accept_tree garbled garbled.csv] {hebal::tune::accept INV_1}
-} -returnCodes error -match glob -result {*INV_1.csv: the row '2,1,n down,0.585' has 4 fields, not 12}
+} -returnCodes error -match glob -result {*INV_1.csv: the row '2,1,n down,0.585' has 4 fields, not 13}
 
 test tune-accept-missing {a missing report fails} -body {
     hebal::tune::best_of [file join $scratch nowhere.csv] [hebal::tune::cell_state INV_1]
@@ -321,7 +501,7 @@ test tune-accept-missing {a missing report fails} -body {
 test tune-summary {the summary gives the seed, PBF-driven and tuned rows of a report, with the change of EDP} -body {
     set tree [accept_tree summary report.csv]
     with_root $tree {hebal::tune::summary INV_1}
-} -result {{# generated by loop/tune.tcl --summary from reports/tune/CELL.csv} cell,point,index,delay_ns,energy_fj,edp_fj_ns,margin_mv,area_um2,edp_change_pct INV_1,seed,1,56.8,1.15,65.3,55.672,4.7952,0.00 INV_1,pbf,2,55.1,1.12,61.7,,4.7952,-5.51 INV_1,tuned,3,54.0,1.10,59.4,53.100,4.7952,-9.04}
+} -result {{# generated by loop/tune.tcl --summary from reports/tune/CELL.csv} cell,point,index,delay_ns,energy_fj,edp_fj_ns,margin_mv,settle_ns,area_um2,edp_change_pct INV_1,seed,1,56.8,1.15,65.3,55.672,612.4,4.7952,0.00 INV_1,pbf,2,55.1,1.12,61.7,,,4.7952,-5.51 INV_1,tuned,3,54.0,1.10,59.4,53.100,598.1,4.7952,-9.04}
 
 # PBF-driven point
 test tune-pbf {the balanced INV_1 is as wide in p as the room allows, with n at PBF times that, clamped} -body {

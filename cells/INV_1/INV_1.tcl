@@ -1,14 +1,22 @@
 namespace eval hebal::template {
     set cdl [hebal::cdl::read cells/INV_1/INV_1.cdl INV_1]
+
+    # The input contact and its li1 lie over the end of the n stripe, so the
+    # n stripe has less room than the template leaves. From 0.63 um on, the
+    # stripe takes two contacts, and the upper one's li1 must keep clear of
+    # the input's.
+    lassign [floorplan $cdl INV_1 {
+        3 {
+            n  n {MN0}  0.67
+            p  p {MP0}  1.195
+        }
+    }] sites widths n_type p_type
     set n [hebal::cdl::device $cdl MN0]
     set p [hebal::cdl::device $cdl MP0]
-    set wn [dict get $n w]
-    set wp [dict get $p w]
-    if {$n_bottom + $wn > $n_top_limit || $p_top - $wp < $p_bottom_limit} {
-        error "MN0 $wn um or MP0 $wp um does not fit the template"
-    }
+    set wn [dict get $widths n]
+    set wp [dict get $widths p]
 
-    set width [start INV_1 3]
+    set width [start INV_1 $sites]
 
     # devices
     set x_left 0.38

@@ -18,6 +18,6 @@ MNHOLDB hold_n B VGND VNB nfet_01v8_lvt W=0.420 L=0.15
 MPHOLD Z Y hold_p VPB pfet_01v8 W=0.420 L=0.15
 MPHOLDA hold_p A VPWR VPB pfet_01v8 W=0.420 L=0.15
 MPHOLDB hold_p B VPWR VPB pfet_01v8 W=0.420 L=0.15
-MNOUT Y Z VGND VNB nfet_01v8_lvt W=0.585 L=0.15
+MNOUT Y Z VGND VNB nfet_01v8_lvt W=0.650 L=0.15
 MPOUT Y Z VPWR VPB pfet_01v8 W=0.700 L=0.15
 .ends TH22_1

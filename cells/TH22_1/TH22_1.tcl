@@ -3,18 +3,23 @@ namespace eval hebal::template {
 
     # The floorplan fixes the gate contacts and the li1 bands between the
     # stripes, so each stripe has a largest width, and every device of a
-    # stripe must share one type and one width.
-    lassign [stripe_widths $cdl TH22_1 {
-        hold_n  n {MNHOLD MNHOLDA MNHOLDB}    0.73
-        set     n {MNSETA MNSETB}             0.9
-        out_n   n {MNOUT}                     0.945
-        hold_p  p {MPHOLD MPHOLDA MPHOLDB}    0.685
-        reset   p {MPRESETA MPRESETB}         1.085
-        out_p   p {MPOUT}                     1.195
-    }] widths n_type p_type
+    # stripe must share one type and one width. Both stack contacts sit on one
+    # level with B's li1 below them, and the n contacts under the li1 of Z are
+    # lowered to make room for it, so that both stacks can grow from their
+    # seed widths.
+    lassign [floorplan $cdl TH22_1 {
+        9 {
+            hold_n  n {MNHOLD MNHOLDA MNHOLDB}    0.73
+            set     n {MNSETA MNSETB}             0.97
+            out_n   n {MNOUT}                     0.945
+            hold_p  p {MPHOLD MPHOLDA MPHOLDB}    0.685
+            reset   p {MPRESETA MPRESETB}         1.185
+            out_p   p {MPOUT}                     1.185
+        }
+    }] sites widths n_type p_type
     array set w $widths
 
-    set width [start TH22_1 9]
+    set width [start TH22_1 $sites]
 
     # gate columns: hold B, hold A, hold Y, set and reset A, set and reset B, output
     set gates {0.6 1.08 1.56 2.205 2.685 3.165}
@@ -32,10 +37,10 @@ namespace eval hebal::template {
     set p_out_bottom [expr {$p_top - $w(out_p)}]
     paint_box ndiffusion 0.235 $n_bottom 1.925 $n_hold_top
     paint_box ndiffusion $stack_left $n_bottom $stack_right $n_stack_top
-    paint_box ndiffusion 2.8 $n_bottom 3.53 $n_out_top
+    paint_box ndiffusion 2.835 $n_bottom 3.53 $n_out_top
     paint_box pdiffusion 0.235 $p_hold_bottom 1.925 $p_top
     paint_box pdiffusion $stack_left $p_stack_bottom $stack_right $p_top
-    paint_box pdiffusion 2.8 $p_out_bottom 3.53 $p_top
+    paint_box pdiffusion 2.835 $p_out_bottom 3.53 $p_top
 
     # gates
     foreach x $gates n_top [list $n_hold_top $n_hold_top $n_hold_top $n_stack_top $n_stack_top $n_out_top] \
@@ -50,15 +55,17 @@ namespace eval hebal::template {
     # diffusion contacts
     set n_contact 0.415
     set p_contact 2.745
+    set n_contact_low 0.35
     foreach x {0.36 0.84 1.32 1.8 2.925 3.405} {
         set x1 [expr {$x - $contact / 2}]
-        paint_box ndcontact $x1 $n_contact [expr {$x1 + $contact}] [expr {$n_contact + $contact}]
+        set y [expr {$x in {2.925 3.405} ? $n_contact_low : $n_contact}]
+        paint_box ndcontact $x1 $y [expr {$x1 + $contact}] [expr {$y + $contact}]
         paint_box pdcontact $x1 $p_contact [expr {$x1 + $contact}] [expr {$p_contact + $contact}]
     }
 
-    # gate contacts, each a pad on its gate column
-    foreach {x y} [list $hold_b 1.21 $hold_a 1.55 $hold_y 1.95 $stack_a 1.55 $stack_b 1.38 $output 1.425] {
-        set x1 [expr {$x - $contact / 2}]
+    # Gate contacts, each a pad and the lower left corner of its contact. The
+    # output's contact lies right of its column, 0.19 um from the set stack.
+    foreach {x1 y} [list 0.515 1.21 0.995 1.55 1.475 1.95 2.12 1.45 2.6 1.45 3.205 1.425] {
         paint_box poly [expr {$x1 - 0.05}] [expr {$y - 0.08}] [expr {$x1 + $contact + 0.05}] [expr {$y + $contact + 0.08}]
         poly_contact $x1 $y
     }
@@ -66,8 +73,9 @@ namespace eval hebal::template {
     # supplies
     set n_li_top [expr {$n_contact + $contact + $li_contact_end}]
     set p_li_bottom [expr {$p_contact - $li_contact_end}]
-    foreach x {0.84 2.925} {
-        paint_box locali [expr {$x - 0.085}] 0 [expr {$x + 0.085}] $n_li_top
+    set n_li_low [expr {$n_contact_low + $contact + $li_contact_end}]
+    foreach x {0.84 2.925} top [list $n_li_top $n_li_low] {
+        paint_box locali [expr {$x - 0.085}] 0 [expr {$x + 0.085}] $top
         paint_box locali [expr {$x - 0.085}] $p_li_bottom [expr {$x + 0.085}] $height
     }
 
@@ -80,21 +88,27 @@ namespace eval hebal::template {
     paint_box locali 0.275 2.325 1.405 2.495
 
     # internal node Z, from both stacks to the output gate
-    paint_box locali 1.715 [expr {$n_contact - $li_contact_end}] 1.885 1.005
+    paint_box locali 1.715 [expr {$n_contact - $li_contact_end}] 1.885 0.94
     paint_box locali 1.715 2.325 1.885 [expr {$p_contact + $contact + $li_contact_end}]
-    paint_box locali 1.715 0.835 3.25 1.005
+    paint_box locali 1.715 0.77 3.25 0.94
     paint_box locali 1.715 2.325 3.25 2.495
-    paint_box locali 3.08 0.835 3.25 2.495
+    paint_box locali 3.08 0.77 3.25 2.495
+    paint_box locali 3.08 1.425 3.455 1.595
 
-    # inputs
-    paint_box locali 0.435 1.21 2.77 1.38
-    paint_box locali 2.6 1.21 2.77 1.63
+    # inputs, B stepping down under the stack contacts
+    paint_box locali 0.435 1.21 1.85 1.38
+    paint_box locali 1.68 1.11 2.77 1.28
+    paint_box locali 2.555 1.11 2.77 1.75
     paint_box locali 0.915 1.55 2.37 1.75
+    paint_box locali 2.04 1.45 2.37 1.75
 
     # output Y, and its feedback to the hold gates on met1
-    paint_box locali 3.32 [expr {$n_contact - $li_contact_end}] 4.165 $n_li_top
+    paint_box locali 3.32 [expr {$n_contact_low - $li_contact_end}] 4.165 $n_li_low
+    # Y reaches higher right of the corner of Z, so that the mcon square of the
+    # grid point (3.60, 0.555) lies inside it.
+    paint_box locali 3.42 [expr {$n_contact_low - $li_contact_end}] 4.165 0.64
     paint_box locali 3.32 $p_li_bottom 4.165 [expr {$p_contact + $contact + $li_contact_end}]
-    paint_box locali 3.995 [expr {$n_contact - $li_contact_end}] 4.165 [expr {$p_contact + $contact + $li_contact_end}]
+    paint_box locali 3.995 [expr {$n_contact_low - $li_contact_end}] 4.165 [expr {$p_contact + $contact + $li_contact_end}]
     paint_box locali 1.395 1.95 1.765 2.12
     paint_box viali 1.475 1.95 1.645 2.12
     paint_box viali 3.995 1.95 4.165 2.12

@@ -5,17 +5,19 @@ namespace eval hebal::template {
     # stripes, so each stripe has a largest width, and every device of a
     # stripe must share one type and one width. MPHOLD lies in the band of the
     # other hold pfets and shares their width.
-    lassign [stripe_widths $cdl TH23_1 {
-        set     n {MNSETA MNSETAB MNSETAC MNSETB MNSETBC}               0.97
-        hold_n  n {MNHOLD MNHOLDA MNHOLDB MNHOLDC}                     0.97
-        out_n   n {MNOUT}                                              0.65
-        hold_p  p {MPHOLD MPHOLDA MPHOLDAB MPHOLDAC MPHOLDB MPHOLDBC}  0.505
-        reset   p {MPRESETA MPRESETB MPRESETC}                         1.185
-        out_p   p {MPOUT}                                              1.195
-    }] widths n_type p_type
+    lassign [floorplan $cdl TH23_1 {
+        12 {
+            set     n {MNSETA MNSETAB MNSETAC MNSETB MNSETBC}               0.97
+            hold_n  n {MNHOLD MNHOLDA MNHOLDB MNHOLDC}                     0.97
+            out_n   n {MNOUT}                                              0.65
+            hold_p  p {MPHOLD MPHOLDA MPHOLDAB MPHOLDAC MPHOLDB MPHOLDBC}  0.505
+            reset   p {MPRESETA MPRESETB MPRESETC}                         1.185
+            out_p   p {MPOUT}                                              1.195
+        }
+    }] sites widths n_type p_type
     array set w $widths
 
-    set width [start TH23_1 12]
+    set width [start TH23_1 $sites]
 
     # gate columns: the set and hold-0 inputs B C A B C, the reset and hold-1
     # inputs C B A, the fed-back Y, and Z of the output inverter

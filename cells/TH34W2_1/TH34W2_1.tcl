@@ -4,17 +4,19 @@ namespace eval hebal::template {
     # The floorplan fixes the gate contacts on the li1 levels of the inputs
     # between the stripes, so each stripe has a largest width, and every
     # device of a stripe must share one type and one width.
-    lassign [stripe_widths $cdl TH34W2_1 {
-        set     n {MNSETA MNSETAB MNSETAC MNSETAD MNSETB MNSETC MNSETD}                  0.89
-        hold_n  n {MNHOLD MNHOLDA MNHOLDB MNHOLDC MNHOLDD}                             0.55
-        out_n   n {MNOUT}                                                              0.89
-        hold_p  p {MPHOLD MPHOLDA MPHOLDAB MPHOLDAC MPHOLDAD MPHOLDB MPHOLDC MPHOLDD}   0.585
-        reset   p {MPRESETA MPRESETB MPRESETC MPRESETD}                                1.195
-        out_p   p {MPOUT}                                                              1.195
-    }] widths n_type p_type
+    lassign [floorplan $cdl TH34W2_1 {
+        17 {
+            set     n {MNSETA MNSETAB MNSETAC MNSETAD MNSETB MNSETC MNSETD}                  0.89
+            hold_n  n {MNHOLD MNHOLDA MNHOLDB MNHOLDC MNHOLDD}                             0.55
+            out_n   n {MNOUT}                                                              0.89
+            hold_p  p {MPHOLD MPHOLDA MPHOLDAB MPHOLDAC MPHOLDAD MPHOLDB MPHOLDC MPHOLDD}   0.585
+            reset   p {MPRESETA MPRESETB MPRESETC MPRESETD}                                1.195
+            out_p   p {MPOUT}                                                              1.195
+        }
+    }] sites widths n_type p_type
     array set w $widths
 
-    set width [start TH34W2_1 17]
+    set width [start TH34W2_1 $sites]
 
     # gate columns: set A, set B C D under A, series set B C D, hold and reset A B C D, hold Y, output
     # Columns 0 to 10 lie on the pin grid in x, so that the li1 of an input

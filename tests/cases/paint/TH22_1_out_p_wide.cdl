@@ -11,5 +11,5 @@ MPHOLD Z Y hold_p VPB pfet_01v8 W=0.42 L=0.15
 MPHOLDA hold_p A VPWR VPB pfet_01v8 W=0.42 L=0.15
 MPHOLDB hold_p B VPWR VPB pfet_01v8 W=0.42 L=0.15
 MNOUT Y Z VGND VNB nfet_01v8_lvt W=0.65 L=0.15
-MPOUT Y Z VPWR VPB pfet_01v8 W=1.2 L=0.15
+MPOUT Y Z VPWR VPB pfet_01v8 W=1.19 L=0.15
 .ends TH22_1

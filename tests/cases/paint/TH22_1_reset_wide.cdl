@@ -2,8 +2,8 @@
 .subckt TH22_1 A B Y VPWR VGND VPB VNB
 MNSETA Z A set_stack VNB nfet_01v8_lvt W=0.9 L=0.15
 MNSETB set_stack B VGND VNB nfet_01v8_lvt W=0.9 L=0.15
-MPRESETA Z A reset_stack VPB pfet_01v8 W=1.09 L=0.15
-MPRESETB reset_stack B VPWR VPB pfet_01v8 W=1.09 L=0.15
+MPRESETA Z A reset_stack VPB pfet_01v8 W=1.19 L=0.15
+MPRESETB reset_stack B VPWR VPB pfet_01v8 W=1.19 L=0.15
 MNHOLD Z Y hold_n VNB nfet_01v8_lvt W=0.42 L=0.15
 MNHOLDA hold_n A VGND VNB nfet_01v8_lvt W=0.42 L=0.15
 MNHOLDB hold_n B VGND VNB nfet_01v8_lvt W=0.42 L=0.15

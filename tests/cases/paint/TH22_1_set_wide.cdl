@@ -1,7 +1,7 @@
 * TH22_1 with the set stack 5 nm wider than its floorplan allows
 .subckt TH22_1 A B Y VPWR VGND VPB VNB
-MNSETA Z A set_stack VNB nfet_01v8_lvt W=0.905 L=0.15
-MNSETB set_stack B VGND VNB nfet_01v8_lvt W=0.905 L=0.15
+MNSETA Z A set_stack VNB nfet_01v8_lvt W=0.975 L=0.15
+MNSETB set_stack B VGND VNB nfet_01v8_lvt W=0.975 L=0.15
 MPRESETA Z A reset_stack VPB pfet_01v8 W=1.08 L=0.15
 MPRESETB reset_stack B VPWR VPB pfet_01v8 W=1.08 L=0.15
 MNHOLD Z Y hold_n VNB nfet_01v8_lvt W=0.42 L=0.15

@@ -1,4 +1,6 @@
-* FINGERS with its n device given as two parallel devices of equal width
+* FINGERS with its n group of two fingers, for the loop's trial CDL
+* group n: MN0 MN1
+* group p: MP0
 .subckt FINGERS A Y VPWR VGND VPB VNB
 MN0 Y A VGND VNB nfet_01v8_lvt W=0.65 L=0.15
 MN1 Y A VGND VNB nfet_01v8_lvt W=0.65 L=0.15

@@ -7,7 +7,7 @@ hand-written CDL, and the library is signed off by the machine's `signoff`
 command. The process balance study of Release 1 (doc/study.rst) measured the
 kit's two device pairs and confirmed nfet_01v8_lvt with pfet_01v8 for 0.5 V.
 The sizing loop (doc/loop.rst) tunes the widths of each cell against its EDP
-under the noise-margin floor, and the slice of the adder (doc/block.rst) is
+under the noise-margin floor and a bound on its settle time, and the slice of the adder (doc/block.rst) is
 placed and routed from the central cells. The full 4-bit dual-rail NCL adder
 follows in a later release.
 
