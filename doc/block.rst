@@ -305,8 +305,8 @@ Results of the slice
 --------------------
 
 reports/block/slice4.txt is written by each ``make block``. Its figures, from
-the run of ``make block`` on the commit that redrew the floorplan of TH22_1,
-are these. Earlier runs, with the first TH22_1 floorplan, routed 1436 um of
+the run of ``make block`` on commit 6f40f2b, which redrew the floorplan of
+TH22_1, are these. Earlier runs, with the first TH22_1 floorplan, routed 1436 um of
 wire with 347 vias and no violation.
 
 .. list-table::

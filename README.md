@@ -27,17 +27,17 @@ whole. `make test` fails when signoff ends in FAIL or ERROR, and when it
 passes, its last line is the verdict of signoff. When it fails, the verdict is
 the last line of build/signoff.out.
 
-| stage | .ci/run of commit bc05ed3 on 8 cores | .ci/run of commit 3953d9f under `taskset -c 0,1` |
+| stage | .ci/run of commit 6f40f2b on 8 cores | .ci/run of commit 3953d9f under `taskset -c 0,1` |
 |---|---|---|
-| unit | 202 s | 206 s |
-| views | 12 s | 14 s |
-| characterise | 88 s | 242 s |
-| block | 14 s | 15 s |
-| signoff | 254 s | 610 s |
-| whole run | 571 s | 1087 s |
+| unit | 235 s | 206 s |
+| views | 11 s | 14 s |
+| characterise | 86 s | 242 s |
+| block | 16 s | 15 s |
+| signoff | 231 s | 610 s |
+| whole run | 580 s | 1087 s |
 
-Between the two commits only the loop's area procedure and the design review
-changed.
+Commit 6f40f2b added the floorplan, finger, room and settle tests to the unit
+stage, which commit 3953d9f did not have.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of
 `SIGNOFF OPEN` means that everything that failed is on the list of open items,
