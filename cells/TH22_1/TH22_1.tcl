@@ -63,9 +63,12 @@ namespace eval hebal::template {
         paint_box pdcontact $x1 $p_contact [expr {$x1 + $contact}] [expr {$p_contact + $contact}]
     }
 
-    # Gate contacts, each a pad and the lower left corner of its contact. The
-    # output's contact lies right of its column, 0.19 um from the set stack.
-    foreach {x1 y} [list 0.515 1.21 0.995 1.55 1.475 1.95 2.12 1.45 2.6 1.45 3.205 1.425] {
+    # Gate contacts, each a pad on its column, the contact's lower edge at y
+    # and its centre shifted right by the last value. The output's contact is
+    # shifted to lie 0.19 um from the set stack.
+    foreach {x y shift} [list $hold_b 1.21 0 $hold_a 1.55 0 $hold_y 1.95 0 $stack_a 1.45 0 $stack_b 1.45 0 \
+            $output 1.425 0.125] {
+        set x1 [expr {$x - $contact / 2 + $shift}]
         paint_box poly [expr {$x1 - 0.05}] [expr {$y - 0.08}] [expr {$x1 + $contact + 0.05}] [expr {$y + $contact + 0.08}]
         poly_contact $x1 $y
     }
