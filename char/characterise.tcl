@@ -179,6 +179,24 @@ proc hebal::char::memory {log} {
     return $size
 }
 
+# The session of the largest ngspice process, as its name and size, from a list of session names
+# and sizes in MB.
+proc hebal::char::largest {sizes} {
+    if {![llength $sizes] || [llength $sizes] % 2} {
+        error "no list of session names and sizes: '$sizes'"
+    }
+    set largest {}
+    foreach {name size} $sizes {
+        if {![string is double -strict $size]} {
+            error "$name: the size '$size' is not a number"
+        }
+        if {$largest eq "" || $size > [lindex $largest 1]} {
+            set largest [list $name $size]
+        }
+    }
+    return $largest
+}
+
 # the figures that a session must print
 proc hebal::char::figures {points} {
     set names {finished}
@@ -525,7 +543,7 @@ proc hebal::char::characterise {cells corners folder output workers} {
     # results
     set found {}
     set transients 0
-    set largest {0 ""}
+    set sizes {}
     foreach session $sessions log $logs {
         set where "[dict get $session cell] at [dict get $session corner]"
         set vdd [dict get [corner [dict get $session corner]] vdd]
@@ -533,9 +551,7 @@ proc hebal::char::characterise {cells corners folder output workers} {
         if {[catch {memory $log} size]} {
             error "$name: $size"
         }
-        if {$size > [lindex $largest 0]} {
-            set largest [list $size $name]
-        }
+        lappend sizes $name $size
         if {[dict get $session kind] eq "leakage"} {
             if {[catch {leakages $log [dict get $session states] $vdd} states]} {
                 error "$where, leakage: $states"
@@ -552,6 +568,8 @@ proc hebal::char::characterise {cells corners folder output workers} {
             incr transients [llength [dict get $session points]]
         }
     }
+
+    lassign [largest $sizes] largest memory
 
     # libraries
     variable root
@@ -584,7 +602,7 @@ proc hebal::char::characterise {cells corners folder output workers} {
         file rename -force $path.part $path
     }
     return [dict create sessions [llength $sessions] transients $transients elapsed $elapsed cpu $cpu misses $misses \
-        memory [lindex $largest 0] largest [lindex $largest 1]]
+        memory $memory largest $largest]
 }
 
 proc hebal::char::main {arguments} {

@@ -238,8 +238,10 @@ Findings of the third review
        committed decks. The goals of ``signoff run`` bound each logic cell by
        the EDP of its seed through these decks, and the loop evaluates every
        trial through the same deck. Test tune-reduced runs the loop on INV_1
-       for three evaluations and finds its seed row within 1 % of the goal's
-       bound.
+       for three evaluations and compares its seed row with a fresh
+       ``signoff sim`` of the edp bench on the committed INV_1, within 1 %.
+       The committed INV_1 is the tuned point, so the test ties the loop's
+       figure to the bench and does not read the goal's bound.
    * - R13
      - One specify block cannot fit both Liberty corners, because a
        fanout-of-4 INV_1 takes about 80 ns at 0.5 V and 60 ps at 1.8 V, and

@@ -168,8 +168,9 @@ Each cell was tuned from its seed with ``make tune`` at 60 evaluations and
 seed 1, and ``make accept`` wrote the best point into its CDL.
 reports/tune/CELL.csv holds each run, with the command on its first line, and
 reports/tune/summary.csv the rows below. The four runs shared the machine's 8
-cores, INV_1 with 1 worker, TH22_1 and TH23_1 with 2 and TH34W2_1 with 4, so
-their wall times are upper bounds.
+cores, INV_1 with 1 worker, TH22_1 and TH23_1 with 2 and TH34W2_1 with 4. Their
+reports do not give the wall time, which the loop writes into the header of
+every later report.
 
 .. list-table::
    :header-rows: 1
@@ -183,7 +184,7 @@ their wall times are upper bounds.
      - EDP change
      - Margin (mV)
      - Settle (ns)
-     - Evaluations, wall time
+     - Evaluations
    * - INV_1
      - seed
      - 67.7257
@@ -192,7 +193,7 @@ their wall times are upper bounds.
      -
      - 55.672
      - 244.513
-     - 35, 654 s
+     - 35
    * -
      - PBF-driven
      - 73.4398
@@ -219,7 +220,7 @@ their wall times are upper bounds.
      -
      - 74.655
      - 639.318
-     - 60, 923 s
+     - 60
    * -
      - PBF-driven
      - 263.244
@@ -246,7 +247,7 @@ their wall times are upper bounds.
      -
      - 75.494
      - 996.47
-     - 60, 2611 s
+     - 60
    * -
      - PBF-driven
      - 339.394
@@ -273,7 +274,7 @@ their wall times are upper bounds.
      -
      - 75.556
      - 1573.91
-     - 60, 3534 s
+     - 60
    * -
      - PBF-driven
      - 511.06

@@ -216,6 +216,26 @@ test char-memory-missing {a log without the size of the session fails} -body {
     hebal::char::memory "Current ngspice program size =   10.629 MB.\n"
 } -returnCodes error -result {the log gives no maximum program size}
 
+test char-largest-first {the largest session is taken when it comes first} -body {
+    hebal::char::largest {tt_025C_0v50/INV_1/A_rise 73.5 tt_025C_0v50/INV_1/A_fall 61.25}
+} -result {tt_025C_0v50/INV_1/A_rise 73.5}
+
+test char-largest-second {the largest session is taken when it comes second} -body {
+    hebal::char::largest {tt_025C_0v50/INV_1/A_fall 61.25 tt_025C_0v50/INV_1/A_rise 73.5}
+} -result {tt_025C_0v50/INV_1/A_rise 73.5}
+
+test char-largest-none {no session fails} -body {
+    hebal::char::largest {}
+} -returnCodes error -result {no list of session names and sizes: ''}
+
+test char-largest-unpaired {a session without a size fails} -body {
+    hebal::char::largest {tt_025C_0v50/INV_1/A_rise 73.5 tt_025C_0v50/INV_1/A_fall}
+} -returnCodes error -result {no list of session names and sizes: 'tt_025C_0v50/INV_1/A_rise 73.5 tt_025C_0v50/INV_1/A_fall'}
+
+test char-largest-garbled {a size that is no number fails} -body {
+    hebal::char::largest {tt_025C_0v50/INV_1/A_rise 73.5 tt_025C_0v50/INV_1/A_fall MB}
+} -returnCodes error -result {tt_025C_0v50/INV_1/A_fall: the size 'MB' is not a number}
+
 # slowest side state
 proc point_result {side slew load delay transition energy} {
     dict create kind switch side $side slew $slew load $load delay $delay transition $transition energy $energy
@@ -348,6 +368,123 @@ test char-liberty-quote {a Liberty with an unmatched quote fails} -body {
 test char-liberty-missing {a missing Liberty fails} -body {
     hebal::liberty::load [file join $scratch absent.lib]
 } -returnCodes error -match glob -result {no Liberty at *absent.lib}
+
+# assembly of a cell
+# PAIR, a two-input cell of tests/cases/char/, is planned by the characteriser, and its logs are written here with
+# charges over swing in fF and energies in fJ that differ by input and by output edge, and leakages in pW that
+# differ by state.
+set pair {A {switching 1.6 holding 0.9 rise 2.5 fall 0.75} B {switching 2.5 holding 1.6 rise 3.5 fall 1.25}}
+set pair_leakages {1.5 2.5 3.5 8.5}
+
+# plan reads the cell and its netlist under the characteriser's root, so the root points at a scratch tree for the call.
+proc pair_sessions {} {
+    set tree [file join $::scratch pair]
+    file mkdir [file join $tree cells PAIR] [file join $tree build extracted]
+    file copy -force [file join $::cases pair.tcl] [file join $tree cells PAIR cell.tcl]
+    file copy -force [file join $::cases pair.spice] [file join $tree build extracted PAIR.spice]
+    set root $::hebal::char::root
+    set ::hebal::char::root $tree
+    try {
+        hebal::char::plan PAIR tt_025C_0v50 [file join $tree runs]
+    } finally {
+        set ::hebal::char::root $root
+    }
+}
+
+# A session's log as ngspice prints it. The supplies give each switching point the energy of its output edge and
+# the charge of its load, and the points that take the input charge give the switching or the holding charge.
+proc pair_log {session vdd} {
+    set figures [dict get $::pair [dict get $session pin]]
+    set log ""
+    foreach point [dict get $session points] {
+        set k [dict get $point name]
+        if {[dict get $point kind] eq "switch"} {
+            set output [dict get $point output]
+            set level [expr {$output eq "rise" ? $vdd : 0}]
+            set drawn [expr {([dict get $figures $output] / $vdd + [dict get $point load] * $level) * 1e-15}]
+            append log "t$k = 1e-07\ny$k = $level\nd$k = 1e-08\ns$k = 2e-08\nq$k = [expr {-$drawn}]\nb$k = 0\n" \
+                "i$k = 0\nj$k = 0\n"
+            set charge [dict get $figures switching]
+        } else {
+            append log "t$k = 1e-07\ny$k = [expr {[dict get $point held] ? $vdd : 0}]\n"
+            set charge [dict get $figures holding]
+        }
+        if {[dict get $point charge]} {
+            append log "c$k = [expr {-$charge * $vdd * 1e-15}]\n"
+        }
+    }
+    return $log
+}
+
+# the 0.5 V library of PAIR, assembled from its logs, written and read back
+proc pair_library {} {
+    set description [hebal::verilog::read_cell [file join $::cases pair.tcl]]
+    set pins {}
+    foreach session [pair_sessions] {
+        if {[dict get $session kind] eq "leakage"} {
+            set log ""
+            set index 0
+            foreach state [dict get $session states] leakage $::pair_leakages {
+                append log "l$index = [expr {$leakage * 1e-12}]\no$index = [expr {[dict get $state stored] ? 0.5 : 0}]\n"
+                incr index
+            }
+            set states [hebal::char::leakages $log [dict get $session states] 0.5]
+        } else {
+            dict set pins [dict get $session pin] [dict get $session edge] \
+                [hebal::char::results [pair_log $session 0.5] [dict get $session points] 0.5]
+        }
+    }
+    set cell [hebal::char::cell PAIR $description [hebal::arcs::declared $description] 1.5 tt_025C_0v50 $pins $states]
+    set path [file join $::scratch pair.lib]
+    set channel [open $path w]
+    puts $channel [hebal::liberty::library pair [hebal::char::corner tt_025C_0v50] [list $cell]]
+    close $channel
+    hebal::liberty::load $path
+}
+
+test char-assembly-plan {PAIR is planned as a session for each edge of each input and one for its four leakage states} -body {
+    lmap session [pair_sessions] {
+        set items [expr {[dict get $session kind] eq "leakage" ? "states" : "points"}]
+        list [file tail [dict get $session folder]] [llength [dict get $session $items]]
+    }
+} -result {{A_rise 50} {A_fall 50} {B_rise 50} {B_fall 50} {leakage 4}}
+
+test char-assembly-points {a rising A of PAIR takes its input charge at 30 ns and 4 fF with B high, where Y falls, and with B low, where Y holds} -body {
+    set description [hebal::verilog::read_cell [file join $cases pair.tcl]]
+    set points [hebal::char::points $description [hebal::arcs::declared $description] A rise tt_025C_0v50]
+    lmap point $points {
+        if {![dict get $point charge]} {
+            continue
+        }
+        dict remove $point name
+    }
+} -result {{kind switch side 1 slew 30 load 4 output fall charge 1} {kind hold side 0 held 1 slew 30 load 4 output none charge 1}}
+
+# the geometric means of 1.6 fF and 0.9 fF, and of 2.5 fF and 1.6 fF
+test char-assembly-capacitance {each input of PAIR takes the capacitance of its own sessions} -body {
+    lmap pin [lrange [hebal::liberty::groups [cell_group [pair_library] PAIR] pin] 0 1] {
+        list [lindex $pin 0 0] [hebal::liberty::attribute [lindex $pin 1] capacitance]
+    }
+} -result {{A 1.2} {B 2}}
+
+# (1.5 + 2.5 + 3.5 + 8.5) / 4 pW
+test char-assembly-leakage {the cell leakage of PAIR is the mean of its states} -body {
+    hebal::liberty::attribute [cell_group [pair_library] PAIR] cell_leakage_power
+} -result 4
+
+test char-assembly-energy {each energy of PAIR is written as the power of its own output edge} -body {
+    set library [pair_library]
+    set output [lindex [hebal::liberty::groups [cell_group $library PAIR] pin] end 1]
+    lmap group [hebal::liberty::groups $output internal_power] {
+        set powers [list [hebal::liberty::attribute [lindex $group 1] related_pin]]
+        foreach edge {rise fall} {
+            set table [lindex [hebal::liberty::groups [lindex $group 1] ${edge}_power] 0]
+            lappend powers $edge [lsort -unique -real [concat {*}[dict get \
+                [hebal::liberty::read_table [lindex $library 1] $table] values]]]
+        }
+        set powers
+    }
+} -result {{A rise 2.5 fall 0.75} {B rise 3.5 fall 1.25}}
 
 # Verilog delays
 test char-specify-entry {each specify delay is the entry of its table at the specify point, which the comment names} -body {

@@ -134,6 +134,20 @@ test flow-router-no-length {a log without the total wire length fails} -body {
     hebal::block::router_summary [string replace $text $last [expr {$last + 19}] "Total wire: "]
 } -returnCodes error -result {the detailed router printed no total wire length}
 
+test flow-router-no-pin-count {a log without the count of standard-cell pins with no access point fails} -body {
+    hebal::block::router_summary [regsub -line {^#stdCellPinNoAp\s+= 0\n} [router_log router_clean] {}]
+} -returnCodes error -result {the detailed router printed no #stdCellPinNoAp}
+
+test flow-router-no-macro-count {a log without the count of macro pins with no access point fails} -body {
+    hebal::block::router_summary [regsub -line {^#macroNoAp\s+= 0\n} [router_log router_clean] {}]
+} -returnCodes error -result {the detailed router printed no #macroNoAp}
+
+test flow-router-no-vias {a log without the count of vias after the router completes fails} -body {
+    set text [router_log router_clean]
+    set last [string last "Total number of vias = " $text]
+    hebal::block::router_summary [string replace $text $last [string first \n $text $last] ""]
+} -returnCodes error -result {the detailed router printed no count of vias}
+
 test flow-router-empty {an empty log fails} -body {
     hebal::block::router_summary ""
 } -returnCodes error -result {the detailed router printed no count of violations}

@@ -63,6 +63,7 @@ with one line naming PDK_ROOT when `$PDK_ROOT/sky130A` holds no kit.
 | Python 3 with KLayout's `klayout` module, as `$PYTHON_EXE` or `python3` | cells/marking.py, the check of areaid.standardc in the unit tests |
 | tclsh 8.6 with tcltest | the unit tests, the characteriser and the Verilog writer |
 | GNU make | the build |
+| GNU patch | the unit test that every planted fault applies exactly |
 | sky130A under `$PDK_ROOT` | the process kit |
 
 .ci/run installs the Debian packages among these when they are missing and
