@@ -124,11 +124,11 @@ Findings
        vectors are destroyed after its measures.
      - char/characterise.tcl caps the step and destroys the vectors of each
        point, and prints the largest size of any session as ngspice's rusage
-       gives it. Input A of TH34W2_1 rising at tt_025C_0v50, 295 transients,
-       peaked at 73 MB of resident memory when run alone under
-       ``/usr/bin/time -v``. The largest session of the ``make views`` run
-       that followed ``make accept`` was the leakage session of TH34W2_1 at
-       tt_025C_0v50, one instance for each of 27 states, at 390 MB.
+       gives it. In the .ci/run of commit 1170d4e the largest session was
+       the leakage session of TH34W2_1 at tt_025C_0v50, one instance for
+       each of 27 states, at 390 MB. Tests char-largest-first and
+       char-largest-second check the pick with unequal sizes in both
+       orders.
    * - R10
      - In the kit's combined models the sf section gives a fast nfet and a
        slow pfet, the opposite of the comment in the model file, so a study

@@ -176,12 +176,13 @@ Input sweeps
 The input sweeps are static transfer curves along which the state is tracked.
 They are taken in one quasi-static transient, not in a DC sweep. With
 ``ngbehavior=hsa``, which the kit needs, a DC sweep of ngspice 45 starts some
-points afresh and lands on the metastable point of the loop. On the TH22_1
-schematic at tt and 25 C, a DC sweep of B in steps of 0.5 mV with A at 0 takes
-Y from 7.1 uV to 0.474 V at B = 0.305 V, and Y ends at 0.287 V with Z at
-0.288 V. A transient with the ramp and rest of the bench holds Y at 7.1 uV. The
+points afresh and lands on the metastable point of the loop. On the tuned
+TH22_1 schematic at tt and 25 C, a DC sweep of B in steps of 0.5 mV with A at 0
+takes Y from 6.5 uV to 0.473 V at B = 0.3045 V, and Y ends at 0.287 V with Z at
+0.288 V. A transient with the ramp and rest of the bench holds Y at 6.5 uV. The
 command ``tclsh study/hold_margin_ramps.tcl`` wrote these figures to
-reports/study/hold_margin_dc.csv. Test hold_margin-kit-3 checks the behaviour.
+reports/study/hold_margin_dc.csv in its run at commit 37ad5e7. Test
+hold_margin-kit-3 checks the behaviour.
 
 Each input is a piecewise-linear source, and the inputs move one at a time.
 
@@ -212,11 +213,12 @@ reach no stored 1 at A0 B1 C1 D0.
 
 The ramps are long because near the jump the node follows the input only
 slowly at low temperature. The command ``tclsh study/hold_margin_ramps.tcl``
-also runs the bench on the extracted TH22_1 seed of ``make views`` at tt and
--40 C at three ramp times, each with a rest of half its ramp, and writes
-reports/study/hold_margin_ramps.csv. Ramps of 200 us read the input margins
-108 to 175 mV higher than ramps of 2 s, and ramps of 20 s read them 0.06 to
-0.13 mV lower. Test hold_margin-kit-2 checks the last on the schematic. The
+also runs the bench on the extracted TH22_1 of ``make views`` at tt and -40 C
+at three ramp times, each with a rest of half its ramp, and writes
+reports/study/hold_margin_ramps.csv. In its run at commit 37ad5e7, on the tuned
+cell, ramps of 200 us read the input margins 105 to 164 mV higher than ramps of
+2 s, and ramps of 20 s read them 0.049 to 0.090 mV lower. Test
+hold_margin-kit-2 checks the last on the schematic. The
 run time does not depend on the ramp time, since the number of steps does not.
 
 The samples of a ramp are thinned to points at least VDD/2000 apart in the
