@@ -35,7 +35,14 @@ proc hebal::arcs::table {cell} {
     if {[llength $function] != 2} {
         error "a cell with arcs drives one output, and the function names [expr {[llength $function] / 2}]"
     }
-    set text [lindex $function 1]
+    lassign $function output text
+    set outputs [dict get $cell outputs]
+    if {[llength $outputs] != 1 || [lindex $outputs 0] ne $output} {
+        error "the function drives $output, and the cell's outputs are {$outputs}"
+    }
+    if {![llength $inputs]} {
+        return [dict create {} [hebal::verilog::constant $output $text]]
+    }
     set result {}
     foreach vector [vectors [llength $inputs]] {
         dict set result $vector [evaluate $text $inputs $vector]

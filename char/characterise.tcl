@@ -353,7 +353,8 @@ proc hebal::char::leakages {log states vdd} {
         set level [hebal::ngspice::figure $values o$index]
         set stored [expr {[dict get $state stored] ? $vdd : 0}]
         if {abs($level - $stored) > 0.1 * $vdd} {
-            error "state [dict get $state when]: the output ends at [format %.4g $level] V, not at $stored V"
+            set name [expr {[dict get $state when] eq "" ? "the one state" : "state [dict get $state when]"}]
+            error "$name: the output ends at [format %.4g $level] V, not at $stored V"
         }
         dict set state leakage [expr {[hebal::ngspice::figure $values l$index] * 1e12}]
         lappend result $state
@@ -457,8 +458,11 @@ proc hebal::char::cell {name description arcs area corner sessions states} {
     dict set cell supplies [dict get $description supplies]
     if {[dict exists $description statetable]} {
         dict set cell statetable [dict get $description statetable]
-    } else {
+    } elseif {[llength [dict get $description inputs]]} {
         dict set cell function [lindex [dict get $description function] 1]
+    } else {
+        set output [dict get $cell output]
+        dict set cell function [hebal::verilog::constant $output [lindex [dict get $description function] 1]]
     }
 
     foreach pin [dict get $description inputs] {
@@ -582,7 +586,7 @@ proc hebal::char::characterise {cells corners folder output workers} {
             set description [hebal::verilog::read_cell [file join $root cells $name cell.tcl]]
             set arcs [hebal::arcs::declared $description]
             set area [area [file join $root build lef $name.lef] $name]
-            set data [dict get $found $corner $name]
+            set data [dict merge {pins {}} [dict get $found $corner $name]]
             set cell [cell $name $description $arcs $area $corner [dict get $data pins] [dict get $data states]]
             dict for {pin figures} [dict get $cell inputs] {
                 if {[dict get $figures miss]} {

@@ -53,8 +53,13 @@ proc hebal::liberty::cell {cell slews loads} {
 
     # leakage
     foreach state [dict get $cell leakage] {
-        lappend lines "    leakage_power () \{" "      when : \"[dict get $state when]\";" \
-            "      value : [number [dict get $state value]];" "      related_pg_pin : VPWR;" "    \}"
+        lappend lines "    leakage_power () \{"
+
+        # The one state of a cell without inputs has no condition, so its group has no when.
+        if {[dict get $state when] ne ""} {
+            lappend lines "      when : \"[dict get $state when]\";"
+        }
+        lappend lines "      value : [number [dict get $state value]];" "      related_pg_pin : VPWR;" "    \}"
     }
 
     # supplies

@@ -53,6 +53,15 @@ proc hebal::verilog::expression {text pins} {
     return [string map {"~ " "~" "( " "(" " )" ")"} [join $words " "]]
 }
 
+# The level that a cell without inputs drives on an output, from that output's function.
+proc hebal::verilog::constant {output text} {
+    set level [string trim $text]
+    if {$level ni {0 1}} {
+        error "the function of $output is '$text', and a cell without inputs drives 0 or 1"
+    }
+    return $level
+}
+
 # Every vector of a count of inputs, counting up with the first input the most significant.
 proc hebal::verilog::vectors {count} {
     set result {}
@@ -170,7 +179,11 @@ proc hebal::verilog::model {name cell {specify {}}} {
             if {$output ni $outputs} {
                 error "function of $output, which is no output"
             }
-            lappend lines "    assign $output = [expression $function $inputs];"
+            if {[llength $inputs]} {
+                lappend lines "    assign $output = [expression $function $inputs];"
+            } else {
+                lappend lines "    assign $output = 1'b[constant $output $function];"
+            }
         }
         lappend lines {*}$specify "endmodule" ""
         return [join $lines \n]
@@ -219,6 +232,11 @@ proc hebal::verilog::specify {name cell path} {
     set pin [lsearch -inline -index {0 0} -exact $pins $output]
     if {$pin eq ""} {
         error "$path: $name has no pin $output"
+    }
+
+    # A cell without inputs has no delay to give.
+    if {![llength [dict get $cell inputs]]} {
+        return {}
     }
 
     set delays {}

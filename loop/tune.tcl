@@ -794,10 +794,11 @@ proc hebal::tune::failure {output} {
 
 # The widths that balance the currents of each complementary pair of groups by the PBF: the p group is made 1/PBF
 # times as wide as the n group, and where the room of the p group stops it, the n group is narrowed to PBF times
-# the room, each within its clamps. The pairs are X_n with X_p, set with reset, and n with p.
+# the room, each within its clamps. The pairs are X_n with X_p, set with reset, pull_down with pull_up, and n with
+# p. A series stack counts as one device of its width, as set and reset do.
 proc hebal::tune::balanced {state pbf} {
     set widths [dict map {name group} $state {dict get $group seed}]
-    foreach {n p} {set reset n p hold_n hold_p out_n out_p} {
+    foreach {n p} {set reset pull_down pull_up n p hold_n hold_p in_n in_p out_n out_p} {
         if {![dict exists $state $n] || ![dict exists $state $p]} {
             continue
         }

@@ -486,6 +486,131 @@ test char-assembly-energy {each energy of PAIR is written as the power of its ow
     }
 } -result {{A rise 2.5 fall 0.75} {B rise 3.5 fall 1.25}}
 
+# tie cells
+# A tree of the tie cells of tests/cases/char/, each from the description named, with its netlist and LEF.
+proc tie_tree {name cells} {
+    set tree [file join $::scratch $name]
+    file delete -force $tree
+    file mkdir [file join $tree build extracted] [file join $tree build lef]
+    foreach {cell description} $cells {
+        set lower [string tolower $cell]
+        file mkdir [file join $tree cells $cell]
+        file copy [file join $::cases $description] [file join $tree cells $cell cell.tcl]
+        file copy [file join $::cases $lower.spice] [file join $tree build extracted $cell.spice]
+        file copy [file join $::cases $lower.lef] [file join $tree build lef $cell.lef]
+    }
+    return $tree
+}
+
+# plan and characterise read the cells under the characteriser's root, so the root points at the tree for the call.
+proc in_tree {tree script} {
+    set root $::hebal::char::root
+    set ::hebal::char::root $tree
+    try {
+        uplevel 1 $script
+    } finally {
+        set ::hebal::char::root $root
+    }
+}
+
+# TIEHI and TIELO characterised at 0.5 V by ngspice through the kit's header, once for the tests that read the library.
+proc tie_library {} {
+    if {![info exists ::tie_library]} {
+        set tree [tie_tree tie {TIEHI tiehi.tcl TIELO tielo.tcl}]
+        in_tree $tree {
+            hebal::char::characterise {TIEHI TIELO} tt_025C_0v50 [file join $tree runs] [file join $tree lib] 1
+        }
+        set ::tie_library [hebal::liberty::load [file join $tree lib hebal_tt_025C_0v50.lib]]
+    }
+    return $::tie_library
+}
+
+test char-tie-arcs {a tie cell has no arcs and drives its level at its one vector} -body {
+    set description [hebal::verilog::read_cell [file join $cases tiehi.tcl]]
+    list [hebal::arcs::declared $description] [hebal::arcs::table $description]
+} -result {{} {{} 1}}
+
+test char-tie-states {a tie cell has one leakage state, with no condition} -body {
+    hebal::char::states [hebal::verilog::read_cell [file join $cases tielo.tcl]]
+} -result {{vector {} stored 0 when {}}}
+
+test char-tie-plan {a tie cell is planned as one leakage session of one state} -body {
+    set tree [tie_tree plan {TIEHI tiehi.tcl}]
+    in_tree $tree {
+        lmap session [hebal::char::plan TIEHI tt_025C_0v50 [file join $tree runs]] {
+            list [dict get $session kind] [file tail [dict get $session folder]] [llength [dict get $session states]]
+        }
+    }
+} -result {{leakage leakage 1}}
+
+test char-tie-level {a cell without inputs whose function is not 0 or 1 fails} -body {
+    hebal::arcs::declared [hebal::verilog::read_cell [file join $cases tie_level.tcl]]
+} -returnCodes error -result {the function of HI is '2', and a cell without inputs drives 0 or 1}
+
+test char-tie-input {a cell without inputs whose function names an input fails} -body {
+    set description [hebal::verilog::read_cell [file join $cases tiehi.tcl]]
+    dict set description function {HI A}
+    hebal::arcs::declared $description
+} -returnCodes error -result {the function of HI is 'A', and a cell without inputs drives 0 or 1}
+
+test char-tie-output {a function of a pin that is not the cell's output fails} -body {
+    set description [hebal::verilog::read_cell [file join $cases tiehi.tcl]]
+    dict set description function {LO 1}
+    hebal::arcs::declared $description
+} -returnCodes error -result {the function drives LO, and the cell's outputs are {HI}}
+
+test char-tie-arc {an arc declared on a cell without inputs fails} -body {
+    set description [hebal::verilog::read_cell [file join $cases tiehi.tcl]]
+    dict set description arcs {HI {rise 1 fall 1}}
+    hebal::arcs::declared $description
+} -returnCodes error -result {arcs name HI, which is no input}
+
+test char-tie-plan-garbled {a tie cell with a function of 2 is not planned} -body {
+    set tree [tie_tree garbled {TIEHI tie_level.tcl}]
+    in_tree $tree {
+        hebal::char::plan TIEHI tt_025C_0v50 [file join $tree runs]
+    }
+} -returnCodes error -result {TIEHI: the function of HI is '2', and a cell without inputs drives 0 or 1}
+
+test char-tie-unheld {a tie-high cell whose output ends at 0 V fails its leakage} -body {
+    set states [hebal::char::states [hebal::verilog::read_cell [file join $cases tiehi.tcl]]]
+    hebal::char::leakages "finished = 1\nl0 = 2.5e-08\no0 = 0\n" $states 0.5
+} -returnCodes error -result {the one state: the output ends at 0 V, not at 0.5 V}
+
+test char-tie-pins {each tie cell has its output pin alone, with its level as function, and neither timing nor power} -body {
+    set library [tie_library]
+    lmap name {TIEHI TIELO} {
+        set pins [hebal::liberty::groups [cell_group $library $name] pin]
+        set found [list $name [llength $pins]]
+        foreach pin $pins {
+            set statements [lindex $pin 1]
+            lappend found [lindex $pin 0 0] [hebal::liberty::attribute $statements direction] \
+                [hebal::liberty::attribute $statements function] \
+                [llength [hebal::liberty::groups $statements timing]] \
+                [llength [hebal::liberty::groups $statements internal_power]]
+        }
+        set found
+    }
+} -result {{TIEHI 1 HI output 1 0 0} {TIELO 1 LO output 0 0 0}}
+
+test char-tie-area {each tie cell takes the area of its own LEF} -body {
+    set library [tie_library]
+    lmap name {TIEHI TIELO} {hebal::liberty::attribute [cell_group $library $name] area}
+} -result {4.7952 6.3936}
+
+# 0.5 V squared over 10 Mohm is 25 nW and over 20 Mohm 12.5 nW. A run of this test printed both exactly to seven
+# digits, so the 10 kohm to the output and gmin do not show in the five compared.
+test char-tie-leakage {each tie cell has one leakage group without a condition, from its own netlist, and a cell leakage equal to it} -body {
+    set library [tie_library]
+    lmap name {TIEHI TIELO} {
+        set cell [cell_group $library $name]
+        set groups [hebal::liberty::groups $cell leakage_power]
+        set value [hebal::liberty::attribute [lindex $groups 0 1] value]
+        list [llength $groups] [catch {hebal::liberty::attribute [lindex $groups 0 1] when}] \
+            [format %.5g [expr {$value / 1e3}]] [expr {[hebal::liberty::attribute $cell cell_leakage_power] == $value}]
+    }
+} -result {{1 1 25 1} {1 1 12.5 1}}
+
 # Verilog delays
 test char-specify-entry {each specify delay is the entry of its table at the specify point, which the comment names} -body {
     set path [file join $scratch specify.lib]

@@ -608,6 +608,15 @@ test tune-pbf {the balanced INV_1 is as wide in p as the room allows, with n at 
     list [hebal::tune::pbf] [hebal::tune::balanced $state [hebal::tune::pbf]] [hebal::tune::balanced $state 0.8]
 } -result {0.3366 {n 0.420 p 1.195} {n 0.650 p 0.815}}
 
+test tune-pbf-pairs {the input stage and the pull networks of a gate are balanced as pairs, each within its room} -body {
+    set state {}
+    foreach {name seed most} {in_n 0.42 0.6 in_p 0.64 1.195 pull_down 0.42 1.0 pull_up 0.42 0.7 out_n 0.65 1.0
+            out_p 1.0 1.195} {
+        dict set state $name [dict create seed $seed least 0.42 most $most]
+    }
+    hebal::tune::balanced $state 0.5
+} -result {in_n 0.420 in_p 0.840 pull_down 0.420 pull_up 0.700 out_n 0.600 out_p 1.195}
+
 # the reduced loop of CI
 # Three evaluations of INV_1 paint, extract and measure in run folders of their own. The seed row must equal the
 # figure of the edp bench on the committed INV_1, run by signoff sim in a copy of the project outside the loop. The
