@@ -1,5 +1,6 @@
-CELLS := INV_1 TH22_1 TH23_1 TH34W2_1 TAP FILL
-LOGIC_CELLS := INV_1 TH22_1 TH23_1 TH34W2_1
+CELLS := INV_1 TH22_1 TH23_1 TH34W2_1 TH12_1 TH13_1 TAP FILL
+LOGIC_CELLS := INV_1 TH22_1 TH23_1 TH34W2_1 TH12_1 TH13_1
+SIZED_CELLS := INV_1 TH22_1 TH23_1 TH34W2_1 TH12_1 TH13_1
 CORNERS := tt_025C_0v50 tt_025C_1v80
 CELL ?=
 PAINTED := $(if $(CELL),$(CELL),$(CELLS))
@@ -81,12 +82,13 @@ verilog: lib
 	    echo "wrote build/verilog/$$cell.v"; \
 	done
 
-# The edp benches are generated from the cell descriptions. signoff compares
-# each with the committed deck under benches/, so a failed generation removes
-# the deck and the comparison fails.
+# The edp benches are generated from the cell descriptions of the cells that
+# the loop sizes, which are the logic cells without the tie cells. signoff
+# compares each with the committed deck under benches/, so a failed
+# generation removes the deck and the comparison fails.
 benches:
 	@mkdir -p build/benches
-	@for cell in $(LOGIC_CELLS); do \
+	@for cell in $(SIZED_CELLS); do \
 	    tclsh benches/edp.tcl $$cell build/benches/edp_$$cell.sp || { rm -f build/benches/edp_$$cell.sp; exit 1; }; \
 	    echo "wrote build/benches/edp_$$cell.sp"; \
 	done

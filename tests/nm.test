@@ -91,5 +91,103 @@ test nm-deck-undefined-parameter {an ngspice error yields no figures} -body {
     hebal::ngspice::measure $bench [file join $scratch undefined-parameter] hold_mv [list $tanh] {vdd 0.5 slope 8}
 } -returnCodes error -match glob -result {ngspice failed on */benches/nm_INV_1.sp: Undefined parameter*}
 
+# TH12_1 deck on tanh curves
+# Each input has a curve of its own, so that either input and either edge can give the least margin.
+
+set or_bench [file join $root benches nm_TH12_1.sp]
+set or_tanh [file join $root tests cases nm or_tanh.sp]
+
+proc simulate_or {name parameters} {
+    hebal::ngspice::measure $::or_bench [file join $::scratch $name] hold_mv [list $::or_tanh] [dict merge {vdd 0.5} $parameters]
+}
+
+# the closed-form figures of both inputs, each name with its input's letter
+proc or_margins {vdd slope_a vm_a slope_b vm_b} {
+    set result {}
+    foreach pin {a b} slope [list $slope_a $slope_b] vm [list $vm_a $vm_b] {
+        dict for {name value} [margins $vdd $slope $vm] {
+            if {$name ne "hold_mv"} {
+                dict set result [string map [list _mv _${pin}_mv] $name] $value
+            }
+        }
+    }
+    return $result
+}
+
+proc or_hold {vdd slope_a vm_a slope_b vm_b} {
+    set a [margins $vdd $slope_a $vm_a]
+    set b [margins $vdd $slope_b $vm_b]
+    expr {min([dict get $a hold_mv], [dict get $b hold_mv])}
+}
+
+test nm-th12-a-nmh {A with vm above vdd/2 gives the least margin, its NMH, and every figure of both inputs follows the closed form} -body {
+    set values [simulate_or a-nmh {slope_a 8 vm_a 0.28 slope_b 8 vm_b 0.26}]
+    list [differences $values [or_margins 0.5 8 0.28 8 0.26] 0.1] \
+        [expr {abs([figure $values hold_mv] - [figure $values nmh_a_mv]) < 1e-9}] \
+        [expr {abs([figure $values hold_mv] - [or_hold 0.5 8 0.28 8 0.26]) < 0.1}]
+} -result {{} 1 1}
+
+test nm-th12-b-nmh {B with vm above vdd/2 gives the least margin, its NMH} -body {
+    set values [simulate_or b-nmh {slope_a 8 vm_a 0.26 slope_b 8 vm_b 0.28}]
+    list [differences $values [or_margins 0.5 8 0.26 8 0.28] 0.1] \
+        [expr {abs([figure $values hold_mv] - [figure $values nmh_b_mv]) < 1e-9}]
+} -result {{} 1}
+
+test nm-th12-a-nml {A with vm below vdd/2 gives the least margin, its NML} -body {
+    set values [simulate_or a-nml {slope_a 8 vm_a 0.22 slope_b 8 vm_b 0.24}]
+    list [differences $values [or_margins 0.5 8 0.22 8 0.24] 0.1] \
+        [expr {abs([figure $values hold_mv] - [figure $values nml_a_mv]) < 1e-9}]
+} -result {{} 1}
+
+test nm-th12-b-nml {B with vm below vdd/2 gives the least margin, its NML} -body {
+    set values [simulate_or b-nml {slope_a 8 vm_a 0.24 slope_b 8 vm_b 0.22}]
+    list [differences $values [or_margins 0.5 8 0.24 8 0.22] 0.1] \
+        [expr {abs([figure $values hold_mv] - [figure $values nml_b_mv]) < 1e-9}]
+} -result {{} 1}
+
+test nm-th12-just-steep {a peak gain of 1.025 on B still has both unity-gain points} -body {
+    set values [simulate_or just-steep {slope_a 8 vm_a 0.25 slope_b 4.1 vm_b 0.25}]
+    list [differences $values [or_margins 0.5 8 0.25 4.1 0.25] 0.1] [expr {[figure $values hold_mv] > 0}]
+} -result {{} 1}
+
+test nm-th12-shallow-a {a peak gain of 0.99 on A gives 0 mV and a note that names A} -body {
+    set folder [file join $scratch shallow-a]
+    set text [hebal::ngspice::deck $or_bench [list $or_tanh] {vdd 0.5 slope_a 3.96 vm_a 0.25 slope_b 8 vm_b 0.25}]
+    set log [hebal::ngspice::run $text $folder hold_mv]
+    list [figure [values $log] hold_mv] [regexp -all -line {^note: input (A|B)} $log] \
+        [regexp -line {^note: input A with B low has no unity-gain point} $log]
+} -result {0.0 1 1}
+
+test nm-th12-shallow-b {a peak gain of 0.99 on B gives 0 mV and a note that names B} -body {
+    set folder [file join $scratch shallow-b]
+    set text [hebal::ngspice::deck $or_bench [list $or_tanh] {vdd 0.5 slope_a 8 vm_a 0.25 slope_b 3.96 vm_b 0.25}]
+    set log [hebal::ngspice::run $text $folder hold_mv]
+    list [figure [values $log] hold_mv] [regexp -all -line {^note: input (A|B)} $log] \
+        [regexp -line {^note: input B with A low has no unity-gain point} $log]
+} -result {0.0 1 1}
+
+test nm-th12-shallow-both {peak gains of 0.99 on both inputs give 0 mV once and a note for each} -body {
+    set folder [file join $scratch shallow-both]
+    set text [hebal::ngspice::deck $or_bench [list $or_tanh] {vdd 0.5 slope_a 3.96 vm_a 0.25 slope_b 3.96 vm_b 0.25}]
+    set log [hebal::ngspice::run $text $folder hold_mv]
+    list [values $log] [regexp -all -line {^note: input (A|B)} $log]
+} -result {{hold_mv 0.0} 2}
+
+test nm-th12-steep-start {a curve of A that starts steeper than +1 lacks VIL and gives 0 mV} -body {
+    figure [simulate_or steep-start {slope_a 8 vm_a 0.02 slope_b 8 vm_b 0.25}] hold_mv
+} -result 0.0
+
+test nm-th12-steep-end {a curve of B that ends steeper than +1 lacks VIH and gives 0 mV} -body {
+    figure [simulate_or steep-end {slope_a 8 vm_a 0.25 slope_b 8 vm_b 0.48}] hold_mv
+} -result 0.0
+
+test nm-th12-missing-cell {a deck without the cell yields no figures} -body {
+    hebal::ngspice::measure $or_bench [file join $scratch th12-missing-cell] hold_mv {} {vdd 0.5}
+} -returnCodes error -match glob -result {ngspice failed on */benches/nm_TH12_1.sp: Error: unknown subckt: *th12_1 (log *)}
+
+test nm-th12-undefined-parameter {an ngspice error yields no figures} -body {
+    simulate_or undefined-parameter {slope_a 8 vm_a 0.25}
+} -returnCodes error -match glob -result {ngspice failed on */benches/nm_TH12_1.sp: Undefined parameter*}
+
 file delete -force $scratch
 cleanupTests

@@ -16,6 +16,8 @@ set figures {
     TH22_1    {set_ns rise reset_ns fall}
     TH23_1    {set_a_ns rise reset_a_ns fall set_b_ns rise reset_b_ns fall set_c_ns rise reset_c_ns fall}
     TH34W2_1  {set_ns rise reset_ns fall set_a_ns rise}
+    TH12_1    {rise_a_ns rise fall_a_ns fall rise_b_ns rise fall_b_ns fall}
+    TH13_1    {rise_a_ns rise fall_a_ns fall rise_b_ns rise fall_b_ns fall rise_c_ns rise fall_c_ns fall}
 }
 
 # The slow cells take 950 ns x ln 10 = 2187.5 ns on every edge, just under the
@@ -54,7 +56,7 @@ test settle-cells {every logic cell has a settle bench in signoff/hebal.toml} -b
         expr {[regexp "\\nname = \"settle_$cell\"\\ndeck = \"benches/settle_$cell.sp\"\\n" $text]
             && [file exists [file join $root benches settle_$cell.sp]]}
     }
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 test settle-figures {the figures of each bench are those of the cases} -body {
     lsort [dict keys $figures]

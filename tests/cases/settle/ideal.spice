@@ -22,3 +22,13 @@ BDOWN Y VGND I = (v(a) < 0.5*v(vpwr)) && (v(b) < 0.5*v(vpwr)) && (v(c) < 0.5*v(v
 BUP VPWR Y I = 2 * (v(a) > 0.5*v(vpwr)) + (v(b) > 0.5*v(vpwr)) + (v(c) > 0.5*v(vpwr)) + (v(d) > 0.5*v(vpwr)) >= 3 ? (v(vpwr) - v(y)) / 1e8 : 0
 BDOWN Y VGND I = (v(a) < 0.5*v(vpwr)) && (v(b) < 0.5*v(vpwr)) && (v(c) < 0.5*v(vpwr)) && (v(d) < 0.5*v(vpwr)) ? v(y) / 5e7 : 0
 .ends TH34W2_1
+
+.subckt TH12_1 A B Y VPWR VGND VPB VNB
+BUP VPWR Y I = (v(a) > 0.5*v(vpwr)) || (v(b) > 0.5*v(vpwr)) ? (v(vpwr) - v(y)) / 1e8 : 0
+BDOWN Y VGND I = (v(a) < 0.5*v(vpwr)) && (v(b) < 0.5*v(vpwr)) ? v(y) / 5e7 : 0
+.ends TH12_1
+
+.subckt TH13_1 A B C Y VPWR VGND VPB VNB
+BUP VPWR Y I = (v(a) > 0.5*v(vpwr)) || (v(b) > 0.5*v(vpwr)) || (v(c) > 0.5*v(vpwr)) ? (v(vpwr) - v(y)) / 1e8 : 0
+BDOWN Y VGND I = (v(a) < 0.5*v(vpwr)) && (v(b) < 0.5*v(vpwr)) && (v(c) < 0.5*v(vpwr)) ? v(y) / 5e7 : 0
+.ends TH13_1
