@@ -189,5 +189,63 @@ test nm-th12-undefined-parameter {an ngspice error yields no figures} -body {
     simulate_or undefined-parameter {slope_a 8 vm_a 0.25}
 } -returnCodes error -match glob -result {ngspice failed on */benches/nm_TH12_1.sp: Undefined parameter*}
 
+# buffer deck on a tanh curve
+
+set buffer_bench [file join $root benches nm_BUF_2.sp]
+set buffer_tanh [file join $root tests cases nm buf_tanh.sp]
+
+# A buffer's curve vdd/2 (1 + tanh(slope (A - vm))) has gain +1 where the inverter's has -1, and its low output
+# at VIL and high output at VIH, so it has the same closed-form margins.
+proc simulate_buffer {name vdd slope vm {cells ""}} {
+    if {$cells eq ""} {
+        set cells $::buffer_tanh
+    }
+    hebal::ngspice::measure $::buffer_bench [file join $::scratch buffer-$name] hold_mv [list $cells] \
+        [dict create vdd $vdd slope $slope vm $vm]
+}
+
+test nm-buffer-vm-low {a buffer with vm below vdd/2 gives the closed-form margins, NML the smaller} -body {
+    set values [simulate_buffer vm-low 0.5 8 0.22]
+    list [differences $values [margins 0.5 8 0.22] 0.1] [smaller $values]
+} -result {{} nml}
+
+test nm-buffer-vm-high {a buffer with vm above vdd/2 gives the closed-form margins, NMH the smaller} -body {
+    set values [simulate_buffer vm-high 0.5 8 0.28]
+    list [differences $values [margins 0.5 8 0.28] 0.1] [smaller $values]
+} -result {{} nmh}
+
+test nm-buffer-0v30 {the buffer sweep follows vdd at 0.3 V} -body {
+    set values [simulate_buffer 0v30 0.3 20 0.14]
+    list [differences $values [margins 0.3 20 0.14] 0.1] [smaller $values]
+} -result {{} nml}
+
+test nm-buffer-just-steep {a buffer with a peak gain of 1.025 still has both unity-gain points} -body {
+    set values [simulate_buffer just-steep 0.5 4.1 0.25]
+    list [differences $values [margins 0.5 4.1 0.25] 0.1] [expr {[figure $values hold_mv] > 0}]
+} -result {{} 1}
+
+test nm-buffer-too-shallow {a buffer with a peak gain of 0.99 gives 0 mV and a note} -body {
+    set folder [file join $scratch buffer-too-shallow]
+    set text [hebal::ngspice::deck $buffer_bench [list $buffer_tanh] {vdd 0.5 slope 3.96 vm 0.25}]
+    set log [hebal::ngspice::run $text $folder hold_mv]
+    list [values $log] [regexp -line {^note: input A with no side inputs has no unity-gain point} $log]
+} -result {{hold_mv 0.0} 1}
+
+test nm-buffer-steep-start {a buffer curve that starts steeper than +1 lacks VIL and gives 0 mV} -body {
+    simulate_buffer steep-start 0.5 8 0.02
+} -result {hold_mv 0.0}
+
+test nm-buffer-steep-end {a buffer curve that ends steeper than +1 lacks VIH and gives 0 mV} -body {
+    simulate_buffer steep-end 0.5 8 0.48
+} -result {hold_mv 0.0}
+
+test nm-buffer-inverting {an inverting curve has no point of gain +1 and gives 0 mV} -body {
+    simulate_buffer inverting 0.5 8 0.25 [file join $root tests cases nm buf_inverting.sp]
+} -result {hold_mv 0.0}
+
+test nm-buffer-missing-cell {a buffer deck without the cell yields no figures} -body {
+    hebal::ngspice::measure $buffer_bench [file join $scratch buffer-missing-cell] hold_mv {} {vdd 0.5}
+} -returnCodes error -match glob -result {ngspice failed on */benches/nm_BUF_2.sp: Error: unknown subckt: xdut a y vpwr vgnd vpb vnb buf_2 (log *)}
+
 file delete -force $scratch
 cleanupTests

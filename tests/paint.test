@@ -182,6 +182,71 @@ test paint-th34w2-unequal {set nfets of unequal widths fail} -body {
     list $status [string match "*MNSETA, MNSETAB, MNSETAC, MNSETAD, MNSETB, MNSETC, MNSETD must share one type and one width*" $output] $left
 } -result {1 1 {}}
 
+# INV_2 floorplan
+test paint-inv2-seed {the INV_2 seed paints a layout and its GDS} -body {
+    built [seed_tree inv2-seed INV_2] INV_2
+} -result {gds/INV_2.gds mag/INV_2.mag}
+
+test paint-inv2-n-wide {n fingers just wider than the floorplan fail and leave no layout} -body {
+    lassign [paint_with inv2-n-wide [file join $cases INV_2_n_wide.cdl] INV_2] status output left
+    list $status [string match "*MN0, MN1 at 0.91 um is wider than the 0.905 um that the INV_2 floorplan of 3 sites leaves*" $output] $left
+} -result {1 1 {}}
+
+test paint-inv2-p-wide {p fingers just wider than the floorplan fail} -body {
+    lassign [paint_with inv2-p-wide [file join $cases INV_2_p_wide.cdl] INV_2] status output left
+    list $status [string match "*MP0, MP1 at 1.2 um is wider than the 1.195 um*" $output] $left
+} -result {1 1 {}}
+
+test paint-inv2-unequal {n fingers of unequal widths fail} -body {
+    lassign [paint_with inv2-unequal [file join $cases INV_2_unequal.cdl] INV_2] status output left
+    list $status [string match "*MN0, MN1 must share one type and one width*" $output] $left
+} -result {1 1 {}}
+
+test paint-inv2-one-finger {an n side given as one device fails} -body {
+    lassign [paint_with inv2-one-finger [file join $cases INV_2_one_finger.cdl] INV_2] status output left
+    list $status [string match "*cells/INV_2/INV_2.cdl: cell INV_2 has no device MN1*" $output] $left
+} -result {1 1 {}}
+
+test paint-inv2-three-fingers {a third n finger fails, as the stripe has room for two} -body {
+    lassign [paint_with inv2-three-fingers [file join $cases INV_2_three_fingers.cdl] INV_2] status output left
+    list $status [string match "*needs 3 fingers of 0.65 um, a stripe of 1.54 um, where the room is 1.17 um (at most 2 fingers)*" $output] $left
+} -result {1 1 {}}
+
+# BUF_2 floorplan
+test paint-buf2-seed {the BUF_2 seed paints a layout and its GDS} -body {
+    built [seed_tree buf2-seed BUF_2] BUF_2
+} -result {gds/BUF_2.gds mag/BUF_2.mag}
+
+test paint-buf2-in-n-wide {an input nfet just wider than the floorplan fails and leaves no layout} -body {
+    lassign [paint_with buf2-in-n-wide [file join $cases BUF_2_in_n_wide.cdl] BUF_2] status output left
+    list $status [string match "*MNIN at 0.585 um is wider than the 0.58 um that the BUF_2 floorplan of 4 sites leaves*" $output] $left
+} -result {1 1 {}}
+
+test paint-buf2-out-n-wide {output nfets just wider than the floorplan fail} -body {
+    lassign [paint_with buf2-out-n-wide [file join $cases BUF_2_out_n_wide.cdl] BUF_2] status output left
+    list $status [string match "*MNOUT0, MNOUT1 at 0.91 um is wider than the 0.905 um*" $output] $left
+} -result {1 1 {}}
+
+test paint-buf2-in-p-wide {an input pfet just wider than the floorplan fails} -body {
+    lassign [paint_with buf2-in-p-wide [file join $cases BUF_2_in_p_wide.cdl] BUF_2] status output left
+    list $status [string match "*MPIN at 0.9 um is wider than the 0.895 um*" $output] $left
+} -result {1 1 {}}
+
+test paint-buf2-out-p-wide {output pfets just wider than the floorplan fail} -body {
+    lassign [paint_with buf2-out-p-wide [file join $cases BUF_2_out_p_wide.cdl] BUF_2] status output left
+    list $status [string match "*MPOUT0, MPOUT1 at 1.2 um is wider than the 1.195 um*" $output] $left
+} -result {1 1 {}}
+
+test paint-buf2-unequal {output pfets of unequal widths fail} -body {
+    lassign [paint_with buf2-unequal [file join $cases BUF_2_unequal.cdl] BUF_2] status output left
+    list $status [string match "*MPOUT0, MPOUT1 must share one type and one width*" $output] $left
+} -result {1 1 {}}
+
+test paint-buf2-three-fingers {a third output nfet fails} -body {
+    lassign [paint_with buf2-three-fingers [file join $cases BUF_2_three_fingers.cdl] BUF_2] status output left
+    list $status [string match "*BUF_2 is drawn for two output fingers a side, not 3 on the n side*" $output] $left
+} -result {1 1 {}}
+
 # the narrow nfet
 
 # The LVTN band of the template makes every nfet an nfet_01v8_lvt, so the

@@ -13,6 +13,8 @@ file mkdir $scratch
 # 100 ns x ln 10 = 230.259 ns to 10 % from the input's edge.
 set figures {
     INV_1     {fall_ns fall rise_ns rise}
+    INV_2     {fall_ns fall rise_ns rise}
+    BUF_2     {rise_ns rise fall_ns fall}
     TH22_1    {set_ns rise reset_ns fall}
     TH23_1    {set_a_ns rise reset_a_ns fall set_b_ns rise reset_b_ns fall set_c_ns rise reset_c_ns fall}
     TH34W2_1  {set_ns rise reset_ns fall set_a_ns rise}
@@ -50,17 +52,17 @@ proc ideal {cell {cells ""} {rise 200} {fall 100} {tolerance 0.5}} {
     return $result
 }
 
-test settle-cells {every logic cell has a settle bench in signoff/hebal.toml} -body {
+test settle-cells {every cell that the loop sizes has a settle bench in signoff/hebal.toml} -body {
     set text [read [set channel [open [file join $root signoff hebal.toml]]]][close $channel]
-    lmap cell [makefile_list LOGIC_CELLS] {
+    lmap cell [makefile_list SIZED_CELLS] {
         expr {[regexp "\\nname = \"settle_$cell\"\\ndeck = \"benches/settle_$cell.sp\"\\n" $text]
             && [file exists [file join $root benches settle_$cell.sp]]}
     }
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1}
 
 test settle-figures {the figures of each bench are those of the cases} -body {
     lsort [dict keys $figures]
-} -result [lsort [makefile_list LOGIC_CELLS]]
+} -result [lsort [makefile_list SIZED_CELLS]]
 
 foreach cell [dict keys $figures] {
     test settle-ideal-$cell "the settle bench of $cell measures an ideal cell's rise and fall from the input's edge" -body {

@@ -8,6 +8,16 @@ BUP VPWR Y I = v(a) < 0.5*v(vpwr) ? (v(vpwr) - v(y)) / 1e8 : 0
 BDOWN Y VGND I = v(a) >= 0.5*v(vpwr) ? v(y) / 5e7 : 0
 .ends INV_1
 
+.subckt INV_2 A Y VPWR VGND VPB VNB
+BUP VPWR Y I = v(a) < 0.5*v(vpwr) ? (v(vpwr) - v(y)) / 1e8 : 0
+BDOWN Y VGND I = v(a) >= 0.5*v(vpwr) ? v(y) / 5e7 : 0
+.ends INV_2
+
+.subckt BUF_2 A Y VPWR VGND VPB VNB
+BUP VPWR Y I = v(a) > 0.5*v(vpwr) ? (v(vpwr) - v(y)) / 1e8 : 0
+BDOWN Y VGND I = v(a) <= 0.5*v(vpwr) ? v(y) / 5e7 : 0
+.ends BUF_2
+
 .subckt TH22_1 A B Y VPWR VGND VPB VNB
 BUP VPWR Y I = (v(a) > 0.5*v(vpwr)) && (v(b) > 0.5*v(vpwr)) ? (v(vpwr) - v(y)) / 1e8 : 0
 BDOWN Y VGND I = (v(a) < 0.5*v(vpwr)) && (v(b) < 0.5*v(vpwr)) ? v(y) / 5e7 : 0

@@ -1,0 +1,6 @@
+dict create \
+    inputs {A} \
+    outputs {Y} \
+    supplies {VPWR VGND VPB VNB} \
+    function {Y {A}} \
+    arcs {A {rise 1 fall 1}}

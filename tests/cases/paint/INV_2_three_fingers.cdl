@@ -1,0 +1,8 @@
+* INV_2 with a third n finger
+.subckt INV_2 A Y VPWR VGND VPB VNB
+MN0 Y A VGND VNB nfet_01v8_lvt W=0.65 L=0.15
+MN1 Y A VGND VNB nfet_01v8_lvt W=0.65 L=0.15
+MN2 Y A VGND VNB nfet_01v8_lvt W=0.65 L=0.15
+MP0 Y A VPWR VPB pfet_01v8 W=1.0 L=0.15
+MP1 Y A VPWR VPB pfet_01v8 W=1.0 L=0.15
+.ends INV_2
