@@ -190,10 +190,10 @@ acknowledge to the sender.
    * - reset
      - input
      - asserted high, clears both register stages with NULL inputs
-   * - const1
+   * - ready
      - output
-     - constant 1 from TIEHI, which gives TIEHI a role that no handshake
-       depends on
+     - constant 1 from TIEHI through BUF_2, which gives both cells a role
+       that no handshake depends on
    * - VPWR, VGND
      - supply
      - power and ground

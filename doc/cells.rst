@@ -7,10 +7,10 @@ cells/CELL/CELL.cdl. Its pins, function or statetable are in
 cells/CELL/cell.tcl.
 
 The sections below describe each cell at its seed sizing, and each figure
-names the commit of the layout that it was measured on. The sizing loop has
-since tuned the four logic cells, and ``make accept`` wrote the tuned widths
-into their CDLs, which keep the seed's widths on a comment line. Sizing loop,
-section Results, gives the tuned widths and their figures.
+names the commit of the layout that it was measured on. The sizing loop tunes
+the logic cells other than the tie cells, and ``make accept`` writes the tuned
+widths into a cell's CDL, which keeps the seed's widths on a comment line.
+Sizing loop, section Results, gives the tuned widths and their figures.
 
 .. list-table::
    :header-rows: 1
@@ -41,6 +41,39 @@ section Results, gives the tuned widths and their figures.
      - 26
      - 17
      - by hand, in the section TH34W2_1 below
+   * - TH12_1
+     - Y = A + B, 1 of 2
+     - 6
+     - 5
+     - the widths of sky130_fd_sc_hd__or2_1, NOR N 0.42 um and P 0.42 um,
+       output N 0.65 um and P 1.0 um
+   * - TH13_1
+     - Y = A + B + C, 1 of 3
+     - 8
+     - 6
+     - the widths of sky130_fd_sc_hd__or3_1, NOR N 0.42 um and P 0.42 um,
+       output N 0.65 um and P 1.0 um
+   * - INV_2
+     - Y = !A
+     - 4
+     - 3
+     - N 2 × 0.65 um, P 2 × 1.0 um, the widths of sky130_fd_sc_hd__inv_2
+   * - BUF_2
+     - Y = A
+     - 6
+     - 4
+     - input N 0.42 um and P 0.64 um, output N 2 × 0.65 um and
+       P 2 × 1.0 um, the widths of sky130_fd_sc_hd__buf_2
+   * - TIEHI
+     - HI = 1
+     - 2
+     - 3
+     - pull-up P 1.19 um, hold N 0.42 um
+   * - TIELO
+     - LO = 0
+     - 3
+     - 3
+     - pull-down N 2 × 0.595 um, hold P 0.42 um
    * - TAP
      - ties VPB to VPWR and VNB to VGND
      - none
@@ -900,3 +933,1023 @@ gates of B. Its [[fault]] entry must fail LVS. The patch
 tests/faults/th34w2_weight_swap_schematic.patch makes the same exchange in the
 layout script and the CDL, so that layout and schematic agree and only the
 function is wrong, and its entry must fail the logic check of TH34W2_1.
+
+TH12_1
+------
+
+TH12_1 is the threshold gate 1 of 2, the OR of A and B. A threshold of 1 sets
+Y whenever an input is 1 and resets it when both are 0, so the gate holds no
+state and has no hold network. In adder4 it completes the carry-out pair in
+the completion tree of stage 2, and it ORs the reset into each acknowledge
+ahead of its inverter.
+
+Circuit
+~~~~~~~
+
+The cell is a NOR of A and B that drives the internal node Z, and an output
+inverter that drives Y from Z. The pfets of the NOR are in series, A next to
+VPWR, and its nfets are in parallel. Z is labelled on li1 in the top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 8 24 12 24
+
+   * - Device
+     - Type
+     - Gate
+     - Between
+     - Seed W (um)
+     - Group
+   * - MPA
+     - pfet_01v8
+     - A
+     - VPWR, stack
+     - 0.42
+     - pull_up
+   * - MPB
+     - pfet_01v8
+     - B
+     - stack, Z
+     - 0.42
+     - pull_up
+   * - MNA
+     - nfet_01v8_lvt
+     - A
+     - Z, VGND
+     - 0.42
+     - pull_down
+   * - MNB
+     - nfet_01v8_lvt
+     - B
+     - Z, VGND
+     - 0.42
+     - pull_down
+   * - MNOUT
+     - nfet_01v8_lvt
+     - Z
+     - Y, VGND
+     - 0.65
+     - out_n
+   * - MPOUT
+     - pfet_01v8
+     - Z
+     - Y, VPWR
+     - 1.0
+     - out_p
+
+All devices have L = 0.15 um. The seed takes the widths of
+sky130_fd_sc_hd__or2_1 in the base device pair, with the pfets of the NOR at
+the kit's 0.42 um. The least margin of the seed is NMH at fs, and a wider
+pull-up raises it little. On the schematic of commit a91b84b the seed keeps
+82.10 mV at fs, and pfets of 0.63 um gave 84.3 mV and pfets of 0.84 um
+88.7 mV. The schematic seed settles within 790.2 ns at sf, its slowest corner,
+so the seed keeps the narrow pull-up of the kit.
+
+Layout
+~~~~~~
+
+The cell is 5 sites (2.40 um) wide, 7.992 um² in area. Its three gate
+columns, from the left, carry B, A and Z of the output inverter. The gate
+contacts lie in one row between the stripes, 0.19 um above the n stripes and
+0.235 um below the p stripes at their largest. The stripes of the NOR and of
+the inverter overlap over the supply contact, and each diffusion contact sits
+at the rail end of its stripe, so that the li1 of Z crosses the n stripes
+under the gate contacts. The node between the pfets has no contact. Every
+wire is on li1, met1 lies only in the rails, and seven tracks cross the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 12 42
+
+   * - Stripe
+     - Devices
+     - Room (um)
+     - Limit
+   * - pull_down
+     - MNA, MNB
+     - 0.96
+     - 0.19 um from the gate contacts (licon.14 at 0.965 um)
+   * - out_n
+     - MNOUT
+     - 0.96
+     - 0.19 um from the gate contacts (licon.14 at 0.965 um)
+   * - pull_up
+     - MPA, MPB
+     - 1.195
+     - the template's p side
+   * - out_p
+     - MPOUT
+     - 1.195
+     - the template's p side
+
+The cell has one floorplan.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Pin grid points
+   * - A
+     - li1
+     - (1.20, 1.295) and (1.20, 1.665)
+   * - B
+     - li1
+     - (0.72, 1.295) and (0.72, 1.665)
+   * - Y
+     - li1
+     - (2.16, 0.555) to (2.16, 2.775), tracks 1 to 7
+
+sky130_fd_sc_hd__or2_1 takes 2.30 by 2.72 um, 6.256 um², by the SIZE of the
+kit's LEF. The comparison is of area only.
+
+Noise margins
+~~~~~~~~~~~~~
+
+The bench nm_TH12_1 sweeps A with B low and B with A low (Measurements,
+section Combinational cells). The figures come from ``signoff sim
+signoff/hebal.toml nm_TH12_1`` on the extracted seed of commit a91b84b, in
+mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - hold_mv
+   * - tt, 0.5 V, 25 C
+     - 206.89
+   * - ss, 0.5 V, 25 C
+     - 200.34
+   * - ff, 0.5 V, 25 C
+     - 216.39
+   * - sf, 0.5 V, 25 C
+     - 149.66
+   * - fs, 0.5 V, 25 C
+     - 82.10
+   * - tt, 0.5 V, 125 C
+     - 175.99
+   * - tt, 0.3 V, 25 C
+     - 97.82
+
+The least margin is NMH at fs. The row TH12_1_hold_nm reads 82.1 mV, the row
+TH12_1_hold_nm_temp 175.99 mV at 125 C, and the stretch row
+TH12_1_hold_nm_0v30 97.82 mV, so the cell meets all three.
+
+Settle time
+~~~~~~~~~~~
+
+The bench settle_TH12_1 raises and lowers A with B low, then B with A low,
+with 2 fF on Y, and measures the time from each edge to Y within 10 % of its
+new rail. The figures come from ``signoff sim signoff/hebal.toml
+settle_TH12_1`` on the extracted seed of commit a91b84b, in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rise by A
+     - Fall by A
+     - Rise by B
+     - Fall by B
+   * - tt_025C_0v50
+     - 107.86
+     - 229.99
+     - 104.60
+     - 218.68
+   * - ss_025C_0v50
+     - 451.55
+     - 794.47
+     - 431.58
+     - 761.43
+   * - ff_025C_0v50
+     - 31.46
+     - 67.72
+     - 30.76
+     - 64.27
+   * - sf_025C_0v50
+     - 264.34
+     - 1352.1
+     - 264.17
+     - 1273.1
+   * - fs_025C_0v50
+     - 548.13
+     - 277.08
+     - 488.17
+     - 275.64
+
+The slowest is the fall after A at sf, 1352.1 ns, where the series pfets pull
+Z up at the corner of the slow pfet. The bench edp_TH12_1 gave the seed
+325.91 fJ·ns at tt_025C_0v50 on the same layout, and the goal on the row
+TH12_1_edp bounds the cell by it.
+
+TH13_1
+------
+
+TH13_1 is the threshold gate 1 of 3, the OR of A, B and C. Like TH12_1 it
+holds no state and has no hold network. In adder4 it gives the status port
+``busy``, the OR of both completions and the reset, and a second TH13_1 with
+its third input on TIELO completes the single pair of stage 1 in the
+completion tree.
+
+Circuit
+~~~~~~~
+
+The cell is a NOR of A, B and C that drives Z, and an output inverter that
+drives Y from Z. The pfets of the NOR are in series from VPWR to Z in the
+order A, B, C, and its nfets are in parallel. Z is labelled on li1 in the top
+cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 8 24 12 24
+
+   * - Device
+     - Type
+     - Gate
+     - Between
+     - Seed W (um)
+     - Group
+   * - MPA
+     - pfet_01v8
+     - A
+     - VPWR, pull_a
+     - 0.42
+     - pull_up
+   * - MPB
+     - pfet_01v8
+     - B
+     - pull_a, pull_b
+     - 0.42
+     - pull_up
+   * - MPC
+     - pfet_01v8
+     - C
+     - pull_b, Z
+     - 0.42
+     - pull_up
+   * - MNA, MNB, MNC
+     - nfet_01v8_lvt
+     - A, B, C
+     - Z, VGND
+     - 0.42
+     - pull_down
+   * - MNOUT
+     - nfet_01v8_lvt
+     - Z
+     - Y, VGND
+     - 0.65
+     - out_n
+   * - MPOUT
+     - pfet_01v8
+     - Z
+     - Y, VPWR
+     - 1.0
+     - out_p
+
+All devices have L = 0.15 um. The seed takes the widths of
+sky130_fd_sc_hd__or3_1 in the base device pair, with the series pfets at the
+kit's 0.42 um. On the extracted cell a pull-up of 0.50 um raised the margin at
+fs from 82.167 to 82.224 mV and shortened the slowest settle time, at sf, from
+2076.6 to 1395.4 ns. The seed's 2076.6 ns already lies under the sizing loop's
+limit of 2250 ns, half of ``step_ns``, so the seed keeps the widths of the
+kit.
+
+Layout
+~~~~~~
+
+The cell is 6 sites (2.88 um) wide, 9.5904 um² in area. Its four gate
+columns, from the left, carry Z of the output inverter, A, B and C, each on a
+met2 track. The gate contacts lie in one row at y = 1.44 um, and the li1 over
+the gate contact of each input is its pin, at (x, 1.665). Y is a bar of li1
+along the left edge. The stripe of the output inverter and that of the NOR
+share the rail contact between the output gate and A. Each node has one
+diffusion contact, on the rail side of its stripe, and the nodes between the
+series pfets have none. Every wire is on li1, met1 lies only in the rails,
+and seven tracks cross the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 12 42
+
+   * - Stripe
+     - Devices
+     - Room (um)
+     - Limit
+   * - pull_down
+     - MNA, MNB, MNC
+     - 0.96
+     - 0.19 um from the gate contacts (licon.14 at 0.965 um)
+   * - out_n
+     - MNOUT
+     - 0.96
+     - 0.19 um from the gate contacts (licon.14 at 0.965 um)
+   * - pull_up
+     - MPA, MPB, MPC
+     - 1.195
+     - the template's p side, with the gate contacts at y = 1.44 um so that
+       the p stripes keep 0.235 um from them (licon.9 and psdm.5a)
+   * - out_p
+     - MPOUT
+     - 1.195
+     - as pull_up
+
+The cell has one floorplan.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Pin grid points
+   * - A
+     - li1
+     - (1.20, 1.665)
+   * - B
+     - li1
+     - (1.68, 1.665)
+   * - C
+     - li1
+     - (2.16, 1.665)
+   * - Y
+     - li1
+     - (0.24, 0.555) to (0.24, 2.775), tracks 1 to 7
+
+sky130_fd_sc_hd__or3_1 takes 2.30 by 2.72 um, 6.256 um², by the SIZE of the
+kit's LEF. The comparison is of area only.
+
+Noise margins
+~~~~~~~~~~~~~
+
+The bench nm_TH13_1 sweeps each input with the other two low (Measurements,
+section Combinational cells). The figures come from ``signoff sim
+signoff/hebal.toml nm_TH13_1`` on the extracted seed of commit a91b84b, in
+mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - hold_mv
+   * - tt, 0.5 V, 25 C
+     - 207.22
+   * - ss, 0.5 V, 25 C
+     - 200.62
+   * - ff, 0.5 V, 25 C
+     - 216.90
+   * - sf, 0.5 V, 25 C
+     - 147.52
+   * - fs, 0.5 V, 25 C
+     - 82.167
+   * - tt, 0.5 V, -40 C
+     - 225.62
+   * - tt, 0.5 V, 125 C
+     - 177.17
+   * - tt, 0.3 V, 25 C
+     - 98.54
+   * - tt, 1.8 V, 25 C
+     - 704.46
+
+The least margin lies at fs. The cell meets the rows TH13_1_hold_nm,
+TH13_1_hold_nm_temp and the stretch row TH13_1_hold_nm_0v30.
+
+Settle time
+~~~~~~~~~~~
+
+The bench settle_TH13_1 raises and lowers A, then B, then C, each with the
+other inputs low, with 2 fF on Y. The figures come from ``signoff sim
+signoff/hebal.toml settle_TH13_1`` on the extracted seed of commit a91b84b,
+in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rise by A
+     - Fall by A
+     - Rise by B
+     - Fall by B
+     - Rise by C
+     - Fall by C
+   * - tt_025C_0v50
+     - 112.49
+     - 346.36
+     - 109.59
+     - 332.11
+     - 107.28
+     - 318.15
+   * - ss_025C_0v50
+     - 490.64
+     - 1172.9
+     - 472.2
+     - 1132.3
+     - 458.1
+     - 1095.4
+   * - ff_025C_0v50
+     - 32.108
+     - 104.03
+     - 31.495
+     - 99.349
+     - 30.994
+     - 94.74
+   * - sf_025C_0v50
+     - 256.37
+     - 2076.6
+     - 256.11
+     - 1981
+     - 256.13
+     - 1896.9
+   * - fs_025C_0v50
+     - 635.05
+     - 284.73
+     - 572.91
+     - 282.84
+     - 526.09
+     - 280.96
+
+The slowest is the fall after A at sf, 2076.6 ns, under the sizing loop's
+limit of 2250 ns, and ``step_ns`` of 4500 ns stays at least twice it. A fall
+of Y needs Z pulled up through all three series pfets. The bench edp_TH13_1
+gave the seed 444.63 fJ·ns at tt_025C_0v50 on the same layout, and the goal on
+the row TH13_1_edp bounds the cell by it.
+
+INV_2
+-----
+
+INV_2 is an inverter with two fingers a side. In adder4 it inverts the
+acknowledge of stage 2 into the 18 register inputs of stage 1.
+
+Circuit
+~~~~~~~
+
+The cell is INV_1's pair as two fingers a side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 8 24 12 24
+
+   * - Device
+     - Type
+     - Gate
+     - Between
+     - Seed W (um)
+     - Group
+   * - MN0, MN1
+     - nfet_01v8_lvt
+     - A
+     - Y, VGND
+     - 0.65
+     - n
+   * - MP0, MP1
+     - pfet_01v8
+     - A
+     - Y, VPWR
+     - 1.0
+     - p
+
+All devices have L = 0.15 um. The seed takes the widths of
+sky130_fd_sc_hd__inv_2 in the base device pair, so that it starts as two INV_1
+seeds in parallel.
+
+Layout
+~~~~~~
+
+The cell is 3 sites (1.44 um) wide, 4.7952 um² in area. The two fingers of
+each side share their drain on the pin column of Y at x = 0.72 um, and their
+sources at the outer ends join the rails. The input contact lies over the left
+end of the stripes, 0.11 um below the PSDM band (licon.9), and a poly bar
+joins both gates to it. Every wire is on li1, met1 lies only in the rails,
+and seven tracks cross the cell. Magic's DRC of the lone cell flags diff/tap.8
+at its side edges, as for TH23_1, and signoff's checks, which place the cell
+between taps, pass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 12 42
+
+   * - Stripe
+     - Devices
+     - Room (um)
+     - Limit
+   * - n
+     - MN0, MN1
+     - 0.905 a finger
+     - 0.19 um from the input contact (licon.14 at 0.91 um)
+   * - p
+     - MP0, MP1
+     - 1.195 a finger
+     - the template's p side
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Pin grid points
+   * - A
+     - li1
+     - (0.24, 1.665)
+   * - Y
+     - li1
+     - (0.72, 0.555) to (0.72, 2.775), tracks 1 to 7
+
+sky130_fd_sc_hd__inv_2 takes 1.38 by 2.72 um, 3.7536 um², by the SIZE of the
+kit's LEF. The comparison is of area only.
+
+Noise margins
+~~~~~~~~~~~~~
+
+The bench nm_INV_2 is that of INV_1 (Measurements, section Combinational
+cells). The figures come from ``signoff sim signoff/hebal.toml nm_INV_2`` on
+the extracted seed of commit 76915ff, in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - hold_mv
+   * - tt, 0.5 V, 25 C
+     - 150.94
+   * - ss, 0.5 V, 25 C
+     - 146.55
+   * - ff, 0.5 V, 25 C
+     - 158.10
+   * - sf, 0.5 V, 25 C
+     - 141.71
+   * - fs, 0.5 V, 25 C
+     - 55.667
+   * - tt, 0.5 V, the lesser of -40 C and 125 C
+     - 94.79
+   * - tt, 0.3 V, 25 C
+     - 53.29
+
+The least margin lies at fs. The cell meets the rows INV_2_hold_nm,
+INV_2_hold_nm_temp and the stretch row INV_2_hold_nm_0v30.
+
+Settle time
+~~~~~~~~~~~
+
+The bench settle_INV_2 raises A at 1 us and lowers it at 6 us, with 2 fF on
+Y. The figures come from ``signoff sim signoff/hebal.toml settle_INV_2`` on
+the extracted seed of commit 76915ff, in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fall by A
+     - Rise by A
+   * - tt_025C_0v50
+     - 17.475
+     - 34.033
+   * - ss_025C_0v50
+     - 83.078
+     - 85.679
+   * - ff_025C_0v50
+     - 4.141
+     - 12.249
+   * - sf_025C_0v50
+     - 2.7892
+     - 145.45
+   * - fs_025C_0v50
+     - 142.99
+     - 7.8596
+
+The slowest is the rise at sf, 145.45 ns. The bench edp_INV_2 gave the seed
+114.967 fJ·ns at tt_025C_0v50 on the same layout, and the goal on the row
+INV_2_edp bounds the cell by it.
+
+BUF_2
+-----
+
+BUF_2 is a buffer with the output stage of INV_2. In adder4 it drives the
+static output port ``ready`` from TIEHI.
+
+Circuit
+~~~~~~~
+
+An input inverter drives the internal node ``inverted``, and an output stage
+of two fingers a side drives Y from it. ``inverted`` is labelled on li1 in the
+top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 10 20 12 22
+
+   * - Device
+     - Type
+     - Gate
+     - Between
+     - Seed W (um)
+     - Group
+   * - MNIN
+     - nfet_01v8_lvt
+     - A
+     - inverted, VGND
+     - 0.42
+     - in_n
+   * - MPIN
+     - pfet_01v8
+     - A
+     - inverted, VPWR
+     - 0.64
+     - in_p
+   * - MNOUT0, MNOUT1
+     - nfet_01v8_lvt
+     - inverted
+     - Y, VGND
+     - 0.65
+     - out_n
+   * - MPOUT0, MPOUT1
+     - pfet_01v8
+     - inverted
+     - Y, VPWR
+     - 1.0
+     - out_p
+
+All devices have L = 0.15 um. The seed takes the widths of
+sky130_fd_sc_hd__buf_2 in the base device pair, with the input inverter at the
+least n width and the output stage as INV_2's seed. The paint script refuses
+a count other than two output fingers a side.
+
+Layout
+~~~~~~
+
+The cell is 4 sites (1.92 um) wide, 6.3936 um² in area. Its columns, from the
+left, carry ``inverted``, the gate of A, the source that the input inverter
+and the output stage share, the two output gates with Y between them on the
+pin column at x = 1.20 um, and the outer source. Both gate contacts lie side
+by side on one level between the stripes, 0.11 um below the PSDM band
+(licon.9), and the gate of A steps left past the contact of the output stage.
+The li1 of ``inverted`` runs round the pin A, as a bar below it and a bar
+above it, to the gate contact of the output stage. Every wire is on li1, met1
+lies only in the rails, and seven tracks cross the cell. Magic's DRC of the
+lone cell flags diff/tap.8 at its side edges, and signoff's checks, which
+place the cell between taps, pass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 12 42
+
+   * - Stripe
+     - Devices
+     - Room (um)
+     - Limit
+   * - in_n
+     - MNIN
+     - 0.58
+     - the step of the gate of A (poly.4 at 0.585 um)
+   * - out_n
+     - MNOUT0, MNOUT1
+     - 0.905 a finger
+     - 0.19 um from the gate contacts (licon.14)
+   * - in_p
+     - MPIN
+     - 0.895
+     - the p contacts of the shared source keep 0.17 um from the upper bar of
+       ``inverted`` (li.3 at 0.90 um)
+   * - out_p
+     - MPOUT0, MPOUT1
+     - 1.195 a finger
+     - the template's p side
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Pin grid points
+   * - A
+     - li1
+     - (0.24, 1.665)
+   * - Y
+     - li1
+     - (1.20, 0.555) to (1.20, 2.775), tracks 1 to 7
+
+sky130_fd_sc_hd__buf_2 takes 1.84 by 2.72 um, 5.0048 um², by the SIZE of the
+kit's LEF. The comparison is of area only.
+
+Noise margins
+~~~~~~~~~~~~~
+
+The bench nm_BUF_2 sweeps A, and it reads the points where the gain of the
+non-inverting curve is +1 (Measurements, section Combinational cells). The
+figures come from ``signoff sim signoff/hebal.toml nm_BUF_2`` on the extracted
+seed of commit 76915ff, in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - hold_mv
+   * - tt, 0.5 V, 25 C
+     - 193.80
+   * - ss, 0.5 V, 25 C
+     - 178.37
+   * - ff, 0.5 V, 25 C
+     - 207.75
+   * - sf, 0.5 V, 25 C
+     - 179.39
+   * - fs, 0.5 V, 25 C
+     - 84.424
+   * - tt, 0.5 V, the lesser of -40 C and 125 C
+     - 154.04
+   * - tt, 0.3 V, 25 C
+     - 85.83
+
+The least margin lies at fs. The cell meets the rows BUF_2_hold_nm,
+BUF_2_hold_nm_temp and the stretch row BUF_2_hold_nm_0v30.
+
+Settle time
+~~~~~~~~~~~
+
+The bench settle_BUF_2 raises A at 1 us and lowers it at 6 us, with 2 fF on
+Y. The figures come from ``signoff sim signoff/hebal.toml settle_BUF_2`` on
+the extracted seed of commit 76915ff, in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rise by A
+     - Fall by A
+   * - tt_025C_0v50
+     - 98.053
+     - 113.23
+   * - ss_025C_0v50
+     - 480.95
+     - 337.25
+   * - ff_025C_0v50
+     - 25.621
+     - 36.314
+   * - sf_025C_0v50
+     - 151.62
+     - 399.93
+   * - fs_025C_0v50
+     - 583.84
+     - 158.37
+
+The slowest is the rise at fs, 583.84 ns. The bench edp_BUF_2 gave the seed
+257.434 fJ·ns at tt_025C_0v50 on the same layout, and the goal on the row
+BUF_2_edp bounds the cell by it.
+
+TIEHI
+-----
+
+TIEHI drives its output HI at 1. In adder4 it gives the static output port
+``ready`` through BUF_2, the one use of TIEHI that the rules of Proof blocks
+allow. The port is HI in place of Y, as in sky130_fd_sc_hd__conb_1. The cell
+has logic, a constant, so signoff's logic check judges it. The sizing loop
+does not tune it.
+
+Circuit
+~~~~~~~
+
+A pfet pulls HI up to VPWR, and its gate, the internal node ``low``, is held
+at VGND by an nfet whose gate is HI. No gate is tied to a rail. ``low`` is
+labelled on li1 in the top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 8 24 12 24
+
+   * - Device
+     - Type
+     - Gate
+     - Between
+     - Seed W (um)
+     - Group
+   * - MPOUT
+     - pfet_01v8
+     - low
+     - HI, VPWR
+     - 1.19
+     - pull
+   * - MNHOLD
+     - nfet_01v8_lvt
+     - HI
+     - low, VGND
+     - 0.42
+     - hold
+
+All devices have L = 0.15 um. The pull-up is 1.19 um, as design review R25
+asks, and the hold nfet is at the least width. On the schematic of commit
+76915ff a pull-up of 0.42 um drops 32.5 mV at sf under the 1 nA of the bench
+tie_TIEHI, over the 10 mV bound, and one of 1.19 um drops 6.16 mV.
+
+Layout
+~~~~~~
+
+The cell is 3 sites (1.44 um) wide, 4.7952 um² in area. The p stripe keeps
+0.18 um from the right edge, the n-well's overlap of p diffusion (diff/tap.8),
+so that the cell is clean in Magic on its own, and a draft of 2 sites could not
+keep it. The two gates lie in columns of their own, and both
+gate contacts sit on one level between the stripes, 0.235 um below the limit
+of the p side. HI runs on li1 from the drain of the pull-up down to the hold
+gate. Every wire is on li1, met1 lies only in the rails, and seven tracks
+cross the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 12 42
+
+   * - Stripe
+     - Devices
+     - Room (um)
+     - Limit
+   * - hold
+     - MNHOLD
+     - 0.96
+     - 0.19 um from the hold gate's contact (licon.14)
+   * - pull
+     - MPOUT
+     - 1.195
+     - the template's p side
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Pin grid points
+   * - HI
+     - li1
+     - (0.72, 1.665) to (0.72, 2.775), tracks 4 to 7
+
+sky130_fd_sc_hd__conb_1, which holds both outputs in one cell and draws them
+through resistors of poly, takes 1.38 by 2.72 um, 3.7536 um², by the SIZE of
+the kit's LEF. The comparison is of area only.
+
+Drop
+~~~~
+
+The bench tie_TIEHI loads HI with 1 nA into VGND and prints the drop of HI
+below VPWR (Measurements, section Tie drop). The row TIEHI_drop bounds it at
+10 mV. The seed's figures come from ``signoff sim signoff/hebal.toml
+tie_TIEHI`` on the extracted seed of commit 76915ff, and those of a pull-up of
+0.42 um from ``signoff sim --schematic`` on the CDL of that commit with the
+pull-up narrowed, in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Seed, extracted
+     - Pull-up of 0.42 um, schematic
+   * - tt_025C_0v50
+     - 1.4632
+     - 2.50
+   * - ss_025C_0v50
+     - 3.2690
+     - 8.17
+   * - ff_025C_0v50
+     - 0.6483
+     - 0.832
+   * - sf_025C_0v50
+     - 6.1568
+     - 32.5
+   * - fs_025C_0v50
+     - 0.39131
+     - 0.356
+
+The largest drop lies at sf, the corner of the slow pfet.
+
+Faults
+~~~~~~
+
+tests/faults/tiehi_narrow_pull.patch sets the pull-up of the CDL back to
+0.42 um, as design review R25 found it. Its [[fault]] entry tiehi_narrow_pull
+repaints TIEHI and must fail the row TIEHI_drop.
+
+TIELO
+-----
+
+TIELO drives its output LO at 0. In adder4 it holds the spare third input of
+the TH13_1 that completes the single pair of stage 1, a use that the rules of
+Proof blocks allow because a constant low changes neither TH12_1 nor TH13_1.
+The port is LO in place of Y, as in sky130_fd_sc_hd__conb_1. The cell has
+logic, a constant, so signoff's logic check judges it. The sizing loop does
+not tune it.
+
+Circuit
+~~~~~~~
+
+TIELO is the mirror of TIEHI. Two nfet fingers pull LO down to VGND, and their
+gate, the internal node ``high``, is held at VPWR by a pfet whose gate is LO.
+``high`` is labelled on li1 in the top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 8 22 12 22
+
+   * - Device
+     - Type
+     - Gate
+     - Between
+     - Seed W (um)
+     - Group
+   * - MNOUTA, MNOUTB
+     - nfet_01v8_lvt
+     - high
+     - LO, VGND
+     - 0.595
+     - pull
+   * - MPHOLD
+     - pfet_01v8
+     - LO
+     - high, VPWR
+     - 0.42
+     - hold
+
+All devices have L = 0.15 um. The pull-down is 1.19 um, as design review R25
+asks, in two fingers of 0.595 um because the n stripe holds 1.035 um. The hold
+pfet is at the least width. On the schematic of commit 76915ff one nfet of
+0.42 um rises 23.3 mV at fs under the 1 nA of the bench tie_TIELO, over the
+10 mV bound, one nfet of 1.19 um rises 2.18 mV, and the two fingers of
+0.595 um rise 4.07 mV, because each finger takes the model bin of its own
+width of 0.595 um.
+
+Layout
+~~~~~~
+
+The cell is 3 sites (1.44 um) wide, 4.7952 um² in area. LO lies between the
+two fingers, on its pin column at x = 0.72 um. A poly bar above the n stripe
+joins the gates of the fingers, with the contact of ``high`` at its left end,
+and the hold gate comes down to its contact on the pin column of LO above that
+bar. Every wire is on li1, met1 lies only in the rails, and seven tracks cross
+the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 12 42
+
+   * - Stripe
+     - Devices
+     - Room (um)
+     - Limit
+   * - pull
+     - MNOUTA, MNOUTB
+     - 1.035 a finger
+     - the template's n side
+   * - hold
+     - MPHOLD
+     - 0.59
+     - the two gate contacts and the poly spacing between them
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Pin grid points
+   * - LO
+     - li1
+     - (0.72, 0.555) to (0.72, 2.035), tracks 1 to 5
+
+sky130_fd_sc_hd__conb_1 takes 1.38 by 2.72 um, 3.7536 um², by the SIZE of the
+kit's LEF. The comparison is of area only.
+
+Drop
+~~~~
+
+The bench tie_TIELO loads LO with 1 nA from VPWR and prints the rise of LO
+above VGND (Measurements, section Tie drop). The row TIELO_drop bounds it at
+10 mV. The seed's figures come from ``signoff sim signoff/hebal.toml
+tie_TIELO`` on the extracted seed of commit 76915ff, and those of one
+pull-down of 0.42 um from ``signoff sim --schematic`` on the CDL of that
+commit with the pull-down as one nfet of 0.42 um, in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Seed, extracted
+     - One pull-down of 0.42 um, schematic
+   * - tt_025C_0v50
+     - 0.43982
+     - 1.33
+   * - ss_025C_0v50
+     - 2.1959
+     - 9.28
+   * - ff_025C_0v50
+     - 0.097593
+     - 0.270
+   * - sf_025C_0v50
+     - 0.062449
+     - 0.136
+   * - fs_025C_0v50
+     - 4.0739
+     - 23.3
+
+The largest rise lies at fs, the corner of the slow nfet.
+
+Faults
+~~~~~~
+
+tests/faults/tielo_narrow_pull.patch sets both fingers of the CDL to 0.42 um
+and leaves out the li1 that joins the source of the second finger to VGND, so
+that one nfet of 0.42 um holds LO. Its [[fault]] entry tielo_narrow_pull
+repaints TIELO and must fail the row TIELO_drop. With the patch on the cell of
+commit 76915ff, LO rose 23.25 mV at fs on the extracted cell. Either change
+alone stays under the bound. Both fingers at 0.42 um rose 9.96 mV at fs on the
+schematic of that commit, and the seed with one finger cut from VGND rose
+8.55 mV at fs on the extracted cell.

@@ -1,18 +1,20 @@
 Characterisation
 ================
 
-The characteriser char/characterise.tcl simulates INV_1, TH22_1, TH23_1 and
-TH34W2_1 in ngspice 45 at the two typical corners and writes one Liberty file
-a corner. Each cell is simulated as extracted, from build/extracted/CELL.spice,
-which ``signoff extract`` writes. The models are the corner's section of the
-kit's combined library sky130A/libs.tech/combined/sky130.lib.spice, included
-file by file as signoff includes them, with the corner's temperature and VDD.
+The characteriser char/characterise.tcl simulates the ten logic cells of the
+Makefile's LOGIC_CELLS, INV_1, TH22_1, TH23_1, TH34W2_1, TH12_1, TH13_1,
+TIEHI, TIELO, INV_2 and BUF_2, in ngspice 45 at the two typical corners and
+writes one Liberty file a corner. Each cell is simulated as extracted, from
+build/extracted/CELL.spice, which ``signoff extract`` writes. The models are
+the corner's section of the kit's combined library
+sky130A/libs.tech/combined/sky130.lib.spice, included file by file as signoff
+includes them, with the corner's temperature and VDD.
 Each input is an ideal piecewise-linear source, the load is a capacitor from
 the output to ground, and VPWR, VPB, VGND and VNB each have a source of their
 own. The area of a cell is the product of the SIZE in build/lef/CELL.lef.
 
 ``make lib`` runs ``tclsh char/characterise.tcl build/char build/lib`` with
-the four cells and writes build/lib/hebal_tt_025C_0v50.lib and
+the ten cells and writes build/lib/hebal_tt_025C_0v50.lib and
 build/lib/hebal_tt_025C_1v80.lib. ``make adopt`` copies them into lib/, and
 char/verilog.tcl takes the specify delays of the Verilog models from the
 0.5 V file. The option ``--corner NAME``, which may be given more than once,
@@ -178,25 +180,43 @@ pair of groups, and each input of a threshold gate has one pair for each
 output edge. The ``when`` of a leakage state names the inputs, and for a
 held state it also names Y, as ``A&!B&Y``.
 
+Tie cells
+~~~~~~~~~
+
+TIEHI and TIELO have no input, so they have no arc and no input session. Their
+description gives the constant as the function of the output, ``HI 1`` and
+``LO 0``, and an empty list of arcs. The one leakage state has no vector, and
+its output must end within 10 % of VDD of the constant. In each library the
+cell has its area, one ``leakage_power`` group without a ``when``, a
+``cell_leakage_power`` equal to it, and the output pin alone, with
+``function : "1"`` for HI or ``function : "0"`` for LO and no ``timing`` or
+``internal_power`` group. Both committed libraries hold TIEHI and TIELO in
+this form.
+
 Verilog delays
 --------------
 
-char/verilog.tcl writes a specify block into each Verilog model from the
-Liberty of tt_025C_0v50. The block gives each input one path to Y, with the
-``cell_rise`` and the ``cell_fall`` entries at the specify point as its rise
-and fall delays in ns. A comment above the block names the library, the slew
-and the load with their index entries. A comment above each path names the
-tables and their conditions, as ``cell_rise when B, cell_fall when !B`` for
-input A of TH22_1.
+char/verilog.tcl writes a specify block into the Verilog model of each cell
+with inputs from the Liberty of tt_025C_0v50. The block gives each input one
+path to Y, with the ``cell_rise`` and the ``cell_fall`` entries at the specify
+point as its rise and fall delays in ns. A comment above the block names the
+library, the slew and the load with their index entries. A comment above each
+path names the tables and their conditions, as ``cell_rise when B, cell_fall
+when !B`` for input A of TH22_1.
+
+The model of a tie cell assigns the constant, as ``assign HI = 1'b1;`` in
+verilog/TIEHI.v and ``assign LO = 1'b0;`` in verilog/TIELO.v, and has no
+specify block, since it has no input from which a delay could run.
 
 Sessions and runs
 -----------------
 
 A session is one run of ngspice through the runner char/ngspice.tcl. Each
 cell has at each corner one session for each input and input edge, and one
-leakage session. The runner runs the sessions of both corners in parallel
-over the cores, one thread each, and each session runs in a folder of its own
-under build/char, as build/char/tt_025C_0v50/TH22_1/A_rise and
+leakage session. A tie cell has the leakage session alone. The runner runs
+the sessions of both corners in parallel over the cores, one thread each, and
+each session runs in a folder of its own under build/char, as
+build/char/tt_025C_0v50/TH22_1/A_rise and
 build/char/tt_025C_0v50/TH22_1/leakage.
 
 An input-edge session runs one transient a point in sequence, and it destroys
@@ -236,11 +256,48 @@ grid of seven slews by seven loads, and they are the same at both corners.
      - 784
      - 28
      - 813
+   * - TH12_1
+     - 5
+     - 196
+     - 4
+     - 201
+   * - TH13_1
+     - 7
+     - 294
+     - 18
+     - 313
+   * - TIEHI
+     - 1
+     - 0
+     - 0
+     - 1
+   * - TIELO
+     - 1
+     - 0
+     - 0
+     - 1
+   * - INV_2
+     - 3
+     - 98
+     - 0
+     - 99
+   * - BUF_2
+     - 3
+     - 98
+     - 0
+     - 99
 
-The four cells at both corners make 48 sessions and 3128 transients. In the
-.ci/run of commit 09780a8 on 8 cores they took 68.2 s and 371 CPU seconds,
-0.119 s a transient, against the budget of 30 core-minutes for the
-characterisation stage.
+An input edge of TH12_1 or TH13_1 that finds another input at 1 leaves Y at 1,
+so each such side state is a holding point, two an input of TH12_1 and six an
+input of TH13_1. The ten cells at both corners make 88 sessions and 4556
+transients. The ``make views`` run at commit 9da1225 printed::
+
+    characterised INV_1 TH22_1 TH23_1 TH34W2_1 TH12_1 TH13_1 TIEHI TIELO INV_2 BUF_2: 88 sessions, 4556 transients, 103.0 s on 8 workers, 548.4 CPU s, 0.120 s a transient, largest session 390 MB (tt_025C_1v80/TH34W2_1/leakage)
+
+That run shared the machine with other runs. The four central cells alone,
+48 sessions and 3128 transients, took 68.2 s and 371 CPU seconds in the
+.ci/run of commit 09780a8 on 8 cores, 0.119 s a transient. The budget of the
+characterisation stage is 30 core-minutes.
 
 Failures
 --------
@@ -250,9 +307,10 @@ and an exit status of 1, in each of the following cases. ``make lib`` then
 removes every library from build/lib, so that no model takes the delays of an
 older layout.
 
-- A cell description declares no arcs, leaves an input without an arc, names
-  an arc of a pin that is no input, or gives an arc without a condition for
-  both edges.
+- A cell description declares no arcs (a cell without inputs declares an
+  empty list), leaves an input without an arc, names an arc of a pin that is
+  no input, or gives an arc without a condition for both edges.
+- A cell without inputs gives its output a function other than 0 or 1.
 - A condition allows other side states than those in which the cell's logic
   moves the output, or holds an exclusive or.
 - An input moves the output in no side state, or moves it both ways.

@@ -8,7 +8,8 @@ second table gives the cases from a second review of the plan, and the third
 the findings of a third review, made before the state-holding cells, the
 characteriser, the slice and the sizing loop. The fourth gives the findings of
 a fourth review, of the template marking, the routing facts and the loop's
-room. Where the test or run that
+room, and the fifth those of a fifth review, of the Release 3 cells, adder4,
+the datasheets and the release after it. Where the test or run that
 covers a row is not built yet, the row names its key in signoff/pending.
 
 Findings
@@ -357,3 +358,70 @@ Findings of the fourth review
      - fingers-paint-4 paints a two-finger group narrowed to 0.45 um as two
        gates of 0.45 um, and tune-fingers-1 narrows both fingers of a group
        in a trial CDL and keeps their count.
+
+Findings of the fifth review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The hvt pair cannot meet the base library's settle limit. A TH34W2 of
+       the base topology with nfet_01v8 at 0.68 um and pfet_01v8_hvt at
+       1.19 um resets into 2 fF in 5.7 us at tt and 52 us at sf, against a
+       limit of 2250 ns, so every hvt cell would start as a miss and the
+       logic check would fail at ss and sf with step_ns 4500.
+     - high
+     - The hvt configuration has its own step_ns and settle limit, fixed from
+       the settle times of its seeds at every 0.5 V corner before tuning, and
+       its pfet groups may take several fingers.
+     - Not built yet. The hvt option is plan:hvt:library in signoff/pending.
+   * - R22
+     - signoff's routed check needs every row cell in the block. TH12_1_HVT
+       had no role in an hvt slice, and the wider drives had none in adder4.
+     - high
+     - The hvt block is the slice with a reset ORed through TH12_1_HVT into
+       each acknowledge. The wider drives are INV_4 and BUF_4, with roles in
+       adder4, and TH22_4 is dropped.
+     - Not built yet. The hvt block and the wider drives are
+       plan:hvt:library and plan:drives in signoff/pending. The Release 3
+       cells have no role in slice4, and each has a row
+       hebal:routed:uses/CELL there until adder4 (plan:block:adder4) gives
+       it one.
+   * - R23
+     - The transistor-level adder costs 22 to 29 s of one core a simulated
+       microsecond, and an addition takes about 3.2 us, so eight additions
+       in CI would take 570 to 750 s against a stage budget of 120 s.
+     - medium
+     - CI runs two additions and compares them one by one with the committed
+       report, and ``make adder-energy`` runs eight runs of eight additions
+       from reset, one a core.
+     - Not built yet. adder4 is plan:block:adder4 in signoff/pending.
+   * - R24
+     - An energy check from switched capacitance alone fails on a correct
+       adder, because the internal energy of TH22_1 is two to three times its
+       load's C·VDD².
+     - medium
+     - The estimate sums C·VDD² of every net and the Liberty internal energy
+       of every cell output edge, from the Icarus toggle counts, within a
+       factor of 1.5.
+     - Not built yet. adder4 is plan:block:adder4 in signoff/pending.
+   * - R25
+     - Tie cells at the least width miss their own 10 mV bound under 1 nA of
+       load, TIEHI at sf and TIELO at fs.
+     - medium
+     - Each pull device is seeded at 1.19 um, TIELO's as two fingers of
+       0.595 um, and each CDL says why.
+     - The rows TIEHI_drop and TIELO_drop, which the benches tie_TIEHI and
+       tie_TIELO measure at every corner, and the faults tiehi_narrow_pull
+       and tielo_narrow_pull, which narrow the pull device and fail them.
+       In ``signoff sim --schematic`` on this machine, TIEHI with its pfet at
+       0.42 um dropped 32.5 mV at sf and TIELO with one nfet of 0.42 um rose
+       23.3 mV at fs, above the review's 27.7 and 21.1 mV. The cause of the
+       difference was not found.

@@ -105,7 +105,8 @@ such as ``rise_a_b1_ns`` and ``rise_a_b1_fj``, and the deck then prints
    * - Transient
      - 1000 ns, with steps of at most 0.2 ns
    * - Transients
-     - INV_1 2, TH22_1 4, TH23_1 9, TH34W2_1 16
+     - INV_1 2, TH22_1 4, TH23_1 9, TH34W2_1 16, TH12_1 4, TH13_1 6,
+       INV_2 2, BUF_2 2
 
 A failed measure, a Y or driver output that ends a transient outside the
 settling band, and any ngspice error fail the run. The generator writes no deck
@@ -114,13 +115,14 @@ windows break the rule of section Measure windows. Since every transient
 simulates the bench of every input, one run at one corner took 3 s for INV_1
 and 102 s for TH34W2_1.
 
-The goals of signoff read the figures of spec rows, so each logic cell has a
-stretch row ``CELL_edp`` in signoff/hebal.toml at tt_025C_0v50, which carries
-``edp_fj_ns`` and gates nothing, and a goal bounds ``spec.CELL_edp`` by the
-figure of the seed. A cell worse than its seed fails the goals check. Test
-edp-study-inv runs the INV_1 bench on the schematic INV_1 with signoff sim,
-and its delay and energy lie within 0.1 % of the study's seed_driver row at
-k = 1, which measures the same circuit with both edges in one transient.
+The goals of signoff read the figures of spec rows, so each logic cell other
+than the tie cells has a stretch row ``CELL_edp`` in signoff/hebal.toml at
+tt_025C_0v50, which carries ``edp_fj_ns`` and gates nothing, and a goal bounds
+``spec.CELL_edp`` by the figure of the seed. A cell worse than its seed fails
+the goals check. Test edp-study-inv runs the INV_1 bench on the schematic
+INV_1 with signoff sim, and its delay and energy lie within 0.1 % of the
+study's seed_driver row at k = 1, which measures the same circuit with both
+edges in one transient.
 
 Hold noise margin
 -----------------
@@ -141,6 +143,31 @@ and NML = VIL - VOL and NMH = VOH - VIH.
 A state-holding cell latches within one sweep step, so its curve has one
 unity-gain point before the jump and none after it. Its input margins are read
 from set and reset sweeps, each up to its jump.
+
+Combinational cells
+~~~~~~~~~~~~~~~~~~~
+
+The bench ``nm_CELL`` of a combinational cell is the deck benches/nm_CELL.sp.
+It sweeps the input in DC from 0 to VDD in steps of VDD/1000 with Y unloaded,
+and takes the gain of Y against the input with ngspice's ``deriv``. VIL, VOL,
+VIH and VOH are read at the first and the last sample along the sweep where
+the gain passes unity, each interpolated between that sample and its
+neighbour on the shallow side. The unity gain is -1 for INV_1 and INV_2 and +1
+for the non-inverting BUF_2, TH12_1 and TH13_1. NML = VIL - VOL and
+NMH = VOH - VIH in both cases, and ``hold_mv`` is the lesser of the two.
+
+A cell of more than one input has one copy for each input, TH12_1 two and
+TH13_1 three, and one source sweeps the input of every copy in one sweep. The
+other inputs of each copy lie on VGND, and each copy's Y is unloaded. All
+inputs low is the one side vector at which an input of an OR decides Y, so
+each curve is that of one input with the others low. ``hold_mv`` is the least
+NML and NMH over the inputs, and the deck prints the four voltages and both
+margins of each input, as ``nml_a_mv`` and ``nmh_a_mv``.
+
+A curve that starts or ends steeper than unity gain lacks one of its two
+points. The deck then prints a note that names the input and the peak gain,
+and ``hold_mv`` of 0 mV. nm_TH13_1 prints ``hold_mv`` only when it has read
+all three curves whole, so that a failed run or a missing output prints none.
 
 State-holding cells
 ~~~~~~~~~~~~~~~~~~~
@@ -360,6 +387,34 @@ status of 1 and no figure, in each of the following cases.
 
 A command with other than one argument prints its usage on stderr and exits
 with status 2.
+
+Tie drop
+--------
+
+The bench ``tie_CELL`` of a tie cell, benches/tie_TIEHI.sp and
+benches/tie_TIELO.sp, loads the output with an ideal current source of 1 nA
+towards the other rail, from HI into VGND for TIEHI and from VPWR into LO for
+TIELO. A gate input draws no DC current, so 1 nA stands for the leakage of
+many gate inputs. The bench prints ``drop_mv``, the distance in mV of the
+output from its rail, and the rows TIEHI_drop and TIELO_drop of
+signoff/hebal.toml bound it at 10 mV at every corner. Cells gives the figures
+in the section Drop of each tie cell.
+
+The bench solves the DC operating point with ``op``, and ``.nodeset`` starts
+the output and the internal node at the tie's own value, HI at VDD and
+``low`` at 0 for TIEHI, LO at 0 and ``high`` at VDD for TIELO. A power-up
+transient does not serve, because the ideal load holds the output near the
+other rail for a long time. On the extracted seeds of commit 76915ff, after a
+power-up with the load, HI of TIEHI reached 90 % of VDD at 31 us at tt,
+402 us at ss, 1.2 us at ff, 248 us at sf and 1.6 us at fs, and LO of TIELO
+fell below 10 % at 323 us, 2.59 ms, 1.7 us, 38 us and 136 us. Without the
+load both settled within about 2.3 us. No second DC solution was found in
+those runs.
+
+The bench sets ``reltol=1e-6``, ``vntol=1e-9`` and ``abstol=1e-15``. A drop
+of a few mV lies within the default tolerances of ngspice, under which the
+drop of TIEHI at sf moved between 5.74 and 6.16 mV with the starting value,
+on the schematic at commit 76915ff.
 
 Runs of ngspice
 ---------------

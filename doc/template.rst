@@ -64,7 +64,8 @@ which its LEF gives as part of pin Y, so six tracks cross TH22_1 and a router
 may reach Y on track 5. TH23_1 joins its hold-0 nodes on two met1 wires along
 track 7, which its LEF gives as obstructions, so six tracks cross it. TH34W2_1
 runs Z on met1 along track 1 and hold_p along track 7, so five tracks cross
-it.
+it. TH12_1, TH13_1, INV_2, BUF_2, TIEHI and TIELO hold met1 only in their
+rails.
 
 Rails
 -----
@@ -212,12 +213,37 @@ cells/template.tcl.
      - 17
      - set 0.89, reset 1.195, hold_n 0.55, hold_p 0.585, out_n 0.89,
        out_p 1.195
+   * - TH12_1
+     - 5
+     - pull_down 0.96, out_n 0.96, pull_up 1.195, out_p 1.195
+   * - TH13_1
+     - 6
+     - pull_down 0.96, out_n 0.96, pull_up 1.195, out_p 1.195
+   * - INV_2
+     - 3
+     - n 0.905, p 1.195, each a finger
+   * - BUF_2
+     - 4
+     - in_n 0.58, out_n 0.905 a finger, in_p 0.895, out_p 1.195 a finger
+   * - TIEHI
+     - 3
+     - hold 0.96, pull 1.195
+   * - TIELO
+     - 3
+     - pull 1.035 a finger, hold 0.59
 
 Each library cell has one floorplan. The input contact of INV_1 lies over the
 end of its n stripe, whose two contacts from 0.63 um on leave the li1 of the
-input room only up to 0.67 um. The test cell tests/cases/paint/GROW is an
-inverter with floorplans of three and four sites, and tests/floorplan.test
-paints it on both sides of the change and at the room of each.
+input room only up to 0.67 um. The n stripes of TH12_1, TH13_1, INV_2 and
+TIEHI and the output n stripe of BUF_2 stop 0.19 um (licon.14) below a gate
+contact between the stripes. The input n stripe of BUF_2 stops short of the
+step in the gate of A (poly.4), and its input p stripe keeps the p contacts of
+the shared source 0.17 um from the li1 of the inverted node (li.3). The p
+stripe of TIELO leaves room for two gate contacts and the poly spacing between
+them. Cells gives these limits in the section of each cell. The test cell
+tests/cases/paint/GROW is an inverter with floorplans of three and four sites,
+and tests/floorplan.test paints it on both sides of the change and at the room
+of each.
 
 Edges
 -----
@@ -251,6 +277,9 @@ Ports
      - Inputs on li1; A is the weight-2 input where there is one
    * - Y
      - Output on li1
+   * - HI, LO
+     - Output on li1 of TIEHI and of TIELO, in place of Y, as
+       sky130_fd_sc_hd__conb_1 names its outputs
    * - VPWR
      - met1 rail at the top edge
    * - VGND
@@ -275,11 +304,38 @@ Cells
    * - Cell
      - Sites
      - LEF class
-     - Devices
+     - Devices at the seed
    * - INV_1
      - 3
      - CORE
      - MN0 nfet_01v8_lvt 0.65 um, MP0 pfet_01v8 1.0 um
+   * - TH12_1
+     - 5
+     - CORE
+     - MNA, MNB nfet_01v8_lvt 0.42 um, MPA, MPB pfet_01v8 0.42 um,
+       MNOUT nfet_01v8_lvt 0.65 um, MPOUT pfet_01v8 1.0 um
+   * - TH13_1
+     - 6
+     - CORE
+     - MNA, MNB, MNC nfet_01v8_lvt 0.42 um, MPA, MPB, MPC pfet_01v8
+       0.42 um, MNOUT nfet_01v8_lvt 0.65 um, MPOUT pfet_01v8 1.0 um
+   * - INV_2
+     - 3
+     - CORE
+     - MN0, MN1 nfet_01v8_lvt 0.65 um, MP0, MP1 pfet_01v8 1.0 um
+   * - BUF_2
+     - 4
+     - CORE
+     - MNIN nfet_01v8_lvt 0.42 um, MPIN pfet_01v8 0.64 um, MNOUT0, MNOUT1
+       nfet_01v8_lvt 0.65 um, MPOUT0, MPOUT1 pfet_01v8 1.0 um
+   * - TIEHI
+     - 3
+     - CORE
+     - MPOUT pfet_01v8 1.19 um, MNHOLD nfet_01v8_lvt 0.42 um
+   * - TIELO
+     - 3
+     - CORE
+     - MNOUTA, MNOUTB nfet_01v8_lvt 0.595 um, MPHOLD pfet_01v8 0.42 um
    * - TAP
      - 3
      - CORE WELLTAP

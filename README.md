@@ -80,7 +80,7 @@ stops with a message when any of the others is.
 | `make unit` | the tcltest suite (tests/*.test), which runs the reduced study |
 | `make study` | the process balance study: reports/study/*.csv, its plots and doc/study.rst, in under a minute on 8 cores (doc/study.rst gives the time of the run that wrote it) |
 | `make study-reduced` | the study at tt and sf, 0.5 V and 25 C for a few sizes, into build/study/reduced |
-| `make benches` | the edp benches build/benches/edp_CELL.sp of every logic cell, by benches/edp.tcl |
+| `make benches` | the edp benches build/benches/edp_CELL.sp of every logic cell but the tie cells, by benches/edp.tcl |
 | `make tune CELL=NAME` | the sizing loop on one cell, reports/tune/NAME.csv (doc/loop.rst) |
 | `make accept CELL=NAME` | the widths of the best point of reports/tune/NAME.csv written into the cell's CDL |
 | `make block` | the proof block slice4 placed and routed in build/block (odb, DEF and GDS) and its report reports/block/slice4.txt, in about 15 s (doc/block.rst) |
@@ -107,7 +107,7 @@ view of its cell under build/.
 | cells/ | template.tcl, the CDL reader, the paint and abstract drivers, and one folder a cell |
 | char/ | the ngspice runner, the characteriser, the Liberty writer and the Verilog model writer |
 | block/ | the proof block's netlist, the OpenROAD flow, its checks and the Magic script that writes its GDS |
-| benches/ | specification benches (noise margin of combinational and state-holding cells, settle time, TAP and FILL supply current) and the edp benches with their generator |
+| benches/ | specification benches (noise margin of combinational and state-holding cells, settle time, drop of the tie cells, TAP and FILL supply current) and the edp benches with their generator |
 | loop/ | the sizing loop |
 | signoff/ | hebal.toml, the locked hebal.limits.toml and the list of open items |
 | lef/, verilog/ | committed views |
@@ -125,6 +125,12 @@ view of its cell under build/.
 | TH22_1 | C-element with hysteresis: Y sets when A and B are 1, resets when both are 0, and holds otherwise | drawn |
 | TH23_1 | threshold gate 2 of 3 with hysteresis: Y sets when at least two of A, B and C are 1, resets when all are 0, and holds otherwise | drawn |
 | TH34W2_1 | threshold gate 3 of 4 with A of weight 2 and hysteresis: Y sets when 2A + B + C + D reaches 3, resets when all are 0, and holds otherwise | drawn |
+| TH12_1 | threshold gate 1 of 2, the OR Y = A + B | drawn |
+| TH13_1 | threshold gate 1 of 3, the OR Y = A + B + C | drawn |
+| INV_2 | Y = !A, with two fingers a side | drawn |
+| BUF_2 | Y = A, an inverter driving an output stage of two fingers a side | drawn |
+| TIEHI | HI = 1, the output port HI in place of Y | drawn |
+| TIELO | LO = 0, the output port LO in place of Y | drawn |
 | TAP | ties VPB to VPWR and VNB to VGND | drawn |
 | FILL | one site of rails, well and implants | drawn |
 
