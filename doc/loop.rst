@@ -167,10 +167,13 @@ Results
 Each cell was tuned from its seed with ``make tune`` at 60 evaluations and
 seed 1, and ``make accept`` wrote the best point into its CDL.
 reports/tune/CELL.csv holds each run, with the command on its first line, and
-reports/tune/summary.csv the rows below. The four runs shared the machine's 8
-cores, INV_1 with 1 worker, TH22_1 and TH23_1 with 2 and TH34W2_1 with 4. Their
-reports do not give the wall time, which the loop writes into the header of
-every later report.
+reports/tune/summary.csv the rows below. The runs of the four central cells
+shared the machine's 8 cores, INV_1 with 1 worker, TH22_1 and TH23_1 with 2 and
+TH34W2_1 with 4, and their reports do not give the wall time. The runs of
+TH12_1, TH13_1, INV_2 and BUF_2 started from the seeds of commits a91b84b and
+76915ff with 2 workers each, two or three at a time on the same 8 cores, and
+each report's second line gives its wall time: 681 s for TH12_1, 1187 s for
+TH13_1, 361 s for INV_2 and 489 s for BUF_2.
 
 .. list-table::
    :header-rows: 1
@@ -293,15 +296,138 @@ every later report.
      - 73.679
      - 1682.47
      -
+   * - TH12_1
+     - seed
+     - 182.806
+     - 1.78283
+     - 325.912
+     -
+     - 82.1
+     - 1352.08
+     - 60
+   * -
+     - PBF-driven
+     - 170.758
+     - 1.938
+     - 330.929
+     - +1.54 %
+     - 95.182
+     - 733.637
+     -
+   * -
+     - tuned
+     - 161.335
+     - 1.74154
+     - 280.971
+     - -13.79 %
+     - 86.027
+     - 607.233
+     -
+   * - TH13_1
+     - seed
+     - 242.963
+     - 1.83004
+     - 444.633
+     -
+     - 82.167
+     - 2076.57
+     - 60
+   * -
+     - PBF-driven
+     - 220.444
+     - 2.01975
+     - 445.241
+     - +0.14 %
+     - 95.28
+     - 851.197
+     -
+   * -
+     - tuned
+     - 208.19
+     - 1.80719
+     - 376.238
+     - -15.38 %
+     - 86.113
+     - 956.945
+     -
+   * - INV_2
+     - seed
+     - 69.8673
+     - 1.64551
+     - 114.967
+     -
+     - 55.667
+     - 145.446
+     - 37
+   * -
+     - PBF-driven
+     - 71.4696
+     - 1.58505
+     - 113.283
+     - -1.46 %
+     - 33.695
+     - 390.825
+     -
+   * -
+     - tuned
+     - 66.2234
+     - 1.50493
+     - 99.6618
+     - -13.31 %
+     - 50.717
+     - 245.608
+     -
+   * - BUF_2
+     - seed
+     - 125.516
+     - 2.051
+     - 257.434
+     -
+     - 84.424
+     - 583.839
+     - 60
+   * -
+     - PBF-driven
+     - 125.273
+     - 2.03637
+     - 255.102
+     - -0.91 %
+     - 91.753
+     - 566.569
+     -
+   * -
+     - tuned
+     - 113.319
+     - 1.84806
+     - 209.421
+     - -18.65 %
+     - 107.733
+     - 350.457
+     -
 
 The area of every point is that of its seed, because every library cell has one
-floorplan. INV_1 stopped at 35 evaluations, after a round without a kept move
+floorplan. INV_1 stopped at 35 evaluations and INV_2 at 37, after a round without a kept move
 at the least step. Every PBF-driven point has a higher EDP than its seed
 through a longer delay. That of INV_1 lies below the floor, and those of TH23_1
 and TH34W2_1 settle later than the limit, so none of them may be kept. With a
 PBF of 0.34 the p groups would need about three times the width of their n
 groups, so the room of the p stripes stops them and the n groups are narrowed
-to the least width.
+to the least width. The PBF-driven points of TH12_1, TH13_1, INV_2 and BUF_2
+lie within 2 % of their seeds' EDP, and that of INV_2 lies below the floor.
+
+The four Release 3 cells gained 13 to 19 % of EDP, more than the central
+cells, because their seeds are the kit's widths and were not chosen for this
+bench. The loop widened the series pull-ups of TH12_1 and TH13_1 from 0.42 to
+0.62 um, which also brought the slowest settle time of TH13_1 at sf from
+2076.57 to 956.945 ns, and it narrowed their output inverters. The edp bench
+loads every cell with the inputs of four seed_inv, whatever its drive, so it
+does not credit the drive of INV_2 and BUF_2. The loop narrowed the pfets of
+INV_2 to two fingers of 0.575 um and the output stage of BUF_2 to two fingers
+of 0.42 and 0.495 um, about half the seed's, and widened BUF_2's input
+stage. BUF_2's run ended at its 60th evaluation with a kept move, so more
+evaluations may gain more. A bench whose load grows with the drive of the
+cell is not in the plan, and the narrower output stages are the figures that
+the Liberty gives.
 
 In every round the TH22_1 run evaluated a step up of its set stack, to
 0.97 um, and in the first three a step up of its reset stack, to 1.185 um,
@@ -312,9 +438,11 @@ run had found 517.06 fJ·ns from a seed of 545.07, so the present floorplan
 costs TH22_1 about 2.0 % of EDP at its seed and 2.5 % tuned, through slightly
 larger parasitics of Z, B and Y.
 
-The slowest settle time of each tuned cell is a reset at sf, where the pfets
-are slow, and the narrower pull-ups of the tuned cells settle more slowly
-than their seeds. The slowest of the library is that of TH34W2_1, 1682.47 ns,
+The slowest settle time of each tuned central cell is a reset at sf, where the
+pfets are slow, and the narrower pull-ups of these cells settle more slowly
+than their seeds. TH12_1, TH13_1 and BUF_2 settle sooner than their seeds
+through their wider pull-ups or input stage. The slowest of the library is
+that of TH34W2_1, 1682.47 ns,
 within the limit of 2250 ns, half of ``step_ns``. Before the settle bench of
 TH34W2_1 was retimed (Cells, section TH34W2_1), an input edge 1.5 us after
 the reset switched off the reset stack of the tuned cell before its output
@@ -338,3 +466,14 @@ had settled, and the bench reported 2005.3 ns, for which ``step_ns`` went from
    * - TH34W2_1
      - set 0.68 (0.85), reset 0.95 (1.19), hold_n 0.42, hold_p 0.42,
        out_n 0.65, out_p 0.7 (1.0)
+   * - TH12_1
+     - pull_up 0.62 (0.42), pull_down 0.42, out_n 0.455 (0.65),
+       out_p 0.7 (1.0)
+   * - TH13_1
+     - pull_up 0.62 (0.42), pull_down 0.42, out_n 0.455 (0.65),
+       out_p 0.7 (1.0)
+   * - INV_2
+     - n 2 × 0.63 (2 × 0.65), p 2 × 0.575 (2 × 1.0)
+   * - BUF_2
+     - in_n 0.58 (0.42), in_p 0.7 (0.64), out_n 2 × 0.42 (2 × 0.65),
+       out_p 2 × 0.495 (2 × 1.0)
