@@ -22,6 +22,7 @@ namespace eval hebal::edp {
         xp y a vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
         .ends seed_inv
     }
+    # seed_inv loads for each unit of a cell's drive
     variable loads 4
 
     # node of each supply of the cell
@@ -48,7 +49,16 @@ proc hebal::edp::read_cell {path} {
     if {[catch {hebal::arcs::declared $cell} arcs]} {
         error "the cell description $path: $arcs"
     }
+    if {[dict exists $cell drive] && (![string is integer -strict [dict get $cell drive]] || [dict get $cell drive] < 1)} {
+        error "the cell description $path gives the drive '[dict get $cell drive]', which is no whole number from 1"
+    }
     return $cell
+}
+
+# The drive of a cell is 1 unless its description gives another.
+proc hebal::edp::load_count {cell} {
+    variable loads
+    expr {$loads * ([dict exists $cell drive] ? [dict get $cell drive] : 1)}
 }
 
 # One transient for each input, output edge and side state in which that edge of the input moves Y, as a dict of the
@@ -92,7 +102,6 @@ proc hebal::edp::number {value} {
 # others. A transient moves the bench of the input numbered under, and the other benches rest with every input low.
 proc hebal::edp::netlist {name cell} {
     variable seed_inv
-    variable loads
     variable supply_nodes
     variable ramp_start
     variable slew
@@ -157,7 +166,7 @@ proc hebal::edp::netlist {name cell} {
             expr {$node eq "0" ? 0 : "${node}_$x"}
         }]
         lappend lines "xdut_$x [join $pins] ${output}_$x [join $supplies] $name"
-        for {set load 1} {$load <= $loads} {incr load} {
+        for {set load 1} {$load <= [load_count $cell]} {incr load} {
             lappend lines "xload_$x$load ${output}_$x load_$x$load vload_$x seed_inv"
         }
         if {$state} {
