@@ -1514,9 +1514,10 @@ the extracted seed of commit 76915ff, in ns.
      - 142.99
      - 7.8596
 
-The slowest is the rise at sf, 145.45 ns. The bench edp_INV_2 gave the seed
-114.967 fJ·ns at tt_025C_0v50 on the same layout, and the goal on the row
-INV_2_edp bounds the cell by it.
+The slowest is the rise at sf, 145.45 ns. The bench edp_INV_2, with the
+eight seed_inv loads of a cell of drive 2, gave the seed 199.970 fJ·ns at
+tt_025C_0v50 on the same layout in ``signoff sim`` at commit 94c1d20, and the
+goal on the row INV_2_edp bounds the cell by it.
 
 BUF_2
 -----
@@ -1688,9 +1689,10 @@ the extracted seed of commit 76915ff, in ns.
      - 583.84
      - 158.37
 
-The slowest is the rise at fs, 583.84 ns. The bench edp_BUF_2 gave the seed
-257.434 fJ·ns at tt_025C_0v50 on the same layout, and the goal on the row
-BUF_2_edp bounds the cell by it.
+The slowest is the rise at fs, 583.84 ns. The bench edp_BUF_2, with the
+eight seed_inv loads of a cell of drive 2, gave the seed 391.950 fJ·ns at
+tt_025C_0v50 on the same layout in ``signoff sim`` at commit 94c1d20, and the
+goal on the row BUF_2_edp bounds the cell by it.
 
 TIEHI
 -----

@@ -170,10 +170,11 @@ reports/tune/CELL.csv holds each run, with the command on its first line, and
 reports/tune/summary.csv the rows below. The runs of the four central cells
 shared the machine's 8 cores, INV_1 with 1 worker, TH22_1 and TH23_1 with 2 and
 TH34W2_1 with 4, and their reports do not give the wall time. The runs of
-TH12_1, TH13_1, INV_2 and BUF_2 started from the seeds of commits a91b84b and
-76915ff with 2 workers each, two or three at a time on the same 8 cores, and
-each report's second line gives its wall time: 681 s for TH12_1, 1187 s for
-TH13_1, 361 s for INV_2 and 489 s for BUF_2.
+TH12_1 and TH13_1 started from the seeds of commit a91b84b, and those of INV_2
+and BUF_2, with the eight loads of a cell of drive 2, from the seeds of commit
+94c1d20. Each ran with 2 workers, two or three runs at a time on the same 8
+cores, and each report's second line gives its wall time: 681 s for TH12_1,
+1187 s for TH13_1, 389 s for INV_2 and 476 s for BUF_2.
 
 .. list-table::
    :header-rows: 1
@@ -352,82 +353,82 @@ TH13_1, 361 s for INV_2 and 489 s for BUF_2.
      -
    * - INV_2
      - seed
-     - 69.8673
-     - 1.64551
-     - 114.967
+     - 83.1725
+     - 2.40428
+     - 199.97
      -
      - 55.667
      - 145.446
      - 37
    * -
      - PBF-driven
-     - 71.4696
-     - 1.58505
-     - 113.283
-     - -1.46 %
+     - 87.4079
+     - 2.34224
+     - 204.73
+     - +2.38 %
      - 33.695
      - 390.825
      -
    * -
      - tuned
-     - 66.2234
-     - 1.50493
-     - 99.6618
-     - -13.31 %
-     - 50.717
-     - 245.608
+     - 81.5039
+     - 2.27637
+     - 185.533
+     - -7.22 %
+     - 50.765
+     - 215.303
      -
    * - BUF_2
      - seed
-     - 125.516
-     - 2.051
-     - 257.434
+     - 139.226
+     - 2.81521
+     - 391.95
      -
      - 84.424
      - 583.839
      - 60
    * -
      - PBF-driven
-     - 125.273
-     - 2.03637
-     - 255.102
-     - -0.91 %
+     - 141.497
+     - 2.79829
+     - 395.948
+     - +1.02 %
      - 91.753
      - 566.569
      -
    * -
      - tuned
-     - 113.319
-     - 1.84806
-     - 209.421
-     - -18.65 %
-     - 107.733
-     - 350.457
+     - 132.026
+     - 2.63655
+     - 348.093
+     - -11.19 %
+     - 98.95
+     - 334.572
      -
 
 The area of every point is that of its seed, because every library cell has one
-floorplan. INV_1 stopped at 35 evaluations and INV_2 at 37, after a round without a kept move
-at the least step. Every PBF-driven point has a higher EDP than its seed
+floorplan. INV_1 stopped at 35 evaluations and INV_2 at 37, each after a round
+without a kept move at the least step. Every PBF-driven point has a higher EDP
+than its seed
 through a longer delay. That of INV_1 lies below the floor, and those of TH23_1
 and TH34W2_1 settle later than the limit, so none of them may be kept. With a
 PBF of 0.34 the p groups would need about three times the width of their n
 groups, so the room of the p stripes stops them and the n groups are narrowed
 to the least width. The PBF-driven points of TH12_1, TH13_1, INV_2 and BUF_2
-lie within 2 % of their seeds' EDP, and that of INV_2 lies below the floor.
+lie within 2.4 % of their seeds' EDP, and that of INV_2 lies below the floor.
 
-The four Release 3 cells gained 13 to 19 % of EDP, more than the central
+The four Release 3 cells gained 7 to 15 % of EDP, more than the central
 cells, because their seeds are the kit's widths and were not chosen for this
 bench. The loop widened the series pull-ups of TH12_1 and TH13_1 from 0.42 to
 0.62 um, which also brought the slowest settle time of TH13_1 at sf from
-2076.57 to 956.945 ns, and it narrowed their output inverters. The edp bench
-loads every cell with the inputs of four seed_inv, whatever its drive, so it
-does not credit the drive of INV_2 and BUF_2. The loop narrowed the pfets of
-INV_2 to two fingers of 0.575 um and the output stage of BUF_2 to two fingers
-of 0.42 and 0.495 um, about half the seed's, and widened BUF_2's input
-stage. BUF_2's run ended at its 60th evaluation with a kept move, so more
-evaluations may gain more. A bench whose load grows with the drive of the
-cell is not in the plan, and the narrower output stages are the figures that
-the Liberty gives.
+2076.57 to 956.945 ns, and it narrowed their output inverters. INV_2 and
+BUF_2 drive eight seed_inv loads, twice those of the other cells, and the loop
+still narrowed their pfets, INV_2's to two fingers of 0.625 um and BUF_2's
+output stage to two fingers of 0.455 and 0.6 um, and widened BUF_2's input
+stage. A run with four loads, before the load followed the drive, had
+narrowed them further, to pfets of 0.575 um and an output stage of 0.42 and
+0.495 um. BUF_2's run ended at its 59th evaluation, one before the limit, so
+more evaluations may gain more.
 
 In every round the TH22_1 run evaluated a step up of its set stack, to
 0.97 um, and in the first three a step up of its reset stack, to 1.185 um,
@@ -473,7 +474,7 @@ had settled, and the bench reported 2005.3 ns, for which ``step_ns`` went from
      - pull_up 0.62 (0.42), pull_down 0.42, out_n 0.455 (0.65),
        out_p 0.7 (1.0)
    * - INV_2
-     - n 2 × 0.63 (2 × 0.65), p 2 × 0.575 (2 × 1.0)
+     - n 2 × 0.63 (2 × 0.65), p 2 × 0.625 (2 × 1.0)
    * - BUF_2
-     - in_n 0.58 (0.42), in_p 0.7 (0.64), out_n 2 × 0.42 (2 × 0.65),
-       out_p 2 × 0.495 (2 × 1.0)
+     - in_n 0.5 (0.42), in_p 0.705 (0.64), out_n 2 × 0.455 (2 × 0.65),
+       out_p 2 × 0.6 (2 × 1.0)

@@ -21,7 +21,9 @@ Conditions
      - one ``seed_inv``, an inverter of kit devices at the seed sizing of
        INV_1, fed by the ramp and never resized
    * - Load
-     - the inputs of four ``seed_inv``
+     - the inputs of four ``seed_inv`` for each unit of the cell's drive,
+       which its cell.tcl gives as ``drive`` (1 when it gives none), so
+       eight for INV_2 and BUF_2
    * - Delay threshold
      - 50 % of VDD on the ramp and on Y
    * - Settling band

@@ -17,6 +17,6 @@ module BUF_2 (A, Y
     // delays of hebal_tt_025C_0v50 at slew 75 ns (index_1 entry 5) and load 8 fF (index_2 entry 5)
     specify
         // A to Y: cell_rise, cell_fall
-        (A => Y) = (140.127, 146.163);
+        (A => Y) = (138.219, 146.007);
     endspecify
 endmodule
