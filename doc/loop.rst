@@ -409,8 +409,7 @@ cores, and each report's second line gives its wall time: 681 s for TH12_1,
 The area of every point is that of its seed, because every library cell has one
 floorplan. INV_1 stopped at 35 evaluations and INV_2 at 37, each after a round
 without a kept move at the least step. Every PBF-driven point has a higher EDP
-than its seed
-through a longer delay. That of INV_1 lies below the floor, and those of TH23_1
+than its seed through a longer delay. That of INV_1 lies below the floor, and those of TH23_1
 and TH34W2_1 settle later than the limit, so none of them may be kept. With a
 PBF of 0.34 the p groups would need about three times the width of their n
 groups, so the room of the p stripes stops them and the n groups are narrowed
