@@ -23,6 +23,11 @@ BUP VPWR Y I = (v(a) > 0.5*v(vpwr)) && (v(b) > 0.5*v(vpwr)) ? (v(vpwr) - v(y)) /
 BDOWN Y VGND I = (v(a) < 0.5*v(vpwr)) && (v(b) < 0.5*v(vpwr)) ? v(y) / 5e7 : 0
 .ends TH22_1
 
+.subckt TH22_2 A B Y VPWR VGND VPB VNB
+BUP VPWR Y I = (v(a) > 0.5*v(vpwr)) && (v(b) > 0.5*v(vpwr)) ? (v(vpwr) - v(y)) / 1e8 : 0
+BDOWN Y VGND I = (v(a) < 0.5*v(vpwr)) && (v(b) < 0.5*v(vpwr)) ? v(y) / 5e7 : 0
+.ends TH22_2
+
 .subckt TH23_1 A B C Y VPWR VGND VPB VNB
 BUP VPWR Y I = (v(a) > 0.5*v(vpwr)) + (v(b) > 0.5*v(vpwr)) + (v(c) > 0.5*v(vpwr)) >= 2 ? (v(vpwr) - v(y)) / 1e8 : 0
 BDOWN Y VGND I = (v(a) < 0.5*v(vpwr)) && (v(b) < 0.5*v(vpwr)) && (v(c) < 0.5*v(vpwr)) ? v(y) / 5e7 : 0

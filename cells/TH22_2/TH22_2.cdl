@@ -1,0 +1,24 @@
+* TH22_2 seed: TH22_1's networks at its tuned widths and an output inverter of two fingers a side, each finger at TH22_1's tuned output widths, so that it starts as TH22_1 with twice the output drive
+* devices sized together by the tuning loop
+* group set: MNSETA MNSETB
+* group reset: MPRESETA MPRESETB
+* group hold_n: MNHOLD MNHOLDA MNHOLDB
+* group hold_p: MPHOLD MPHOLDA MPHOLDB
+* group out_n: MNOUT0 MNOUT1
+* group out_p: MPOUT0 MPOUT1
+.subckt TH22_2 A B Y VPWR VGND VPB VNB
+MNSETA Z A set_stack VNB nfet_01v8_lvt W=0.810 L=0.15
+MNSETB set_stack B VGND VNB nfet_01v8_lvt W=0.810 L=0.15
+MPRESETA Z A reset_stack VPB pfet_01v8 W=0.750 L=0.15
+MPRESETB reset_stack B VPWR VPB pfet_01v8 W=0.750 L=0.15
+MNHOLD Z Y hold_n VNB nfet_01v8_lvt W=0.420 L=0.15
+MNHOLDA hold_n A VGND VNB nfet_01v8_lvt W=0.420 L=0.15
+MNHOLDB hold_n B VGND VNB nfet_01v8_lvt W=0.420 L=0.15
+MPHOLD Z Y hold_p VPB pfet_01v8 W=0.420 L=0.15
+MPHOLDA hold_p A VPWR VPB pfet_01v8 W=0.420 L=0.15
+MPHOLDB hold_p B VPWR VPB pfet_01v8 W=0.420 L=0.15
+MNOUT0 Y Z VGND VNB nfet_01v8_lvt W=0.650 L=0.15
+MNOUT1 Y Z VGND VNB nfet_01v8_lvt W=0.650 L=0.15
+MPOUT0 Y Z VPWR VPB pfet_01v8 W=0.700 L=0.15
+MPOUT1 Y Z VPWR VPB pfet_01v8 W=0.700 L=0.15
+.ends TH22_2
