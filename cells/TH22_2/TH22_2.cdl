@@ -6,9 +6,10 @@
 * group hold_p: MPHOLD MPHOLDA MPHOLDB
 * group out_n: MNOUT0 MNOUT1
 * group out_p: MPOUT0 MPOUT1
+* widths before make accept: hold_n 0.420, hold_p 0.420, out_n 0.650, out_p 0.700, reset 0.750, set 0.810
 .subckt TH22_2 A B Y VPWR VGND VPB VNB
-MNSETA Z A set_stack VNB nfet_01v8_lvt W=0.810 L=0.15
-MNSETB set_stack B VGND VNB nfet_01v8_lvt W=0.810 L=0.15
+MNSETA Z A set_stack VNB nfet_01v8_lvt W=0.890 L=0.15
+MNSETB set_stack B VGND VNB nfet_01v8_lvt W=0.890 L=0.15
 MPRESETA Z A reset_stack VPB pfet_01v8 W=0.750 L=0.15
 MPRESETB reset_stack B VPWR VPB pfet_01v8 W=0.750 L=0.15
 MNHOLD Z Y hold_n VNB nfet_01v8_lvt W=0.420 L=0.15
@@ -17,8 +18,8 @@ MNHOLDB hold_n B VGND VNB nfet_01v8_lvt W=0.420 L=0.15
 MPHOLD Z Y hold_p VPB pfet_01v8 W=0.420 L=0.15
 MPHOLDA hold_p A VPWR VPB pfet_01v8 W=0.420 L=0.15
 MPHOLDB hold_p B VPWR VPB pfet_01v8 W=0.420 L=0.15
-MNOUT0 Y Z VGND VNB nfet_01v8_lvt W=0.650 L=0.15
-MNOUT1 Y Z VGND VNB nfet_01v8_lvt W=0.650 L=0.15
-MPOUT0 Y Z VPWR VPB pfet_01v8 W=0.700 L=0.15
-MPOUT1 Y Z VPWR VPB pfet_01v8 W=0.700 L=0.15
+MNOUT0 Y Z VGND VNB nfet_01v8_lvt W=0.420 L=0.15
+MNOUT1 Y Z VGND VNB nfet_01v8_lvt W=0.420 L=0.15
+MPOUT0 Y Z VPWR VPB pfet_01v8 W=0.560 L=0.15
+MPOUT1 Y Z VPWR VPB pfet_01v8 W=0.560 L=0.15
 .ends TH22_2
