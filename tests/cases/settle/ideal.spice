@@ -47,3 +47,8 @@ BDOWN Y VGND I = (v(a) < 0.5*v(vpwr)) && (v(b) < 0.5*v(vpwr)) ? v(y) / 5e7 : 0
 BUP VPWR Y I = (v(a) > 0.5*v(vpwr)) || (v(b) > 0.5*v(vpwr)) || (v(c) > 0.5*v(vpwr)) ? (v(vpwr) - v(y)) / 1e8 : 0
 BDOWN Y VGND I = (v(a) < 0.5*v(vpwr)) && (v(b) < 0.5*v(vpwr)) && (v(c) < 0.5*v(vpwr)) ? v(y) / 5e7 : 0
 .ends TH13_1
+
+.subckt TH33_1 A B C Y VPWR VGND VPB VNB
+BUP VPWR Y I = (v(a) > 0.5*v(vpwr)) && (v(b) > 0.5*v(vpwr)) && (v(c) > 0.5*v(vpwr)) ? (v(vpwr) - v(y)) / 1e8 : 0
+BDOWN Y VGND I = (v(a) < 0.5*v(vpwr)) && (v(b) < 0.5*v(vpwr)) && (v(c) < 0.5*v(vpwr)) ? v(y) / 5e7 : 0
+.ends TH33_1
