@@ -74,6 +74,16 @@ Sizing loop, section Results, gives the tuned widths and their figures.
      - 3
      - 3
      - pull-down N 2 × 0.595 um, hold P 0.42 um
+   * - TH22_2
+     - C-element with hysteresis and twice the output drive
+     - 14
+     - 9
+     - the tuned widths of TH22_1, output N 2 × 0.65 um and P 2 × 0.70 um
+   * - TH33_1
+     - 3 of 3 with hysteresis
+     - 16
+     - 11
+     - by hand, in the section TH33_1 below
    * - TAP
      - ties VPB to VPWR and VNB to VGND
      - none
@@ -1955,3 +1965,722 @@ commit 76915ff, LO rose 23.25 mV at fs on the extracted cell. Either change
 alone stays under the bound. Both fingers at 0.42 um rose 9.96 mV at fs on the
 schematic of that commit, and the seed with one finger cut from VGND rose
 8.55 mV at fs on the extracted cell.
+
+TH22_2
+------
+
+TH22_2 is TH22_1 with twice the output drive. In adder4 two TH22 and a TH33_1
+join the partial completions of stage 1, and the last TH22 is TH22_2 because
+it drives the sender's acknowledge and two ORs. Y is set when A and B are both
+1, reset when both are 0, and holds its value otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - A
+     - B
+     - Y next
+   * - 1
+     - 1
+     - 1
+   * - 0
+     - 0
+     - 0
+   * - 1
+     - 0
+     - Y
+   * - 0
+     - 1
+     - Y
+
+Circuit
+~~~~~~~
+
+The set, reset and hold networks are those of TH22_1, at the widths of the
+tuned TH22_1 as committed at 71e2b93. The output inverter has two fingers a
+side, each at the tuned output widths of TH22_1, so that the seed starts as
+TH22_1 with twice the output drive. cell.tcl gives ``drive 2``, so the bench
+edp_TH22_2 loads Y with eight seed_inv (Measurements, section Conditions). Z
+is labelled on li1 in the top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 8 24 12 18
+
+   * - Device
+     - Type
+     - Gate
+     - Between
+     - Seed W (um)
+     - Group
+   * - MNSETA
+     - nfet_01v8_lvt
+     - A
+     - Z, set_stack
+     - 0.81
+     - set
+   * - MNSETB
+     - nfet_01v8_lvt
+     - B
+     - set_stack, VGND
+     - 0.81
+     - set
+   * - MPRESETA
+     - pfet_01v8
+     - A
+     - Z, reset_stack
+     - 0.75
+     - reset
+   * - MPRESETB
+     - pfet_01v8
+     - B
+     - reset_stack, VPWR
+     - 0.75
+     - reset
+   * - MNHOLD
+     - nfet_01v8_lvt
+     - Y
+     - Z, hold_n
+     - 0.42
+     - hold_n
+   * - MNHOLDA, MNHOLDB
+     - nfet_01v8_lvt
+     - A, B
+     - hold_n, VGND
+     - 0.42
+     - hold_n
+   * - MPHOLD
+     - pfet_01v8
+     - Y
+     - Z, hold_p
+     - 0.42
+     - hold_p
+   * - MPHOLDA, MPHOLDB
+     - pfet_01v8
+     - A, B
+     - hold_p, VPWR
+     - 0.42
+     - hold_p
+   * - MNOUT0, MNOUT1
+     - nfet_01v8_lvt
+     - Z
+     - Y, VGND
+     - 0.65
+     - out_n
+   * - MPOUT0, MPOUT1
+     - pfet_01v8
+     - Z
+     - Y, VPWR
+     - 0.70
+     - out_p
+
+All devices have L = 0.15 um. The paint script refuses a CDL whose output
+stage is not two equal fingers on each side. As for TH22_1, it refuses a
+stripe wider than its room, and devices of one stripe that differ in width or
+type.
+
+Layout
+~~~~~~
+
+The seed is 9 sites (4.32 um) wide, 14.386 um² in area, the same as TH22_1.
+Its seven gate columns, from the left, carry B and A of the hold networks, the
+fed-back Y, A and B of the stacks, and the two output fingers, with Y between
+them on the pin column at x = 3.60 um. The hold networks and the stacks lie as
+in TH22_1. The first output finger shares the supply contact of the stacks.
+The gate contact of the output stage lies on the level of the stack gate
+contacts, on a poly bar between the stripes that joins both output gates and
+runs under Y. The li1 of Z runs from both stacks round the li1 of the inputs
+to that contact, so Y crosses it to the hold gate on a met1 wire along
+track 5, from x = 1.415 to 3.745 um, where TH22_1's runs to 4.225 um. The LEF
+gives the wire as part of pin Y, and six tracks cross the cell. The output
+stripes end 0.18 um inside the right edge, the n-well's overlap of p
+diffusion (diff/tap.8). That puts the contacts of Y 15 nm left of the pin
+column, and the li1 of Y widens to cover the column.
+
+A second floorplan of 10 sites (4.80 um, 15.984 um²) gives the output stage a
+stripe of its own. Its gate contact lies in the gap left of that stripe,
+0.235 um from the p stripe (licon.9 with psdm.5a), and both output stripes
+have the room of the template. There the met1 wire of Y runs to 4.225 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 12 12 36
+
+   * - Stripe
+     - Devices
+     - Room in 9 sites (um)
+     - Room in 10 sites (um)
+     - Limit
+   * - hold_n
+     - MNHOLD, MNHOLDA, MNHOLDB
+     - 0.73
+     - 0.73
+     - 0.19 um from the gate contact of B of the hold network (licon.14)
+   * - set
+     - MNSETA, MNSETB
+     - 0.97
+     - 0.97
+     - 0.19 um from the stack gate contacts (licon.14)
+   * - out_n
+     - MNOUT0, MNOUT1
+     - 0.97 a finger
+     - 1.035 a finger
+     - in 9 sites as set, in 10 sites the template's n side
+   * - hold_p
+     - MPHOLD, MPHOLDA, MPHOLDB
+     - 0.685
+     - 0.685
+     - 0.235 um from the gate contact of the fed-back Y (licon.9 and
+       psdm.5a)
+   * - reset
+     - MPRESETA, MPRESETB
+     - 1.185
+     - 1.185
+     - 0.235 um from the stack gate contacts (licon.9 and psdm.5a)
+   * - out_p
+     - MPOUT0, MPOUT1
+     - 1.185 a finger
+     - 1.195 a finger
+     - in 9 sites as reset, in 10 sites the template's p side
+
+The pins of the seed are those of lef/TH22_2.lef of commit 71e2b93.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Pin grid points
+   * - A
+     - li1
+     - (1.20, 1.665), (1.68, 1.665) and (2.16, 1.665)
+   * - B
+     - li1
+     - (0.72, 1.295), (1.20, 1.295), (1.68, 1.295), (2.64, 1.295) and
+       (2.64, 1.665)
+   * - Y
+     - li1, and met1 on track 5
+     - (3.60, 0.555) to (3.60, 2.775), tracks 1 to 7, and (1.68, 2.035)
+
+sky130_fd_sc_hd has no C-element. The nearest kit cell by function is
+sky130_fd_sc_hd__maj3_2 with Y wired back to one input. It takes 4.14 by
+2.72 um, 11.261 um², by the SIZE of the kit's LEF, and sky130_fd_sc_hd__maj3_1
+takes 10.010 um². The comparison is of area only.
+
+Noise margins
+~~~~~~~~~~~~~
+
+The bench nm_TH22_2 is benches/hold_margin.tcl, as for TH22_1 (Measurements,
+section Hold noise margin). The figures come from ``signoff sim
+signoff/hebal.toml nm_TH22_2`` on the extracted seed of commit 71e2b93, in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Least input margin
+     - Least held-state margin
+     - hold_mv
+   * - tt, 0.5 V, 25 C
+     - 190.31
+     - 212.5
+     - 190.31
+   * - ss, 0.5 V, 25 C
+     - 174.51
+     - 202.84
+     - 174.51
+   * - ff, 0.5 V, 25 C
+     - 205.17
+     - 224.96
+     - 205.17
+   * - sf, 0.5 V, 25 C
+     - 151.1
+     - 196.59
+     - 151.1
+   * - fs, 0.5 V, 25 C
+     - 69.879
+     - 122.72
+     - 69.879
+   * - tt, 0.5 V, -40 C
+     - 221.45
+     - 235.3
+     - 221.45
+   * - tt, 0.5 V, 125 C
+     - 142.64
+     - 178.43
+     - 142.64
+   * - tt, 0.3 V, 25 C
+     - 81.338
+     - 103.42
+     - 81.338
+
+The least margin lies at fs, where the least input margin comes from the reset
+sweeps. The cell meets the rows TH22_2_hold_nm (50 mV), TH22_2_hold_nm_temp
+(50 mV) and the stretch row TH22_2_hold_nm_0v30 (30 mV).
+
+Settle time
+~~~~~~~~~~~
+
+The bench settle_TH22_2 raises B before A and lowers it before A, so that A
+completes the set at 1 us and the reset at 5 us, with 2 fF on Y. The figures
+come from ``signoff sim signoff/hebal.toml settle_TH22_2`` on the extracted
+seed of commit 71e2b93, and those of TH22_1 from its bench on the extracted
+TH22_1 of the same commit, at its tuned widths, in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - TH22_2 set
+     - TH22_2 reset
+     - TH22_1 set
+     - TH22_1 reset
+   * - tt_025C_0v50
+     - 136.3
+     - 242.69
+     - 157.03
+     - 212.72
+   * - ss_025C_0v50
+     - 498.91
+     - 652.65
+     - 521.99
+     - 615.95
+   * - ff_025C_0v50
+     - 37.494
+     - 88.41
+     - 46.712
+     - 74.791
+   * - sf_025C_0v50
+     - 277.69
+     - 897.5
+     - 496.92
+     - 756.23
+   * - fs_025C_0v50
+     - 517.18
+     - 228.21
+     - 464.41
+     - 371.5
+
+The slowest is the reset at sf, 897.5 ns. The reset of TH22_2 is slower than
+that of TH22_1 at every corner but fs, because the reset stack drives the
+gates of both output fingers.
+
+EDP beside TH22_1
+~~~~~~~~~~~~~~~~~
+
+The bench edp_TH22_2, with the eight seed_inv loads of a cell of drive 2, gave
+the seed 837.311 fJ·ns at tt_025C_0v50, a delay of 243.763 ns and an energy of
+3.43494 fJ, in ``signoff sim`` at commit 71e2b93. The goal on the row
+TH22_2_edp bounds the cell by it. The bench edp_TH22_1 at the same load, run
+by ``signoff sim`` at tt_025C_0v50 on the tuned TH22_1 of commit 0f71c71 in a
+scratch copy whose cell.tcl of TH22_1 gives ``drive 2``, gave 792.053 fJ·ns, a
+delay of 249.47 ns and an energy of 3.1749 fJ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell at eight loads
+     - Delay (ns)
+     - Energy (fJ)
+     - EDP (fJ·ns)
+   * - TH22_2 seed, commit 71e2b93
+     - 243.763
+     - 3.43494
+     - 837.311
+   * - TH22_1 tuned, commit 0f71c71
+     - 249.47
+     - 3.1749
+     - 792.053
+
+At that load the seed of TH22_2 is 2.3 % faster than the tuned TH22_1 and
+draws 8.2 % more energy, so its EDP is about 5.7 % worse.
+
+TH33_1
+------
+
+TH33_1 is the threshold gate 3 of 3, the C-element of three inputs. In adder4
+a TH33_1 in each stage joins partial completions of the completion tree, so
+that a partial completion never reaches the acknowledge early. Y is set when
+A, B and C are all 1, reset when all three are 0, and holds its value
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - A
+     - B
+     - C
+     - Y next
+   * - 1
+     - 1
+     - 1
+     - 1
+   * - 0
+     - 0
+     - 0
+     - 0
+   * - 1
+     - 1
+     - 0
+     - Y
+   * - 1
+     - 0
+     - 1
+     - Y
+   * - 0
+     - 1
+     - 1
+     - Y
+   * - 1
+     - 0
+     - 0
+     - Y
+   * - 0
+     - 1
+     - 0
+     - Y
+   * - 0
+     - 0
+     - 1
+     - Y
+
+Circuit
+~~~~~~~
+
+The cell has the structure of TH22_1 with three-high stacks. The set network
+is A, B and C in series from Z to VGND, and the reset network is A, B and C in
+series from VPWR to Z. The hold-1 network puts the fed-back Y in series with
+A, B and C in parallel, and the hold-0 network puts Y in series with the pfets
+of A, B and C in parallel, the complement of the set network. Z is labelled on
+li1 in the top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 8 24 12 18
+
+   * - Device
+     - Type
+     - Gate
+     - Between
+     - Seed W (um)
+     - Group
+   * - MNSETA
+     - nfet_01v8_lvt
+     - A
+     - Z, set_a
+     - 0.8
+     - set
+   * - MNSETB
+     - nfet_01v8_lvt
+     - B
+     - set_a, set_b
+     - 0.8
+     - set
+   * - MNSETC
+     - nfet_01v8_lvt
+     - C
+     - set_b, VGND
+     - 0.8
+     - set
+   * - MPRESETA
+     - pfet_01v8
+     - A
+     - VPWR, reset_a
+     - 1.19
+     - reset
+   * - MPRESETB
+     - pfet_01v8
+     - B
+     - reset_a, reset_b
+     - 1.19
+     - reset
+   * - MPRESETC
+     - pfet_01v8
+     - C
+     - reset_b, Z
+     - 1.19
+     - reset
+   * - MNHOLD
+     - nfet_01v8_lvt
+     - Y
+     - Z, hold_n
+     - 0.42
+     - hold_n
+   * - MNHOLDA, MNHOLDB, MNHOLDC
+     - nfet_01v8_lvt
+     - A, B, C
+     - hold_n, VGND
+     - 0.42
+     - hold_n
+   * - MPHOLD
+     - pfet_01v8
+     - Y
+     - Z, hold_p
+     - 0.42
+     - hold_p
+   * - MPHOLDA, MPHOLDB, MPHOLDC
+     - pfet_01v8
+     - A, B, C
+     - hold_p, VPWR
+     - 0.42
+     - hold_p
+   * - MNOUT
+     - nfet_01v8_lvt
+     - Z
+     - Y, VGND
+     - 0.65
+     - out_n
+   * - MPOUT
+     - pfet_01v8
+     - Z
+     - Y, VPWR
+     - 1.0
+     - out_p
+
+All devices have L = 0.15 um. The hold devices are at the least width, and the
+output inverter at the INV_1 seed widths. The reset pfets are 1.19 um, just
+under the room of 1.195 um, because the reset at sf is the slowest settle of
+the cell. The set nfets are 0.8 um, the narrowest width on a 0.05 um step at
+which the slowest set, by C at fs, finishes before the slowest reset, by A at
+sf. The trials below come from ``signoff sim signoff/hebal.toml
+settle_TH33_1`` at the five 0.5 V corners on the extracted layout of commit
+416be0c painted at each pair of widths, in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set W (um)
+     - Reset W (um)
+     - Slowest set, at fs
+     - Slowest reset, at sf
+   * - 1.0
+     - 1.19
+     - 683.17
+     - 1031.5
+   * - 0.8, the seed
+     - 1.19
+     - 924.31
+     - 999.73
+   * - 0.75
+     - 1.19
+     - 1017.8
+     - 991.87
+   * - 0.7
+     - 0.85
+     - 1103.2
+     - 1173.4
+   * - 0.42
+     - 0.42
+     - 3068.2
+     - 2983.9
+
+At 0.42 um both stacks settle later than the sizing loop's limit of 2250 ns.
+The schematic, without junction capacitance, is faster. At 1.0 and 1.19 um
+its reset at sf took 612.79 ns, where the extracted layout took 1031.5 ns. The
+paint script refuses a CDL whose stripe is wider than its room, or whose
+devices of one stripe differ in width or type.
+
+Layout
+~~~~~~
+
+The cell is 11 sites (5.28 um) wide, 17.582 um² in area. Its first seven gate
+columns, from the left, carry A, B and C of the set stack over the hold-0
+pfets, A, B and C of the hold-1 nfets under the reset stack, and the fed-back
+Y. The n and the p row share these columns with no break in either diffusion.
+The output inverter has a stripe of its own at the right. The devices would
+fit in 10 sites, but both rows change height between the set columns and the
+hold-1 columns, and those columns lie 0.725 um apart so that the gate
+contacts keep 0.19 um from n diffusion and 0.235 um from p diffusion.
+
+Each node has one diffusion contact, on the rail side of its stripe, and Z at
+the end of the set stack has a second where the stripe holds it. The nodes
+inside the series stacks have none. Each input runs from its set column to
+its hold-1 column on a li1 level of its own between the stripes, A on the
+lowest, B on the middle one and C on the highest. Z leaves the set stack at
+the left end of the cell and the hold-1 network at the right end of the shared
+columns, so the two are joined on met1 along track 1. hold_p joins the hold-0
+pfets of A, B and C to the hold pfet of Y across the reset stack and Z on met1
+along track 7. The LEF gives both wires, from x = 0.115 to 3.96 um, as
+obstructions, so five tracks cross TH33_1, as for TH34W2_1. Y reaches its
+hold gates on li1 along track 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 32 12 44
+
+   * - Stripe
+     - Devices
+     - Room (um)
+     - Limit
+   * - set
+     - MNSETA, MNSETB, MNSETC
+     - 1.035
+     - the template's n side
+   * - hold_n
+     - MNHOLD, MNHOLDA, MNHOLDB, MNHOLDC
+     - 0.73
+     - 0.19 um from the gate contacts of the hold-1 columns (licon.14)
+   * - out_n
+     - MNOUT
+     - 0.96
+     - 0.19 um from the output gate contact (licon.14)
+   * - hold_p
+     - MPHOLD, MPHOLDA, MPHOLDB, MPHOLDC
+     - 0.715
+     - 0.235 um from the gate contacts of C and Y (licon.9 and psdm.5a)
+   * - reset
+     - MPRESETA, MPRESETB, MPRESETC
+     - 1.195
+     - the template's p side
+   * - out_p
+     - MPOUT
+     - 1.195
+     - the template's p side
+
+The cell has one floorplan. The pins below are those of the LEF that Magic
+writes of the layout of commit 416be0c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Pin grid points
+   * - A
+     - li1
+     - (0.72, 1.295), (1.20, 1.295), (1.68, 1.295) and (2.16, 1.295)
+   * - B
+     - li1
+     - (1.20, 1.665), (1.68, 1.665), (2.16, 1.665), (2.64, 1.665) and
+       (2.64, 1.295)
+   * - C
+     - li1
+     - (1.68, 2.035), (2.16, 2.035), (2.64, 2.035) and (3.12, 1.295)
+   * - Y
+     - li1
+     - (5.04, 0.555) to (5.04, 2.775), tracks 1 to 7, and (4.08, 2.035) and
+       (4.56, 2.035)
+
+The kit has no C-element of three inputs. The nearest kit cells by function
+hold no state, sky130_fd_sc_hd__and3_1 with 6.256 um² and
+sky130_fd_sc_hd__maj3_1 with 10.010 um². The nearest by area take 14 of the
+kit's sites, 17.517 um², such as sky130_fd_sc_hd__dlrtn_1. The comparison is
+of area only.
+
+Noise margins
+~~~~~~~~~~~~~
+
+The bench nm_TH33_1 is benches/hold_margin.tcl, as for TH22_1. The figures
+come from ``signoff sim signoff/hebal.toml nm_TH33_1`` on the extracted seed
+of commit 416be0c, in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Least input margin
+     - Least held-state margin
+     - hold_mv
+   * - tt, 0.5 V, 25 C
+     - 188.76
+     - 211.52
+     - 188.76
+   * - ss, 0.5 V, 25 C
+     - 175.6
+     - 202.46
+     - 175.6
+   * - ff, 0.5 V, 25 C
+     - 201.49
+     - 223.11
+     - 201.49
+   * - sf, 0.5 V, 25 C
+     - 150.71
+     - 205.04
+     - 150.71
+   * - fs, 0.5 V, 25 C
+     - 75.418
+     - 128.35
+     - 75.418
+   * - tt, 0.5 V, -40 C
+     - 225.03
+     - 240.01
+     - 225.03
+   * - tt, 0.5 V, 125 C
+     - 134.24
+     - 170.3
+     - 134.24
+   * - tt, 0.3 V, 25 C
+     - 83.125
+     - 105.22
+     - 83.125
+
+The least margin lies at fs. The least input margin at the 0.5 V corners is
+that of the reset sweep of C, except at sf, where it is that of the set sweep
+of A. The cell meets the rows TH33_1_hold_nm (50 mV), TH33_1_hold_nm_temp
+(50 mV) and the stretch row TH33_1_hold_nm_0v30 (30 mV).
+
+The rows read 125 C and 0.3 V only at tt. Outside them, a run on the
+schematic of commit 416be0c with the corner overridden found the input
+margins of the reset sweeps at fs and 125 C at about 1 mV (0.954 mV with the
+set nfets at 1.0 um and the reset pfets at 1.19 um), and every margin at fs
+and 0.3 V at 0. No row of the specification asks for these points, and the
+cell makes no claim there.
+
+Settle time
+~~~~~~~~~~~
+
+The bench settle_TH33_1 lets each input complete one set and one reset, 0.5 us
+after the other two, with 2 fF on Y. Each completing edge is followed by 5 us
+without an input edge. The figures come from ``signoff sim signoff/hebal.toml
+settle_TH33_1`` on the extracted seed of commit 416be0c, in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Set by A
+     - Set by B
+     - Set by C
+     - Reset by A
+     - Reset by B
+     - Reset by C
+   * - tt_025C_0v50
+     - 207.49
+     - 214.34
+     - 217.85
+     - 334.83
+     - 323.82
+     - 302.7
+   * - ss_025C_0v50
+     - 757.02
+     - 776.47
+     - 785.56
+     - 865.59
+     - 843.2
+     - 811.68
+   * - ff_025C_0v50
+     - 57.919
+     - 59.978
+     - 61.21
+     - 129.47
+     - 124.78
+     - 113.53
+   * - sf_025C_0v50
+     - 358.59
+     - 359.65
+     - 360.42
+     - 999.73
+     - 983.41
+     - 882.74
+   * - fs_025C_0v50
+     - 859.63
+     - 920.7
+     - 924.31
+     - 401.55
+     - 398.12
+     - 393.3
+
+The slowest is the reset by A at sf, 999.73 ns, under the sizing loop's limit
+of 2250 ns, and ``step_ns`` of 4500 ns stays at least twice it. The bench
+edp_TH33_1 gave the seed 813.775 fJ·ns at tt_025C_0v50 in ``signoff sim`` at
+commit 416be0c, and the goal on the row TH33_1_edp bounds the cell by it.

@@ -64,8 +64,12 @@ which its LEF gives as part of pin Y, so six tracks cross TH22_1 and a router
 may reach Y on track 5. TH23_1 joins its hold-0 nodes on two met1 wires along
 track 7, which its LEF gives as obstructions, so six tracks cross it. TH34W2_1
 runs Z on met1 along track 1 and hold_p along track 7, so five tracks cross
-it. TH12_1, TH13_1, INV_2, BUF_2, TIEHI and TIELO hold met1 only in their
-rails.
+it. TH22_2 feeds Y back to its hold gates on met1 along track 5 as TH22_1
+does, from x = 1.415 to 3.745 um in 9 sites and to 4.225 um in 10. Its LEF
+gives the wire as part of pin Y, so six tracks cross it. TH33_1 runs Z on met1
+along track 1 and hold_p along track 7, which its LEF gives as obstructions,
+so five tracks cross it. TH12_1, TH13_1, INV_2, BUF_2, TIEHI and TIELO hold
+met1 only in their rails.
 
 Rails
 -----
@@ -231,15 +235,35 @@ cells/template.tcl.
    * - TIELO
      - 3
      - pull 1.035 a finger, hold 0.59
+   * - TH22_2
+     - 9
+     - set 0.97, reset 1.185, hold_n 0.73, hold_p 0.685, out_n 0.97 a finger,
+       out_p 1.185 a finger
+   * - TH22_2
+     - 10
+     - set 0.97, reset 1.185, hold_n 0.73, hold_p 0.685, out_n 1.035 a
+       finger, out_p 1.195 a finger
+   * - TH33_1
+     - 11
+     - set 1.035, reset 1.195, hold_n 0.73, hold_p 0.715, out_n 0.96,
+       out_p 1.195
 
-Each library cell has one floorplan. The input contact of INV_1 lies over the
-end of its n stripe, whose two contacts from 0.63 um on leave the li1 of the
-input room only up to 0.67 um. The n stripes of TH12_1, TH13_1, INV_2 and
-TIEHI and the output n stripe of BUF_2 stop 0.19 um (licon.14) below a gate
-contact between the stripes. The input n stripe of BUF_2 stops short of the
-step in the gate of A (poly.4), and its input p stripe keeps the p contacts of
-the shared source 0.17 um from the li1 of the inverted node (li.3). The p
-stripe of TIELO leaves room for two gate contacts and the poly spacing between
+Each library cell but TH22_2 has one floorplan. TH22_2 paints its seed in 9
+sites, where the first output finger shares the supply contact of the stacks
+and the output gate contact lies on the level of the stack gate contacts, so
+that the output stripes have the room of the stacks. Its floorplan of 10
+sites gives the output stage a stripe of its own with the room of the
+template.
+
+The input contact of INV_1 lies over the end of its n stripe, whose two
+contacts from 0.63 um on leave the li1 of the input room only up to 0.67 um.
+The n stripes of TH12_1, TH13_1, INV_2 and TIEHI, the output n stripe of
+BUF_2 and the hold and output n stripes of TH33_1 stop 0.19 um (licon.14)
+below a gate contact between the stripes, and the hold p stripe of TH33_1
+keeps 0.235 um (licon.9 and psdm.5a) above the gate contacts of C and Y. The
+input n stripe of BUF_2 stops short of the step in the gate of A (poly.4), and
+its input p stripe keeps the p contacts of the shared source 0.17 um from the
+li1 of the inverted node (li.3). The p stripe of TIELO leaves room for two gate contacts and the poly spacing between
 them. Cells gives these limits in the section of each cell. The test cell
 tests/cases/paint/GROW is an inverter with floorplans of three and four sites,
 and tests/floorplan.test paints it on both sides of the change and at the room
@@ -336,6 +360,20 @@ Cells
      - 3
      - CORE
      - MNOUTA, MNOUTB nfet_01v8_lvt 0.595 um, MPHOLD pfet_01v8 0.42 um
+   * - TH22_2
+     - 9
+     - CORE
+     - MNSETA, MNSETB nfet_01v8_lvt 0.81 um, MPRESETA, MPRESETB pfet_01v8
+       0.75 um, MNHOLD, MNHOLDA, MNHOLDB nfet_01v8_lvt 0.42 um, MPHOLD,
+       MPHOLDA, MPHOLDB pfet_01v8 0.42 um, MNOUT0, MNOUT1 nfet_01v8_lvt
+       0.65 um, MPOUT0, MPOUT1 pfet_01v8 0.70 um
+   * - TH33_1
+     - 11
+     - CORE
+     - MNSETA, MNSETB, MNSETC nfet_01v8_lvt 0.8 um, MPRESETA, MPRESETB,
+       MPRESETC pfet_01v8 1.19 um, MNHOLD, MNHOLDA, MNHOLDB, MNHOLDC
+       nfet_01v8_lvt 0.42 um, MPHOLD, MPHOLDA, MPHOLDB, MPHOLDC pfet_01v8
+       0.42 um, MNOUT nfet_01v8_lvt 0.65 um, MPOUT pfet_01v8 1.0 um
    * - TAP
      - 3
      - CORE WELLTAP
