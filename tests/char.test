@@ -53,7 +53,7 @@ test char-arcs-every-cell {every logic cell's declared arcs agree with its logic
     lmap cell [makefile_list LOGIC_CELLS] {
         dict size [hebal::arcs::declared [hebal::verilog::read_cell [file join $root cells $cell cell.tcl]]]
     }
-} -result {1 2 3 4 2 3 0 0 1 1 2 3}
+} -result {1 2 3 4 2 3 0 0 1 1 2 3 4}
 
 test char-arcs-missing {an input without a declared arc fails} -body {
     hebal::arcs::declared [th22 {A {rise B fall !B}}]

@@ -29,7 +29,7 @@ test pin_grid-cells-2 {every committed cell LEF is read, with its signal pins} -
         set lef [hebal::pin_grid::read_lef $path]
         list [dict get $lef name] [lsort [dict keys [dict get $lef pins]]]
     }
-} -result {{BUF_2 {A VGND VNB VPB VPWR Y}} {FILL {VGND VNB VPB VPWR}} {INV_1 {A VGND VNB VPB VPWR Y}} {INV_2 {A VGND VNB VPB VPWR Y}} {TAP {VGND VNB VPWR}} {TH12_1 {A B VGND VNB VPB VPWR Y}} {TH13_1 {A B C VGND VNB VPB VPWR Y}} {TH22_1 {A B VGND VNB VPB VPWR Y}} {TH22_2 {A B VGND VNB VPB VPWR Y}} {TH23_1 {A B C VGND VNB VPB VPWR Y}} {TH33_1 {A B C VGND VNB VPB VPWR Y}} {TH34W2_1 {A B C D VGND VNB VPB VPWR Y}} {TIEHI {HI VGND VNB VPB VPWR}} {TIELO {LO VGND VNB VPB VPWR}}}
+} -result {{BUF_2 {A VGND VNB VPB VPWR Y}} {FILL {VGND VNB VPB VPWR}} {INV_1 {A VGND VNB VPB VPWR Y}} {INV_2 {A VGND VNB VPB VPWR Y}} {TAP {VGND VNB VPWR}} {TH12_1 {A B VGND VNB VPB VPWR Y}} {TH13_1 {A B C VGND VNB VPB VPWR Y}} {TH22_1 {A B VGND VNB VPB VPWR Y}} {TH22_2 {A B VGND VNB VPB VPWR Y}} {TH23_1 {A B C VGND VNB VPB VPWR Y}} {TH24COMP_1 {A B C D VGND VNB VPB VPWR Y}} {TH33_1 {A B C VGND VNB VPB VPWR Y}} {TH34W2_1 {A B C D VGND VNB VPB VPWR Y}} {TIEHI {HI VGND VNB VPB VPWR}} {TIELO {LO VGND VNB VPB VPWR}}}
 
 # the rule at its limits
 

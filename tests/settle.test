@@ -17,6 +17,7 @@ set figures {
     BUF_2     {rise_ns rise fall_ns fall}
     TH22_1    {set_ns rise reset_ns fall}
     TH22_2    {set_ns rise reset_ns fall}
+    TH24COMP_1 {set_a_ns rise reset_a_ns fall set_b_ns rise reset_b_ns fall set_c_ns rise reset_c_ns fall set_d_ns rise reset_d_ns fall}
     TH33_1    {set_a_ns rise reset_a_ns fall set_b_ns rise reset_b_ns fall set_c_ns rise reset_c_ns fall}
     TH23_1    {set_a_ns rise reset_a_ns fall set_b_ns rise reset_b_ns fall set_c_ns rise reset_c_ns fall}
     TH34W2_1  {set_ns rise reset_ns fall set_a_ns rise}
@@ -60,7 +61,7 @@ test settle-cells {every cell that the loop sizes has a settle bench in signoff/
         expr {[regexp "\\nname = \"settle_$cell\"\\ndeck = \"benches/settle_$cell.sp\"\\n" $text]
             && [file exists [file join $root benches settle_$cell.sp]]}
     }
-} -result {1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1}
 
 test settle-figures {the figures of each bench are those of the cases} -body {
     lsort [dict keys $figures]

@@ -52,3 +52,8 @@ BDOWN Y VGND I = (v(a) < 0.5*v(vpwr)) && (v(b) < 0.5*v(vpwr)) && (v(c) < 0.5*v(v
 BUP VPWR Y I = (v(a) > 0.5*v(vpwr)) && (v(b) > 0.5*v(vpwr)) && (v(c) > 0.5*v(vpwr)) ? (v(vpwr) - v(y)) / 1e8 : 0
 BDOWN Y VGND I = (v(a) < 0.5*v(vpwr)) && (v(b) < 0.5*v(vpwr)) && (v(c) < 0.5*v(vpwr)) ? v(y) / 5e7 : 0
 .ends TH33_1
+
+.subckt TH24COMP_1 A B C D Y VPWR VGND VPB VNB
+BUP VPWR Y I = ((v(a) > 0.5*v(vpwr)) || (v(b) > 0.5*v(vpwr))) && ((v(c) > 0.5*v(vpwr)) || (v(d) > 0.5*v(vpwr))) ? (v(vpwr) - v(y)) / 1e8 : 0
+BDOWN Y VGND I = (v(a) < 0.5*v(vpwr)) && (v(b) < 0.5*v(vpwr)) && (v(c) < 0.5*v(vpwr)) && (v(d) < 0.5*v(vpwr)) ? v(y) / 5e7 : 0
+.ends TH24COMP_1
