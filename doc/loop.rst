@@ -174,7 +174,9 @@ TH12_1 and TH13_1 started from the seeds of commit a91b84b, and those of INV_2
 and BUF_2, with the eight loads of a cell of drive 2, from the seeds of commit
 94c1d20. Each ran with 2 workers, two or three runs at a time on the same 8
 cores, and each report's second line gives its wall time: 681 s for TH12_1,
-1187 s for TH13_1, 389 s for INV_2 and 476 s for BUF_2.
+1187 s for TH13_1, 389 s for INV_2 and 476 s for BUF_2. TH22_2, with eight
+loads, started from the seed of commit 71e2b93 and TH33_1 from that of commit
+416be0c, each with 3 workers beside other runs, in 726 s and 1226 s.
 
 .. list-table::
    :header-rows: 1
@@ -405,20 +407,77 @@ cores, and each report's second line gives its wall time: 681 s for TH12_1,
      - 98.95
      - 334.572
      -
+   * - TH22_2
+     - seed
+     - 243.763
+     - 3.43494
+     - 837.311
+     -
+     - 69.879
+     - 897.497
+     - 60
+   * -
+     - PBF-driven
+     - 297.608
+     - 3.52182
+     - 1048.12
+     - +25.18 %
+     - 78.747
+     - 1890.39
+     -
+   * -
+     - tuned
+     - 243.288
+     - 3.30547
+     - 804.182
+     - -3.96 %
+     - 71.565
+     - 825.959
+     -
+   * - TH33_1
+     - seed
+     - 312.638
+     - 2.60293
+     - 813.775
+     -
+     - 75.418
+     - 999.728
+     - 60
+   * -
+     - PBF-driven
+     - 383.007
+     - 2.58245
+     - 989.096
+     - +21.54 %
+     - 79.162
+     - 3234.37
+     -
+   * -
+     - tuned
+     - 309.003
+     - 2.47805
+     - 765.723
+     - -5.90 %
+     - 68.926
+     - 1321.3
+     -
 
-The area of every point is that of its seed, because every library cell has one
-floorplan. INV_1 stopped at 35 evaluations and INV_2 at 37, each after a round
-without a kept move at the least step. Every PBF-driven point has a higher EDP
-than its seed through a longer delay. That of INV_1 lies below the floor, and those of TH23_1
-and TH34W2_1 settle later than the limit, so none of them may be kept. With a
-PBF of 0.34 the p groups would need about three times the width of their n
-groups, so the room of the p stripes stops them and the n groups are narrowed
-to the least width. The PBF-driven points of TH12_1, TH13_1, INV_2 and BUF_2
-lie within 2.4 % of their seeds' EDP, and that of INV_2 lies below the floor.
+The area of every tuned point is that of its seed. Only TH22_2 has a second
+floorplan, and its PBF-driven point, 10 sites wide, was its only point there.
+INV_1 stopped at 35 evaluations and INV_2 at 37, each after a round without a
+kept move at the least step. Every PBF-driven point has a higher EDP than its
+seed, through a longer delay in every cell but TH12_1 and TH13_1, whose
+PBF-driven points are faster and draw more energy. With a PBF of 0.34 the p
+groups would need about three times the width of their n groups, so the room
+of the p stripes stops them and the n groups are narrowed to the least width.
+The PBF-driven points of INV_1 and INV_2 lie below the floor, and those of
+TH23_1, TH34W2_1 and TH33_1 settle later than the limit, so none of them may
+be kept. Those of TH12_1, TH13_1, INV_2 and BUF_2 lie within 2.4 % of their
+seeds' EDP.
 
-The four Release 3 cells gained 7 to 15 % of EDP, more than the central
-cells, because their seeds are the kit's widths and were not chosen for this
-bench. The loop widened the series pull-ups of TH12_1 and TH13_1 from 0.42 to
+The four combinational cells of Release 3 gained 7 to 15 % of EDP, more than
+the central cells, because their seeds are the kit's widths and were not
+chosen for this bench. The loop widened the series pull-ups of TH12_1 and TH13_1 from 0.42 to
 0.62 um, which also brought the slowest settle time of TH13_1 at sf from
 2076.57 to 956.945 ns, and it narrowed their output inverters. INV_2 and
 BUF_2 drive eight seed_inv loads, twice those of the other cells, and the loop
@@ -428,6 +487,13 @@ stage. A run with four loads, before the load followed the drive, had
 narrowed them further, to pfets of 0.575 um and an output stage of 0.42 and
 0.495 um. BUF_2's run ended at its 59th evaluation, one before the limit, so
 more evaluations may gain more.
+
+TH22_2 gained 3.96 %, as it started from TH22_1's tuned networks. The loop
+narrowed its output fingers to 0.42 and 0.56 um, which still give it 1.3 and
+1.6 times the output widths of TH22_1, and widened its set stack to 0.89 um.
+TH33_1 gained 5.90 % by narrowing its reset stack from 1.19 to 0.71 um and its
+output pfet to 0.8 um, which took its slowest settle time from 999.728 to
+1321.3 ns.
 
 In every round the TH22_1 run evaluated a step up of its set stack, to
 0.97 um, and in the first three a step up of its reset stack, to 1.185 um,
@@ -477,3 +543,9 @@ had settled, and the bench reported 2005.3 ns, for which ``step_ns`` went from
    * - BUF_2
      - in_n 0.5 (0.42), in_p 0.705 (0.64), out_n 2 × 0.455 (2 × 0.65),
        out_p 2 × 0.6 (2 × 1.0)
+   * - TH22_2
+     - set 0.89 (0.81), reset 0.75, hold_n 0.42, hold_p 0.42,
+       out_n 2 × 0.42 (2 × 0.65), out_p 2 × 0.56 (2 × 0.7)
+   * - TH33_1
+     - set 0.8, reset 0.71 (1.19), hold_n 0.42, hold_p 0.42, out_n 0.65,
+       out_p 0.8 (1.0)
