@@ -84,6 +84,12 @@ Sizing loop, section Results, gives the tuned widths and their figures.
      - 16
      - 11
      - by hand, in the section TH33_1 below
+   * - TH24COMP_1
+     - Y set by (A + B)(C + D), the completion of two dual-rail pairs, with
+       hysteresis
+     - 20
+     - 14
+     - by hand, in the section TH24COMP_1 below
    * - TAP
      - ties VPB to VPWR and VNB to VGND
      - none
@@ -2684,3 +2690,454 @@ The slowest is the reset by A at sf, 999.73 ns, under the sizing loop's limit
 of 2250 ns, and ``step_ns`` of 4500 ns stays at least twice it. The bench
 edp_TH33_1 gave the seed 813.775 fJ·ns at tt_025C_0v50 in ``signoff sim`` at
 commit 416be0c, and the goal on the row TH33_1_edp bounds the cell by it.
+
+TH24COMP_1
+----------
+
+TH24COMP_1 detects the completion of two dual-rail pairs at once. In adder4 A
+and B take the two rails of one pair and C and D those of another, so that Y
+rises when both pairs hold DATA and falls when both are NULL. Stage 1 of
+adder4 takes four TH24COMP_1 and stage 2 two, and state-holding gates join
+their partial completions (Proof blocks, section Release 3 adder). Y is set
+when A or B is 1 and C or D is 1, reset when all four inputs are 0, and holds
+its value otherwise. The table gives the statetable of
+cells/TH24COMP_1/cell.tcl, in which ``any`` stands for either value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - A
+     - B
+     - C
+     - D
+     - Y next
+   * - 1
+     - any
+     - 1
+     - any
+     - 1
+   * - 1
+     - any
+     - any
+     - 1
+     - 1
+   * - any
+     - 1
+     - 1
+     - any
+     - 1
+   * - any
+     - 1
+     - any
+     - 1
+     - 1
+   * - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 1
+     - 0
+     - 0
+     - 0
+     - Y
+   * - 0
+     - 1
+     - 0
+     - 0
+     - Y
+   * - 1
+     - 1
+     - 0
+     - 0
+     - Y
+   * - 0
+     - 0
+     - 1
+     - 0
+     - Y
+   * - 0
+     - 0
+     - 0
+     - 1
+     - Y
+   * - 0
+     - 0
+     - 1
+     - 1
+     - Y
+
+Circuit
+~~~~~~~
+
+The cell has the structure of TH22_1. The set network puts A and B in
+parallel from Z to the node set_m, in series with C and D in parallel from
+set_m to VGND, so that it pulls Z down when (A + B)(C + D). The reset network
+is A, B, C and D in series from VPWR to Z. The hold-1 network puts the
+fed-back Y in series with the four inputs in parallel. The hold-0 network puts
+Y in series with the pfet complement of the set function, A'B' + C'D', which
+is the pfets of A and B in series beside the pfets of C and D in series. Z is
+labelled on li1 in the top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 8 24 12 18
+
+   * - Device
+     - Type
+     - Gate
+     - Between
+     - Seed W (um)
+     - Group
+   * - MNSETA, MNSETB
+     - nfet_01v8_lvt
+     - A, B
+     - Z, set_m
+     - 0.65
+     - set
+   * - MNSETC, MNSETD
+     - nfet_01v8_lvt
+     - C, D
+     - set_m, VGND
+     - 0.65
+     - set
+   * - MPRESETA
+     - pfet_01v8
+     - A
+     - VPWR, reset_a
+     - 1.195
+     - reset
+   * - MPRESETB
+     - pfet_01v8
+     - B
+     - reset_a, reset_b
+     - 1.195
+     - reset
+   * - MPRESETC
+     - pfet_01v8
+     - C
+     - reset_b, reset_c
+     - 1.195
+     - reset
+   * - MPRESETD
+     - pfet_01v8
+     - D
+     - reset_c, Z
+     - 1.195
+     - reset
+   * - MNHOLD
+     - nfet_01v8_lvt
+     - Y
+     - Z, hold_n
+     - 0.42
+     - hold_n
+   * - MNHOLDA to MNHOLDD
+     - nfet_01v8_lvt
+     - A to D
+     - hold_n, VGND
+     - 0.42
+     - hold_n
+   * - MPHOLD
+     - pfet_01v8
+     - Y
+     - Z, hold_p
+     - 0.42
+     - hold_p
+   * - MPHOLDA
+     - pfet_01v8
+     - A
+     - hold_p, hold_ab
+     - 0.42
+     - hold_p
+   * - MPHOLDB
+     - pfet_01v8
+     - B
+     - hold_ab, VPWR
+     - 0.42
+     - hold_p
+   * - MPHOLDC
+     - pfet_01v8
+     - C
+     - hold_p, hold_cd
+     - 0.42
+     - hold_p
+   * - MPHOLDD
+     - pfet_01v8
+     - D
+     - hold_cd, VPWR
+     - 0.42
+     - hold_p
+   * - MNOUT
+     - nfet_01v8_lvt
+     - Z
+     - Y, VGND
+     - 0.65
+     - out_n
+   * - MPOUT
+     - pfet_01v8
+     - Z
+     - Y, VPWR
+     - 1.0
+     - out_p
+
+All devices have L = 0.15 um. The hold devices are at the least width, and the
+output inverter at the INV_1 seed widths. The reset pfets are one finger each
+at the room of 1.195 um. The four-high reset stack is the slowest network of
+the cell at sf, and fingers were tried for it before the seed was fixed. The
+trials below ran the settle bench at sf on the schematic, the CDL of commit
+b231cbd with its set nfets of 0.65 um and the reset pfets of the table, in
+ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reset pfets
+     - Slowest reset at sf, schematic
+   * - one finger of 1.19 um
+     - 796.91
+   * - two fingers of 1.0 um
+     - 536.32
+   * - two fingers of 1.19 um
+     - 497.69
+   * - three fingers of 1.0 um
+     - 419.76
+
+On the extracted seed of commit b231cbd, with one finger of 1.195 um for each
+reset pfet, the cell resets in 1422.7 ns at sf. That lies within the sizing
+loop's limit of 2250 ns and below the 1682.47 ns of the tuned TH34W2_1 (Sizing
+loop, section Results), so no fingered reset was drawn, and ``step_ns`` of
+4500 ns holds.
+
+The set nfets are 0.65 um, at which the slowest set, by C at fs, takes
+997.75 ns on the extracted seed of commit b231cbd. The comment line of the CDL
+records why they are not wider. With the reset pfets at 1.19 um, set nfets of
+0.85 um slowed the extracted reset by A at sf from 1425.9 to 1477.1 ns. The
+sizing loop has not run on TH24COMP_1 yet (plan:tune:TH24COMP_1 in
+signoff/pending), so its CDL holds the seed. The paint script refuses a CDL
+whose stripe is wider than its room, or whose devices of one stripe differ in
+width or type.
+
+Layout
+~~~~~~
+
+The cell is 14 sites (6.72 um) wide, 22.378 um² in area. Its ten gate
+columns, from the left, carry A, B, D and C of the set network over the
+hold-0 pfets, A, B, C and D of the hold-1 nfets under the reset stack, the
+fed-back Y, and Z of the output inverter. The first three columns lie 0.01 um
+left of the pin grid and the fourth 0.01 um right of it, so that the pad of D
+fits between B and C and the set stripe ends in time for the reset columns on
+the grid. The hold devices of Y continue the stripes of the hold-1 nfets and
+of the reset stack, and the output inverter has a stripe of its own on each
+side.
+
+Each input runs on a li1 level of its own between the stripes, A at
+y = 1.11 um, B at 1.45, C at 1.79 and D at 2.13 um. The gate contacts of the
+set columns sit on the level of C and those of the reset columns on the level
+of A, where both stripes of each column leave the most room. Each node has
+one diffusion contact, on the rail side of its stripe, and the nodes between
+the series hold pfets and between the reset pfets have none.
+
+set_m encloses the node Z between the set gates of A and B, and the hold-0
+pfets lie on both sides of the reset stack and of Z. Z therefore runs on met1
+from the set stripe to the hold-1 stripe just above the VGND rail, 0.06 um
+below track 1, so that its vias leave the li1 of Z 0.17 um under the bar of
+set_m. hold_p joins the pfets of A and of C to the hold pfet of Y on met1
+along track 7. The LEF gives both wires as obstructions, Z from x = 0.805 um
+and hold_p from 0.35 um, both to 5.475 um, so five tracks cross TH24COMP_1, as
+for TH33_1 and TH34W2_1. Z leaves the reset stack on li1 for the gate of the
+output inverter, and Y reaches its hold gates on li1. Every other wire is on
+li1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 32 12 44
+
+   * - Stripe
+     - Devices
+     - Room (um)
+     - Limit
+   * - set
+     - MNSETA, MNSETB, MNSETC, MNSETD
+     - 1.035
+     - the template's n side
+   * - hold_n
+     - MNHOLD, MNHOLDA to MNHOLDD
+     - 0.63
+     - 0.19 um from the gate contacts of the reset columns (licon.14)
+   * - out_n
+     - MNOUT
+     - 0.96
+     - 0.19 um from the output gate contact (licon.14)
+   * - hold_p
+     - MPHOLD, MPHOLDA to MPHOLDD
+     - 0.845
+     - 0.235 um from the gate contacts of the set columns and of Y (licon.9
+       and psdm.5a)
+   * - reset
+     - MPRESETA, MPRESETB, MPRESETC, MPRESETD
+     - 1.195
+     - the template's p side
+   * - out_p
+     - MPOUT
+     - 1.195
+     - the template's p side
+
+The cell has one floorplan. Every group at its room together, and every group
+at the least width together, paints a layout that is clean in DRC and LVS, and
+each stripe 0.005 um wider than its room fails Magic's DRC. In a copy of the
+sources of commit b231cbd, the lone cell painted with hold_n, out_n or hold_p
+0.005 um wider broke the rule that the table gives for that stripe.
+
+The pins below are those of lef/TH24COMP_1.lef, which Magic wrote of the
+layout of commit b231cbd. The grid points of each pin are those that the
+procedures of cells/pin_grid.tcl find inside its li1, and each of them holds
+the whole mcon square around it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Pin grid points
+   * - A
+     - li1
+     - (0.72, 1.295), (0.72, 1.665) and (0.72, 2.035)
+   * - B
+     - li1
+     - (1.20, 1.665), (1.20, 2.035) and (3.60, 1.295)
+   * - C
+     - li1
+     - (4.08, 1.295) and (4.08, 1.665)
+   * - D
+     - li1
+     - (1.68, 2.035), (4.56, 1.295), (4.56, 1.665) and (4.56, 2.035)
+   * - Y
+     - li1
+     - (6.48, 0.555) to (6.48, 2.775), tracks 1 to 7
+
+The nearest sky130_fd_sc_hd cell by function is sky130_fd_sc_hd__o22a_1,
+X = (A1 + A2)(B1 + B2) without state. It takes 3.22 by 2.72 um, 8.758 um², by
+the SIZE of the kit's LEF. The comparison is of area only.
+
+Noise margins
+~~~~~~~~~~~~~
+
+The bench nm_TH24COMP_1 is benches/hold_margin.tcl, as for TH22_1. The figures
+come from ``signoff sim signoff/hebal.toml nm_TH24COMP_1`` on the extracted
+seed of commit b231cbd, in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Least input margin
+     - Least held-state margin
+     - hold_mv
+   * - tt, 0.5 V, 25 C
+     - 189.080
+     - 211.480
+     - 189.080
+   * - ss, 0.5 V, 25 C
+     - 175.899
+     - 202.424
+     - 175.899
+   * - ff, 0.5 V, 25 C
+     - 202.078
+     - 223.043
+     - 202.078
+   * - sf, 0.5 V, 25 C
+     - 149.509
+     - 205.344
+     - 149.509
+   * - fs, 0.5 V, 25 C
+     - 75.534
+     - 128.344
+     - 75.534
+   * - tt, 0.5 V, -40 C
+     - 227.317
+     - 239.862
+     - 227.317
+   * - tt, 0.5 V, 125 C
+     - 135.125
+     - 170.141
+     - 135.125
+   * - tt, 0.3 V, 25 C
+     - 84.088
+     - 105.002
+     - 84.088
+
+The least margin lies at fs. At the 0.5 V corners other than sf, the least
+input margin is that of the reset sweep of D, and the least held-state margin
+that of Y = 0 at A1 B1 C0 D0. At sf the least input margin is that of the set
+sweep of A with B at 0 and C and D at 1, and the least held-state margin that
+of Y = 1 at A1 B0 C0 D0. The cell meets the rows TH24COMP_1_hold_nm (50 mV),
+TH24COMP_1_hold_nm_temp (50 mV) and the stretch row TH24COMP_1_hold_nm_0v30
+(30 mV).
+
+Settle time
+~~~~~~~~~~~
+
+The bench settle_TH24COMP_1 lets each input complete one set and one reset
+after an input of the other pair, with 2 fF on Y. Each completing edge is
+followed by 5 us without an input edge. The figures come from ``signoff sim
+signoff/hebal.toml settle_TH24COMP_1`` on the extracted seed of commit b231cbd
+and from the same bench on the schematic of that commit, in ns. The input
+whose edge completed the slowest set or reset of the extracted seed is in
+brackets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Slowest set, extracted
+     - Slowest set, schematic
+     - Slowest reset, extracted
+     - Slowest reset, schematic
+   * - tt_025C_0v50
+     - 205.95 (C)
+     - 117.52
+     - 469.15 (A)
+     - 259.31
+   * - ss_025C_0v50
+     - 800.98 (C)
+     - 428.86
+     - 1166.7 (A)
+     - 636.88
+   * - ff_025C_0v50
+     - 56.382 (C)
+     - 34.202
+     - 186.36 (A)
+     - 106.05
+   * - sf_025C_0v50
+     - 353.9 (C)
+     - 235.79
+     - 1422.7 (A)
+     - 796.08
+   * - fs_025C_0v50
+     - 997.75 (C)
+     - 545.7
+     - 435.43 (A)
+     - 277.67
+
+The slowest is the reset by A at sf, 1422.7 ns, under the sizing loop's limit
+of 2250 ns, and ``step_ns`` of 4500 ns stays at least twice it. A is at the
+VPWR end of the reset stack, so its reset also charges the nodes of the stack.
+On the schematic the slowest reset at sf is that by B, 796.08 ns. The bench
+edp_TH24COMP_1 gave the seed 1056.316 fJ·ns at tt_025C_0v50 in ``signoff
+sim`` at commit b231cbd, and the goal on the row TH24COMP_1_edp bounds the
+cell by it.
+
+Faults
+~~~~~~
+
+tests/faults/th24comp_group_swap.patch exchanges the pin labels of B and C in
+the layout script, so that the layout's pin B drives the gates of C and its
+pin C those of B, and the cell sets when (A + C)(B + D). Its [[fault]] entry
+th24comp_group_swap repaints TH24COMP_1 and must fail LVS. The patch
+tests/faults/th24comp_group_swap_schematic.patch makes the same exchange in
+the layout script and the CDL, so that layout and schematic agree and only the
+function is wrong, and its entry th24comp_group_swap_schematic must fail the
+logic check of TH24COMP_1. In ``signoff run --only faults`` on a scratch tree
+with the sources of commit b231cbd, lvs:TH24COMP_1 caught the first, finding
+the devices wired differently, and logic:TH24COMP_1/tt_025C_0v50/liberty/Y
+caught the second, where 20 of 138 steps differed.

@@ -68,8 +68,10 @@ it. TH22_2 feeds Y back to its hold gates on met1 along track 5 as TH22_1
 does, from x = 1.415 to 3.745 um in 9 sites and to 4.225 um in 10. Its LEF
 gives the wire as part of pin Y, so six tracks cross it. TH33_1 runs Z on met1
 along track 1 and hold_p along track 7, which its LEF gives as obstructions,
-so five tracks cross it. TH12_1, TH13_1, INV_2, BUF_2, TIEHI and TIELO hold
-met1 only in their rails.
+so five tracks cross it. TH24COMP_1 runs Z on met1 just above the VGND rail,
+0.06 um below track 1, so that the wire covers track 1, and hold_p along
+track 7. Its LEF gives both as obstructions, so five tracks cross it. TH12_1,
+TH13_1, INV_2, BUF_2, TIEHI and TIELO hold met1 only in their rails.
 
 Rails
 -----
@@ -247,6 +249,10 @@ cells/template.tcl.
      - 11
      - set 1.035, reset 1.195, hold_n 0.73, hold_p 0.715, out_n 0.96,
        out_p 1.195
+   * - TH24COMP_1
+     - 14
+     - set 1.035, reset 1.195, hold_n 0.63, hold_p 0.845, out_n 0.96,
+       out_p 1.195
 
 Each library cell but TH22_2 has one floorplan. TH22_2 paints its seed in 9
 sites, where the first output finger shares the supply contact of the stacks
@@ -258,13 +264,14 @@ template.
 The input contact of INV_1 lies over the end of its n stripe, whose two
 contacts from 0.63 um on leave the li1 of the input room only up to 0.67 um.
 The n stripes of TH12_1, TH13_1, INV_2 and TIEHI, the output n stripe of
-BUF_2 and the hold and output n stripes of TH33_1 stop 0.19 um (licon.14)
-below a gate contact between the stripes, and the hold p stripe of TH33_1
-keeps 0.235 um (licon.9 and psdm.5a) above the gate contacts of C and Y. The
-input n stripe of BUF_2 stops short of the step in the gate of A (poly.4), and
-its input p stripe keeps the p contacts of the shared source 0.17 um from the
-li1 of the inverted node (li.3). The p stripe of TIELO leaves room for two gate contacts and the poly spacing between
-them. Cells gives these limits in the section of each cell. The test cell
+BUF_2 and the hold and output n stripes of TH33_1 and TH24COMP_1 stop
+0.19 um (licon.14) below a gate contact between the stripes. The hold p stripe
+of TH33_1 keeps 0.235 um (licon.9 and psdm.5a) above the gate contacts of C
+and Y, and that of TH24COMP_1 above the gate contacts of its set columns and
+of Y. The input n stripe of BUF_2 stops short of the step in the gate of A
+(poly.4), and its input p stripe keeps the p contacts of the shared source
+0.17 um from the li1 of the inverted node (li.3). The p stripe of TIELO leaves
+room for two gate contacts and the poly spacing between them. Cells gives these limits in the section of each cell. The test cell
 tests/cases/paint/GROW is an inverter with floorplans of three and four sites,
 and tests/floorplan.test paints it on both sides of the change and at the room
 of each.
@@ -374,6 +381,14 @@ Cells
        MPRESETC pfet_01v8 1.19 um, MNHOLD, MNHOLDA, MNHOLDB, MNHOLDC
        nfet_01v8_lvt 0.42 um, MPHOLD, MPHOLDA, MPHOLDB, MPHOLDC pfet_01v8
        0.42 um, MNOUT nfet_01v8_lvt 0.65 um, MPOUT pfet_01v8 1.0 um
+   * - TH24COMP_1
+     - 14
+     - CORE
+     - MNSETA, MNSETB, MNSETC, MNSETD nfet_01v8_lvt 0.65 um, MPRESETA,
+       MPRESETB, MPRESETC, MPRESETD pfet_01v8 1.195 um, MNHOLD, MNHOLDA,
+       MNHOLDB, MNHOLDC, MNHOLDD nfet_01v8_lvt 0.42 um, MPHOLD, MPHOLDA,
+       MPHOLDB, MPHOLDC, MPHOLDD pfet_01v8 0.42 um, MNOUT nfet_01v8_lvt
+       0.65 um, MPOUT pfet_01v8 1.0 um
    * - TAP
      - 3
      - CORE WELLTAP

@@ -8,8 +8,8 @@ command. The process balance study of Release 1 (doc/study.rst) measured the
 kit's two device pairs and confirmed nfet_01v8_lvt with pfet_01v8 for 0.5 V.
 The sizing loop (doc/loop.rst) tunes the widths of each cell against its EDP
 under the noise-margin floor and a bound on its settle time, and the slice of the adder (doc/block.rst) is
-placed and routed from the central cells. The full 4-bit dual-rail NCL adder
-follows in a later release.
+placed and routed from the central cells. The full 4-bit dual-rail NCL adder,
+adder4, completes Release 3 and is not built yet.
 
 ## Set-up
 
@@ -85,7 +85,7 @@ stops with a message when any of the others is.
 | `make accept CELL=NAME` | the widths of the best point of reports/tune/NAME.csv written into the cell's CDL |
 | `make block` | the proof block slice4 placed and routed in build/block (odb, DEF and GDS) and its report reports/block/slice4.txt, in about 15 s (doc/block.rst) |
 | `make signoff` | `signoff run signoff/hebal.toml`, passing on SIGNOFF PASS or OPEN |
-| `make test` | the stages unit, views (paint, lef and extract), characterise (lib and verilog), block and signoff, with the time of each stage |
+| `make test` | the stages unit, views (paint, lef, extract and benches), characterise (lib and verilog), block and signoff, with the time of each stage |
 
 The committed views in lef/, lib/ and verilog/ must equal the ones just built,
 and signoff's rebuilt check compares them. A paint that fails removes every
@@ -131,8 +131,12 @@ view of its cell under build/.
 | BUF_2 | Y = A, an inverter driving an output stage of two fingers a side | drawn |
 | TIEHI | HI = 1, the output port HI in place of Y | drawn |
 | TIELO | LO = 0, the output port LO in place of Y | drawn |
+| TH22_2 | the C-element of TH22_1 with twice the output drive | drawn |
+| TH33_1 | threshold gate 3 of 3 with hysteresis: Y sets when A, B and C are 1, resets when all are 0, and holds otherwise | drawn |
+| TH24COMP_1 | completion of two dual-rail pairs with hysteresis: Y sets when (A or B) and (C or D), resets when all are 0, and holds otherwise | drawn |
 | TAP | ties VPB to VPWR and VNB to VGND | drawn |
 | FILL | one site of rails, well and implants | drawn |
 
-The cells of Release 3 are listed in signoff/pending until they are drawn.
-doc/cells.rst describes the drawn cells.
+Every cell of Release 3 is drawn. adder4, the adder that uses them, is still
+to be built, and signoff/pending lists it as plan:block:adder4. doc/cells.rst
+describes the drawn cells.
