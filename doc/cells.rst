@@ -2912,8 +2912,8 @@ The set nfets are 0.65 um, at which the slowest set, by C at fs, takes
 997.75 ns on the extracted seed of commit b231cbd. The comment line of the CDL
 records why they are not wider. With the reset pfets at 1.19 um, set nfets of
 0.85 um slowed the extracted reset by A at sf from 1425.9 to 1477.1 ns. The
-sizing loop has not run on TH24COMP_1 yet (plan:tune:TH24COMP_1 in
-signoff/pending), so its CDL holds the seed. The paint script refuses a CDL
+sizing loop has since tuned the cell, and Sizing loop, section Results, gives
+its tuned widths. The paint script refuses a CDL
 whose stripe is wider than its room, or whose devices of one stripe differ in
 width or type.
 

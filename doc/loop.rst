@@ -176,7 +176,8 @@ and BUF_2, with the eight loads of a cell of drive 2, from the seeds of commit
 cores, and each report's second line gives its wall time: 681 s for TH12_1,
 1187 s for TH13_1, 389 s for INV_2 and 476 s for BUF_2. TH22_2, with eight
 loads, started from the seed of commit 71e2b93 and TH33_1 from that of commit
-416be0c, each with 3 workers beside other runs, in 726 s and 1226 s.
+416be0c, each with 3 workers beside other runs, in 726 s and 1226 s, and
+TH24COMP_1 from the seed of commit b231cbd with 4 workers in 3098 s.
 
 .. list-table::
    :header-rows: 1
@@ -461,6 +462,33 @@ loads, started from the seed of commit 71e2b93 and TH33_1 from that of commit
      - 68.926
      - 1321.3
      -
+   * - TH24COMP_1
+     - seed
+     - 380.627
+     - 2.7752
+     - 1056.32
+     -
+     - 75.534
+     - 1422.66
+     - 60
+   * -
+     - PBF-driven
+     - 435.065
+     - 2.83444
+     - 1233.17
+     - +16.74 %
+     - 80.264
+     - 2533.17
+     -
+   * -
+     - tuned
+     - 375.282
+     - 2.59309
+     - 973.141
+     - -7.87 %
+     - 69.251
+     - 1852.93
+     -
 
 The area of every tuned point is that of its seed. Only TH22_2 has a second
 floorplan, and its PBF-driven point, 10 sites wide, was its only point there.
@@ -493,7 +521,9 @@ narrowed its output fingers to 0.42 and 0.56 um, which still give it 1.3 and
 1.6 times the output widths of TH22_1, and widened its set stack to 0.89 um.
 TH33_1 gained 5.90 % by narrowing its reset stack from 1.19 to 0.71 um and its
 output pfet to 0.8 um, which took its slowest settle time from 999.728 to
-1321.3 ns.
+1321.3 ns. TH24COMP_1 gained 7.87 % by narrowing its four-high reset stack
+from 1.195 to 0.715 um and its output pfet to 0.7 um, which took its slowest
+settle time from 1422.66 to 1852.93 ns, now the slowest of the library.
 
 In every round the TH22_1 run evaluated a step up of its set stack, to
 0.97 um, and in the first three a step up of its reset stack, to 1.185 um,
@@ -508,7 +538,7 @@ The slowest settle time of each tuned central cell is a reset at sf, where the
 pfets are slow, and the narrower pull-ups of these cells settle more slowly
 than their seeds. TH12_1, TH13_1 and BUF_2 settle sooner than their seeds
 through their wider pull-ups or input stage. The slowest of the library is
-that of TH34W2_1, 1682.47 ns,
+that of TH24COMP_1, 1852.93 ns, the reset at sf through its four-high pull-up,
 within the limit of 2250 ns, half of ``step_ns``. Before the settle bench of
 TH34W2_1 was retimed (Cells, section TH34W2_1), an input edge 1.5 us after
 the reset switched off the reset stack of the tuned cell before its output
@@ -549,3 +579,6 @@ had settled, and the bench reported 2005.3 ns, for which ``step_ns`` went from
    * - TH33_1
      - set 0.8, reset 0.71 (1.19), hold_n 0.42, hold_p 0.42, out_n 0.65,
        out_p 0.8 (1.0)
+   * - TH24COMP_1
+     - set 0.65, reset 0.715 (1.195), hold_n 0.42, hold_p 0.42,
+       out_n 0.65, out_p 0.7 (1.0)

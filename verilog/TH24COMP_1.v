@@ -45,12 +45,12 @@ module TH24COMP_1 (A, B, C, D, Y
     // delays of hebal_tt_025C_0v50 at slew 75 ns (index_1 entry 5) and load 8 fF (index_2 entry 5)
     specify
         // A to Y: cell_rise when !B&(C|D), cell_fall when !B&!C&!D
-        (A => Y) = (240.132, 531.291);
+        (A => Y) = (241.617, 527.645);
         // B to Y: cell_rise when !A&(C|D), cell_fall when !A&!C&!D
-        (B => Y) = (241.859, 511.623);
+        (B => Y) = (243.313, 511.284);
         // C to Y: cell_rise when !D&(A|B), cell_fall when !A&!B&!D
-        (C => Y) = (263.178, 471.63);
+        (C => Y) = (263.636, 476.247);
         // D to Y: cell_rise when !C&(A|B), cell_fall when !A&!B&!C
-        (D => Y) = (256.592, 433.948);
+        (D => Y) = (260.496, 449.715);
     endspecify
 endmodule

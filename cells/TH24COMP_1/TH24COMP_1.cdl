@@ -6,25 +6,26 @@
 * group hold_p: MPHOLD MPHOLDA MPHOLDB MPHOLDC MPHOLDD
 * group out_n: MNOUT
 * group out_p: MPOUT
+* widths before make accept: hold_n 0.420, hold_p 0.420, out_n 0.650, out_p 1.000, reset 1.195, set 0.650
 .subckt TH24COMP_1 A B C D Y VPWR VGND VPB VNB
-MNSETA Z A set_m VNB nfet_01v8_lvt W=0.65 L=0.15
-MNSETB Z B set_m VNB nfet_01v8_lvt W=0.65 L=0.15
-MNSETC set_m C VGND VNB nfet_01v8_lvt W=0.65 L=0.15
-MNSETD set_m D VGND VNB nfet_01v8_lvt W=0.65 L=0.15
-MPRESETA reset_a A VPWR VPB pfet_01v8 W=1.195 L=0.15
-MPRESETB reset_b B reset_a VPB pfet_01v8 W=1.195 L=0.15
-MPRESETC reset_c C reset_b VPB pfet_01v8 W=1.195 L=0.15
-MPRESETD Z D reset_c VPB pfet_01v8 W=1.195 L=0.15
-MNHOLD Z Y hold_n VNB nfet_01v8_lvt W=0.42 L=0.15
-MNHOLDA hold_n A VGND VNB nfet_01v8_lvt W=0.42 L=0.15
-MNHOLDB hold_n B VGND VNB nfet_01v8_lvt W=0.42 L=0.15
-MNHOLDC hold_n C VGND VNB nfet_01v8_lvt W=0.42 L=0.15
-MNHOLDD hold_n D VGND VNB nfet_01v8_lvt W=0.42 L=0.15
-MPHOLD Z Y hold_p VPB pfet_01v8 W=0.42 L=0.15
-MPHOLDA hold_p A hold_ab VPB pfet_01v8 W=0.42 L=0.15
-MPHOLDB hold_ab B VPWR VPB pfet_01v8 W=0.42 L=0.15
-MPHOLDC hold_p C hold_cd VPB pfet_01v8 W=0.42 L=0.15
-MPHOLDD hold_cd D VPWR VPB pfet_01v8 W=0.42 L=0.15
-MNOUT Y Z VGND VNB nfet_01v8_lvt W=0.65 L=0.15
-MPOUT Y Z VPWR VPB pfet_01v8 W=1.0 L=0.15
+MNSETA Z A set_m VNB nfet_01v8_lvt W=0.650 L=0.15
+MNSETB Z B set_m VNB nfet_01v8_lvt W=0.650 L=0.15
+MNSETC set_m C VGND VNB nfet_01v8_lvt W=0.650 L=0.15
+MNSETD set_m D VGND VNB nfet_01v8_lvt W=0.650 L=0.15
+MPRESETA reset_a A VPWR VPB pfet_01v8 W=0.715 L=0.15
+MPRESETB reset_b B reset_a VPB pfet_01v8 W=0.715 L=0.15
+MPRESETC reset_c C reset_b VPB pfet_01v8 W=0.715 L=0.15
+MPRESETD Z D reset_c VPB pfet_01v8 W=0.715 L=0.15
+MNHOLD Z Y hold_n VNB nfet_01v8_lvt W=0.420 L=0.15
+MNHOLDA hold_n A VGND VNB nfet_01v8_lvt W=0.420 L=0.15
+MNHOLDB hold_n B VGND VNB nfet_01v8_lvt W=0.420 L=0.15
+MNHOLDC hold_n C VGND VNB nfet_01v8_lvt W=0.420 L=0.15
+MNHOLDD hold_n D VGND VNB nfet_01v8_lvt W=0.420 L=0.15
+MPHOLD Z Y hold_p VPB pfet_01v8 W=0.420 L=0.15
+MPHOLDA hold_p A hold_ab VPB pfet_01v8 W=0.420 L=0.15
+MPHOLDB hold_ab B VPWR VPB pfet_01v8 W=0.420 L=0.15
+MPHOLDC hold_p C hold_cd VPB pfet_01v8 W=0.420 L=0.15
+MPHOLDD hold_cd D VPWR VPB pfet_01v8 W=0.420 L=0.15
+MNOUT Y Z VGND VNB nfet_01v8_lvt W=0.650 L=0.15
+MPOUT Y Z VPWR VPB pfet_01v8 W=0.700 L=0.15
 .ends TH24COMP_1
