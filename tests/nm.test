@@ -247,5 +247,40 @@ test nm-buffer-missing-cell {a buffer deck without the cell yields no figures} -
     hebal::ngspice::measure $buffer_bench [file join $scratch buffer-missing-cell] hold_mv {} {vdd 0.5}
 } -returnCodes error -match glob -result {ngspice failed on */benches/nm_BUF_2.sp: Error: unknown subckt: xdut a y vpwr vgnd vpb vnb buf_2 (log *)}
 
+# TH13_1 deck on tanh curves
+set or3_bench [file join $root benches nm_TH13_1.sp]
+set or3_tanh [file join $root tests cases nm or3_tanh.sp]
+
+proc simulate_or3 {name parameters} {
+    set defaults {vdd 0.5 slope_a 8 vm_a 0.25 slope_b 8 vm_b 0.25 slope_c 8 vm_c 0.25}
+    hebal::ngspice::measure $::or3_bench [file join $::scratch $name] hold_mv [list $::or3_tanh] \
+        [dict merge $defaults $parameters]
+}
+
+test nm-th13-c-nmh {C with vm above vdd/2 gives the least margin, its NMH, by the closed form} -body {
+    set values [simulate_or3 c-nmh {vm_a 0.26 vm_b 0.26 vm_c 0.28}]
+    set expected [margins 0.5 8 0.28]
+    list [expr {abs([figure $values hold_mv] - [dict get $expected nmh_mv]) < 0.1}] \
+        [expr {abs([figure $values hold_mv] - [figure $values nmh_c_mv]) < 1e-9}]
+} -result {1 1}
+
+test nm-th13-a-nml {A with vm below vdd/2 gives the least margin, its NML, by the closed form} -body {
+    set values [simulate_or3 a-nml {vm_a 0.22 vm_b 0.24 vm_c 0.24}]
+    set expected [margins 0.5 8 0.22]
+    list [expr {abs([figure $values hold_mv] - [dict get $expected nml_mv]) < 0.1}] \
+        [expr {abs([figure $values hold_mv] - [figure $values nml_a_mv]) < 1e-9}]
+} -result {1 1}
+
+test nm-th13-shallow-b {a peak gain of 0.99 on B gives 0 mV and a note that names B} -body {
+    set text [hebal::ngspice::deck $or3_bench [list $or3_tanh] \
+        {vdd 0.5 slope_a 8 vm_a 0.25 slope_b 3.96 vm_b 0.25 slope_c 8 vm_c 0.25}]
+    set log [hebal::ngspice::run $text [file join $scratch th13-shallow-b] hold_mv]
+    list [figure [values $log] hold_mv] [regexp -all -nocase -line {^note: input b with the other inputs low} $log]
+} -result {0.0 1}
+
+test nm-th13-missing-cell {a deck without the cell yields no figures} -body {
+    hebal::ngspice::measure $or3_bench [file join $scratch th13-missing-cell] hold_mv {} {vdd 0.5}
+} -returnCodes error -match glob -result {ngspice failed on */benches/nm_TH13_1.sp: *}
+
 file delete -force $scratch
 cleanupTests
