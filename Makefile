@@ -1,6 +1,7 @@
 CELLS := INV_1 TH22_1 TH23_1 TH34W2_1 TH12_1 TH13_1 TIEHI TIELO INV_2 BUF_2 TH22_2 TH33_1 TH24COMP_1 TAP FILL
 LOGIC_CELLS := INV_1 TH22_1 TH23_1 TH34W2_1 TH12_1 TH13_1 TIEHI TIELO INV_2 BUF_2 TH22_2 TH33_1 TH24COMP_1
 SIZED_CELLS := INV_1 TH22_1 TH23_1 TH34W2_1 TH12_1 TH13_1 INV_2 BUF_2 TH22_2 TH33_1 TH24COMP_1
+STATE_CELLS := TH22_1 TH23_1 TH34W2_1 TH22_2 TH33_1 TH24COMP_1
 CORNERS := tt_025C_0v50 tt_025C_1v80
 CELL ?=
 PAINTED := $(if $(CELL),$(CELL),$(CELLS))
@@ -83,7 +84,8 @@ verilog: lib
 	done
 
 # The edp benches are generated from the cell descriptions of the cells that
-# the loop sizes, which are the logic cells without the tie cells. signoff
+# the loop sizes, which are the logic cells without the tie cells, and the
+# walk benches from the statetables of the state-holding cells. signoff
 # compares each with the committed deck under benches/, so a failed
 # generation removes the deck and the comparison fails.
 benches:
@@ -91,6 +93,10 @@ benches:
 	@for cell in $(SIZED_CELLS); do \
 	    tclsh benches/edp.tcl $$cell build/benches/edp_$$cell.sp || { rm -f build/benches/edp_$$cell.sp; exit 1; }; \
 	    echo "wrote build/benches/edp_$$cell.sp"; \
+	done
+	@for cell in $(STATE_CELLS); do \
+	    tclsh benches/walk.tcl $$cell build/benches/walk_$$cell.sp || { rm -f build/benches/walk_$$cell.sp; exit 1; }; \
+	    echo "wrote build/benches/walk_$$cell.sp"; \
 	done
 
 # Every view is checked before any is copied, so a refusal changes nothing.

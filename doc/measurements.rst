@@ -390,6 +390,79 @@ status of 1 and no figure, in each of the following cases.
 A command with other than one argument prints its usage on stderr and exits
 with status 2.
 
+Stored values
+-------------
+
+The bench ``walk_CELL`` of a state-holding cell, benches/walk_CELL.sp, walks
+the cell through every entry into a hold vector and counts the steps that end
+with a wrong Y. ``tclsh benches/walk.tcl CELL TARGET`` writes the deck from the
+statetable of cells/CELL/cell.tcl, and its second line says so. ``make views``
+writes the decks again under build/benches, and signoff's rebuilt check
+compares them with the committed ones.
+
+An entry is a move of one input into a hold vector, from a state that the cell
+reaches from every input at 0. TH22_1 has four entries: A or B rises from the
+reset, and A or B falls from the set. TH23_1 has 9. TH34W2_1 has 40, because
+it also moves from one hold vector into another with either stored value. The
+walk starts with every input at 0 and goes each time, by the fewest moves, to
+the nearest entry that it has not taken yet. Every move between entries also
+follows the statetable, and each step moves one input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Value
+   * - Step
+     - 100 us, one input moving at its start, and a first step that moves
+       none and checks the reset
+   * - Input driver
+     - the library's INV_1, fed by an ideal edge of 1 ns
+   * - Load
+     - four INV_1 for each unit of the cell's drive
+   * - Reading
+     - Y and the output of every load at the end of each step, on the
+       transient resampled every 1 us, which is also its largest time step
+   * - Band
+     - 10 % of VDD around the rail that the statetable gives
+
+A step fails when Y ends it outside the band and a load reads the wrong value,
+which is a load output on the wrong side of VDD/2. A step counts only when the
+step before it ended right, so that a lost state is counted once and not again
+at the steps that follow it. A set or reset that fails counts as well, because
+the steps after it would start wrong and go uncounted.
+
+The steps are long because a lost state leaves its rail slowly at a low
+supply. In sample 6 of the walk of TH22_1 at fs, 0.45 V and 25 C, on the cell
+of commit 9cf1c48, Y took 25 us after one entry and 45 us after the other to
+fall from its rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Value
+   * - ``lost``
+     - the failed steps that started right, read by the rows
+   * - ``missed``
+     - those of them that end at a set or reset vector
+   * - ``drift_mv``
+     - the largest distance of Y from its rail at the end of a step at a
+       hold vector, in mV
+
+The rows ``CELL_walk_fs_125C`` and ``CELL_walk_fs_0v45`` of
+signoff/hebal.toml bound ``lost`` at 0 at fs, at 125 C and at 0.45 V and
+25 C, each in 20 mismatch samples that signoff draws from the kit's fs_mm
+section with fixed seeds. signoff refuses samples that all print the same
+figures, so the bench prints ``drift_mv`` beside the counts.
+
+The generator fails, and writes no deck, when the cell description is missing,
+gives no statetable or does not reset with every input at 0. A run fails as any
+run of ngspice does. Tests walk-ideal-holds to walk-missing-cell run the
+committed deck of TH22_1 on the ideal cells of tests/cases/walk/ideal.spice.
+
 Tie drop
 --------
 

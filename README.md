@@ -73,14 +73,14 @@ stops with a message when any of the others is.
 
 | target | result |
 |---|---|
-| `make` or `make views` | build/mag, build/gds, build/lef and build/extracted for every cell, the Liberty files in build/lib, the Verilog models with specify delays in build/verilog and the edp benches in build/benches |
+| `make` or `make views` | build/mag, build/gds, build/lef and build/extracted for every cell, the Liberty files in build/lib, the Verilog models with specify delays in build/verilog and the edp and walk benches in build/benches |
 | `make paint CELL=NAME` | the layout of one cell (all cells without CELL) |
 | `make lib` | build/lib/hebal_tt_025C_0v50.lib and hebal_tt_025C_1v80.lib, by char/characterise.tcl (doc/characterisation.rst) |
 | `make adopt` | copies the LEF and Verilog views of every cell and the Liberty files from build/ into the committed lef/, verilog/ and lib/, and refuses, copying nothing, when a view is missing or older than its sources, or a source is missing |
 | `make unit` | the tcltest suite (tests/*.test), which runs the reduced study |
 | `make study` | the process balance study: reports/study/*.csv, its plots and doc/study.rst, in under a minute on 8 cores (doc/study.rst gives the time of the run that wrote it) |
 | `make study-reduced` | the study at tt and sf, 0.5 V and 25 C for a few sizes, into build/study/reduced |
-| `make benches` | the edp benches build/benches/edp_CELL.sp of every logic cell but the tie cells, by benches/edp.tcl |
+| `make benches` | the edp benches build/benches/edp_CELL.sp of every logic cell but the tie cells, by benches/edp.tcl, and the walk benches build/benches/walk_CELL.sp of every state-holding cell, by benches/walk.tcl |
 | `make tune CELL=NAME` | the sizing loop on one cell, reports/tune/NAME.csv (doc/loop.rst) |
 | `make accept CELL=NAME` | the widths of the best point of reports/tune/NAME.csv written into the cell's CDL |
 | `make block` | the proof block slice4 placed and routed in build/block (odb, DEF and GDS) and its report reports/block/slice4.txt, in about 15 s (doc/block.rst) |
@@ -107,7 +107,7 @@ view of its cell under build/.
 | cells/ | template.tcl, the CDL reader, the paint and abstract drivers, and one folder a cell |
 | char/ | the ngspice runner, the characteriser, the Liberty writer and the Verilog model writer |
 | block/ | the proof block's netlist, the OpenROAD flow, its checks and the Magic script that writes its GDS |
-| benches/ | specification benches (noise margin of combinational and state-holding cells, settle time, drop of the tie cells, TAP and FILL supply current) and the edp benches with their generator |
+| benches/ | specification benches (noise margin of combinational and state-holding cells, settle time, drop of the tie cells, TAP and FILL supply current), the edp benches and the walk benches of stored values, each with its generator |
 | loop/ | the sizing loop |
 | signoff/ | hebal.toml, the locked hebal.limits.toml and the list of open items |
 | lef/, verilog/ | committed views |
