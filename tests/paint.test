@@ -154,7 +154,7 @@ test paint-th34w2-set-wide {set nfets just wider than the floorplan fail and lea
 
 test paint-th34w2-hold-n-wide {an n hold stripe just wider than the floorplan fails} -body {
     lassign [paint_with th34w2-hold-n-wide [file join $cases TH34W2_1_hold_n_wide.cdl] TH34W2_1] status output left
-    list $status [string match "*MNHOLD, MNHOLDA, MNHOLDB, MNHOLDC, MNHOLDD at 0.555 um is wider than the 0.55 um*" $output] $left
+    list $status [string match "*MNHOLD, MNHOLDA, MNHOLDB, MNHOLDC, MNHOLDD at 0.735 um is wider than the 0.73 um*" $output] $left
 } -result {1 1 {}}
 
 test paint-th34w2-out-n-wide {an output nfet just wider than the floorplan fails} -body {

@@ -20,7 +20,7 @@ set figures {
     TH24COMP_1 {set_a_ns rise reset_a_ns fall set_b_ns rise reset_b_ns fall set_c_ns rise reset_c_ns fall set_d_ns rise reset_d_ns fall}
     TH33_1    {set_a_ns rise reset_a_ns fall set_b_ns rise reset_b_ns fall set_c_ns rise reset_c_ns fall}
     TH23_1    {set_a_ns rise reset_a_ns fall set_b_ns rise reset_b_ns fall set_c_ns rise reset_c_ns fall}
-    TH34W2_1  {set_ns rise reset_ns fall set_a_ns rise}
+    TH34W2_1  {set_ns rise reset_ns fall set_a_ns rise reset_b_ns fall}
     TH12_1    {rise_a_ns rise fall_a_ns fall rise_b_ns rise fall_b_ns fall}
     TH13_1    {rise_a_ns rise fall_a_ns fall rise_b_ns rise fall_b_ns fall rise_c_ns rise fall_c_ns fall}
 }

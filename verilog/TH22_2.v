@@ -31,8 +31,8 @@ module TH22_2 (A, B, Y
     // delays of hebal_tt_025C_0v50 at slew 75 ns (index_1 entry 5) and load 8 fF (index_2 entry 5)
     specify
         // A to Y: cell_rise when B, cell_fall when !B
-        (A => Y) = (170.508, 268.858);
+        (A => Y) = (174.793, 288.932);
         // B to Y: cell_rise when A, cell_fall when !A
-        (B => Y) = (181.192, 284.071);
+        (B => Y) = (185.462, 304.547);
     endspecify
 endmodule

@@ -45,12 +45,12 @@ module TH34W2_1 (A, B, C, D, Y
     // delays of hebal_tt_025C_0v50 at slew 75 ns (index_1 entry 5) and load 8 fF (index_2 entry 5)
     specify
         // A to Y: cell_rise when (B|C|D)&!(B&C&D), cell_fall when !B&!C&!D
-        (A => Y) = (255.255, 566.411);
+        (A => Y) = (264.165, 601.387);
         // B to Y: cell_rise when A&!C&!D|!A&C&D, cell_fall when !A&!C&!D
-        (B => Y) = (333.537, 532.714);
+        (B => Y) = (342.662, 596.686);
         // C to Y: cell_rise when A&!B&!D|!A&B&D, cell_fall when !A&!B&!D
-        (C => Y) = (324.793, 509.139);
+        (C => Y) = (333.753, 557.926);
         // D to Y: cell_rise when A&!B&!C|!A&B&C, cell_fall when !A&!B&!C
-        (D => Y) = (318.415, 488.529);
+        (D => Y) = (327.671, 537.232);
     endspecify
 endmodule

@@ -8,10 +8,10 @@ namespace eval hebal::template {
     lassign [floorplan $cdl TH24COMP_1 {
         14 {
             set     n {MNSETA MNSETB MNSETC MNSETD}                  1.035
-            hold_n  n {MNHOLD MNHOLDA MNHOLDB MNHOLDC MNHOLDD}       0.63
+            hold_n  n {MNHOLD MNHOLDA MNHOLDB MNHOLDC MNHOLDD}       0.73
             out_n   n {MNOUT}                                       0.96
             hold_p  p {MPHOLD MPHOLDA MPHOLDB MPHOLDC MPHOLDD}      0.845
-            reset   p {MPRESETA MPRESETB MPRESETC MPRESETD}         1.195
+            reset   p {MPRESETA MPRESETB MPRESETC MPRESETD}         1.185
             out_p   p {MPOUT}                                       1.195
         }
     }] sites widths n_type p_type
@@ -20,7 +20,7 @@ namespace eval hebal::template {
     set width [start TH24COMP_1 $sites]
 
     # Gate columns: the set and hold-0 inputs A B D C, the hold-1 and reset
-    # inputs A B C D, the fed-back Y, and Z of the output inverter. The first
+    # inputs B A C D, the fed-back Y, and Z of the output inverter. The first
     # three lie 0.01 um left of the pin grid and the fourth 0.01 um right of
     # it, so that the pad of D fits between B and C and the set stripe ends
     # in time for the reset columns on the grid. The li1 of A and of B in the
@@ -71,17 +71,19 @@ namespace eval hebal::template {
 
     # Each input runs on a li1 level of its own, A at 1.11, B at 1.45, C at
     # 1.79 and D at 2.13 um, between the tracks. The gate contacts of the set
-    # columns sit on the level of C and those of the reset columns on the
-    # level of A, where both stripes of each column leave the most room.
+    # columns sit on the level of C, where both stripes of each column leave
+    # the most room, and those of the reset columns 0.19 um or more above the
+    # hold stripe. The reset column of B comes first, so that B ends on its
+    # level and A passes under it.
     foreach x {0.71 1.19 1.67 2.17} {
         set x1 [expr {$x - $contact / 2}]
         paint_box poly [expr {$x1 - 0.05}] 1.71 [expr {$x1 + $contact + 0.05}] 2.04
         poly_contact $x1 1.79
     }
-    foreach x {3.12 3.6 4.08 4.56} {
+    foreach {x y} {3.12 1.45 3.6 1.21 4.08 1.21 4.56 1.21} {
         set x1 [expr {$x - $contact / 2}]
-        paint_box poly [expr {$x1 - 0.05}] 1.03 [expr {$x1 + $contact + 0.05}] 1.36
-        poly_contact $x1 1.11
+        paint_box poly [expr {$x1 - 0.05}] [expr {$y - 0.08}] [expr {$x1 + $contact + 0.05}] [expr {$y + $contact + 0.08}]
+        poly_contact $x1 $y
     }
 
     # The contact of Y sits on a poly stub right of its column, clear of the
@@ -112,16 +114,16 @@ namespace eval hebal::template {
 
     # inputs, each on its own level
     paint_box locali 0.625 1.11 0.805 2.12
-    paint_box locali 0.625 1.11 3.285 1.28
+    paint_box locali 0.625 1.11 3.685 1.28
+    paint_box locali 3.515 1.11 3.685 1.46
     paint_box locali 1.105 1.45 1.285 2.12
-    paint_box locali 1.105 1.45 3.685 1.62
-    paint_box locali 3.515 1.03 3.685 1.62
+    paint_box locali 1.105 1.45 3.285 1.62
     paint_box locali 2.005 1.79 4.165 1.96
-    paint_box locali 3.995 1.03 4.165 1.96
+    paint_box locali 3.995 1.13 4.165 1.96
     paint_box locali 1.505 1.79 1.835 1.96
     paint_box locali 1.595 1.79 1.765 2.3
     paint_box locali 1.595 2.13 4.645 2.3
-    paint_box locali 4.475 1.03 4.645 2.3
+    paint_box locali 4.475 1.13 4.645 2.3
 
     # The node Z between the set gates of A and B is enclosed by set_m, and
     # the hold-0 pfets lie on both sides of the reset stack and of Z, so Z
@@ -156,7 +158,7 @@ namespace eval hebal::template {
 
     # ports and the internal node label
     pin_label A locali 0.635 1.21 0.805 1.38 1 input signal
-    pin_label B locali 3.515 1.21 3.685 1.38 2 input signal
+    pin_label B locali 1.115 1.58 1.285 1.75 2 input signal
     pin_label C locali 3.995 1.58 4.165 1.75 3 input signal
     pin_label D locali 4.475 1.95 4.645 2.12 4 input signal
     pin_label Y locali 6.395 1.58 6.565 1.75 5 output signal

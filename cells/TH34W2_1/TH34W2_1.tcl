@@ -7,7 +7,7 @@ namespace eval hebal::template {
     lassign [floorplan $cdl TH34W2_1 {
         17 {
             set     n {MNSETA MNSETAB MNSETAC MNSETAD MNSETB MNSETC MNSETD}                  0.89
-            hold_n  n {MNHOLD MNHOLDA MNHOLDB MNHOLDC MNHOLDD}                             0.55
+            hold_n  n {MNHOLD MNHOLDA MNHOLDB MNHOLDC MNHOLDD}                             0.73
             out_n   n {MNOUT}                                                              0.89
             hold_p  p {MPHOLD MPHOLDA MPHOLDAB MPHOLDAC MPHOLDAD MPHOLDB MPHOLDC MPHOLDD}   0.585
             reset   p {MPRESETA MPRESETB MPRESETC MPRESETD}                                1.195
@@ -18,7 +18,7 @@ namespace eval hebal::template {
 
     set width [start TH34W2_1 $sites]
 
-    # gate columns: set A, set B C D under A, series set B C D, hold and reset A B C D, hold Y, output
+    # gate columns: set A, set B C D under A, series set B C D, hold and reset B A C D, hold Y, output
     # Columns 0 to 10 lie on the pin grid in x, so that the li1 of an input
     # that crosses a track at its gate contact covers the whole mcon square.
     set gates {0.72 1.2 1.68 2.16 2.64 3.12 3.6 4.56 5.04 5.52 6.0 6.68 7.63}
@@ -64,11 +64,12 @@ namespace eval hebal::template {
 
     # Each input runs on a li1 level of its own, A at 1.03, B at 1.37, C at
     # 1.71 and D at 2.05 um. A gate contact sits on its input's level, except
-    # that the contacts of column 0 and of the reset columns, where the stripes
-    # leave less room, sit on the levels of A and B. The contact of the output
-    # gate sits on a poly stub left of the gate, so that its li1 keeps clear of
-    # the output.
-    foreach {x y} {0.72 1.37 1.2 1.37 1.68 1.71 2.16 2.05 2.64 1.37 3.12 1.71 3.6 2.05 4.56 1.03 5.04 1.37 5.52 1.03 6.0 1.37 6.68 2.05} {
+    # that the contact of column 0 sits on the level of B and those of the
+    # reset columns, where the stripes leave less room, 0.19 um or more above
+    # the hold stripe. The reset column of B comes first, so that B ends on its
+    # level and A passes under it. The contact of the output gate sits on a
+    # poly stub left of the gate, so that its li1 keeps clear of the output.
+    foreach {x y} {0.72 1.37 1.2 1.37 1.68 1.71 2.16 2.05 2.64 1.37 3.12 1.71 3.6 2.05 4.56 1.37 5.04 1.21 5.52 1.21 6.0 1.37 6.68 2.05} {
         set x1 [expr {$x - $contact / 2}]
         paint_box poly [expr {$x1 - 0.05}] [expr {$y - 0.08}] [expr {$x1 + $contact + 0.05}] [expr {$y + $contact + 0.08}]
         poly_contact $x1 $y
@@ -99,14 +100,14 @@ namespace eval hebal::template {
     paint_box locali 0.42 2.35 1.8 2.52
     paint_box locali 1.6 2.39 3.445 2.56
 
-    # inputs, each on its own level
+    # inputs, each on its own level, B with a tab up to the pin grid
     paint_box locali 0.635 1.03 0.805 1.62
-    paint_box locali 0.635 1.03 4.725 1.2
-    paint_box locali 1.035 1.37 5.205 1.54
-    paint_box locali 4.955 1.21 5.125 1.54
+    paint_box locali 0.635 1.03 5.125 1.2
+    paint_box locali 4.955 1.03 5.125 1.46
+    paint_box locali 1.035 1.37 4.725 1.54
+    paint_box locali 1.115 1.37 1.285 1.75
     paint_box locali 1.515 1.71 5.605 1.88
-    paint_box locali 5.435 1.03 5.605 1.88
-    paint_box locali 5.355 1.03 5.685 1.2
+    paint_box locali 5.435 1.13 5.605 1.88
     paint_box locali 1.995 2.05 6.085 2.22
     paint_box locali 5.915 1.21 6.085 2.22
 
@@ -138,7 +139,7 @@ namespace eval hebal::template {
 
     # ports and the internal node label
     pin_label A locali 0.635 1.21 0.805 1.38 1 input signal
-    pin_label B locali 4.955 1.21 5.125 1.38 2 input signal
+    pin_label B locali 1.115 1.58 1.285 1.75 2 input signal
     pin_label C locali 5.435 1.21 5.605 1.38 3 input signal
     pin_label D locali 5.915 1.58 6.085 1.75 4 input signal
     pin_label Y locali 7.835 1.58 8.005 1.75 5 output signal
