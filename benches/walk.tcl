@@ -172,7 +172,8 @@ proc hebal::walk::deck {name cell {source ""}} {
     lappend lines "compose expected values [lmap step $steps {lindex $step 2}]"
     lappend lines "compose holds values [lmap step $steps {lindex $step 3}]" ""
 
-    # A step fails when Y ends it outside the band of its rail and a load reads the wrong value. Only a step that
+    # A step fails when Y ends it outside the band of its rail, and past VDD/2 or with a load that reads the wrong
+    # value. A load that does not switch at a low supply would otherwise read a lost Y as right. Only a step that
     # starts from a right value counts, so that one loss is counted once. lost counts every failed step, since a missed
     # set or reset would hide the steps after it, and missed counts those at a set or reset vector.
     lappend lines "let band = $band*supply" "let half = supply/2" "let per_step = [expr {$step_us / $sample_us}]"
@@ -185,7 +186,7 @@ proc hebal::walk::deck {name cell {source ""}} {
     for {set index 1} {$index <= $loads} {incr index} {
         lappend lines "  let misread = misread | ((v(load$index)\[last\] gt half) eq want)"
     }
-    lappend lines "  let failed = (away gt band) & misread"
+    lappend lines "  let failed = (away gt band) & (misread | (away gt half))"
     lappend lines "  let lost = lost + right*failed"
     lappend lines "  let missed = missed + right*failed*(1 - holds\[index\])"
     lappend lines "  if holds\[index\] & (away gt drift)" "    let drift = away" "  end"

@@ -427,8 +427,11 @@ follows the statetable, and each step moves one input.
    * - Band
      - 10 % of VDD around the rail that the statetable gives
 
-A step fails when Y ends it outside the band and a load reads the wrong value,
-which is a load output on the wrong side of VDD/2. A step counts only when the
+A step fails when Y ends it outside the band and either lies past VDD/2 from
+its rail or a load reads the wrong value, which is a load output on the wrong
+side of VDD/2. Y past VDD/2 fails even where the loads read it right, because
+at fs, 0.3 V and 125 C INV_1 no longer switches and its output stays high
+whatever its input. A step counts only when the
 step before it ended right, so that a lost state is counted once and not again
 at the steps that follow it. A set or reset that fails counts as well, because
 the steps after it would start wrong and go uncounted.

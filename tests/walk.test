@@ -96,6 +96,10 @@ test walk-load-reads {Y far off its rail keeps its state while the loads read it
     walk {drop_a 0.4 drop_b 0.4}
 } -result {0.000 0.000 200.000}
 
+test walk-wrong-side {Y past VDD/2 from its rail loses its state even where a load that does not switch reads it right} -body {
+    walk {load_threshold 0.3 drop_a 0.6 drop_b 0.6}
+} -result {2.000 0.000 300.000}
+
 test walk-drift-order {the drift is the larger of two unequal drops, in both orders} -body {
     list [walk {drop_a 0.02 drop_b 0.03}] [walk {drop_a 0.03 drop_b 0.02}]
 } -result {{0.000 0.000 15.000} {0.000 0.000 15.000}}
