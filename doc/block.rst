@@ -305,9 +305,10 @@ Results of the slice
 --------------------
 
 reports/block/slice4.txt is written by each ``make block``. Its figures, from
-the run of ``make block`` on commit 6f40f2b, which redrew the floorplan of
-TH22_1, are these. Earlier runs, with the first TH22_1 floorplan, routed 1436 um of
-wire with 347 vias and no violation.
+the run of ``make block`` on commit 4670263, which widened the hold nfets and
+moved pin B of TH34W2_1, are these. Earlier runs routed 1436 um of wire with
+347 vias on the first TH22_1 floorplan and 1420 um with 342 vias on commit
+6f40f2b, each with no violation.
 
 .. list-table::
    :header-rows: 1
@@ -326,7 +327,7 @@ wire with 347 vias and no violation.
    * - Tap distance
      - 13.000 um
    * - Routed wire length
-     - 1420 um, of which 545 um on met1, 624 um on met2 and 250 um on met3
+     - 1412 um, of which 548 um on met1, 611 um on met2 and 253 um on met3
    * - Vias
      - 342
    * - Detailed router violations

@@ -174,19 +174,19 @@ and a fault can reach it.
      - nfet_01v8_lvt
      - Y
      - Z, hold_n
-     - 0.42
+     - 0.73
      - 0.73
    * - MNHOLDA
      - nfet_01v8_lvt
      - A
      - hold_n, VGND
-     - 0.42
+     - 0.73
      - 0.73
    * - MNHOLDB
      - nfet_01v8_lvt
      - B
      - hold_n, VGND
-     - 0.42
+     - 0.73
      - 0.73
    * - MPHOLD
      - pfet_01v8
@@ -222,7 +222,10 @@ and a fault can reach it.
 All devices have L = 0.15 um. The seed takes the 12-device sizing of design
 review R11 and narrows its stacks from 1.0 to 0.9 um (set) and from 1.19 to
 1.08 um (reset), so that the gate contacts of both stacks fit in the gap
-between their n and p stripes of the first floorplan. The devices of one
+between their n and p stripes of the first floorplan. The hold nfets take
+0.73 um, the room of their stripe, because at the least width of 0.42 um the
+hold stack lost a stored 1 at fs in mismatch samples when hot or at 0.45 V
+(section Stored values below). The devices of one
 stripe (the two set nfets, the two reset pfets, the three hold nfets, the
 three hold pfets) share one width. The paint script refuses a CDL whose stripe
 is wider than the largest width of the table, or whose devices of one stripe
@@ -250,8 +253,9 @@ The first floorplan, of commit 1849894, placed the two stack contacts on
 separate levels, which held the set stack at 0.9 um and the reset stack at
 1.085 um, so that the sizing loop could only narrow them (design review R19).
 The present floorplan leaves them 0.97 and 1.185 um. Its parasitics differ
-slightly. The seed's EDP on it is 555.975 fJ·ns against 545.07 on the first
-floorplan (Sizing loop, section Results).
+slightly. The seed of that time, with its hold nfets at 0.42 um, took
+555.975 fJ·ns on it against 545.07 on the first floorplan (Sizing loop,
+section Results).
 
 .. list-table::
    :header-rows: 1
@@ -273,10 +277,10 @@ Noise margins
 ~~~~~~~~~~~~~
 
 The bench nm_TH22_1 measures the margins of Hold noise margin, in
-Measurements, on the extracted layout. The figures below come from a
-``make signoff`` run on the layout of commit 1849894 and were read from its
-bench logs, build/signoff/hebal/spec/nm_TH22_1/POINT/command.log. All are in
-mV.
+Measurements, on the extracted layout. The figures below come from
+``signoff sim signoff/hebal.toml nm_TH22_1`` on the extracted seed, the widths
+of the CDL's comment line painted by the sources of commit 4670263, and were
+read from the bench log of each point. All are in mV.
 
 .. list-table::
    :header-rows: 1
@@ -286,40 +290,40 @@ mV.
      - Least held-state margin
      - hold_mv
    * - tt, 0.5 V, 25 C
-     - 188.940
-     - 211.554
-     - 188.940
+     - 202.932
+     - 210.240
+     - 202.932
    * - ss, 0.5 V, 25 C
-     - 174.949
-     - 202.498
-     - 174.949
+     - 197.812
+     - 200.715
+     - 197.812
    * - ff, 0.5 V, 25 C
-     - 202.048
-     - 223.162
-     - 202.048
+     - 211.453
+     - 222.045
+     - 211.453
    * - sf, 0.5 V, 25 C
-     - 149.912
-     - 205.146
-     - 149.912
+     - 149.985
+     - 204.962
+     - 149.985
    * - fs, 0.5 V, 25 C
-     - 74.655
-     - 128.799
-     - 74.655
+     - 108.350
+     - 125.215
+     - 108.350
    * - tt, 0.5 V, -40 C
-     - 224.674
-     - 240.034
-     - 224.674
+     - 234.315
+     - 239.026
+     - 234.315
    * - tt, 0.5 V, 125 C
-     - 135.027
-     - 170.763
-     - 135.027
+     - 156.458
+     - 168.597
+     - 156.458
    * - tt, 0.3 V, 25 C
-     - 82.785
-     - 105.536
-     - 82.785
+     - 94.834
+     - 104.120
+     - 94.834
 
 The least margin lies at fs, the corner with the slow nfet and the fast pfet.
-There the least input margin is NMH of the reset sweep of B with A at 0, and
+There the least input margin is NMH of the reset sweep of A with B at 0, and
 the least held-state margin is that of Y = 0 at A1 B0. The cell meets the rows
 TH22_1_hold_nm (50 mV), TH22_1_hold_nm_temp (50 mV) and the stretch row
 TH22_1_hold_nm_0v30 (30 mV).
@@ -329,12 +333,12 @@ Settle time
 
 signoff's logic check gives each input vector ``step_ns`` of signoff/hebal.toml,
 4500 ns, at least twice the slowest settle time of the library, which is that
-of the tuned TH34W2_1, and the sizing loop keeps no point that settles later
+of TH24COMP_1, and the sizing loop keeps no point that settles later
 than half of it (Sizing loop, section Results). The bench settle_TH22_1
 measures the time from the edge of the input that completes a set or a reset
 to Y within 10 % of its new rail, with 2 fF on Y. The figures come from
-``signoff sim signoff/hebal.toml settle_TH22_1`` on the extracted layout of
-commit 1849894, the first floorplan, one run for each corner, in ns.
+``signoff sim signoff/hebal.toml settle_TH22_1`` on the extracted seed of
+commit 4670263, one run for each corner, in ns.
 
 .. list-table::
    :header-rows: 1
@@ -343,25 +347,47 @@ commit 1849894, the first floorplan, one run for each corner, in ns.
      - Set
      - Reset
    * - tt_025C_0v50
-     - 147.12
-     - 214.95
+     - 155.65
+     - 238.74
    * - ss_025C_0v50
-     - 470.35
-     - 604.62
+     - 497.97
+     - 669.08
    * - ff_025C_0v50
-     - 45.448
-     - 78.305
+     - 48.062
+     - 86.994
    * - sf_025C_0v50
-     - 369.66
-     - 633.47
+     - 392.06
+     - 715.82
    * - fs_025C_0v50
-     - 432.73
-     - 386.21
+     - 456.23
+     - 410.67
 
-The slowest is the reset at sf, 633 ns. On the present floorplan the sizing
-loop measured 639.318 ns for the seed and 756.234 ns for the tuned cell
-(Sizing loop, section Results). No row reads the bench, so ``make signoff``
-does not run it.
+The slowest is the reset at sf, 715.82 ns. At its tuned widths the cell resets
+in 856.79 ns at sf (Sizing loop, section Hold nfets after tuning). No row
+reads the bench, so ``make signoff`` does not run it.
+
+Stored values
+~~~~~~~~~~~~~
+
+The rows TH22_1_walk_fs_125C and TH22_1_walk_fs_0v45 bound the failed steps
+of the bench walk_TH22_1 (Measurements, section Stored values) at 0 in 20
+mismatch samples at fs, at 0.5 V and 125 C and at 0.45 V and 25 C, on the
+cell at its tuned widths, and no sample loses a state. At both, fs, 0.45 V
+and 125 C, the row TH22_1_walk_fs_0v45_125C fails, with 7 of 20 samples that
+lose a state or miss a set or reset (signoff/pending). Without mismatch the
+cell keeps both stored values at fs down to the supplies below, from the
+supply scan of Measurements at commit 5172ed8. At 20 mV less the walk finds a
+lost state or a missed set or reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Lowest supply (V)
+   * - 25 C
+     - 0.36
+   * - 125 C
+     - 0.44
 
 Faults
 ~~~~~~
@@ -370,8 +396,13 @@ tests/faults/th22_feedback_cut.patch removes the met1 wire that feeds Y back to
 the hold gates and ties those gates to VPWR. The cell then loses its stored
 value at a hold vector. Two [[fault]] entries of signoff/hebal.toml plant it and
 repaint TH22_1. th22_feedback_cut must fail the row TH22_1_hold_nm, and in the
-run above the bench read 0 mV at all five corners. th22_feedback_cut_lvs must
-fail LVS, which finds the hold gates on VPWR instead of Y.
+``make signoff`` run of commit 1849894 the bench read 0 mV at all five
+corners. th22_feedback_cut_lvs must fail LVS, which finds the hold gates on
+VPWR instead of Y.
+
+tests/faults/th22_weak_hold.patch narrows the hold nfets back to 0.42 um in the
+CDL, from which the layout takes its widths, so that LVS still matches. Its
+[[fault]] entry th22_weak_hold must fail the row TH22_1_walk_fs_125C.
 
 TH23_1
 ------
@@ -451,13 +482,13 @@ same form. Z is labelled on li1 in the top cell.
      - nfet_01v8_lvt
      - Y
      - Z, hold_n
-     - 0.42
+     - 0.73
      - 0.97
    * - MNHOLDA, MNHOLDB, MNHOLDC
      - nfet_01v8_lvt
      - A, B, C
      - hold_n, VGND
-     - 0.42
+     - 0.73
      - 0.97
    * - MPHOLD
      - pfet_01v8
@@ -506,9 +537,10 @@ All devices have L = 0.15 um. The reset pfets take the largest width that the
 gate contacts below them leave. The set nfets are 0.675 um, the width at which
 the slowest set (B at fs) and the slowest reset (B at sf) both settle within
 1000 ns, half of the 2000 ns of ``step_ns`` when the cell was drawn, on the
-extracted layout. At 0.7 um the reset at
-sf took 1001.7 ns, and at 0.65 um the set at fs took 999 ns. The hold devices
-are at the least width, and the output inverter at the INV_1 seed widths. The
+extracted layout of that time with the hold nfets at 0.42 um. At 0.7 um the
+reset at sf took 1001.7 ns, and at 0.65 um the set at fs took 999 ns. The hold
+pfets are at the least width, the hold nfets at 0.73 um (section Stored values
+below), and the output inverter at the INV_1 seed widths. The
 paint script refuses a CDL whose stripe is wider than the largest width of the
 table, or whose devices of one stripe differ in width or type.
 
@@ -550,8 +582,8 @@ only.
 Noise margins
 ~~~~~~~~~~~~~
 
-The figures below come from a ``make signoff`` run on the layout of commit
-3ed3d21 and were read from its bench logs, in mV. The least margin lies at fs,
+The figures below come from ``signoff sim signoff/hebal.toml nm_TH23_1`` on
+the extracted seed of commit 4670263, in mV. The least margin lies at fs,
 where the least input margin is that of the reset sweep of A with B and C at 0
 and the least held-state margin is that of Y = 0 at A1 B0 C0. The cell meets
 the rows TH23_1_hold_nm, TH23_1_hold_nm_temp and the stretch row
@@ -565,44 +597,44 @@ TH23_1_hold_nm_0v30.
      - Least held-state margin
      - hold_mv
    * - tt, 0.5 V, 25 C
-     - 188.884
-     - 211.504
-     - 188.884
+     - 202.885
+     - 210.184
+     - 202.885
    * - ss, 0.5 V, 25 C
-     - 175.891
-     - 202.422
-     - 175.891
+     - 198.586
+     - 200.644
+     - 198.586
    * - ff, 0.5 V, 25 C
-     - 201.593
-     - 223.095
-     - 201.593
+     - 211.086
+     - 221.972
+     - 211.086
    * - sf, 0.5 V, 25 C
-     - 149.396
-     - 205.338
-     - 149.396
+     - 149.477
+     - 205.148
+     - 149.477
    * - fs, 0.5 V, 25 C
-     - 75.494
-     - 128.764
-     - 75.494
+     - 109.084
+     - 125.192
+     - 109.084
    * - tt, 0.5 V, -40 C
-     - 227.499
-     - 239.507
-     - 227.499
+     - 236.538
+     - 238.572
+     - 236.538
    * - tt, 0.5 V, 125 C
-     - 134.515
-     - 170.614
-     - 134.515
+     - 156.086
+     - 168.421
+     - 156.086
    * - tt, 0.3 V, 25 C
-     - 83.922
-     - 105.250
-     - 83.922
+     - 95.963
+     - 103.838
+     - 95.963
 
 Settle time
 ~~~~~~~~~~~
 
 The bench settle_TH23_1 lets each input complete one set and one reset, with
 2 fF on Y. The figures come from ``signoff sim signoff/hebal.toml
-settle_TH23_1`` on the extracted layout of commit 3ed3d21, in ns.
+settle_TH23_1`` on the extracted seed of commit 4670263, in ns.
 
 .. list-table::
    :header-rows: 1
@@ -615,42 +647,66 @@ settle_TH23_1`` on the extracted layout of commit 3ed3d21, in ns.
      - Reset by B
      - Reset by C
    * - tt_025C_0v50
-     - 181.75
-     - 188.33
-     - 177.88
-     - 306.31
-     - 328.4
-     - 321.75
+     - 190.62
+     - 197.34
+     - 186.72
+     - 340.24
+     - 362.34
+     - 355.76
    * - ss_025C_0v50
-     - 681
-     - 724.35
-     - 664.83
-     - 814.4
-     - 859.31
-     - 834.39
+     - 714.36
+     - 758.4
+     - 697.97
+     - 902.77
+     - 947.98
+     - 926.94
    * - ff_025C_0v50
-     - 51.127
-     - 52.086
-     - 50.07
-     - 115.71
-     - 125.69
-     - 123.61
+     - 53.624
+     - 54.614
+     - 52.563
+     - 128.54
+     - 138.53
+     - 136.45
    * - sf_025C_0v50
-     - 343.15
-     - 342.67
-     - 341.82
-     - 911.63
-     - 996.47
-     - 944.05
+     - 362.7
+     - 362.23
+     - 361.34
+     - 1032
+     - 1116.9
+     - 1064.2
    * - fs_025C_0v50
-     - 746.93
-     - 934.24
-     - 771.07
-     - 383.09
-     - 389.12
-     - 386.09
+     - 780.05
+     - 968.08
+     - 804.07
+     - 407.21
+     - 413.32
+     - 412.72
 
-The slowest is the reset by B at sf, 996.47 ns.
+The slowest is the reset by B at sf, 1116.9 ns, where the cell at its tuned
+widths takes 1456.1 ns.
+
+Stored values
+~~~~~~~~~~~~~
+
+The rows TH23_1_walk_fs_125C and TH23_1_walk_fs_0v45 bound the failed steps
+of the bench walk_TH23_1 (Measurements, section Stored values) at 0 in 20
+mismatch samples at fs, at 0.5 V and 125 C and at 0.45 V and 25 C, on the
+cell at its tuned widths, and no sample loses a state. At both, fs, 0.45 V
+and 125 C, the row TH23_1_walk_fs_0v45_125C fails, with 14 of 20 samples that
+lose a state or miss a set or reset (signoff/pending). Without mismatch the
+cell keeps both stored values at fs down to the supplies below, from the
+supply scan of Measurements at commit 5172ed8. At 20 mV less the walk finds a
+lost state or a missed set or reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Lowest supply (V)
+   * - 25 C
+     - 0.38
+   * - 125 C
+     - 0.44
 
 TH34W2_1
 --------
@@ -663,10 +719,11 @@ Circuit
 ~~~~~~~
 
 The cell has the structure of TH22_1. The set network is A(B + C + D) + BCD,
-seven nfets, and the reset network is A, B, C and D in series. The hold-1
-network puts the fed-back Y in series with the four inputs in parallel, and
-the hold-0 network puts Y in series with the pfet complement of the set
-network, (A' + B'C'D')(B' + C' + D'). Z is labelled on li1 in the top cell.
+seven nfets, and the reset network is B, A, C and D in series from VPWR to Z.
+The hold-1 network puts the fed-back Y in series with the four inputs in
+parallel, and the hold-0 network puts Y in series with the pfet complement of
+the set network, (A' + B'C'D')(B' + C' + D'). Z is labelled on li1 in the top
+cell.
 
 .. list-table::
    :header-rows: 1
@@ -711,19 +768,19 @@ network, (A' + B'C'D')(B' + C' + D'). Z is labelled on li1 in the top cell.
    * - MPRESETA
      - pfet_01v8
      - A
-     - VPWR, reset_a
+     - reset_b, reset_a
      - 1.19
      - 1.195
    * - MPRESETB
      - pfet_01v8
      - B
-     - reset_a, reset_b
+     - VPWR, reset_b
      - 1.19
      - 1.195
    * - MPRESETC
      - pfet_01v8
      - C
-     - reset_b, reset_c
+     - reset_a, reset_c
      - 1.19
      - 1.195
    * - MPRESETD
@@ -736,14 +793,14 @@ network, (A' + B'C'D')(B' + C' + D'). Z is labelled on li1 in the top cell.
      - nfet_01v8_lvt
      - Y
      - Z, hold_n
-     - 0.42
-     - 0.55
+     - 0.73
+     - 0.73
    * - MNHOLDA to MNHOLDD
      - nfet_01v8_lvt
      - A to D
      - hold_n, VGND
-     - 0.42
-     - 0.55
+     - 0.73
+     - 0.73
    * - MPHOLD
      - pfet_01v8
      - Y
@@ -795,8 +852,9 @@ network, (A' + B'C'D')(B' + C' + D'). Z is labelled on li1 in the top cell.
 
 All devices have L = 0.15 um. The set nfets and the reset pfets sit just under
 the largest widths of the floorplan, where the slowest settle time was 15 ns
-shorter than at the largest widths. The hold devices are at the least width,
-and the output inverter at the INV_1 seed widths. The paint script refuses a
+shorter than at the largest widths. The hold pfets are at the least width, the
+hold nfets at 0.73 um (section Stored values below), and the output inverter
+at the INV_1 seed widths. The paint script refuses a
 CDL whose stripe is wider than the largest width of the table, or whose devices
 of one stripe differ in width or type.
 
@@ -805,10 +863,13 @@ Layout
 
 The cell is 17 sites (8.16 um) wide, 27.17 um² in area, the widest of the
 central cells. Its thirteen gate columns, from the left, carry A of the set
-network, B, C and D under A, the series B, C and D, the hold and reset inputs A
-to D, the fed-back Y, and Z of the output inverter. The first eleven columns
-lie on the pin grid in x. Each input runs on a li1 level of its own between the
-stripes, A at y = 1.03, B at 1.37, C at 1.71 and D at 2.05 um. Those levels and
+network, B, C and D under A, the series B, C and D, the hold and reset inputs
+B, A, C and D, the fed-back Y, and Z of the output inverter. The first eleven
+columns lie on the pin grid in x. Each input runs on a li1 level of its own
+between the stripes, A at y = 1.03, B at 1.37, C at 1.71 and D at 2.05 um. The
+gate contacts of the reset columns lie 0.19 um or more above the hold-1
+stripe, and the column of B comes first, so that B ends on its level and A
+passes under it to rise to its own contact. Those levels and
 the local nets fill li1, so Z runs on met1 along track 1 and hold_p along
 track 7, both obstructions in the LEF. Five tracks therefore cross TH34W2_1.
 
@@ -820,10 +881,10 @@ track 7, both obstructions in the LEF. Five tracks therefore cross TH34W2_1.
      - Pin grid points
    * - A
      - li1
-     - (0.72, 1.295)
+     - (0.72, 1.295) and (5.04, 1.295)
    * - B
      - li1
-     - (5.04, 1.295)
+     - (1.20, 1.665)
    * - C
      - li1
      - (5.52, 1.295) and (5.52, 1.665)
@@ -840,8 +901,8 @@ sky130_fd_sc_hd__fa_4. The comparison is of area only.
 Noise margins
 ~~~~~~~~~~~~~
 
-The figures below come from a ``make signoff`` run on the layout of commit
-840f3c8 and were read from its bench logs, in mV. The least margin lies at fs,
+The figures below come from ``signoff sim signoff/hebal.toml nm_TH34W2_1`` on
+the extracted seed of commit 4670263, in mV. The least margin lies at fs,
 where the least input margin is that of the reset sweep of D with A, B and C
 at 0. The cell meets the rows TH34W2_1_hold_nm, TH34W2_1_hold_nm_temp and the
 stretch row TH34W2_1_hold_nm_0v30.
@@ -854,48 +915,47 @@ stretch row TH34W2_1_hold_nm_0v30.
      - Least held-state margin
      - hold_mv
    * - tt, 0.5 V, 25 C
-     - 189.128
-     - 211.454
-     - 189.128
+     - 203.207
+     - 210.119
+     - 203.207
    * - ss, 0.5 V, 25 C
-     - 176.035
-     - 202.379
-     - 176.035
+     - 198.814
+     - 200.594
+     - 198.814
    * - ff, 0.5 V, 25 C
-     - 202.121
-     - 223.007
-     - 202.121
+     - 211.690
+     - 221.872
+     - 211.690
    * - sf, 0.5 V, 25 C
-     - 146.561
-     - 205.237
-     - 146.561
+     - 146.557
+     - 205.038
+     - 146.557
    * - fs, 0.5 V, 25 C
-     - 75.556
-     - 128.341
-     - 75.556
+     - 109.182
+     - 125.008
+     - 109.182
    * - tt, 0.5 V, -40 C
-     - 228.340
-     - 239.329
-     - 228.340
+     - 237.304
+     - 238.427
+     - 237.304
    * - tt, 0.5 V, 125 C
-     - 135.236
-     - 170.103
-     - 135.236
+     - 157.034
+     - 168.031
+     - 157.034
    * - tt, 0.3 V, 25 C
-     - 84.311
-     - 104.925
-     - 84.311
+     - 96.557
+     - 103.524
+     - 96.557
 
 Settle time
 ~~~~~~~~~~~
 
 The bench settle_TH34W2_1 completes a set with B, at the VGND end of the series
-set stack, a reset with A, at the VPWR end of the reset stack, and a set
-through A and D with A, with 2 fF on Y. Each completing edge is followed by
-5 us without an input edge. The figures come from ``signoff sim
+set stack, a reset with A, a set through A and D with A, and a reset with B,
+at the VPWR end of the reset stack, with 2 fF on Y. Each completing edge is
+followed by 5 us without an input edge. The figures come from ``signoff sim
 signoff/hebal.toml settle_TH34W2_1`` on the seed, the widths of the CDL's
-comment line painted by the present paint script, whose layout is that of
-commit 840f3c8, in ns.
+comment line painted by the sources of commit 4670263, in ns.
 
 .. list-table::
    :header-rows: 1
@@ -904,29 +964,37 @@ commit 840f3c8, in ns.
      - Set by B
      - Reset by A
      - Set by A
+     - Reset by B
    * - tt_025C_0v50
-     - 240.51
-     - 520.31
-     - 180.01
+     - 250.4
+     - 570.05
+     - 188.06
+     - 549.79
    * - ss_025C_0v50
-     - 882.2
-     - 1290.8
-     - 623.19
+     - 917.66
+     - 1434.6
+     - 650.37
+     - 1384.3
    * - ff_025C_0v50
-     - 66.099
-     - 205.24
-     - 52.123
+     - 68.892
+     - 223.36
+     - 54.52
+     - 215.17
    * - sf_025C_0v50
-     - 353.74
-     - 1573.9
-     - 346.53
+     - 373.43
+     - 1764.6
+     - 366.06
+     - 1657.1
    * - fs_025C_0v50
-     - 1076.3
-     - 442.86
-     - 639.57
+     - 1108.5
+     - 472.88
+     - 665.41
+     - 468.45
 
-The reset at sf, 1573.9 ns, is the slowest settle time of the seeds. Four
-trials on that reset, made with the first form of the bench, which measured
+The reset by A at sf, 1764.6 ns, is the slowest settle time of the seeds, and
+the cell at its tuned widths takes 1905.2 ns there. Four trials on that reset,
+made with the first form of the bench on the seed of commit 840f3c8, whose
+hold nfets were 0.42 um and whose stack had A at its VPWR end, which measured
 1576 ns (schematic 838 ns, extracted without the wiring capacitance of Z
 1175 ns, and without any wiring capacitance 1096 ns, and with the reset pfets
 doubled as two fingers 1075 ns), show that settling within 1000 ns would need
@@ -939,6 +1007,29 @@ with nothing to stop it (Sizing loop, section Results). tests/settle.test
 runs every settle bench with ideal cells that take 2187.5 ns on each edge,
 just under the sizing loop's settle limit, and the first form of this bench
 fails that case.
+
+Stored values
+~~~~~~~~~~~~~
+
+The rows TH34W2_1_walk_fs_125C and TH34W2_1_walk_fs_0v45 bound the failed steps
+of the bench walk_TH34W2_1 (Measurements, section Stored values) at 0 in 20
+mismatch samples at fs, at 0.5 V and 125 C and at 0.45 V and 25 C, on the
+cell at its tuned widths, and no sample loses a state. At both, fs, 0.45 V
+and 125 C, the row TH34W2_1_walk_fs_0v45_125C fails, with 12 of 20 samples that
+lose a state or miss a set or reset (signoff/pending). Without mismatch the
+cell keeps both stored values at fs down to the supplies below, from the
+supply scan of Measurements at commit 5172ed8. At 20 mV less the walk finds a
+lost state or a missed set or reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Lowest supply (V)
+   * - 25 C
+     - 0.36
+   * - 125 C
+     - 0.44
 
 Faults
 ~~~~~~
@@ -2003,7 +2094,8 @@ Circuit
 ~~~~~~~
 
 The set, reset and hold networks are those of TH22_1, at the widths of the
-tuned TH22_1 as committed at 71e2b93. The output inverter has two fingers a
+tuned TH22_1 as committed at 71e2b93 with the hold nfets at 0.73 um (section
+Stored values below). The output inverter has two fingers a
 side, each at the tuned output widths of TH22_1, so that the seed starts as
 TH22_1 with twice the output drive. cell.tcl gives ``drive 2``, so the bench
 edp_TH22_2 loads Y with eight seed_inv (Measurements, section Conditions). Z
@@ -2047,13 +2139,13 @@ is labelled on li1 in the top cell.
      - nfet_01v8_lvt
      - Y
      - Z, hold_n
-     - 0.42
+     - 0.73
      - hold_n
    * - MNHOLDA, MNHOLDB
      - nfet_01v8_lvt
      - A, B
      - hold_n, VGND
-     - 0.42
+     - 0.73
      - hold_n
    * - MPHOLD
      - pfet_01v8
@@ -2178,7 +2270,7 @@ Noise margins
 
 The bench nm_TH22_2 is benches/hold_margin.tcl, as for TH22_1 (Measurements,
 section Hold noise margin). The figures come from ``signoff sim
-signoff/hebal.toml nm_TH22_2`` on the extracted seed of commit 71e2b93, in mV.
+signoff/hebal.toml nm_TH22_2`` on the extracted seed of commit 4670263, in mV.
 
 .. list-table::
    :header-rows: 1
@@ -2188,37 +2280,37 @@ signoff/hebal.toml nm_TH22_2`` on the extracted seed of commit 71e2b93, in mV.
      - Least held-state margin
      - hold_mv
    * - tt, 0.5 V, 25 C
-     - 190.31
-     - 212.5
-     - 190.31
+     - 204.523
+     - 211.326
+     - 204.523
    * - ss, 0.5 V, 25 C
-     - 174.51
-     - 202.84
-     - 174.51
+     - 197.867
+     - 201.217
+     - 197.867
    * - ff, 0.5 V, 25 C
-     - 205.17
-     - 224.96
-     - 205.17
+     - 214.541
+     - 223.968
+     - 214.541
    * - sf, 0.5 V, 25 C
-     - 151.1
-     - 196.59
-     - 151.1
+     - 151.167
+     - 196.419
+     - 151.167
    * - fs, 0.5 V, 25 C
-     - 69.879
-     - 122.72
-     - 69.879
+     - 104.103
+     - 119.406
+     - 104.103
    * - tt, 0.5 V, -40 C
-     - 221.45
-     - 235.3
-     - 221.45
+     - 231.390
+     - 234.415
+     - 231.390
    * - tt, 0.5 V, 125 C
-     - 142.64
-     - 178.43
-     - 142.64
+     - 164.074
+     - 176.479
+     - 164.074
    * - tt, 0.3 V, 25 C
-     - 81.338
-     - 103.42
-     - 81.338
+     - 93.576
+     - 102.139
+     - 93.576
 
 The least margin lies at fs, where the least input margin comes from the reset
 sweeps. The cell meets the rows TH22_2_hold_nm (50 mV), TH22_2_hold_nm_temp
@@ -2230,7 +2322,7 @@ Settle time
 The bench settle_TH22_2 raises B before A and lowers it before A, so that A
 completes the set at 1 us and the reset at 5 us, with 2 fF on Y. The figures
 come from ``signoff sim signoff/hebal.toml settle_TH22_2`` on the extracted
-seed of commit 71e2b93, and those of TH22_1 from its bench on the extracted
+seed of commit 4670263, and those of TH22_1 from its bench on the extracted
 TH22_1 of the same commit, at its tuned widths, in ns.
 
 .. list-table::
@@ -2242,32 +2334,32 @@ TH22_1 of the same commit, at its tuned widths, in ns.
      - TH22_1 set
      - TH22_1 reset
    * - tt_025C_0v50
-     - 136.3
-     - 242.69
-     - 157.03
-     - 212.72
+     - 141.98
+     - 264.82
+     - 165.18
+     - 236.22
    * - ss_025C_0v50
-     - 498.91
-     - 652.65
-     - 521.99
-     - 615.95
+     - 519.9
+     - 712.79
+     - 549.56
+     - 681.73
    * - ff_025C_0v50
-     - 37.494
-     - 88.41
-     - 46.712
-     - 74.791
+     - 39.049
+     - 96.241
+     - 49.114
+     - 83.042
    * - sf_025C_0v50
-     - 277.69
-     - 897.5
-     - 496.92
-     - 756.23
+     - 291.06
+     - 993.48
+     - 523.64
+     - 856.79
    * - fs_025C_0v50
-     - 517.18
-     - 228.21
-     - 464.41
-     - 371.5
+     - 536.7
+     - 240.25
+     - 487.14
+     - 392.26
 
-The slowest is the reset at sf, 897.5 ns. The reset of TH22_2 is slower than
+The slowest is the reset at sf, 993.48 ns. The reset of TH22_2 is slower than
 that of TH22_1 at every corner but fs, because the reset stack drives the
 gates of both output fingers.
 
@@ -2275,12 +2367,12 @@ EDP beside TH22_1
 ~~~~~~~~~~~~~~~~~
 
 The bench edp_TH22_2, with the eight seed_inv loads of a cell of drive 2, gave
-the seed 837.311 fJ·ns at tt_025C_0v50, a delay of 243.763 ns and an energy of
-3.43494 fJ, in ``signoff sim`` at commit 71e2b93. The goal on the row
+the seed 925.957 fJ·ns at tt_025C_0v50, a delay of 258.929 ns and an energy of
+3.57610 fJ, in ``signoff sim`` at commit 4670263. The goal on the row
 TH22_2_edp bounds the cell by it. The bench edp_TH22_1 at the same load, run
-by ``signoff sim`` at tt_025C_0v50 on the tuned TH22_1 of commit 0f71c71 in a
-scratch copy whose cell.tcl of TH22_1 gives ``drive 2``, gave 792.053 fJ·ns, a
-delay of 249.47 ns and an energy of 3.1749 fJ.
+by ``signoff sim`` at tt_025C_0v50 on the tuned TH22_1 of commit 5172ed8 in a
+scratch copy whose cell.tcl of TH22_1 gives ``drive 2``, gave 882.625 fJ·ns, a
+delay of 265.855 ns and an energy of 3.31995 fJ.
 
 .. list-table::
    :header-rows: 1
@@ -2289,17 +2381,40 @@ delay of 249.47 ns and an energy of 3.1749 fJ.
      - Delay (ns)
      - Energy (fJ)
      - EDP (fJ·ns)
-   * - TH22_2 seed, commit 71e2b93
-     - 243.763
-     - 3.43494
-     - 837.311
-   * - TH22_1 tuned, commit 0f71c71
-     - 249.47
-     - 3.1749
-     - 792.053
+   * - TH22_2 seed, commit 4670263
+     - 258.929
+     - 3.57610
+     - 925.957
+   * - TH22_1 tuned, commit 5172ed8
+     - 265.855
+     - 3.31995
+     - 882.625
 
-At that load the seed of TH22_2 is 2.3 % faster than the tuned TH22_1 and
-draws 8.2 % more energy, so its EDP is about 5.7 % worse.
+At that load the seed of TH22_2 is 2.6 % faster than the tuned TH22_1 and
+draws 7.7 % more energy, so its EDP is about 4.9 % worse.
+
+Stored values
+~~~~~~~~~~~~~
+
+The rows TH22_2_walk_fs_125C and TH22_2_walk_fs_0v45 bound the failed steps
+of the bench walk_TH22_2 (Measurements, section Stored values) at 0 in 20
+mismatch samples at fs, at 0.5 V and 125 C and at 0.45 V and 25 C, on the
+cell at its tuned widths, and no sample loses a state. At both, fs, 0.45 V
+and 125 C, the row TH22_2_walk_fs_0v45_125C fails, with 4 of 20 samples that
+lose a state or miss a set or reset (signoff/pending). Without mismatch the
+cell keeps both stored values at fs down to the supplies below, from the
+supply scan of Measurements at commit 5172ed8. At 20 mV less the walk finds a
+lost state or a missed set or reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Lowest supply (V)
+   * - 25 C
+     - 0.36
+   * - 125 C
+     - 0.44
 
 TH33_1
 ------
@@ -2410,13 +2525,13 @@ li1 in the top cell.
      - nfet_01v8_lvt
      - Y
      - Z, hold_n
-     - 0.42
+     - 0.73
      - hold_n
    * - MNHOLDA, MNHOLDB, MNHOLDC
      - nfet_01v8_lvt
      - A, B, C
      - hold_n, VGND
-     - 0.42
+     - 0.73
      - hold_n
    * - MPHOLD
      - pfet_01v8
@@ -2443,12 +2558,13 @@ li1 in the top cell.
      - 1.0
      - out_p
 
-All devices have L = 0.15 um. The hold devices are at the least width, and the
-output inverter at the INV_1 seed widths. The reset pfets are 1.19 um, just
-under the room of 1.195 um, because the reset at sf is the slowest settle of
-the cell. The set nfets are 0.8 um, the narrowest width on a 0.05 um step at
-which the slowest set, by C at fs, finishes before the slowest reset, by A at
-sf. The trials below come from ``signoff sim signoff/hebal.toml
+All devices have L = 0.15 um. The hold pfets are at the least width, the hold
+nfets at 0.73 um (section Stored values below), and the output inverter at the
+INV_1 seed widths. The reset pfets are 1.19 um, just under the room of
+1.195 um, because the reset at sf is the slowest settle of the cell. The set
+nfets are 0.8 um, the narrowest width on a 0.05 um step at which the slowest
+set, by C at fs, finished before the slowest reset, by A at sf, with the hold
+nfets at 0.42 um. The trials below come from ``signoff sim signoff/hebal.toml
 settle_TH33_1`` at the five 0.5 V corners on the extracted layout of commit
 416be0c painted at each pair of widths, in ns.
 
@@ -2578,7 +2694,7 @@ Noise margins
 
 The bench nm_TH33_1 is benches/hold_margin.tcl, as for TH22_1. The figures
 come from ``signoff sim signoff/hebal.toml nm_TH33_1`` on the extracted seed
-of commit 416be0c, in mV.
+of commit 4670263, in mV.
 
 .. list-table::
    :header-rows: 1
@@ -2588,37 +2704,37 @@ of commit 416be0c, in mV.
      - Least held-state margin
      - hold_mv
    * - tt, 0.5 V, 25 C
-     - 188.76
-     - 211.52
-     - 188.76
+     - 202.806
+     - 210.213
+     - 202.806
    * - ss, 0.5 V, 25 C
-     - 175.6
-     - 202.46
-     - 175.6
+     - 198.416
+     - 200.690
+     - 198.416
    * - ff, 0.5 V, 25 C
-     - 201.49
-     - 223.11
-     - 201.49
+     - 210.972
+     - 222.001
+     - 210.972
    * - sf, 0.5 V, 25 C
-     - 150.71
-     - 205.04
-     - 150.71
+     - 150.769
+     - 204.860
+     - 150.769
    * - fs, 0.5 V, 25 C
-     - 75.418
-     - 128.35
-     - 75.418
+     - 109.048
+     - 125.022
+     - 109.048
    * - tt, 0.5 V, -40 C
-     - 225.03
-     - 240.01
-     - 225.03
+     - 234.747
+     - 238.998
+     - 234.747
    * - tt, 0.5 V, 125 C
-     - 134.24
-     - 170.3
-     - 134.24
+     - 155.869
+     - 168.248
+     - 155.869
    * - tt, 0.3 V, 25 C
-     - 83.125
-     - 105.22
-     - 83.125
+     - 95.373
+     - 103.878
+     - 95.373
 
 The least margin lies at fs. The least input margin at the 0.5 V corners is
 that of the reset sweep of C, except at sf, where it is that of the set sweep
@@ -2638,7 +2754,7 @@ Settle time
 The bench settle_TH33_1 lets each input complete one set and one reset, 0.5 us
 after the other two, with 2 fF on Y. Each completing edge is followed by 5 us
 without an input edge. The figures come from ``signoff sim signoff/hebal.toml
-settle_TH33_1`` on the extracted seed of commit 416be0c, in ns.
+settle_TH33_1`` on the extracted seed of commit 4670263, in ns.
 
 .. list-table::
    :header-rows: 1
@@ -2651,45 +2767,69 @@ settle_TH33_1`` on the extracted seed of commit 416be0c, in ns.
      - Reset by B
      - Reset by C
    * - tt_025C_0v50
-     - 207.49
-     - 214.34
-     - 217.85
-     - 334.83
-     - 323.82
-     - 302.7
+     - 217.58
+     - 224.46
+     - 227.94
+     - 368.47
+     - 357.55
+     - 336.19
    * - ss_025C_0v50
-     - 757.02
-     - 776.47
-     - 785.56
-     - 865.59
-     - 843.2
-     - 811.68
+     - 794.3
+     - 813.73
+     - 822.63
+     - 957.07
+     - 932.61
+     - 899.15
    * - ff_025C_0v50
-     - 57.919
-     - 59.978
-     - 61.21
-     - 129.47
-     - 124.78
-     - 113.53
+     - 60.718
+     - 62.789
+     - 64.018
+     - 142.15
+     - 137.53
+     - 126.17
    * - sf_025C_0v50
-     - 358.59
-     - 359.65
-     - 360.42
-     - 999.73
-     - 983.41
-     - 882.74
+     - 378.08
+     - 379.14
+     - 379.89
+     - 1118.1
+     - 1101.6
+     - 1000.7
    * - fs_025C_0v50
-     - 859.63
-     - 920.7
-     - 924.31
-     - 401.55
-     - 398.12
-     - 393.3
+     - 897.42
+     - 958.6
+     - 962.28
+     - 426.66
+     - 422.63
+     - 417.4
 
-The slowest is the reset by A at sf, 999.73 ns, under the sizing loop's limit
-of 2250 ns, and ``step_ns`` of 4500 ns stays at least twice it. The bench
-edp_TH33_1 gave the seed 813.775 fJ·ns at tt_025C_0v50 in ``signoff sim`` at
-commit 416be0c, and the goal on the row TH33_1_edp bounds the cell by it.
+The slowest is the reset by A at sf, 1118.1 ns, and the cell at its tuned
+widths takes 1494.8 ns there, under the sizing loop's limit of 2250 ns. The
+bench edp_TH33_1 gave the seed 922.333 fJ·ns at tt_025C_0v50 in ``signoff
+sim`` at commit 4670263, and the goal on the row TH33_1_edp bounds the cell by
+it.
+
+Stored values
+~~~~~~~~~~~~~
+
+The rows TH33_1_walk_fs_125C and TH33_1_walk_fs_0v45 bound the failed steps
+of the bench walk_TH33_1 (Measurements, section Stored values) at 0 in 20
+mismatch samples at fs, at 0.5 V and 125 C and at 0.45 V and 25 C, on the
+cell at its tuned widths, and no sample loses a state. At both, fs, 0.45 V
+and 125 C, the row TH33_1_walk_fs_0v45_125C fails, with 9 of 20 samples that
+lose a state or miss a set or reset (signoff/pending). Without mismatch the
+cell keeps both stored values at fs down to the supplies below, from the
+supply scan of Measurements at commit 5172ed8. At 20 mV less the walk finds a
+lost state or a missed set or reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Lowest supply (V)
+   * - 25 C
+     - 0.40
+   * - 125 C
+     - 0.44
 
 TH24COMP_1
 ----------
@@ -2773,7 +2913,7 @@ Circuit
 The cell has the structure of TH22_1. The set network puts A and B in
 parallel from Z to the node set_m, in series with C and D in parallel from
 set_m to VGND, so that it pulls Z down when (A + B)(C + D). The reset network
-is A, B, C and D in series from VPWR to Z. The hold-1 network puts the
+is B, A, C and D in series from VPWR to Z. The hold-1 network puts the
 fed-back Y in series with the four inputs in parallel. The hold-0 network puts
 Y in series with the pfet complement of the set function, A'B' + C'D', which
 is the pfets of A and B in series beside the pfets of C and D in series. Z is
@@ -2804,38 +2944,38 @@ labelled on li1 in the top cell.
    * - MPRESETA
      - pfet_01v8
      - A
-     - VPWR, reset_a
-     - 1.195
+     - reset_b, reset_a
+     - 1.185
      - reset
    * - MPRESETB
      - pfet_01v8
      - B
-     - reset_a, reset_b
-     - 1.195
+     - VPWR, reset_b
+     - 1.185
      - reset
    * - MPRESETC
      - pfet_01v8
      - C
-     - reset_b, reset_c
-     - 1.195
+     - reset_a, reset_c
+     - 1.185
      - reset
    * - MPRESETD
      - pfet_01v8
      - D
      - reset_c, Z
-     - 1.195
+     - 1.185
      - reset
    * - MNHOLD
      - nfet_01v8_lvt
      - Y
      - Z, hold_n
-     - 0.42
+     - 0.73
      - hold_n
    * - MNHOLDA to MNHOLDD
      - nfet_01v8_lvt
      - A to D
      - hold_n, VGND
-     - 0.42
+     - 0.73
      - hold_n
    * - MPHOLD
      - pfet_01v8
@@ -2880,9 +3020,10 @@ labelled on li1 in the top cell.
      - 1.0
      - out_p
 
-All devices have L = 0.15 um. The hold devices are at the least width, and the
-output inverter at the INV_1 seed widths. The reset pfets are one finger each
-at the room of 1.195 um. The four-high reset stack is the slowest network of
+All devices have L = 0.15 um. The hold pfets are at the least width, the hold
+nfets at 0.73 um (section Stored values below), and the output inverter at the
+INV_1 seed widths. The reset pfets are one finger each at the room of
+1.185 um. The four-high reset stack is the slowest network of
 the cell at sf, and fingers were tried for it before the seed was fixed. The
 trials below ran the settle bench at sf on the schematic, the CDL of commit
 b231cbd with its set nfets of 0.65 um and the reset pfets of the table, in
@@ -2902,16 +3043,15 @@ ns.
    * - three fingers of 1.0 um
      - 419.76
 
-On the extracted seed of commit b231cbd, with one finger of 1.195 um for each
-reset pfet, the cell resets in 1422.7 ns at sf. That lies within the sizing
-loop's limit of 2250 ns and below the 1682.47 ns of the tuned TH34W2_1 (Sizing
-loop, section Results), so no fingered reset was drawn, and ``step_ns`` of
-4500 ns holds.
+On the extracted seed of commit 4670263, with one finger of 1.185 um for each
+reset pfet, the cell resets in 1621.2 ns at sf, within the sizing loop's limit
+of 2250 ns, so no fingered reset is drawn.
 
 The set nfets are 0.65 um, at which the slowest set, by C at fs, takes
-997.75 ns on the extracted seed of commit b231cbd. The comment line of the CDL
-records why they are not wider. With the reset pfets at 1.19 um, set nfets of
-0.85 um slowed the extracted reset by A at sf from 1425.9 to 1477.1 ns. The
+1035.1 ns on the extracted seed of commit 4670263. The comment line of the CDL
+records why they are not wider. On the layout of commit b231cbd, with the
+reset pfets at 1.19 um, set nfets of 0.85 um slowed the extracted reset by A
+at sf from 1425.9 to 1477.1 ns. The
 sizing loop has since tuned the cell, and Sizing loop, section Results, gives
 its tuned widths. The paint script refuses a CDL
 whose stripe is wider than its room, or whose devices of one stripe differ in
@@ -2922,7 +3062,7 @@ Layout
 
 The cell is 14 sites (6.72 um) wide, 22.378 um² in area. Its ten gate
 columns, from the left, carry A, B, D and C of the set network over the
-hold-0 pfets, A, B, C and D of the hold-1 nfets under the reset stack, the
+hold-0 pfets, B, A, C and D of the hold-1 nfets under the reset stack, the
 fed-back Y, and Z of the output inverter. The first three columns lie 0.01 um
 left of the pin grid and the fourth 0.01 um right of it, so that the pad of D
 fits between B and C and the set stripe ends in time for the reset columns on
@@ -2932,8 +3072,10 @@ side.
 
 Each input runs on a li1 level of its own between the stripes, A at
 y = 1.11 um, B at 1.45, C at 1.79 and D at 2.13 um. The gate contacts of the
-set columns sit on the level of C and those of the reset columns on the level
-of A, where both stripes of each column leave the most room. Each node has
+set columns sit on the level of C, where both stripes of each column leave the
+most room, and those of the reset columns 0.19 um or more above the hold-1
+stripe. The reset column of B comes first, with its contact on the level of B,
+so that B ends there and A passes under it to its own contact. Each node has
 one diffusion contact, on the rail side of its stripe, and the nodes between
 the series hold pfets and between the reset pfets have none.
 
@@ -2962,7 +3104,7 @@ li1.
      - the template's n side
    * - hold_n
      - MNHOLD, MNHOLDA to MNHOLDD
-     - 0.63
+     - 0.73
      - 0.19 um from the gate contacts of the reset columns (licon.14)
    * - out_n
      - MNOUT
@@ -2975,8 +3117,9 @@ li1.
        and psdm.5a)
    * - reset
      - MPRESETA, MPRESETB, MPRESETC, MPRESETD
-     - 1.195
-     - the template's p side
+     - 1.185
+     - 0.235 um from the gate contact of the reset column of B (licon.9 and
+       psdm.5a)
    * - out_p
      - MPOUT
      - 1.195
@@ -2985,11 +3128,12 @@ li1.
 The cell has one floorplan. Every group at its room together, and every group
 at the least width together, paints a layout that is clean in DRC and LVS, and
 each stripe 0.005 um wider than its room fails Magic's DRC. In a copy of the
-sources of commit b231cbd, the lone cell painted with hold_n, out_n or hold_p
-0.005 um wider broke the rule that the table gives for that stripe.
+sources of commit b231cbd, the lone cell painted with out_n or hold_p
+0.005 um wider broke the rule that the table gives for that stripe, and in a
+copy of those of commit 4670263 so did hold_n and reset.
 
 The pins below are those of lef/TH24COMP_1.lef, which Magic wrote of the
-layout of commit b231cbd. The grid points of each pin are those that the
+layout of commit 4670263. The grid points of each pin are those that the
 procedures of cells/pin_grid.tcl find inside its li1, and each of them holds
 the whole mcon square around it.
 
@@ -3001,10 +3145,10 @@ the whole mcon square around it.
      - Pin grid points
    * - A
      - li1
-     - (0.72, 1.295), (0.72, 1.665) and (0.72, 2.035)
+     - (0.72, 1.295), (0.72, 1.665), (0.72, 2.035) and (3.60, 1.295)
    * - B
      - li1
-     - (1.20, 1.665), (1.20, 2.035) and (3.60, 1.295)
+     - (1.20, 1.665) and (1.20, 2.035)
    * - C
      - li1
      - (4.08, 1.295) and (4.08, 1.665)
@@ -3024,7 +3168,7 @@ Noise margins
 
 The bench nm_TH24COMP_1 is benches/hold_margin.tcl, as for TH22_1. The figures
 come from ``signoff sim signoff/hebal.toml nm_TH24COMP_1`` on the extracted
-seed of commit b231cbd, in mV.
+seed of commit 4670263, in mV.
 
 .. list-table::
    :header-rows: 1
@@ -3034,43 +3178,43 @@ seed of commit b231cbd, in mV.
      - Least held-state margin
      - hold_mv
    * - tt, 0.5 V, 25 C
-     - 189.080
-     - 211.480
-     - 189.080
+     - 203.208
+     - 210.165
+     - 203.208
    * - ss, 0.5 V, 25 C
-     - 175.899
-     - 202.424
-     - 175.899
+     - 198.711
+     - 200.643
+     - 198.711
    * - ff, 0.5 V, 25 C
-     - 202.078
-     - 223.043
-     - 202.078
+     - 211.750
+     - 221.928
+     - 211.750
    * - sf, 0.5 V, 25 C
-     - 149.509
-     - 205.344
-     - 149.509
+     - 149.599
+     - 205.155
+     - 149.599
    * - fs, 0.5 V, 25 C
-     - 75.534
-     - 128.344
-     - 75.534
+     - 109.131
+     - 125.010
+     - 109.131
    * - tt, 0.5 V, -40 C
-     - 227.317
-     - 239.862
-     - 227.317
+     - 236.545
+     - 238.830
+     - 236.545
    * - tt, 0.5 V, 125 C
-     - 135.125
-     - 170.141
-     - 135.125
+     - 157.070
+     - 168.066
+     - 157.070
    * - tt, 0.3 V, 25 C
-     - 84.088
-     - 105.002
-     - 84.088
+     - 96.384
+     - 103.649
+     - 96.384
 
 The least margin lies at fs. At the 0.5 V corners other than sf, the least
 input margin is that of the reset sweep of D, and the least held-state margin
 that of Y = 0 at A1 B1 C0 D0. At sf the least input margin is that of the set
 sweep of A with B at 0 and C and D at 1, and the least held-state margin that
-of Y = 1 at A1 B0 C0 D0. The cell meets the rows TH24COMP_1_hold_nm (50 mV),
+of Y = 1 at A0 B1 C0 D0. The cell meets the rows TH24COMP_1_hold_nm (50 mV),
 TH24COMP_1_hold_nm_temp (50 mV) and the stretch row TH24COMP_1_hold_nm_0v30
 (30 mV).
 
@@ -3080,52 +3224,62 @@ Settle time
 The bench settle_TH24COMP_1 lets each input complete one set and one reset
 after an input of the other pair, with 2 fF on Y. Each completing edge is
 followed by 5 us without an input edge. The figures come from ``signoff sim
-signoff/hebal.toml settle_TH24COMP_1`` on the extracted seed of commit b231cbd
-and from the same bench on the schematic of that commit, in ns. The input
-whose edge completed the slowest set or reset of the extracted seed is in
+signoff/hebal.toml settle_TH24COMP_1`` on the extracted seed of commit
+4670263, in ns. The input whose edge completed the slowest set or reset is in
 brackets.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Slowest set, extracted
-     - Slowest set, schematic
-     - Slowest reset, extracted
-     - Slowest reset, schematic
+     - Slowest set
+     - Slowest reset
    * - tt_025C_0v50
-     - 205.95 (C)
-     - 117.52
-     - 469.15 (A)
-     - 259.31
+     - 214.88 (C)
+     - 519.36 (A)
    * - ss_025C_0v50
-     - 800.98 (C)
-     - 428.86
-     - 1166.7 (A)
-     - 636.88
+     - 834.27 (C)
+     - 1309 (A)
    * - ff_025C_0v50
-     - 56.382 (C)
-     - 34.202
-     - 186.36 (A)
-     - 106.05
+     - 58.895 (C)
+     - 204.54 (A)
    * - sf_025C_0v50
-     - 353.9 (C)
-     - 235.79
-     - 1422.7 (A)
-     - 796.08
+     - 373.18 (C)
+     - 1621.2 (A)
    * - fs_025C_0v50
-     - 997.75 (C)
-     - 545.7
-     - 435.43 (A)
-     - 277.67
+     - 1035.1 (C)
+     - 465.25 (A)
 
-The slowest is the reset by A at sf, 1422.7 ns, under the sizing loop's limit
-of 2250 ns, and ``step_ns`` of 4500 ns stays at least twice it. A is at the
-VPWR end of the reset stack, so its reset also charges the nodes of the stack.
-On the schematic the slowest reset at sf is that by B, 796.08 ns. The bench
-edp_TH24COMP_1 gave the seed 1056.316 fJ·ns at tt_025C_0v50 in ``signoff
-sim`` at commit b231cbd, and the goal on the row TH24COMP_1_edp bounds the
+The slowest is the reset by A at sf, 1621.2 ns, although B lies at the VPWR
+end of the reset stack. At its tuned widths the cell resets by A in 2123.5 ns
+at sf, the slowest settle time of the library, under the sizing loop's limit of
+2250 ns, and ``step_ns`` of 4500 ns stays at least twice it. The bench
+edp_TH24COMP_1 gave the seed 1191.039 fJ·ns at tt_025C_0v50 in ``signoff
+sim`` at commit 4670263, and the goal on the row TH24COMP_1_edp bounds the
 cell by it.
+
+Stored values
+~~~~~~~~~~~~~
+
+The rows TH24COMP_1_walk_fs_125C and TH24COMP_1_walk_fs_0v45 bound the failed
+steps of the bench walk_TH24COMP_1 (Measurements, section Stored values) at 0
+in 20 mismatch samples at fs, at 0.5 V and 125 C and at 0.45 V and 25 C, on the
+cell at its tuned widths, and no sample loses a state. At both, fs, 0.45 V and
+125 C, the row TH24COMP_1_walk_fs_0v45_125C fails, with 10 of 20 samples that
+lose a state or miss a set or reset (signoff/pending). Without mismatch the
+cell keeps both stored values at fs down to the supplies below, from the supply
+scan of Measurements at commit 5172ed8. At 20 mV less the walk finds a lost
+state or a missed set or reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Lowest supply (V)
+   * - 25 C
+     - 0.36
+   * - 125 C
+     - 0.44
 
 Faults
 ~~~~~~

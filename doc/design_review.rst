@@ -9,7 +9,8 @@ the findings of a third review, made before the state-holding cells, the
 characteriser, the slice and the sizing loop. The fourth gives the findings of
 a fourth review, of the template marking, the routing facts and the loop's
 room, and the fifth those of a fifth review, of the Release 3 cells, adder4,
-the datasheets and the release after it. Where the test or run that
+the datasheets and the release after it. The last holds a finding made after
+the cells were drawn. Where the test or run that
 covers a row is not built yet, the row names its key in signoff/pending.
 
 Findings
@@ -425,3 +426,22 @@ Findings of the fifth review
        0.42 um dropped 32.5 mV at sf and TIELO with one nfet of 0.42 um rose
        23.3 mV at fs, above the review's 27.7 and 21.1 mV. The cause of the
        difference was not found.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - At fs, when hot or at 0.45 V, mismatch samples of every hysteresis
+       cell lost a stored 1 through its 0.42 um hold nfets.
+     - high
+     - Hold nfets of 0.73 um.
+     - The walk rows. Hot and 0.45 V together stay pending.

@@ -582,3 +582,74 @@ had settled, and the bench reported 2005.3 ns, for which ``step_ns`` went from
    * - TH24COMP_1
      - set 0.65, reset 0.715 (1.195), hold_n 0.42, hold_p 0.42,
        out_n 0.65, out_p 0.7 (1.0)
+
+Hold nfets after tuning
+-----------------------
+
+The runs above kept the hold nfets of every state-holding cell at the least
+width of 0.42 um, where some mismatch samples lose a stored 1 at fs when hot
+or at 0.45 V (Measurements, section Stored values). Each of TH22_1, TH23_1,
+TH34W2_1, TH22_2, TH33_1 and TH24COMP_1 now has the widths of its best point
+with the hold_n group at 0.73 um, and its seed, the widths of the CDL's
+comment line, has the same hold nfets, so the goals bound each cell by that
+seed. The loop's margin floor reads fs only at 25 C and 0.5 V, so a new run
+would narrow hold_n again, and ``make accept`` from these reports would
+restore 0.42 um.
+
+The table gives each cell and its seed as they are now. The EDPs come from
+``signoff sim`` at tt_025C_0v50 at commit 4670263, the margin is the worst of
+the binding rows CELL_hold_nm and CELL_hold_nm_temp in the ``make signoff``
+run of the same layouts, and the settle time is the slowest of the cell's
+settle bench over the five 0.5 V corners, always a reset at sf.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 14 16 16
+
+   * - Cell
+     - Seed EDP (fJ·ns)
+     - EDP (fJ·ns)
+     - EDP change
+     - Margin (mV)
+     - Settle (ns)
+   * - TH22_1
+     - 627.790
+     - 602.839
+     - -3.97 %
+     - 104.102
+     - 856.79
+   * - TH23_1
+     - 925.965
+     - 882.042
+     - -4.74 %
+     - 103.390
+     - 1456.1
+   * - TH34W2_1
+     - 1450.440
+     - 1403.076
+     - -3.27 %
+     - 107.605
+     - 1905.2
+   * - TH22_2
+     - 925.957
+     - 892.233
+     - -3.64 %
+     - 90.641
+     - 921.39
+   * - TH33_1
+     - 922.333
+     - 876.823
+     - -4.93 %
+     - 103.332
+     - 1494.8
+   * - TH24COMP_1
+     - 1191.039
+     - 1113.415
+     - -6.52 %
+     - 103.630
+     - 2123.5
+
+Against the tuned points above, the wider hold nfets raise each EDP by 11 to
+15 % and each worst margin, which lies at fs, by 19 to 34 mV. The settle time of
+TH24COMP_1, 2123.5 ns, is the slowest of the library and lies within the
+limit of 2250 ns.

@@ -455,11 +455,19 @@ fall from its rail.
      - the largest distance of Y from its rail at the end of a step at a
        hold vector, in mV
 
-The rows ``CELL_walk_fs_125C`` and ``CELL_walk_fs_0v45`` of
-signoff/hebal.toml bound ``lost`` at 0 at fs, at 125 C and at 0.45 V and
-25 C, each in 20 mismatch samples that signoff draws from the kit's fs_mm
-section with fixed seeds. signoff refuses samples that all print the same
-figures, so the bench prints ``drift_mv`` beside the counts.
+The rows ``CELL_walk_fs_125C``, ``CELL_walk_fs_0v45`` and
+``CELL_walk_fs_0v45_125C`` of signoff/hebal.toml bound ``lost`` at 0 at fs, at
+0.5 V and 125 C, at 0.45 V and 25 C, and at 0.45 V and 125 C, each in 20
+mismatch samples that signoff draws from the kit's fs_mm section with fixed
+seeds. signoff refuses samples that all print the same figures, so the bench
+prints ``drift_mv`` beside the counts.
+
+The lowest supply at which a cell keeps both stored values comes from the
+supply scan, the walk without mismatch at fs in steps of 20 mV from 0.5 to
+0.3 V, at 25 and 125 C: ``signoff sim signoff/hebal.toml walk_CELL --corner
+fs_025C_0v50 --samples 0 --at vdd=0.5,0.48,0.46,0.44,0.42,0.4,0.38,0.36,0.34,0.32,0.3
+--at temp=25,125``. Cells gives the result in the section Stored values of each
+state-holding cell.
 
 The generator fails, and writes no deck, when the cell description is missing,
 gives no statetable or does not reset with every input at 0. A run fails as any

@@ -67,12 +67,13 @@ foreach name [makefile_list STATE_CELLS] {
     } -match glob -result {{taken*} {}}
 }
 
-test walk-benches {every state-holding cell has its walk bench and both rows in signoff/hebal.toml} -body {
+test walk-benches {every state-holding cell has its walk bench and its three rows in signoff/hebal.toml} -body {
     set text [read [set channel [open [file join $root signoff hebal.toml]]]][close $channel]
     lmap name [makefile_list STATE_CELLS] {
         expr {[regexp "\\nname = \"walk_$name\"\\ndeck = \"benches/walk_$name.sp\"\\n" $text]
             && [regexp "\\nname = \"${name}_walk_fs_125C\"\\nfigure = \"walk_$name.lost\"\\nmax = 0\\n" $text]
-            && [regexp "\\nname = \"${name}_walk_fs_0v45\"\\nfigure = \"walk_$name.lost\"\\nmax = 0\\n" $text]}
+            && [regexp "\\nname = \"${name}_walk_fs_0v45\"\\nfigure = \"walk_$name.lost\"\\nmax = 0\\n" $text]
+            && [regexp "\\nname = \"${name}_walk_fs_0v45_125C\"\\nfigure = \"walk_$name.lost\"\\nmax = 0\\n" $text]}
     }
 } -result {1 1 1 1 1 1}
 

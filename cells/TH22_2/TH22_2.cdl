@@ -7,7 +7,7 @@
 * group out_n: MNOUT0 MNOUT1
 * group out_p: MPOUT0 MPOUT1
 * widths before make accept: hold_n 0.730, hold_p 0.420, out_n 0.650, out_p 0.700, reset 0.750, set 0.810
-* hold_n is wider than at the best point of reports/tune/TH22_2.csv, and make accept would narrow it again (Sizing loop, section Results)
+* hold_n is wider than at the best point of reports/tune/TH22_2.csv, and make accept would narrow it again (Sizing loop, section Hold nfets after tuning)
 .subckt TH22_2 A B Y VPWR VGND VPB VNB
 MNSETA Z A set_stack VNB nfet_01v8_lvt W=0.890 L=0.15
 MNSETB set_stack B VGND VNB nfet_01v8_lvt W=0.890 L=0.15

@@ -7,7 +7,7 @@
 * group out_n: MNOUT
 * group out_p: MPOUT
 * widths before make accept: hold_n 0.730, hold_p 0.420, out_n 0.650, out_p 1.000, reset 1.190, set 0.800
-* hold_n is wider than at the best point of reports/tune/TH33_1.csv, and make accept would narrow it again (Sizing loop, section Results)
+* hold_n is wider than at the best point of reports/tune/TH33_1.csv, and make accept would narrow it again (Sizing loop, section Hold nfets after tuning)
 .subckt TH33_1 A B C Y VPWR VGND VPB VNB
 MNSETA Z A set_a VNB nfet_01v8_lvt W=0.800 L=0.15
 MNSETB set_a B set_b VNB nfet_01v8_lvt W=0.800 L=0.15
