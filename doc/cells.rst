@@ -1,6 +1,26 @@
 Cells
 =====
 
+The cells are specified from 0.45 to 0.55 V and from -40 to 125 C at every
+process corner. Below 0.45 V, only the typical corner is specified, down to
+0.3 V. The noise-margin rows of signoff/hebal.toml read fewer points, the five
+process corners at 0.5 V and 25 C, and -40 C, 125 C and 0.3 V at tt only, so
+each row is narrower than the range, not the function. The rows at 0.3 V,
+CELL_hold_nm_0v30, are stretch rows. At fs and 0.3 V the cells fail. There
+every combinational cell has no margin (hold_mv is 0 mV) in ``signoff sim`` at
+commit 485a128, and the walk of every state-holding cell loses stored values
+in the supply scan of commit 5172ed8 (section Stored values of each). Without
+mismatch, the state-holding cells keep both stored values at fs down to 0.36
+to 0.40 V at 25 C and down to 0.44 V at 125 C.
+
+One case does not meet the range yet. At fs, 0.45 V and 125 C each
+state-holding cell loses a stored value or misses a set or reset in 4 to 14
+of 20 mismatch samples, and its row CELL_walk_fs_0v45_125C stands in
+signoff/pending. At -40 C and 0.45 V the state-holding cells are slow. At ss,
+sf and fs some mismatch samples of each took more than 100 us to set or
+reset, and a walk with steps of 1 ms, in a copy of commit 5172ed8, found no
+lost state and no missed edge in 20 samples.
+
 Every cell is painted on the template of Cell template by its script
 cells/CELL/CELL.tcl, with device types and widths from its CDL
 cells/CELL/CELL.cdl. Its pins, function or statetable are in
@@ -75,7 +95,7 @@ Sizing loop, section Results, gives the tuned widths and their figures.
      - 3
      - pull-down N 2 × 0.595 um, hold P 0.42 um
    * - TH22_2
-     - C-element with hysteresis and twice the output drive
+     - TH22_1's networks with an output stage of two fingers a side
      - 14
      - 9
      - the tuned widths of TH22_1, output N 2 × 0.65 um and P 2 × 0.70 um
@@ -2066,10 +2086,11 @@ schematic of that commit, and the seed with one finger cut from VGND rose
 TH22_2
 ------
 
-TH22_2 is TH22_1 with twice the output drive. In adder4 two TH22 and a TH33_1
-join the partial completions of stage 1, and the last TH22 is TH22_2 because
-it drives the sender's acknowledge and two ORs. Y is set when A and B are both
-1, reset when both are 0, and holds its value otherwise.
+TH22_2 has TH22_1's networks with an output stage of two fingers a side. In
+adder4 two TH22 and a TH33_1 join the partial completions of stage 1, and the
+last TH22 is TH22_2 because it drives the sender's acknowledge and two ORs. Y
+is set when A and B are both 1, reset when both are 0, and holds its value
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -2740,13 +2761,6 @@ The least margin lies at fs. The least input margin at the 0.5 V corners is
 that of the reset sweep of C, except at sf, where it is that of the set sweep
 of A. The cell meets the rows TH33_1_hold_nm (50 mV), TH33_1_hold_nm_temp
 (50 mV) and the stretch row TH33_1_hold_nm_0v30 (30 mV).
-
-The rows read 125 C and 0.3 V only at tt. Outside them, a run on the
-schematic of commit 416be0c with the corner overridden found the input
-margins of the reset sweeps at fs and 125 C at about 1 mV (0.954 mV with the
-set nfets at 1.0 um and the reset pfets at 1.19 um), and every margin at fs
-and 0.3 V at 0. No row of the specification asks for these points, and the
-cell makes no claim there.
 
 Settle time
 ~~~~~~~~~~~

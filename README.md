@@ -1,15 +1,18 @@
 # hebal
 
 hebal is a standard-cell library of null-convention (NCL) threshold gates for
-the SKY130 process, made to work near and below 0.5 V. Every cell is painted by
-a Magic Tcl script on a common template, its device widths come from its
-hand-written CDL, and the library is signed off by the machine's `signoff`
-command. The process balance study of Release 1 (doc/study.rst) measured the
-kit's two device pairs and confirmed nfet_01v8_lvt with pfet_01v8 for 0.5 V.
-The sizing loop (doc/loop.rst) tunes the widths of each cell against its EDP
-under the noise-margin floor and a bound on its settle time, and the slice of the adder (doc/block.rst) is
-placed and routed from the central cells. The full 4-bit dual-rail NCL adder,
-adder4, completes Release 3 and is not built yet.
+the SKY130 process. The cells are specified from 0.45 to 0.55 V and from -40 to
+125 C at every process corner. Below 0.45 V, only the typical corner is
+specified, down to 0.3 V. doc/cells.rst gives the cases that do not meet this
+yet. Every cell is painted by a Magic Tcl script on a common template, its
+device widths come from its hand-written CDL, and the library is signed off by
+the machine's `signoff` command. The process balance study of Release 1
+(doc/study.rst) measured the kit's two device pairs and confirmed nfet_01v8_lvt
+with pfet_01v8 for 0.5 V. The sizing loop (doc/loop.rst) tunes the widths of
+each cell against its EDP under the noise-margin floor and a bound on its
+settle time, and the slice of the adder (doc/block.rst) is placed and routed
+from the central cells. The full 4-bit dual-rail NCL adder, adder4, completes
+Release 3 and is not built yet.
 
 ## Set-up
 
@@ -131,7 +134,7 @@ view of its cell under build/.
 | BUF_2 | Y = A, an inverter driving an output stage of two fingers a side | drawn |
 | TIEHI | HI = 1, the output port HI in place of Y | drawn |
 | TIELO | LO = 0, the output port LO in place of Y | drawn |
-| TH22_2 | the C-element of TH22_1 with twice the output drive | drawn |
+| TH22_2 | TH22_1's networks with an output stage of two fingers a side | drawn |
 | TH33_1 | threshold gate 3 of 3 with hysteresis: Y sets when A, B and C are 1, resets when all are 0, and holds otherwise | drawn |
 | TH24COMP_1 | completion of two dual-rail pairs with hysteresis: Y sets when (A or B) and (C or D), resets when all are 0, and holds otherwise | drawn |
 | TAP | ties VPB to VPWR and VNB to VGND | drawn |
