@@ -439,7 +439,9 @@ the steps after it would start wrong and go uncounted.
 The steps are long because a lost state leaves its rail slowly at a low
 supply. In sample 6 of the walk of TH22_1 at fs, 0.45 V and 25 C, on the cell
 of commit 9cf1c48, Y took 25 us after one entry and 45 us after the other to
-fall from its rail.
+fall from its rail. At -40 C and 0.45 V, some mismatch samples take more than
+100 us to set or reset at ss, sf and fs, so a walk there counts a slow edge as
+missed (Cells).
 
 .. list-table::
    :header-rows: 1

@@ -30,17 +30,17 @@ whole. `make test` fails when signoff ends in FAIL or ERROR, and when it
 passes, its last line is the verdict of signoff. When it fails, the verdict is
 the last line of build/signoff.out.
 
-| stage | .ci/run of commit 6f40f2b on 8 cores | .ci/run of commit 3953d9f under `taskset -c 0,1` |
+| stage | .ci/run of commit 29e9e9d on 8 cores | .ci/run of commit 3953d9f under `taskset -c 0,1` |
 |---|---|---|
-| unit | 235 s | 206 s |
-| views | 11 s | 14 s |
-| characterise | 86 s | 242 s |
-| block | 16 s | 15 s |
-| signoff | 231 s | 610 s |
-| whole run | 580 s | 1087 s |
+| unit | 208 s | 206 s |
+| views | 17 s | 14 s |
+| characterise | 89 s | 242 s |
+| block | 13 s | 15 s |
+| signoff | 229 s | 610 s |
+| whole run | 556 s | 1087 s |
 
-Commit 6f40f2b added the floorplan, finger, room and settle tests to the unit
-stage, which commit 3953d9f did not have.
+Commit 3953d9f had four logic cells, no walk benches and fewer unit tests, so
+its times are lower bounds for a 2-core run of the present library.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of
 `SIGNOFF OPEN` means that everything that failed is on the list of open items,
