@@ -106,7 +106,7 @@ proc hebal::walk::steps {inputs table} {
 
 # The ideal source of each input feeds an INV_1, so it carries the inverse of the input's level, and moves at the start
 # of each step in which its input moves.
-proc hebal::walk::source {input inputs steps} {
+proc hebal::walk::edge_source {input inputs steps} {
     variable step_us
     variable edge_ns
     set column [lsearch -exact $inputs $input]
@@ -150,7 +150,7 @@ proc hebal::walk::deck {name cell {source ""}} {
     lappend lines "* inputs, each driven by INV_1 from an ideal edge, every input at 0 before the first step"
     foreach input $inputs {
         set node [string tolower $input]
-        lappend lines {*}[source $input $inputs $steps]
+        lappend lines {*}[edge_source $input $inputs $steps]
         lappend lines "xdrive_$node edge_$node $node vpwr vgnd vpwr vgnd INV_1"
     }
     lappend lines "" "* cell and its load of four INV_1 for each unit of drive"
