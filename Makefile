@@ -2,6 +2,7 @@ CELLS := INV_1 TH22_1 TH23_1 TH34W2_1 TH12_1 TH13_1 TIEHI TIELO INV_2 BUF_2 TH22
 LOGIC_CELLS := INV_1 TH22_1 TH23_1 TH34W2_1 TH12_1 TH13_1 TIEHI TIELO INV_2 BUF_2 TH22_2 TH33_1 TH24COMP_1
 SIZED_CELLS := INV_1 TH22_1 TH23_1 TH34W2_1 TH12_1 TH13_1 INV_2 BUF_2 TH22_2 TH33_1 TH24COMP_1
 STATE_CELLS := TH22_1 TH23_1 TH34W2_1 TH22_2 TH33_1 TH24COMP_1
+WALK_CELLS := $(STATE_CELLS) TH12_1 TH13_1
 CORNERS := tt_025C_0v50 tt_025C_1v80
 CELL ?=
 PAINTED := $(if $(CELL),$(CELL),$(CELLS))
@@ -85,7 +86,8 @@ verilog: lib
 
 # The edp benches are generated from the cell descriptions of the cells that
 # the loop sizes, which are the logic cells without the tie cells, and the
-# walk benches from the statetables of the state-holding cells. signoff
+# walk benches from the statetables of the state-holding cells and the
+# functions of the ORs. signoff
 # compares each with the committed deck under benches/, so a failed
 # generation removes the deck and the comparison fails.
 benches:
@@ -94,7 +96,7 @@ benches:
 	    tclsh benches/edp.tcl $$cell build/benches/edp_$$cell.sp || { rm -f build/benches/edp_$$cell.sp; exit 1; }; \
 	    echo "wrote build/benches/edp_$$cell.sp"; \
 	done
-	@for cell in $(STATE_CELLS); do \
+	@for cell in $(WALK_CELLS); do \
 	    tclsh benches/walk.tcl $$cell build/benches/walk_$$cell.sp || { rm -f build/benches/walk_$$cell.sp; exit 1; }; \
 	    echo "wrote build/benches/walk_$$cell.sp"; \
 	done

@@ -16,7 +16,7 @@ proc built {tree {cell INV_1}} {
     }]
 }
 
-# a list of the Makefile, such as CELLS or LOGIC_CELLS
+# a list of the Makefile, such as CELLS or LOGIC_CELLS, with the lists that it names expanded
 set makefile [file join [file dirname [file dirname [file normalize [info script]]]] Makefile]
 proc makefile_list {name} {
     set channel [open $::makefile r]
@@ -25,7 +25,9 @@ proc makefile_list {name} {
     if {![regexp -line "^$name := (.*)\$" $text -> values] || ![llength $values]} {
         error "the Makefile gives no $name"
     }
-    return $values
+    concat {*}[lmap value $values {
+        expr {[regexp {^\$\((\w+)\)$} $value -> inner] ? [makefile_list $inner] : $value}
+    }]
 }
 
 # A tree that paints one cell from the CDL text given, beside TAP, for
