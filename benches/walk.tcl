@@ -5,7 +5,7 @@ namespace eval hebal::walk {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
     # Each step lasts 100 us, because a lost state drifts off its rail slowly at 0.45 V and 25 C (Measurements,
-    # section Stored values). At -40 C and 0.45 V a set or reset may take longer, and the walk counts it as missed.
+    # section Walks). At -40 C and 0.45 V a set or reset may take longer, and the walk counts it as missed.
     # The transient's largest step is also the interval at which Y and the loads are read.
     variable step_us 100
     variable sample_us 1

@@ -48,7 +48,7 @@ test goals-bound-missing {a goal that the configuration does not give fails} -bo
 test goals-fault-th12-wide-output {TH12_1 with the output inverter at its room and the seed's pull-up misses its EDP goal} -body {
     set edp [planted_edp th12-wide-output tests/faults/th12_wide_output.patch TH12_1]
     list [expr {$edp > [goal_bound spec.TH12_1_edp]}] [format %.1f $edp]
-} -result {1 354.4}
+} -result {1 365.3}
 
 file delete -force $scratch
 cleanupTests

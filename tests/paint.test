@@ -79,7 +79,7 @@ test paint-th22-reset-wide {a reset stack just wider than the floorplan fails} -
 
 test paint-th22-hold-n-wide {an n hold stripe just wider than the floorplan fails} -body {
     lassign [paint_with th22-hold-n-wide [file join $cases TH22_1_hold_n_wide.cdl] TH22_1] status output left
-    list $status [string match "*MNHOLD, MNHOLDA, MNHOLDB at 0.735 um is wider than the 0.73 um*" $output] $left
+    list $status [string match "*MNHOLD, MNHOLDA, MNHOLDB at 1.095 um is wider than the 1.09 um*" $output] $left
 } -result {1 1 {}}
 
 test paint-th22-hold-p-wide {a p hold stripe just wider than the floorplan fails} -body {
@@ -149,12 +149,12 @@ test paint-th34w2-seed {the TH34W2_1 seed paints a layout and its GDS} -body {
 
 test paint-th34w2-set-wide {set nfets just wider than the floorplan fail and leave no layout} -body {
     lassign [paint_with th34w2-set-wide [file join $cases TH34W2_1_set_wide.cdl] TH34W2_1] status output left
-    list $status [string match "*MNSETA, MNSETAB, MNSETAC, MNSETAD, MNSETB, MNSETC, MNSETD at 0.895 um is wider than the 0.89 um that the TH34W2_1 floorplan of 17 sites leaves*" $output] $left
+    list $status [string match "*MNSETA, MNSETAB, MNSETAC, MNSETAD, MNSETB, MNSETC, MNSETD at 1.07 um is wider than the 1.065 um that the TH34W2_1 floorplan of 17 sites leaves*" $output] $left
 } -result {1 1 {}}
 
 test paint-th34w2-hold-n-wide {an n hold stripe just wider than the floorplan fails} -body {
     lassign [paint_with th34w2-hold-n-wide [file join $cases TH34W2_1_hold_n_wide.cdl] TH34W2_1] status output left
-    list $status [string match "*MNHOLD, MNHOLDA, MNHOLDB, MNHOLDC, MNHOLDD at 0.735 um is wider than the 0.73 um*" $output] $left
+    list $status [string match "*MNHOLD, MNHOLDA, MNHOLDB, MNHOLDC, MNHOLDD at 1.07 um is wider than the 1.065 um*" $output] $left
 } -result {1 1 {}}
 
 test paint-th34w2-out-n-wide {an output nfet just wider than the floorplan fails} -body {
@@ -164,7 +164,7 @@ test paint-th34w2-out-n-wide {an output nfet just wider than the floorplan fails
 
 test paint-th34w2-hold-p-wide {a p hold stripe just wider than the floorplan fails} -body {
     lassign [paint_with th34w2-hold-p-wide [file join $cases TH34W2_1_hold_p_wide.cdl] TH34W2_1] status output left
-    list $status [string match "*MPHOLD, MPHOLDA, MPHOLDAB, MPHOLDAC, MPHOLDAD, MPHOLDB, MPHOLDC, MPHOLDD at 0.59 um is wider than the 0.585 um*" $output] $left
+    list $status [string match "*MPHOLD, MPHOLDA, MPHOLDAB, MPHOLDAC, MPHOLDAD, MPHOLDB, MPHOLDC, MPHOLDD at 0.525 um is wider than the 0.52 um*" $output] $left
 } -result {1 1 {}}
 
 test paint-th34w2-reset-wide {a reset stack just wider than the floorplan fails} -body {

@@ -385,7 +385,7 @@ test tune-groups-th22 {TH22_1's groups are the stripes of its floorplan, with th
     with_root [seed_tree groups] {
         dict map {name group} [hebal::tune::cell_state TH22_1] {list [dict get $group seed] [dict get $group most]}
     }
-} -result {set {0.900 0.970} reset {1.080 1.185} hold_n {0.420 0.730} hold_p {0.420 0.685} out_n {0.650 0.945} out_p {1.000 1.185}}
+} -result {set {0.900 0.970} reset {1.080 1.185} hold_n {0.420 1.090} hold_p {0.420 0.685} out_n {0.650 0.945} out_p {1.000 1.185}}
 
 test tune-groups-inverter {INV_1's groups take the rooms of its floorplan} -body {
     dict map {name group} [hebal::tune::cell_state INV_1] {list [dict get $group least] [dict get $group most]}

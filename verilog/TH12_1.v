@@ -18,8 +18,8 @@ module TH12_1 (A, B, Y
     // delays of hebal_tt_025C_0v50 at slew 75 ns (index_1 entry 5) and load 8 fF (index_2 entry 5)
     specify
         // A to Y: cell_rise when !B, cell_fall when !B
-        (A => Y) = (174.095, 228.333);
+        (A => Y) = (169.209, 219.192);
         // B to Y: cell_rise when !A, cell_fall when !A
-        (B => Y) = (169.363, 209.374);
+        (B => Y) = (166.348, 200.868);
     endspecify
 endmodule

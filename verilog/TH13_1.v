@@ -19,10 +19,10 @@ module TH13_1 (A, B, C, Y
     // delays of hebal_tt_025C_0v50 at slew 75 ns (index_1 entry 5) and load 8 fF (index_2 entry 5)
     specify
         // A to Y: cell_rise when !B&!C, cell_fall when !B&!C
-        (A => Y) = (180.965, 316.699);
+        (A => Y) = (173.89, 319.43);
         // B to Y: cell_rise when !A&!C, cell_fall when !A&!C
-        (B => Y) = (177.054, 297.93);
+        (B => Y) = (171.554, 301.732);
         // C to Y: cell_rise when !A&!B, cell_fall when !A&!B
-        (C => Y) = (173.321, 276.159);
+        (C => Y) = (169.222, 279.848);
     endspecify
 endmodule

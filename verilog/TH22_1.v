@@ -31,8 +31,8 @@ module TH22_1 (A, B, Y
     // delays of hebal_tt_025C_0v50 at slew 75 ns (index_1 entry 5) and load 8 fF (index_2 entry 5)
     specify
         // A to Y: cell_rise when B, cell_fall when !B
-        (A => Y) = (206.812, 262.473);
+        (A => Y) = (212.266, 281.91);
         // B to Y: cell_rise when A, cell_fall when !A
-        (B => Y) = (218.101, 279.94);
+        (B => Y) = (223.552, 299.527);
     endspecify
 endmodule

@@ -31,8 +31,8 @@ module TH22_2 (A, B, Y
     // delays of hebal_tt_025C_0v50 at slew 75 ns (index_1 entry 5) and load 8 fF (index_2 entry 5)
     specify
         // A to Y: cell_rise when B, cell_fall when !B
-        (A => Y) = (174.793, 288.932);
+        (A => Y) = (186.049, 301.327);
         // B to Y: cell_rise when A, cell_fall when !A
-        (B => Y) = (185.462, 304.547);
+        (B => Y) = (196.623, 317.136);
     endspecify
 endmodule

@@ -36,10 +36,10 @@ module TH23_1 (A, B, C, Y
     // delays of hebal_tt_025C_0v50 at slew 75 ns (index_1 entry 5) and load 8 fF (index_2 entry 5)
     specify
         // A to Y: cell_rise when B&!C|!B&C, cell_fall when !B&!C
-        (A => Y) = (249.11, 368.761);
+        (A => Y) = (225.998, 413.151);
         // B to Y: cell_rise when A&!C|!A&C, cell_fall when !A&!C
-        (B => Y) = (257.764, 393.654);
+        (B => Y) = (235.196, 438.443);
         // C to Y: cell_rise when A&!B|!A&B, cell_fall when !A&!B
-        (C => Y) = (258.677, 398.827);
+        (C => Y) = (232.343, 439.881);
     endspecify
 endmodule

@@ -45,12 +45,12 @@ module TH24COMP_1 (A, B, C, D, Y
     // delays of hebal_tt_025C_0v50 at slew 75 ns (index_1 entry 5) and load 8 fF (index_2 entry 5)
     specify
         // A to Y: cell_rise when !B&(C|D), cell_fall when !B&!C&!D
-        (A => Y) = (248.649, 565.399);
+        (A => Y) = (249.183, 656.805);
         // B to Y: cell_rise when !A&(C|D), cell_fall when !A&!C&!D
-        (B => Y) = (250.237, 573.936);
+        (B => Y) = (247.65, 657.663);
         // C to Y: cell_rise when !D&(A|B), cell_fall when !A&!B&!D
-        (C => Y) = (270.322, 526.815);
+        (C => Y) = (267.751, 602.689);
         // D to Y: cell_rise when !C&(A|B), cell_fall when !A&!B&!C
-        (D => Y) = (267.285, 499.683);
+        (D => Y) = (264.835, 570.498);
     endspecify
 endmodule

@@ -36,10 +36,10 @@ module TH33_1 (A, B, C, Y
     // delays of hebal_tt_025C_0v50 at slew 75 ns (index_1 entry 5) and load 8 fF (index_2 entry 5)
     specify
         // A to Y: cell_rise when B&C, cell_fall when !B&!C
-        (A => Y) = (249.957, 420.344);
+        (A => Y) = (212.69, 529.471);
         // B to Y: cell_rise when A&C, cell_fall when !A&!C
-        (B => Y) = (265.658, 393.731);
+        (B => Y) = (226.23, 483.95);
         // C to Y: cell_rise when A&B, cell_fall when !A&!B
-        (C => Y) = (277.052, 370.892);
+        (C => Y) = (235.364, 463.418);
     endspecify
 endmodule

@@ -45,12 +45,12 @@ module TH34W2_1 (A, B, C, D, Y
     // delays of hebal_tt_025C_0v50 at slew 75 ns (index_1 entry 5) and load 8 fF (index_2 entry 5)
     specify
         // A to Y: cell_rise when (B|C|D)&!(B&C&D), cell_fall when !B&!C&!D
-        (A => Y) = (264.165, 601.387);
+        (A => Y) = (234.163, 680.642);
         // B to Y: cell_rise when A&!C&!D|!A&C&D, cell_fall when !A&!C&!D
-        (B => Y) = (342.662, 596.686);
+        (B => Y) = (294.868, 669.34);
         // C to Y: cell_rise when A&!B&!D|!A&B&D, cell_fall when !A&!B&!D
-        (C => Y) = (333.753, 557.926);
+        (C => Y) = (286.346, 630.599);
         // D to Y: cell_rise when A&!B&!C|!A&B&C, cell_fall when !A&!B&!C
-        (D => Y) = (327.671, 537.232);
+        (D => Y) = (277.833, 617.284);
     endspecify
 endmodule

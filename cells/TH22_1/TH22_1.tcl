@@ -6,10 +6,11 @@ namespace eval hebal::template {
     # stripe must share one type and one width. Both stack contacts sit on one
     # level with B's li1 below them, and the n contacts under the li1 of Z are
     # lowered to make room for it, so that both stacks can grow from their
-    # seed widths.
+    # seed widths. The gate contacts of the hold inputs sit on one level above
+    # B's li1, so that the n hold stripe reaches up to the well spacing.
     lassign [floorplan $cdl TH22_1 {
         9 {
-            hold_n  n {MNHOLD MNHOLDA MNHOLDB}    0.73
+            hold_n  n {MNHOLD MNHOLDA MNHOLDB}    1.09
             set     n {MNSETA MNSETB}             0.97
             out_n   n {MNOUT}                     0.945
             hold_p  p {MPHOLD MPHOLDA MPHOLDB}    0.685
@@ -26,16 +27,21 @@ namespace eval hebal::template {
     lassign $gates hold_b hold_a hold_y stack_a stack_b output
     set half_gate [expr {$gate_length / 2}]
 
+    # The n hold stripe starts 55 nm below the others, because from n_bottom
+    # the 0.34 um to the well leaves it only 1.035 um. Its gates then end
+    # 0.105 um from the cell edge, half the poly spacing.
+    set n_hold_bottom 0.235
+
     # diffusion
     set stack_left 1.88
     set stack_right 3.015
-    set n_hold_top [expr {$n_bottom + $w(hold_n)}]
+    set n_hold_top [expr {$n_hold_bottom + $w(hold_n)}]
     set n_stack_top [expr {$n_bottom + $w(set)}]
     set n_out_top [expr {$n_bottom + $w(out_n)}]
     set p_hold_bottom [expr {$p_top - $w(hold_p)}]
     set p_stack_bottom [expr {$p_top - $w(reset)}]
     set p_out_bottom [expr {$p_top - $w(out_p)}]
-    paint_box ndiffusion 0.235 $n_bottom 1.925 $n_hold_top
+    paint_box ndiffusion 0.235 $n_hold_bottom 1.925 $n_hold_top
     paint_box ndiffusion $stack_left $n_bottom $stack_right $n_stack_top
     paint_box ndiffusion 2.835 $n_bottom 3.53 $n_out_top
     paint_box pdiffusion 0.235 $p_hold_bottom 1.925 $p_top
@@ -43,13 +49,16 @@ namespace eval hebal::template {
     paint_box pdiffusion 2.835 $p_out_bottom 3.53 $p_top
 
     # gates
-    foreach x $gates n_top [list $n_hold_top $n_hold_top $n_hold_top $n_stack_top $n_stack_top $n_out_top] \
-        p_bottom [list $p_hold_bottom $p_hold_bottom $p_hold_bottom $p_stack_bottom $p_stack_bottom $p_out_bottom] {
+    set hold_edges [list $n_hold_bottom $n_hold_top $p_hold_bottom]
+    set stack_edges [list $n_bottom $n_stack_top $p_stack_bottom]
+    set output_edges [list $n_bottom $n_out_top $p_out_bottom]
+    foreach x $gates edges [list $hold_edges $hold_edges $hold_edges $stack_edges $stack_edges $output_edges] {
+        lassign $edges n_low n_top p_bottom
         set x1 [expr {$x - $half_gate}]
         set x2 [expr {$x + $half_gate}]
-        paint_box $n_type $x1 $n_bottom $x2 $n_top
+        paint_box $n_type $x1 $n_low $x2 $n_top
         paint_box $p_type $x1 $p_bottom $x2 $p_top
-        paint_box poly $x1 [expr {$n_bottom - $gate_extension}] $x2 [expr {$p_top + $gate_extension}]
+        paint_box poly $x1 [expr {$n_low - $gate_extension}] $x2 [expr {$p_top + $gate_extension}]
     }
 
     # diffusion contacts
@@ -66,7 +75,7 @@ namespace eval hebal::template {
     # Gate contacts, each a pad on its column, the contact's lower edge at y
     # and its centre shifted right by the last value. The output's contact is
     # shifted to lie 0.19 um from the set stack.
-    foreach {x y shift} [list $hold_b 1.21 0 $hold_a 1.55 0 $hold_y 1.95 0 $stack_a 1.45 0 $stack_b 1.45 0 \
+    foreach {x y shift} [list $hold_b 1.55 0 $hold_a 1.55 0 $hold_y 1.95 0 $stack_a 1.45 0 $stack_b 1.45 0 \
             $output 1.425 0.125] {
         set x1 [expr {$x - $contact / 2 + $shift}]
         paint_box poly [expr {$x1 - 0.05}] [expr {$y - 0.08}] [expr {$x1 + $contact + 0.05}] [expr {$y + $contact + 0.08}]
@@ -98,8 +107,9 @@ namespace eval hebal::template {
     paint_box locali 3.08 0.77 3.25 2.495
     paint_box locali 3.08 1.425 3.455 1.595
 
-    # inputs, B stepping down under the stack contacts
-    paint_box locali 0.435 1.21 1.85 1.38
+    # inputs, B rising to its hold contact and stepping down under the stack contacts
+    paint_box locali 0.515 1.21 0.685 1.80
+    paint_box locali 0.515 1.21 1.85 1.38
     paint_box locali 1.68 1.11 2.77 1.28
     paint_box locali 2.555 1.11 2.77 1.75
     paint_box locali 0.915 1.55 2.37 1.75

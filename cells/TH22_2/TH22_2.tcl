@@ -11,7 +11,7 @@ namespace eval hebal::template {
     # that both output stripes have the room of the template.
     lassign [floorplan $cdl TH22_2 {
         9 {
-            hold_n  n {MNHOLD MNHOLDA MNHOLDB}    0.73
+            hold_n  n {MNHOLD MNHOLDA MNHOLDB}    1.035
             set     n {MNSETA MNSETB}             0.97
             out_n   n {MNOUT0 MNOUT1}             0.97
             hold_p  p {MPHOLD MPHOLDA MPHOLDB}    0.685
@@ -19,7 +19,7 @@ namespace eval hebal::template {
             out_p   p {MPOUT0 MPOUT1}             1.185
         }
         10 {
-            hold_n  n {MNHOLD MNHOLDA MNHOLDB}    0.73
+            hold_n  n {MNHOLD MNHOLDA MNHOLDB}    1.035
             set     n {MNSETA MNSETB}             0.97
             out_n   n {MNOUT0 MNOUT1}             1.035
             hold_p  p {MPHOLD MPHOLDA MPHOLDB}    0.685
@@ -77,9 +77,11 @@ namespace eval hebal::template {
         paint_box pdcontact $x1 $p_contact [expr {$x1 + $contact}] [expr {$p_contact + $contact}]
     }
 
-    # gate contacts, each a pad on its column with the contact's lower edge at y
+    # Gate contacts, each a pad on its column with the contact's lower edge at
+    # y. The contact of B of the hold network lies 0.19 um (licon.14) above the
+    # top of the n side, so that the hold n stripe has the room of the template.
     set pad_y 1.45
-    foreach {x y} [list $hold_b 1.21 $hold_a 1.55 $hold_y 1.95 $stack_a $pad_y $stack_b $pad_y] {
+    foreach {x y} [list $hold_b 1.515 $hold_a 1.55 $hold_y 1.95 $stack_a $pad_y $stack_b $pad_y] {
         set x1 [expr {$x - $contact / 2}]
         paint_box poly [expr {$x1 - 0.05}] [expr {$y - 0.08}] [expr {$x1 + $contact + 0.05}] [expr {$y + $contact + 0.08}]
         poly_contact $x1 $y
@@ -156,8 +158,9 @@ namespace eval hebal::template {
     paint_box locali 1.715 2.325 $z_right 2.495
     paint_box locali $gate_pad 0.77 $z_right 2.495
 
-    # inputs, B stepping down under the stack contacts
-    paint_box locali 0.435 1.21 1.85 1.38
+    # inputs, B stepping down from its hold contact and under the stack contacts
+    paint_box locali 0.515 1.21 0.685 1.765
+    paint_box locali 0.515 1.21 1.85 1.38
     paint_box locali 1.68 1.11 2.77 1.28
     paint_box locali 2.555 1.11 2.77 1.75
     paint_box locali 0.915 1.55 2.37 1.75

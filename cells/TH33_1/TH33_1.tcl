@@ -6,96 +6,105 @@ namespace eval hebal::template {
     # device of a stripe must share one type and one width. MPHOLD lies in the
     # band of the other hold pfets and shares their width.
     lassign [floorplan $cdl TH33_1 {
-        11 {
-            set     n {MNSETA MNSETB MNSETC}           1.035
-            hold_n  n {MNHOLD MNHOLDA MNHOLDB MNHOLDC}  0.73
-            out_n   n {MNOUT}                          0.96
-            hold_p  p {MPHOLD MPHOLDA MPHOLDB MPHOLDC}  0.715
-            reset   p {MPRESETA MPRESETB MPRESETC}     1.195
-            out_p   p {MPOUT}                          1.195
+        12 {
+            set     n {MNSETA0 MNSETB0 MNSETC0 MNSETA1 MNSETB1 MNSETC1}  0.96
+            hold_n  n {MNHOLD MNHOLDA MNHOLDB MNHOLDC}                   1.09
+            out_n   n {MNOUT}                                           0.96
+            hold_p  p {MPHOLD MPHOLDA MPHOLDB MPHOLDC}                   0.715
+            reset   p {MPRESETA MPRESETB MPRESETC}                      1.195
+            out_p   p {MPOUT}                                           1.195
         }
     }] sites widths n_type p_type
     array set w $widths
 
     set width [start TH33_1 $sites]
 
-    # Gate columns: A B C of the set stack over the hold-0 pfets, A B C of
-    # the hold-1 nfets under the reset stack, the fed-back Y, and Z of the
-    # output inverter. The n and the p row share every column, so that the
-    # first seven need no break in either row.
-    set gates {0.475 0.955 1.435 2.16 2.64 3.12 3.6 4.55}
+    # Gate columns: A B C of the first set finger under the reset stack, C B
+    # A of the second finger, the fed-back Y, B C A of the hold-1 nfets under
+    # the hold-0 pfets, and Z of the output inverter. The two set fingers
+    # share the ground contact between them, and the second shares its Z
+    # contact with MNHOLD.
+    set gates {0.475 0.955 1.375 1.805 2.225 2.645 3.135 3.615 4.095 4.575 5.22}
+    set n_stripes {set set set set set set hold_n hold_n hold_n hold_n out_n}
+    set p_stripes {reset reset reset {} {} {} hold_p hold_p hold_p hold_p out_p}
     set half_gate [expr {$gate_length / 2}]
 
-    # Where a row changes height between two columns, each stripe runs
-    # 0.25 um past its last gate and stops at least 0.075 um short of the
-    # next one, so that the taller keeps clear of the gate of the other. Both
-    # rows step between the set and the hold-1 columns, which lie 0.725 um
-    # apart. The end of the set stack then lies 0.315 um from the gate
-    # contact of A, and the end of the reset stack as far from that of C,
-    # more than the 0.19 and 0.235 um that they need, and the hold-1 columns
-    # lie on the pin grid in x.
+    # The hold nfets start 0.055 um below the template's n side, so that their
+    # stripe holds 1.09 um under the n-well spacing. Their gate ends then lie
+    # 0.21 um from those of a flipped row across the VGND rail.
+    set bottom(set) $n_bottom
+    set bottom(hold_n) [expr {$n_bottom - 0.055}]
+    set bottom(out_n) $n_bottom
+
+    # Where a row changes height at a shared contact, each stripe runs
+    # 0.25 um past its own gate and stops 0.075 um short of the next one, and
+    # the output pfet also keeps 0.235 um from the gate contact of A. The p
+    # row breaks over the second set finger.
     foreach {stripe side x1 x2} {
-        set     n 0.135 1.76
-        hold_n  n 1.585 3.94
-        out_n   n 4.21  4.89
-        hold_p  p 0.135 2.005
-        reset   p 1.835 3.445
-        hold_p  p 3.27  3.94
-        out_p   p 4.21  4.89
+        set     n 0.135 2.97
+        hold_n  n 2.795 4.9
+        out_n   n 4.725 5.605
+        reset   p 0.135 1.715
+        hold_p  p 2.795 4.915
+        out_p   p 4.895 5.605
     } {
         if {$side eq "n"} {
-            paint_box ndiffusion $x1 $n_bottom $x2 [expr {$n_bottom + $w($stripe)}]
+            paint_box ndiffusion $x1 $bottom($stripe) $x2 [expr {$bottom($stripe) + $w($stripe)}]
         } else {
             paint_box pdiffusion $x1 [expr {$p_top - $w($stripe)}] $x2 $p_top
         }
     }
 
-    # gates
-    set n_stripes {set set set hold_n hold_n hold_n hold_n out_n}
-    set p_stripes {hold_p hold_p hold_p reset reset reset hold_p out_p}
+    # Gates. The columns of the second set finger end in their gate
+    # contacts, clear of the p row.
+    set set_tops {1.69 1.69 2.17}
     foreach x $gates n_stripe $n_stripes p_stripe $p_stripes {
         set x1 [expr {$x - $half_gate}]
         set x2 [expr {$x + $half_gate}]
-        paint_box $n_type $x1 $n_bottom $x2 [expr {$n_bottom + $w($n_stripe)}]
-        paint_box $p_type $x1 [expr {$p_top - $w($p_stripe)}] $x2 $p_top
-        paint_box poly $x1 [expr {$n_bottom - $gate_extension}] $x2 [expr {$p_top + $gate_extension}]
+        set y1 $bottom($n_stripe)
+        paint_box $n_type $x1 $y1 $x2 [expr {$y1 + $w($n_stripe)}]
+        if {$p_stripe ne ""} {
+            paint_box $p_type $x1 [expr {$p_top - $w($p_stripe)}] $x2 $p_top
+            set top [expr {$p_top + $gate_extension}]
+        } else {
+            set set_tops [lassign $set_tops top]
+        }
+        paint_box poly $x1 [expr {$y1 - $gate_extension}] $x2 $top
     }
 
-    # Each node has a diffusion contact on the rail side of its stripe, and Z
-    # at the end of the set stack a second one above it where the stripe
-    # holds it. The nodes inside the series stacks have none, and the output
-    # Y a full column on each side.
+    # Each node has a diffusion contact on the rail side of its stripe, and
+    # the output Y a full column on each side. The nodes inside the stacks
+    # have none.
     set n_contact 0.35
     set p_contact 2.81
-    foreach x {0.26 1.8 2.4 2.88 3.36 3.815 4.335} {
+    foreach x {0.26 1.59 2.92 3.375 3.855 4.335 4.79} {
         set x1 [expr {$x - $contact / 2}]
         paint_box ndcontact $x1 $n_contact [expr {$x1 + $contact}] [expr {$n_contact + $contact}]
-    }
-    foreach x {0.26 0.715 1.195 1.8 3.36 3.815 4.335} {
-        set x1 [expr {$x - $contact / 2}]
         paint_box pdcontact $x1 $p_contact [expr {$x1 + $contact}] [expr {$p_contact + $contact}]
     }
-    set upper [expr {$n_contact + 2 * $contact}]
-    if {$upper + $contact + $diff_contact_end <= $n_bottom + $w(set) + 1e-9} {
-        paint_box ndcontact 0.175 $upper 0.345 [expr {$upper + $contact}]
-    }
-    contact_column ndcontact 4.68 $n_bottom $w(out_n)
-    contact_column pdcontact 4.68 [expr {$p_top - $w(out_p)}] $w(out_p)
+    contact_column ndcontact 5.395 $n_bottom $w(out_n)
+    contact_column pdcontact 5.395 [expr {$p_top - $w(out_p)}] $w(out_p)
 
     # Gate contacts, each a poly pad and the lower left corner of its
-    # contact. The set columns take theirs above the set stack on the levels
-    # of A, B and C, the hold-1 columns theirs on one level under the reset
-    # stack. The contacts of Y and of the output gate sit on stubs beside
-    # their columns, so that their li1 keeps clear of Z and of Y.
+    # contact. The first finger's columns take theirs on the one level that
+    # keeps 0.19 um from the set stripe and 0.235 um from the reset stack,
+    # and one pad bridges the two C columns. B of the second finger shares
+    # that level, and A sits higher, clear of the hold stripes. The hold
+    # columns share one level, and the output gate takes its contact beside
+    # its column, clear of Y. The contact of C lies 5 nm left of the middle
+    # of its pad, so that its NPC merges with that of B in the first finger
+    # and keeps 0.27 um from that of B in the second.
     foreach {px1 py1 px2 py2 cx cy} {
-        0.34  1.435 0.61  1.765 0.39  1.515
-        0.82  1.485 1.09  1.815 0.87  1.565
-        1.3   1.84  1.57  2.17  1.35  1.92
-        2.025 1.13  2.295 1.46  2.075 1.21
-        2.505 1.13  2.775 1.46  2.555 1.21
-        2.985 1.13  3.255 1.46  3.035 1.21
-        3.525 1.84  3.945 2.17  3.725 1.92
-        4.21  1.36  4.625 1.69  4.26  1.44
+        0.34  1.36  0.61  1.69  0.39  1.44
+        0.82  1.36  1.09  1.69  0.87  1.44
+        1.3   1.36  1.88  1.69  1.5   1.44
+        2.09  1.36  2.36  1.69  2.14  1.44
+        2.51  1.84  2.78  2.17  2.56  1.92
+        3.0   1.715 3.27  2.045 3.05  1.795
+        3.48  1.715 3.75  2.045 3.53  1.795
+        3.96  1.715 4.23  2.045 4.01  1.795
+        4.44  1.715 4.71  2.045 4.49  1.795
+        5.005 1.36  5.275 1.69  5.055 1.44
     } {
         paint_box poly $px1 $py1 $px2 $py2
         poly_contact $cx $cy
@@ -104,66 +113,87 @@ namespace eval hebal::template {
     # supplies
     set n_li_top [expr {$n_contact + $contact + $li_contact_end}]
     set p_li_bottom [expr {$p_contact - $li_contact_end}]
-    foreach x {1.8 2.88 4.335} {
+    foreach x {1.59 4.79} {
         paint_box locali [expr {$x - 0.085}] 0 [expr {$x + 0.085}] $n_li_top
     }
-    foreach x {0.715 1.8 4.335} {
+    foreach x {0.26 3.855 4.79} {
         paint_box locali [expr {$x - 0.085}] $p_li_bottom [expr {$x + 0.085}] $height
     }
 
+    # The ground contact between the hold_n contacts has its li1 widened
+    # sideways instead of raised, so that the hold_n strap passes over it
+    # low enough to leave the inputs their levels above.
+    paint_box locali 3.69 0 4.02 [expr {$n_contact + $contact}]
+
     # hold_n, along the n side over its ground contact
-    paint_box locali 2.315 0.27 2.485 0.94
-    paint_box locali 3.275 0.27 3.445 0.94
-    paint_box locali 2.315 0.77 3.445 0.94
+    paint_box locali 3.29 0.27 3.46 0.86
+    paint_box locali 4.25 0.27 4.42 0.86
+    paint_box locali 3.29 0.69 4.42 0.86
 
-    # Z leaves the set stack at the left end of the cell and the hold-1
-    # network at the right end, with the ground contacts and hold_n between,
-    # so the two n contacts are joined on met1 along track 1. From the right
-    # one, Z rises to the contact of the reset stack and to the output gate.
-    set track [track_y 1]
-    foreach x {0.26 3.815} {
-        paint_box locali [expr {$x - 0.085}] 0.27 [expr {$x + 0.085}] 0.94
-        paint_box viali [expr {$x - 0.085}] [expr {$track - $contact / 2}] [expr {$x + 0.085}] [expr {$track + $contact / 2}]
-    }
-    paint_box metal1 0.115 [expr {$track - 0.115}] 3.96 [expr {$track + 0.115}]
-    paint_box locali 3.73 0.27 3.9 1.72
-    paint_box locali 3.275 1.55 3.9 1.72
-    paint_box locali 3.275 1.55 3.445 3.06
-    paint_box locali 3.73 1.44 4.51 1.61
-
-    # Inputs, each from its set column on a level of its own to its hold-1
-    # column: A on the lowest level, dropping to it from its gate contact, B
-    # on the middle one and C on the highest, each dropping at its hold-1
-    # column. Each level covers the mcon squares of the track through it, A
-    # of track 3, B of track 4 and C of track 5. C drops left of its column,
-    # so that it keeps clear of Z.
-    paint_box locali 0.39 1.21 0.56 1.765
-    paint_box locali 0.39 1.21 2.325 1.38
-    paint_box locali 0.79 1.55 2.725 1.75
-    paint_box locali 2.555 1.13 2.725 1.75
-    paint_box locali 1.27 1.92 3.065 2.12
-    paint_box locali 2.895 1.21 3.065 2.12
-    paint_box locali 2.955 1.21 3.285 1.38
-
-    # output Y, and its feedback to the hold gates
-    paint_box locali 3.645 1.92 5.125 2.12
-    paint_box locali 4.68 0.27 5.125 3.06
-
-    # hold_p joins the hold-0 pfets of A, B and C to the hold pfet of Y
-    # across the reset stack and Z, so it runs on met1 along track 7
+    # hold_p on met1 along track 7, under which A passes on li1
     set track [track_y 7]
-    foreach x {0.26 1.195 3.815} {
+    foreach x {3.375 4.335} {
         paint_box locali [expr {$x - 0.085}] [expr {$track - $contact / 2}] [expr {$x + 0.085}] [expr {$p_contact + $contact + $li_contact_end}]
         paint_box viali [expr {$x - 0.085}] [expr {$track - $contact / 2}] [expr {$x + 0.085}] [expr {$track + $contact / 2}]
     }
-    paint_box metal1 0.115 [expr {$track - 0.115}] 3.96 [expr {$track + 0.115}]
+    paint_box metal1 3.23 [expr {$track - 0.115}] 4.48 [expr {$track + 0.115}]
+
+    # Z joins the two set fingers on met1 along track 1, and rises on met1
+    # to the contacts of the reset stack and MPHOLD, which li1 joins along
+    # the p side, and to the output gate.
+    set track [track_y 1]
+    foreach x {0.26 2.92} {
+        paint_box locali [expr {$x - 0.085}] 0.27 [expr {$x + 0.085}] 0.64
+        paint_box viali [expr {$x - 0.085}] [expr {$track - $contact / 2}] [expr {$x + 0.085}] [expr {$track + $contact / 2}]
+    }
+    paint_box metal1 0.115 [expr {$track - 0.115}] 5.255 [expr {$track + 0.115}]
+    paint_box locali 1.505 2.73 3.005 3.06
+    paint_box locali 2.315 2.69 2.485 2.73
+    paint_box viali 2.315 2.69 2.485 2.86
+    paint_box metal1 2.33 $track 2.47 2.63
+    paint_box metal1 2.285 2.63 2.515 2.92
+    paint_box locali 5.055 1.36 5.225 1.69
+    paint_box viali 5.055 1.44 5.225 1.61
+    paint_box metal1 5.025 $track 5.255 1.41
+    paint_box metal1 4.995 1.41 5.285 1.64
+
+    # Inputs. C leaves its bridge below B, B leaves the first finger above C
+    # and drops to its own level at the second, and A runs above both from
+    # end to end. Each level lies between two tracks, except that of A,
+    # which covers track 6, and each vertical piece that crosses a track
+    # covers the mcon square of the grid point on it, as the pin grid asks.
+    paint_box locali 1.42 1.44 1.765 1.61
+    paint_box locali 1.595 1.03 1.765 1.61
+    paint_box locali 1.595 1.03 4.18 1.2
+    paint_box locali 3.995 1.03 4.18 2.12
+
+    paint_box locali 0.87 1.36 1.04 1.95
+    paint_box locali 0.87 1.78 2.31 1.95
+    paint_box locali 2.075 1.37 2.31 1.95
+    paint_box locali 2.06 1.44 2.39 1.61
+    paint_box locali 2.06 1.37 3.7 1.54
+    paint_box locali 3.515 1.37 3.7 2.12
+
+    paint_box locali 0.39 1.36 0.56 2.49
+    paint_box locali 0.39 2.32 4.66 2.49
+    paint_box locali 2.555 1.84 2.73 2.49
+    paint_box locali 4.475 1.715 4.66 2.49
+
+    # Output Y, and its feedback to the hold gate on met1
+    paint_box locali 3.035 1.715 3.22 2.12
+    paint_box viali 3.05 1.795 3.22 1.965
+    paint_box metal1 3.02 1.735 3.25 2.025
+    paint_box metal1 3.02 1.795 5.595 1.995
+    paint_box locali 5.395 0.27 5.605 3.06
+    paint_box viali 5.395 1.9 5.565 2.07
+    paint_box metal1 5.365 1.84 5.595 2.13
 
     # ports and the internal node label
-    pin_label A locali 1.115 1.21 1.285 1.38 1 input signal
-    pin_label B locali 1.595 1.58 1.765 1.75 2 input signal
-    pin_label C locali 2.075 1.95 2.245 2.12 3 input signal
-    pin_label Y locali 4.955 1.58 5.125 1.75 4 output signal
+    pin_label A locali 0.635 2.32 0.805 2.49 1 input signal
+    pin_label B locali 2.075 1.58 2.245 1.75 2 input signal
+    pin_label C locali 1.595 1.21 1.765 1.38 3 input signal
+    pin_label Y locali 5.435 1.58 5.605 1.75 4 output signal
     supply_labels $width 5
-    place_box 3.73 1.55 3.9 1.72
+    place_box 0.175 0.27 0.345 0.44
     label Z FreeSans 20 0 0 0 c locali
 }

@@ -6,10 +6,10 @@ namespace eval hebal::template {
     # device of a stripe must share one type and one width.
     lassign [floorplan $cdl TH34W2_1 {
         17 {
-            set     n {MNSETA MNSETAB MNSETAC MNSETAD MNSETB MNSETC MNSETD}                  0.89
-            hold_n  n {MNHOLD MNHOLDA MNHOLDB MNHOLDC MNHOLDD}                             0.73
+            set     n {MNSETA MNSETAB MNSETAC MNSETAD MNSETB MNSETC MNSETD}                  1.065
+            hold_n  n {MNHOLD MNHOLDA MNHOLDB MNHOLDC MNHOLDD}                             1.065
             out_n   n {MNOUT}                                                              0.89
-            hold_p  p {MPHOLD MPHOLDA MPHOLDAB MPHOLDAC MPHOLDAD MPHOLDB MPHOLDC MPHOLDD}   0.585
+            hold_p  p {MPHOLD MPHOLDA MPHOLDAB MPHOLDAC MPHOLDAD MPHOLDB MPHOLDC MPHOLDD}   0.52
             reset   p {MPRESETA MPRESETB MPRESETC MPRESETD}                                1.195
             out_p   p {MPOUT}                                                              1.195
         }
@@ -23,53 +23,68 @@ namespace eval hebal::template {
     # that crosses a track at its gate contact covers the whole mcon square.
     set gates {0.72 1.2 1.68 2.16 2.64 3.12 3.6 4.56 5.04 5.52 6.0 6.68 7.63}
     set half_gate [expr {$gate_length / 2}]
-    set n_set_top [expr {$n_bottom + $w(set)}]
-    set n_hold_top [expr {$n_bottom + $w(hold_n)}]
+
+    # All stripes but the output's reach 0.235 um from the cell edge, 55 nm
+    # nearer than the template's, so that the gate contacts between the wide
+    # stripes keep 0.19 um from the nfets and 0.235 um from the pfets. Their
+    # gates then end at least 0.21 um from those of a flipped row.
+    set n_low 0.235
+    set p_high 3.095
+    set n_set_top [expr {$n_low + $w(set)}]
+    set n_hold_top [expr {$n_low + $w(hold_n)}]
     set n_out_top [expr {$n_bottom + $w(out_n)}]
-    set p_hold_bottom [expr {$p_top - $w(hold_p)}]
-    set p_reset_bottom [expr {$p_top - $w(reset)}]
+    set p_hold_bottom [expr {$p_high - $w(hold_p)}]
+    set p_reset_bottom [expr {$p_high - $w(reset)}]
     set p_out_bottom [expr {$p_top - $w(out_p)}]
 
     # diffusion
-    paint_box ndiffusion 0.38 $n_bottom 3.94 $n_set_top
-    paint_box ndiffusion 4.21 $n_bottom 7.02 $n_hold_top
+    paint_box ndiffusion 0.38 $n_low 3.94 $n_set_top
+    paint_box ndiffusion 4.21 $n_low 7.02 $n_hold_top
     paint_box ndiffusion 7.29 $n_bottom 7.97 $n_out_top
-    paint_box pdiffusion 0.38 $p_hold_bottom 4.3 $p_top
-    paint_box pdiffusion 3.92 $p_reset_bottom 6.36 $p_top
-    paint_box pdiffusion 6.215 $p_hold_bottom 7.02 $p_top
+    paint_box pdiffusion 0.38 $p_hold_bottom 4.3 $p_high
+    paint_box pdiffusion 3.92 $p_reset_bottom 6.36 $p_high
+    paint_box pdiffusion 6.215 $p_hold_bottom 7.02 $p_high
     paint_box pdiffusion 7.29 $p_out_bottom 7.97 $p_top
 
     # gates
+    set n_bottoms [concat [lrepeat 12 $n_low] [list $n_bottom]]
     set n_tops [concat [lrepeat 7 $n_set_top] [lrepeat 5 $n_hold_top] [list $n_out_top]]
     set p_bottoms [concat [lrepeat 7 $p_hold_bottom] [lrepeat 4 $p_reset_bottom] [list $p_hold_bottom $p_out_bottom]]
-    foreach x $gates n_top $n_tops p_bottom $p_bottoms {
+    set p_tops [concat [lrepeat 12 $p_high] [list $p_top]]
+    foreach x $gates n_gate_bottom $n_bottoms n_top $n_tops p_bottom $p_bottoms p_gate_top $p_tops {
         set x1 [expr {$x - $half_gate}]
         set x2 [expr {$x + $half_gate}]
-        paint_box $n_type $x1 $n_bottom $x2 $n_top
-        paint_box $p_type $x1 $p_bottom $x2 $p_top
-        paint_box poly $x1 [expr {$n_bottom - $gate_extension}] $x2 [expr {$p_top + $gate_extension}]
+        paint_box $n_type $x1 $n_gate_bottom $x2 $n_top
+        paint_box $p_type $x1 $p_bottom $x2 $p_gate_top
+        paint_box poly $x1 [expr {$n_gate_bottom - $gate_extension}] $x2 [expr {$p_gate_top + $gate_extension}]
     }
 
     # diffusion contacts, one a node, on the row next to each rail
+    # The VPWR contact between the pfets of B and C sits 65 nm higher than the
+    # others, so that hold_q passes under it.
     set n_contact 0.35
     set p_contact 2.81
+    set p_supply_contact 2.875
     foreach x {0.505 0.96 1.44 1.92 2.4 3.815 4.335 4.8 5.28 5.76 6.215 6.895 7.415 7.845} {
         set x1 [expr {$x - $contact / 2}]
         paint_box ndcontact $x1 $n_contact [expr {$x1 + $contact}] [expr {$n_contact + $contact}]
     }
-    foreach x {0.505 0.96 2.4 2.88 3.36 4.08 6.34 6.895 7.415 7.845} {
+    foreach {x y} [list 0.505 $p_contact 0.96 $p_contact 2.4 $p_contact 2.88 $p_supply_contact 3.36 $p_contact \
+            4.08 $p_contact 6.34 $p_contact 6.895 $p_contact 7.415 $p_contact 7.845 $p_contact] {
         set x1 [expr {$x - $contact / 2}]
-        paint_box pdcontact $x1 $p_contact [expr {$x1 + $contact}] [expr {$p_contact + $contact}]
+        paint_box pdcontact $x1 $y [expr {$x1 + $contact}] [expr {$y + $contact}]
     }
 
-    # Each input runs on a li1 level of its own, A at 1.03, B at 1.37, C at
-    # 1.71 and D at 2.05 um. A gate contact sits on its input's level, except
-    # that the contact of column 0 sits on the level of B and those of the
-    # reset columns, where the stripes leave less room, 0.19 um or more above
-    # the hold stripe. The reset column of B comes first, so that B ends on its
-    # level and A passes under it. The contact of the output gate sits on a
-    # poly stub left of the gate, so that its li1 keeps clear of the output.
-    foreach {x y} {0.72 1.37 1.2 1.37 1.68 1.71 2.16 2.05 2.64 1.37 3.12 1.71 3.6 2.05 4.56 1.37 5.04 1.21 5.52 1.21 6.0 1.37 6.68 2.05} {
+    # Each input runs on a li1 level of its own between the tracks, A at 1.03,
+    # B at 1.49, C at 1.83 and D at 2.17 um. A gate contact sits on its
+    # input's level, except that the contact of column 0 sits on the level of
+    # B, and so do those of the reset columns, 0.19 um above the hold stripe
+    # and 0.24 um under the reset stripe at their rooms. The reset column of B
+    # comes first, so that B ends on its level and A rises past it, and C and
+    # D step up onto tracks 5 and 6 over the contact of A. The contact of the
+    # output gate sits on a poly stub left of the gate, so that its li1 keeps
+    # clear of the output.
+    foreach {x y} {0.72 1.49 1.2 1.49 1.68 1.83 2.16 2.17 2.64 1.49 3.12 1.83 3.6 2.17 4.56 1.49 5.04 1.49 5.52 1.49 6.0 1.49 6.68 2.05} {
         set x1 [expr {$x - $contact / 2}]
         paint_box poly [expr {$x1 - 0.05}] [expr {$y - 0.08}] [expr {$x1 + $contact + 0.05}] [expr {$y + $contact + 0.08}]
         poly_contact $x1 $y
@@ -81,8 +96,8 @@ namespace eval hebal::template {
     foreach x {1.44 2.4 4.8 5.76 7.415} {
         paint_box locali [expr {$x - 0.165}] 0 [expr {$x + 0.165}] [expr {$n_contact + $contact}]
     }
-    foreach x {2.88 4.08 7.415} {
-        paint_box locali [expr {$x - 0.165}] $p_contact [expr {$x + 0.165}] $height
+    foreach {x y} [list 2.88 $p_supply_contact 4.08 $p_contact 7.415 $p_contact] {
+        paint_box locali [expr {$x - 0.165}] $y [expr {$x + 0.165}] $height
     }
 
     # set_a and hold_n on the lowest level
@@ -95,21 +110,26 @@ namespace eval hebal::template {
     # hold_q on the highest level, lowered under the contact of hold_p
     paint_box locali 0.42 2.35 0.59 3.06
     foreach x {2.4 3.36} {
-        paint_box locali [expr {$x - 0.085}] 2.39 [expr {$x + 0.085}] 3.06
+        paint_box locali [expr {$x - 0.085}] 2.51 [expr {$x + 0.085}] 3.06
     }
     paint_box locali 0.42 2.35 1.8 2.52
-    paint_box locali 1.6 2.39 3.445 2.56
+    paint_box locali 1.6 2.35 1.8 2.68
+    paint_box locali 1.6 2.51 3.445 2.68
 
     # inputs, each on its own level, B with a tab up to the pin grid
-    paint_box locali 0.635 1.03 0.805 1.62
+    paint_box locali 0.635 1.03 0.805 1.75
     paint_box locali 0.635 1.03 5.125 1.2
-    paint_box locali 4.955 1.03 5.125 1.46
-    paint_box locali 1.035 1.37 4.725 1.54
-    paint_box locali 1.115 1.37 1.285 1.75
-    paint_box locali 1.515 1.71 5.605 1.88
-    paint_box locali 5.435 1.13 5.605 1.88
-    paint_box locali 1.995 2.05 6.085 2.22
-    paint_box locali 5.915 1.21 6.085 2.22
+    paint_box locali 4.955 1.03 5.125 1.75
+    paint_box locali 1.035 1.49 4.725 1.66
+    paint_box locali 1.115 1.49 1.285 1.75
+    paint_box locali 1.515 1.83 4.125 2.0
+    paint_box locali 3.955 1.83 4.125 2.12
+    paint_box locali 3.955 1.95 5.605 2.12
+    paint_box locali 5.435 1.21 5.605 2.12
+    paint_box locali 1.995 2.17 3.785 2.34
+    paint_box locali 3.615 2.17 3.785 2.49
+    paint_box locali 3.615 2.32 6.085 2.49
+    paint_box locali 5.915 1.21 6.085 2.49
 
     # Z and hold_p cross the cell, where the input levels and the local nets
     # fill li1, so each joins its contacts on met1 along the track over its

@@ -11,11 +11,11 @@ MPRESETA reset_a A VPWR VPB pfet_01v8 W=1.19 L=0.15
 MPRESETB reset_b B reset_a VPB pfet_01v8 W=1.19 L=0.15
 MPRESETC reset_c C reset_b VPB pfet_01v8 W=1.19 L=0.15
 MPRESETD Z D reset_c VPB pfet_01v8 W=1.19 L=0.15
-MNHOLD Z Y hold_n VNB nfet_01v8_lvt W=0.735 L=0.15
-MNHOLDA hold_n A VGND VNB nfet_01v8_lvt W=0.735 L=0.15
-MNHOLDB hold_n B VGND VNB nfet_01v8_lvt W=0.735 L=0.15
-MNHOLDC hold_n C VGND VNB nfet_01v8_lvt W=0.735 L=0.15
-MNHOLDD hold_n D VGND VNB nfet_01v8_lvt W=0.735 L=0.15
+MNHOLD Z Y hold_n VNB nfet_01v8_lvt W=1.07 L=0.15
+MNHOLDA hold_n A VGND VNB nfet_01v8_lvt W=1.07 L=0.15
+MNHOLDB hold_n B VGND VNB nfet_01v8_lvt W=1.07 L=0.15
+MNHOLDC hold_n C VGND VNB nfet_01v8_lvt W=1.07 L=0.15
+MNHOLDD hold_n D VGND VNB nfet_01v8_lvt W=1.07 L=0.15
 MPHOLD Z Y hold_p VPB pfet_01v8 W=0.42 L=0.15
 MPHOLDA hold_p A hold_q VPB pfet_01v8 W=0.42 L=0.15
 MPHOLDAB hold_p B hold_b VPB pfet_01v8 W=0.42 L=0.15

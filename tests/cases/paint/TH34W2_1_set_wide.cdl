@@ -1,12 +1,12 @@
 * TH34W2_1 with the set nfets 5 nm wider than its floorplan allows
 .subckt TH34W2_1 A B C D Y VPWR VGND VPB VNB
-MNSETA Z A set_a VNB nfet_01v8_lvt W=0.895 L=0.15
-MNSETAB set_a B VGND VNB nfet_01v8_lvt W=0.895 L=0.15
-MNSETAC set_a C VGND VNB nfet_01v8_lvt W=0.895 L=0.15
-MNSETAD set_a D VGND VNB nfet_01v8_lvt W=0.895 L=0.15
-MNSETB set_b B VGND VNB nfet_01v8_lvt W=0.895 L=0.15
-MNSETC set_c C set_b VNB nfet_01v8_lvt W=0.895 L=0.15
-MNSETD Z D set_c VNB nfet_01v8_lvt W=0.895 L=0.15
+MNSETA Z A set_a VNB nfet_01v8_lvt W=1.07 L=0.15
+MNSETAB set_a B VGND VNB nfet_01v8_lvt W=1.07 L=0.15
+MNSETAC set_a C VGND VNB nfet_01v8_lvt W=1.07 L=0.15
+MNSETAD set_a D VGND VNB nfet_01v8_lvt W=1.07 L=0.15
+MNSETB set_b B VGND VNB nfet_01v8_lvt W=1.07 L=0.15
+MNSETC set_c C set_b VNB nfet_01v8_lvt W=1.07 L=0.15
+MNSETD Z D set_c VNB nfet_01v8_lvt W=1.07 L=0.15
 MPRESETA reset_a A VPWR VPB pfet_01v8 W=1.19 L=0.15
 MPRESETB reset_b B reset_a VPB pfet_01v8 W=1.19 L=0.15
 MPRESETC reset_c C reset_b VPB pfet_01v8 W=1.19 L=0.15
