@@ -440,8 +440,8 @@ Later findings
      - Fix
      - Covered by
    * - R26
-     - At fs, when hot or at 0.45 V, mismatch samples of every hysteresis
-       cell lost a stored 1 through its 0.42 um hold nfets.
+     - At fs, 0.45 V and 125 C, hysteresis cells lost stored 1s or missed
+       sets under mismatch, and the ORs lost their low.
      - high
-     - Hold nfets of 0.73 um.
-     - The walk rows. Hot and 0.45 V together stay pending.
+     - Hold nfets of about 1 um, wider set paths and wider OR nfets.
+     - The walk rows and their faults.

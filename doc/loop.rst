@@ -583,73 +583,97 @@ had settled, and the bench reported 2005.3 ns, for which ``step_ns`` went from
      - set 0.65, reset 0.715 (1.195), hold_n 0.42, hold_p 0.42,
        out_n 0.65, out_p 0.7 (1.0)
 
-Hold nfets after tuning
+Widths set after tuning
 -----------------------
 
-The runs above kept the hold nfets of every state-holding cell at the least
-width of 0.42 um, where some mismatch samples lose a stored 1 at fs when hot
-or at 0.45 V (Measurements, section Stored values). Each of TH22_1, TH23_1,
-TH34W2_1, TH22_2, TH33_1 and TH24COMP_1 now has the widths of its best point
-with the hold_n group at 0.73 um, and its seed, the widths of the CDL's
-comment line, has the same hold nfets, so the goals bound each cell by that
-seed. The loop's margin floor reads fs only at 25 C and 0.5 V, so a new run
-would narrow hold_n again, and ``make accept`` from these reports would
-restore 0.42 um.
+The loop's margin floor reads fs only at 0.5 V and 25 C, so the runs above
+left some groups too narrow for fs at 0.45 V and 125 C, where a mismatch
+sample then lost a stored value, missed a set or left Y off its rail
+(Measurements, section Walks). Each cell of the table below has the widths of
+its best point with the groups of the table set wider. ``make accept`` from
+these reports would narrow those groups again, and so would a new ``make
+tune``.
 
-The table gives each cell and its seed as they are now. The EDPs come from
-``signoff sim`` at tt_025C_0v50 at commit 4670263, the margin is the worst of
-the binding rows CELL_hold_nm and CELL_hold_nm_temp in the ``make signoff``
-run of the same layouts, and the settle time is the slowest of the cell's
-settle bench over the five 0.5 V corners, always a reset at sf.
+The seed of each state-holding cell, the widths of the CDL's comment line, has
+the hold nfets of the table. That of TH34W2_1 also has its set nfets of 1.0 um,
+because the cell's EDP lies above that of a seed with the old 0.85 um, and
+that of TH33_1 has the two set stacks of the cell. TH12_1 and TH13_1 keep
+their seeds. The goals bound each cell by its seed.
+
+The table gives each group as built, with its width at the best point in
+brackets, in um. The EDPs come from ``signoff sim`` at tt_025C_0v50 on the
+cells and seeds of commit 6a7cd86. The margin is the worst of the binding rows
+CELL_hold_nm and CELL_hold_nm_temp in the ``signoff run`` of that commit, and
+the settle time is the slowest of the cell's settle bench over the five 0.5 V
+corners, always the last edge at sf.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 16 14 16 16
+   :widths: 12 28 12 12 10 12 14
 
    * - Cell
+     - Groups set wider (um)
      - Seed EDP (fJ·ns)
      - EDP (fJ·ns)
      - EDP change
      - Margin (mV)
      - Settle (ns)
    * - TH22_1
-     - 627.790
-     - 602.839
-     - -3.97 %
-     - 104.102
-     - 856.79
+     - hold_n 1.0 (0.42)
+     - 699.633
+     - 677.26
+     - -3.20 %
+     - 118.14
+     - 950.78
    * - TH23_1
-     - 925.965
-     - 882.042
-     - -4.74 %
-     - 103.390
-     - 1456.1
+     - hold_n 0.97 (0.42), set 0.85 (0.605)
+     - 1012.403
+     - 1006.00
+     - -0.63 %
+     - 116.79
+     - 1667.9
    * - TH34W2_1
-     - 1450.440
-     - 1403.076
-     - -3.27 %
-     - 107.605
-     - 1905.2
+     - hold_n 1.0 (0.42), set 1.0 (0.68)
+     - 1632.805
+     - 1609.65
+     - -1.42 %
+     - 117.96
+     - 2214.9
+   * - TH12_1
+     - pull_down 0.6 (0.42), out_n 0.96 (0.455)
+     - 325.913
+     - 307.44
+     - -5.67 %
+     - 104.21
+     - 709.01
+   * - TH13_1
+     - pull_down 0.6 (0.42), out_n 0.96 (0.455)
+     - 444.634
+     - 420.75
+     - -5.37 %
+     - 104.31
+     - 1120.2
    * - TH22_2
-     - 925.957
-     - 892.233
-     - -3.64 %
-     - 90.641
-     - 921.39
+     - hold_n 1.0 (0.42), out_n 2 × 0.65 (2 × 0.42)
+     - 1013.549
+     - 1003.07
+     - -1.03 %
+     - 115.17
+     - 1068.1
    * - TH33_1
-     - 922.333
-     - 876.823
-     - -4.93 %
-     - 103.332
-     - 1494.8
+     - hold_n 1.05 (0.42), set two stacks of 0.8 (one of 0.8)
+     - 1274.846
+     - 1246.34
+     - -2.24 %
+     - 119.92
+     - 2023.0
    * - TH24COMP_1
-     - 1191.039
-     - 1113.415
-     - -6.52 %
-     - 103.630
-     - 2123.5
+     - hold_n 1.05 (0.42), set 0.8 (0.65), reset 0.95 (0.715)
+     - 1471.077
+     - 1453.18
+     - -1.22 %
+     - 117.71
+     - 2185.8
 
-Against the tuned points above, the wider hold nfets raise each EDP by 11 to
-15 % and each worst margin, which lies at fs, by 19 to 34 mV. The settle time of
-TH24COMP_1, 2123.5 ns, is the slowest of the library and lies within the
-limit of 2250 ns.
+The settle time of TH34W2_1, 2214.9 ns, is the slowest of the library and
+lies within the limit of 2250 ns.

@@ -390,23 +390,24 @@ status of 1 and no figure, in each of the following cases.
 A command with other than one argument prints its usage on stderr and exits
 with status 2.
 
-Stored values
--------------
+Walks
+-----
 
-The bench ``walk_CELL`` of a state-holding cell, benches/walk_CELL.sp, walks
-the cell through every entry into a hold vector and counts the steps that end
+The bench ``walk_CELL``, benches/walk_CELL.sp, walks a state-holding cell or
+an OR through every input move from every state and counts the steps that end
 with a wrong Y. ``tclsh benches/walk.tcl CELL TARGET`` writes the deck from the
-statetable of cells/CELL/cell.tcl, and its second line says so. ``make views``
-writes the decks again under build/benches, and signoff's rebuilt check
-compares them with the committed ones.
+statetable or the function of cells/CELL/cell.tcl, and its second line says
+so. ``make views`` writes the decks again under build/benches, and signoff's
+rebuilt check compares them with the committed ones. The cells walked are
+those of STATE_CELLS in the Makefile, with TH12_1 and TH13_1.
 
-An entry is a move of one input into a hold vector, from a state that the cell
-reaches from every input at 0. TH22_1 has four entries: A or B rises from the
-reset, and A or B falls from the set. TH23_1 has 9. TH34W2_1 has 40, because
-it also moves from one hold vector into another with either stored value. The
-walk starts with every input at 0 and goes each time, by the fewest moves, to
-the nearest entry that it has not taken yet. Every move between entries also
-follows the statetable, and each step moves one input.
+A state is an input vector with the value of Y, and the states are those that
+the cell reaches from every input at 0. Each state has one move for each
+input, so each set and reset is taken with each input arriving last, and each
+hold vector is entered from each side with either stored value. TH22_1 has 12
+moves, TH23_1 33, TH34W2_1 92 and TH12_1 8. The walk starts with every input at
+0 and goes each time, by the fewest moves, to the nearest move that it has not
+taken yet. The walk of TH22_1 has 18 steps and that of TH34W2_1 145.
 
 .. list-table::
    :header-rows: 1
@@ -425,23 +426,23 @@ follows the statetable, and each step moves one input.
      - Y and the output of every load at the end of each step, on the
        transient resampled every 1 us, which is also its largest time step
    * - Band
-     - 10 % of VDD around the rail that the statetable gives
+     - 10 % of VDD around the rail that the statetable or function gives
 
 A step fails when Y ends it outside the band and either lies past VDD/2 from
 its rail or a load reads the wrong value, which is a load output on the wrong
 side of VDD/2. Y past VDD/2 fails even where the loads read it right, because
 at fs, 0.3 V and 125 C INV_1 no longer switches and its output stays high
-whatever its input. A step counts only when the
-step before it ended right, so that a lost state is counted once and not again
-at the steps that follow it. A set or reset that fails counts as well, because
-the steps after it would start wrong and go uncounted.
+whatever its input. A step counts only when the step before it ended right, so
+that a lost state is counted once and not again at the steps that follow it. A
+set or reset that fails counts as well, because the steps after it would start
+wrong and go uncounted.
 
 The steps are long because a lost state leaves its rail slowly at a low
 supply. In sample 6 of the walk of TH22_1 at fs, 0.45 V and 25 C, on the cell
-of commit 9cf1c48, Y took 25 us after one entry and 45 us after the other to
-fall from its rail. At -40 C and 0.45 V, some mismatch samples take more than
-100 us to set or reset at ss, sf and fs, so a walk there counts a slow edge as
-missed (Cells).
+of commit 9cf1c48, Y took 25 us after one entry into a hold vector and 45 us
+after the other to fall from its rail. At -40 C and 0.45 V, some mismatch
+samples take more than 100 us to set or reset at ss, sf and fs, so a walk there
+counts a slow edge as missed (Cells).
 
 .. list-table::
    :header-rows: 1
@@ -456,13 +457,42 @@ missed (Cells).
    * - ``drift_mv``
      - the largest distance of Y from its rail at the end of a step at a
        hold vector, in mV
+   * - ``worst_mv``
+     - the largest distance of Y from its rail at the end of any step, in mV
 
-The rows ``CELL_walk_fs_125C``, ``CELL_walk_fs_0v45`` and
-``CELL_walk_fs_0v45_125C`` of signoff/hebal.toml bound ``lost`` at 0 at fs, at
-0.5 V and 125 C, at 0.45 V and 25 C, and at 0.45 V and 125 C, each in 20
-mismatch samples that signoff draws from the kit's fs_mm section with fixed
-seeds. signoff refuses samples that all print the same figures, so the bench
-prints ``drift_mv`` beside the counts.
+The rows of signoff/hebal.toml bound ``lost`` at 0 at fs. Each row with
+mismatch draws its samples from the kit's fs_mm section with fixed seeds.
+signoff refuses samples that all print the same figures, so the bench prints
+``drift_mv`` and ``worst_mv`` beside the counts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 22 14 28
+
+   * - Row
+     - Condition at fs
+     - Samples
+     - Cells
+   * - ``CELL_walk_fs_125C``
+     - 0.5 V, 125 C
+     - 20
+     - state-holding
+   * - ``CELL_walk_fs_0v45``
+     - 0.45 V, 25 C
+     - 20
+     - state-holding
+   * - ``CELL_walk_fs_0v45_125C``
+     - 0.45 V, 125 C
+     - 20
+     - state-holding
+   * - ``CELL_walk_fs_0v45_125C_nominal``
+     - 0.45 V, 125 C
+     - none
+     - state-holding
+   * - ``CELL_walk_fs_0v45_125C``
+     - 0.45 V, 125 C
+     - 100
+     - TH12_1, TH13_1
 
 The lowest supply at which a cell keeps both stored values comes from the
 supply scan, the walk without mismatch at fs in steps of 20 mV from 0.5 to
@@ -471,10 +501,11 @@ fs_025C_0v50 --samples 0 --at vdd=0.5,0.48,0.46,0.44,0.42,0.4,0.38,0.36,0.34,0.3
 --at temp=25,125``. Cells gives the result in the section Stored values of each
 state-holding cell.
 
-The generator fails, and writes no deck, when the cell description is missing,
-gives no statetable or does not reset with every input at 0. A run fails as any
-run of ngspice does. Tests walk-ideal-holds to walk-missing-cell run the
-committed deck of TH22_1 on the ideal cells of tests/cases/walk/ideal.spice.
+The generator fails, and writes no deck, when the cell description is missing
+or the cell does not reset with every input at 0 or set with every input at 1.
+A run fails as any run of ngspice does. Tests walk-ideal-holds to
+walk-or-past-half run the committed decks of TH22_1 and TH12_1 on the ideal
+cells of tests/cases/walk/ideal.spice.
 
 Tie drop
 --------

@@ -63,15 +63,21 @@ TH22_1 feeds its output Y back to its hold gates on a met1 wire along track 5,
 which its LEF gives as part of pin Y, so six tracks cross TH22_1 and a router
 may reach Y on track 5. TH23_1 joins its hold-0 nodes on two met1 wires along
 track 7, which its LEF gives as obstructions, so six tracks cross it. TH34W2_1
-runs Z on met1 along track 1 and hold_p along track 7, so five tracks cross
-it. TH22_2 feeds Y back to its hold gates on met1 along track 5 as TH22_1
-does, from x = 1.415 to 3.745 um in 9 sites and to 4.225 um in 10. Its LEF
-gives the wire as part of pin Y, so six tracks cross it. TH33_1 runs Z on met1
-along track 1 and hold_p along track 7, which its LEF gives as obstructions,
-so five tracks cross it. TH24COMP_1 runs Z on met1 just above the VGND rail,
-0.06 um below track 1, so that the wire covers track 1, and hold_p along
-track 7. Its LEF gives both as obstructions, so five tracks cross it. TH12_1,
-TH13_1, INV_2, BUF_2, TIEHI and TIELO hold met1 only in their rails.
+runs Z on met1 along track 1 and hold_p along track 7, which its LEF gives as
+obstructions, so five tracks cross it. TH22_2 feeds Y back to its hold gates
+on met1 along track 5 as TH22_1 does, from x = 1.415 to 3.745 um in 9 sites
+and to 4.225 um in 10. Its LEF gives the wire as part of pin Y, so six tracks
+cross it. TH33_1 runs Z on met1 along track 1, with two wires that rise from
+it across the tracks above, at x = 2.4 um up to track 7 and at x = 5.14 um up
+to the output gate, and hold_p along track 7. Its LEF gives these wires as
+obstructions. TH33_1 feeds Y back to its hold gate on met1 between tracks 4
+and 5, which its LEF gives as part of pin Y. No free track crosses TH33_1.
+TH24COMP_1 joins hold_n and set_m on two met1 wires just above the VGND rail,
+0.06 um below track 1, so that they cover track 1, and feeds Y back to its
+hold gates on met1 along track 4. Its LEF gives the first two wires as
+obstructions and the third as part of pin Y, so five tracks cross TH24COMP_1
+and a router may reach Y on track 4. TH12_1, TH13_1, INV_2, BUF_2, TIEHI and
+TIELO hold met1 only in their rails.
 
 Rails
 -----
@@ -139,9 +145,12 @@ Device area
    * - Item
      - Value
    * - n-side stripes
-     - From y = 0.29 um up to at most y = 1.325 um
+     - From y = 0.29 um up to at most y = 1.325 um. The hold stripes of
+       TH22_1, TH33_1 and TH24COMP_1 and the set and hold stripes of TH34W2_1
+       start at y = 0.235 um
    * - p-side stripes
-     - From y = 3.04 um down to at most y = 1.845 um
+     - From y = 3.04 um down to at most y = 1.845 um. The hold and reset
+       stripes of TH34W2_1 start at y = 3.095 um
    * - Device length
      - 0.15 um
    * - Widths
@@ -150,6 +159,14 @@ Device area
      - 0.17 um squares at a 0.34 um pitch, centred in the stripe
    * - Fingers
      - One finger for each of equal parallel devices of the CDL, so that the CDL gives the count
+
+The top of the n side keeps the 0.34 um spacing from n diffusion to the
+n-well, which starts at y = 1.665 um. An n stripe that starts at y = 0.235 um,
+as in the kit's cells, therefore reaches 1.09 um, where the template's start
+leaves 1.035 um. Its gates end 0.105 um above the bottom edge, half the poly
+spacing, so that they keep 0.21 um from those of a flipped row across the VGND
+rail. The p stripes of TH34W2_1 that start at y = 3.095 um keep their gates
+0.105 um from the top edge in the same way.
 
 Device types and widths are read from the cell's CDL (cells/CELL/CELL.cdl)
 by cells/cdl.tcl, which refuses a width outside the range of its type, a value
@@ -209,7 +226,7 @@ cells/template.tcl.
      - n 0.67, p 1.195
    * - TH22_1
      - 9
-     - set 0.97, reset 1.185, hold_n 0.73, hold_p 0.685, out_n 0.945,
+     - set 0.97, reset 1.185, hold_n 1.09, hold_p 0.685, out_n 0.945,
        out_p 1.185
    * - TH23_1
      - 12
@@ -217,7 +234,7 @@ cells/template.tcl.
        out_p 1.195
    * - TH34W2_1
      - 17
-     - set 0.89, reset 1.195, hold_n 0.55, hold_p 0.585, out_n 0.89,
+     - set 1.065, reset 1.195, hold_n 1.065, hold_p 0.52, out_n 0.89,
        out_p 1.195
    * - TH12_1
      - 5
@@ -239,19 +256,19 @@ cells/template.tcl.
      - pull 1.035 a finger, hold 0.59
    * - TH22_2
      - 9
-     - set 0.97, reset 1.185, hold_n 0.73, hold_p 0.685, out_n 0.97 a finger,
-       out_p 1.185 a finger
+     - set 0.97, reset 1.185, hold_n 1.035, hold_p 0.685, out_n 0.97 a
+       finger, out_p 1.185 a finger
    * - TH22_2
      - 10
-     - set 0.97, reset 1.185, hold_n 0.73, hold_p 0.685, out_n 1.035 a
+     - set 0.97, reset 1.185, hold_n 1.035, hold_p 0.685, out_n 1.035 a
        finger, out_p 1.195 a finger
    * - TH33_1
-     - 11
-     - set 1.035, reset 1.195, hold_n 0.73, hold_p 0.715, out_n 0.96,
+     - 12
+     - set 0.96, reset 1.195, hold_n 1.09, hold_p 0.715, out_n 0.96,
        out_p 1.195
    * - TH24COMP_1
      - 14
-     - set 1.035, reset 1.195, hold_n 0.63, hold_p 0.845, out_n 0.96,
+     - set 0.97, reset 1.185, hold_n 1.09, hold_p 0.845, out_n 0.96,
        out_p 1.195
 
 Each library cell but TH22_2 has one floorplan. TH22_2 paints its seed in 9
@@ -263,18 +280,22 @@ template.
 
 The input contact of INV_1 lies over the end of its n stripe, whose two
 contacts from 0.63 um on leave the li1 of the input room only up to 0.67 um.
-The n stripes of TH12_1, TH13_1, INV_2 and TIEHI, the output n stripe of
-BUF_2 and the hold and output n stripes of TH33_1 and TH24COMP_1 stop
-0.19 um (licon.14) below a gate contact between the stripes. The hold p stripe
-of TH33_1 keeps 0.235 um (licon.9 and psdm.5a) above the gate contacts of C
-and Y, and that of TH24COMP_1 above the gate contacts of its set columns and
-of Y. The input n stripe of BUF_2 stops short of the step in the gate of A
-(poly.4), and its input p stripe keeps the p contacts of the shared source
-0.17 um from the li1 of the inverted node (li.3). The p stripe of TIELO leaves
-room for two gate contacts and the poly spacing between them. Cells gives these limits in the section of each cell. The test cell
-tests/cases/paint/GROW is an inverter with floorplans of three and four sites,
-and tests/floorplan.test paints it on both sides of the change and at the room
-of each.
+The n stripes of TH12_1, TH13_1, INV_2 and TIEHI and the output n stripe of
+BUF_2 stop 0.19 um (licon.14) below a gate contact between the stripes. So do
+the set and output n stripes of TH22_1, TH33_1 and TH24COMP_1 and of TH22_2 in
+9 sites, and the set, hold and output n stripes of TH34W2_1. The hold n
+stripes of TH22_1, TH33_1 and TH24COMP_1 start at y = 0.235 um and reach the
+top of the n side, and that of TH22_2 has the template's room. The p stripes
+of these five cells that stop short of the template's p side keep at least
+0.235 um (licon.9 and psdm.5a) above a gate contact between the stripes, the
+hold p stripe of TH33_1 above the contact of A in its second set stack. The
+input n stripe of BUF_2 stops short of the step in the gate of A (poly.4), and
+its input p stripe keeps the p contacts of the shared source 0.17 um from the
+li1 of the inverted node (li.3). The p stripe of TIELO leaves room for two
+gate contacts and the poly spacing between them. Cells gives these limits in
+the section of each cell. The test cell tests/cases/paint/GROW is an inverter
+with floorplans of three and four sites, and tests/floorplan.test paints it on
+both sides of the change and at the room of each.
 
 Edges
 -----
@@ -371,22 +392,23 @@ Cells
      - 9
      - CORE
      - MNSETA, MNSETB nfet_01v8_lvt 0.81 um, MPRESETA, MPRESETB pfet_01v8
-       0.75 um, MNHOLD, MNHOLDA, MNHOLDB nfet_01v8_lvt 0.42 um, MPHOLD,
+       0.75 um, MNHOLD, MNHOLDA, MNHOLDB nfet_01v8_lvt 1.0 um, MPHOLD,
        MPHOLDA, MPHOLDB pfet_01v8 0.42 um, MNOUT0, MNOUT1 nfet_01v8_lvt
        0.65 um, MPOUT0, MPOUT1 pfet_01v8 0.70 um
    * - TH33_1
-     - 11
+     - 12
      - CORE
-     - MNSETA, MNSETB, MNSETC nfet_01v8_lvt 0.8 um, MPRESETA, MPRESETB,
-       MPRESETC pfet_01v8 1.19 um, MNHOLD, MNHOLDA, MNHOLDB, MNHOLDC
-       nfet_01v8_lvt 0.42 um, MPHOLD, MPHOLDA, MPHOLDB, MPHOLDC pfet_01v8
-       0.42 um, MNOUT nfet_01v8_lvt 0.65 um, MPOUT pfet_01v8 1.0 um
+     - MNSETA0, MNSETB0, MNSETC0, MNSETA1, MNSETB1, MNSETC1 nfet_01v8_lvt
+       0.8 um, MPRESETA, MPRESETB, MPRESETC pfet_01v8 1.19 um, MNHOLD,
+       MNHOLDA, MNHOLDB, MNHOLDC nfet_01v8_lvt 1.05 um, MPHOLD, MPHOLDA,
+       MPHOLDB, MPHOLDC pfet_01v8 0.42 um, MNOUT nfet_01v8_lvt 0.65 um,
+       MPOUT pfet_01v8 1.0 um
    * - TH24COMP_1
      - 14
      - CORE
      - MNSETA, MNSETB, MNSETC, MNSETD nfet_01v8_lvt 0.65 um, MPRESETA,
-       MPRESETB, MPRESETC, MPRESETD pfet_01v8 1.195 um, MNHOLD, MNHOLDA,
-       MNHOLDB, MNHOLDC, MNHOLDD nfet_01v8_lvt 0.42 um, MPHOLD, MPHOLDA,
+       MPRESETB, MPRESETC, MPRESETD pfet_01v8 1.185 um, MNHOLD, MNHOLDA,
+       MNHOLDB, MNHOLDC, MNHOLDD nfet_01v8_lvt 1.05 um, MPHOLD, MPHOLDA,
        MPHOLDB, MPHOLDC, MPHOLDD pfet_01v8 0.42 um, MNOUT nfet_01v8_lvt
        0.65 um, MPOUT pfet_01v8 1.0 um
    * - TAP

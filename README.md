@@ -3,16 +3,17 @@
 hebal is a standard-cell library of null-convention (NCL) threshold gates for
 the SKY130 process. The cells are specified from 0.45 to 0.55 V and from -40 to
 125 C at every process corner. Below 0.45 V, only the typical corner is
-specified, down to 0.3 V. doc/cells.rst gives the cases that do not meet this
-yet. Every cell is painted by a Magic Tcl script on a common template, its
-device widths come from its hand-written CDL, and the library is signed off by
-the machine's `signoff` command. The process balance study of Release 1
-(doc/study.rst) measured the kit's two device pairs and confirmed nfet_01v8_lvt
-with pfet_01v8 for 0.5 V. The sizing loop (doc/loop.rst) tunes the widths of
-each cell against its EDP under the noise-margin floor and a bound on its
-settle time, and the slice of the adder (doc/block.rst) is placed and routed
-from the central cells. The full 4-bit dual-rail NCL adder, adder4, completes
-Release 3 and is not built yet.
+specified, down to 0.3 V. doc/cells.rst gives how each cell meets this, and
+where below 0.45 V each state-holding cell stops keeping its values. Every cell
+is painted by a Magic Tcl script on a common template, its device widths come
+from its hand-written CDL, and the library is signed off by the machine's
+`signoff` command. The process balance study of Release 1 (doc/study.rst)
+measured the kit's two device pairs and confirmed nfet_01v8_lvt with pfet_01v8
+for 0.5 V. The sizing loop (doc/loop.rst) tunes the widths of each cell against
+its EDP under the noise-margin floor and a bound on its settle time, and the
+slice of the adder (doc/block.rst) is placed and routed from the central cells.
+The full 4-bit dual-rail NCL adder, adder4, completes Release 3 and is not
+built yet.
 
 ## Set-up
 
