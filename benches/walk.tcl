@@ -1,4 +1,3 @@
-source [file join [file dirname [file dirname [file normalize [info script]]]] benches hold_margin.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches edp.tcl]
 
 namespace eval hebal::walk {
