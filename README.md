@@ -31,14 +31,14 @@ whole. `make test` fails when signoff ends in FAIL or ERROR, and when it
 passes, its last line is the verdict of signoff. When it fails, the verdict is
 the last line of build/signoff.out.
 
-| stage | .ci/run of commit 29e9e9d on 8 cores | .ci/run of commit 3953d9f under `taskset -c 0,1` |
+| stage | .ci/run of commit 269af51 on 8 cores | .ci/run of commit 3953d9f under `taskset -c 0,1` |
 |---|---|---|
-| unit | 208 s | 206 s |
-| views | 17 s | 14 s |
-| characterise | 89 s | 242 s |
-| block | 13 s | 15 s |
-| signoff | 229 s | 610 s |
-| whole run | 556 s | 1087 s |
+| unit | 254 s | 206 s |
+| views | 18 s | 14 s |
+| characterise | 122 s | 242 s |
+| block | 24 s | 15 s |
+| signoff | 571 s | 610 s |
+| whole run | 989 s | 1087 s |
 
 Commit 3953d9f had four logic cells, no walk benches and fewer unit tests, so
 its times are lower bounds for a 2-core run of the present library.
