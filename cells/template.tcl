@@ -13,6 +13,12 @@ namespace eval hebal::template {
     variable n_top_limit 1.325
     variable p_bottom_limit 1.845
 
+    # A stripe that needs more than the device area may reach 0.235 um from
+    # the cell edge, where its gates end half the poly spacing from those of
+    # a flipped row.
+    variable n_low 0.235
+    variable p_high 3.095
+
     # rule values used to place shapes
     variable contact 0.17
     variable gate_length 0.15

@@ -162,11 +162,11 @@ Device area
 
 The top of the n side keeps the 0.34 um spacing from n diffusion to the
 n-well, which starts at y = 1.665 um. An n stripe that starts at y = 0.235 um,
-as in the kit's cells, therefore reaches 1.09 um, where the template's start
-leaves 1.035 um. Its gates end 0.105 um above the bottom edge, half the poly
+``n_low`` of cells/template.tcl, therefore reaches 1.09 um, where the
+template's start leaves 1.035 um. Its gates end 0.105 um above the bottom edge, half the poly
 spacing, so that they keep 0.21 um from those of a flipped row across the VGND
-rail. The p stripes of TH34W2_1 that start at y = 3.095 um keep their gates
-0.105 um from the top edge in the same way.
+rail. The p stripes of TH34W2_1 that start at y = 3.095 um, ``p_high``, keep
+their gates 0.105 um from the top edge in the same way.
 
 Device types and widths are read from the cell's CDL (cells/CELL/CELL.cdl)
 by cells/cdl.tcl, which refuses a width outside the range of its type, a value

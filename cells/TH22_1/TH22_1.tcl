@@ -27,10 +27,9 @@ namespace eval hebal::template {
     lassign $gates hold_b hold_a hold_y stack_a stack_b output
     set half_gate [expr {$gate_length / 2}]
 
-    # The n hold stripe starts 55 nm below the others, because from n_bottom
-    # the 0.34 um to the well leaves it only 1.035 um. Its gates then end
-    # 0.105 um from the cell edge, half the poly spacing.
-    set n_hold_bottom 0.235
+    # The n hold stripe starts at n_low, because from n_bottom the 0.34 um to
+    # the well leaves it only 1.035 um.
+    set n_hold_bottom $n_low
 
     # diffusion
     set stack_left 1.88
@@ -53,12 +52,12 @@ namespace eval hebal::template {
     set stack_edges [list $n_bottom $n_stack_top $p_stack_bottom]
     set output_edges [list $n_bottom $n_out_top $p_out_bottom]
     foreach x $gates edges [list $hold_edges $hold_edges $hold_edges $stack_edges $stack_edges $output_edges] {
-        lassign $edges n_low n_top p_bottom
+        lassign $edges n_start n_top p_bottom
         set x1 [expr {$x - $half_gate}]
         set x2 [expr {$x + $half_gate}]
-        paint_box $n_type $x1 $n_low $x2 $n_top
+        paint_box $n_type $x1 $n_start $x2 $n_top
         paint_box $p_type $x1 $p_bottom $x2 $p_top
-        paint_box poly $x1 [expr {$n_low - $gate_extension}] $x2 [expr {$p_top + $gate_extension}]
+        paint_box poly $x1 [expr {$n_start - $gate_extension}] $x2 [expr {$p_top + $gate_extension}]
     }
 
     # diffusion contacts

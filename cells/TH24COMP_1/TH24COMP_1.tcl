@@ -29,10 +29,9 @@ namespace eval hebal::template {
     set gates {0.71 1.19 1.67 2.15 2.65 3.6 4.08 4.56 5.04 6.15}
     set half_gate [expr {$gate_length / 2}]
 
-    # The hold nfets start 0.055 um below the template's n side, at 0.235 um
-    # as in the kit's cells, so that the spacing to the well leaves them
-    # 1.09 um.
-    set n_hold_bottom 0.235
+    # The hold nfets start at n_low, so that the spacing to the well leaves
+    # them 1.09 um.
+    set n_hold_bottom $n_low
     set n_hold_top [expr {$n_hold_bottom + $w(hold_n)}]
     set n_set_top [expr {$n_bottom + $w(set)}]
     set n_out_top [expr {$n_bottom + $w(out_n)}]
@@ -52,12 +51,12 @@ namespace eval hebal::template {
     set n_bottoms [concat [lrepeat 5 $n_hold_bottom] [lrepeat 5 $n_bottom]]
     set n_tops [concat [lrepeat 5 $n_hold_top] [lrepeat 4 $n_set_top] [list $n_out_top]]
     set p_bottoms [concat [lrepeat 5 $p_hold_bottom] [lrepeat 4 $p_reset_bottom] [list $p_out_bottom]]
-    foreach x $gates n_low $n_bottoms n_top $n_tops p_bottom $p_bottoms {
+    foreach x $gates n_start $n_bottoms n_top $n_tops p_bottom $p_bottoms {
         set x1 [expr {$x - $half_gate}]
         set x2 [expr {$x + $half_gate}]
-        paint_box $n_type $x1 $n_low $x2 $n_top
+        paint_box $n_type $x1 $n_start $x2 $n_top
         paint_box $p_type $x1 $p_bottom $x2 $p_top
-        paint_box poly $x1 [expr {$n_low - $gate_extension}] $x2 [expr {$p_top + $gate_extension}]
+        paint_box poly $x1 [expr {$n_start - $gate_extension}] $x2 [expr {$p_top + $gate_extension}]
     }
 
     # Diffusion contacts, one a node, on the row next to each rail. The nodes

@@ -29,11 +29,10 @@ namespace eval hebal::template {
     set p_stripes {reset reset reset {} {} {} hold_p hold_p hold_p hold_p out_p}
     set half_gate [expr {$gate_length / 2}]
 
-    # The hold nfets start 0.055 um below the template's n side, so that their
-    # stripe holds 1.09 um under the n-well spacing. Their gate ends then lie
-    # 0.21 um from those of a flipped row across the VGND rail.
+    # The hold nfets start at n_low, so that their stripe holds 1.09 um under
+    # the n-well spacing.
     set bottom(set) $n_bottom
-    set bottom(hold_n) [expr {$n_bottom - 0.055}]
+    set bottom(hold_n) $n_low
     set bottom(out_n) $n_bottom
 
     # Where a row changes height at a shared contact, each stripe runs

@@ -24,12 +24,9 @@ namespace eval hebal::template {
     set gates {0.72 1.2 1.68 2.16 2.64 3.12 3.6 4.56 5.04 5.52 6.0 6.68 7.63}
     set half_gate [expr {$gate_length / 2}]
 
-    # All stripes but the output's reach 0.235 um from the cell edge, 55 nm
-    # nearer than the template's, so that the gate contacts between the wide
-    # stripes keep 0.19 um from the nfets and 0.235 um from the pfets. Their
-    # gates then end at least 0.21 um from those of a flipped row.
-    set n_low 0.235
-    set p_high 3.095
+    # All stripes but the output's reach n_low and p_high, so that the gate
+    # contacts between the wide stripes keep 0.19 um from the nfets and
+    # 0.235 um from the pfets.
     set n_set_top [expr {$n_low + $w(set)}]
     set n_hold_top [expr {$n_low + $w(hold_n)}]
     set n_out_top [expr {$n_bottom + $w(out_n)}]
